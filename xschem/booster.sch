@@ -7,7 +7,7 @@ E {}
 T {DETECT: strong PMOS over a minimum NMOS trips near 0.1 VDD, so FIRE waits for the dummy row to reach ground} -200 -400 0 0 0.2 0.2 {}
 T {DELAY: three inverters with L = 0.3 um NMOS cover the residual of the selected row behind the dummy} 160 -400 0 0 0.2 0.2 {}
 T {CLAMP: its gate inverter sits on VBOOST, so the clamp is held at VGS = 0 while the boost is below ground} 720 -400 0 0 0.2 0.2 {}
-T {SEGMENTS: 3.4 x 3.4 um cap_cmim is about 17 fF, one unit against about 150 fF on VBOOST} 1200 -400 0 0 0.2 0.2 {}
+T {SEGMENTS: 2.9 x 2.9 um cap_cmim is about 12.6 fF, one unit against about 125 fF on VBOOST, so code 10 sits near -0.15 VDD} 1200 -400 0 0 0.2 0.2 {}
 T {plates fall two inverters after the clamp opens, so no charge escapes through the clamp} 1200 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -60 0 0 {name=MPDET l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -90 0 1 {name=lMPDETt lab=VDD}
@@ -164,13 +164,13 @@ C {lab_pin.sym} 1420 130 0 1 {name=lMNS2Bt lab=S2}
 C {lab_pin.sym} 1380 160 0 0 {name=lMNS2Bg lab=B1}
 C {lab_pin.sym} 1420 190 0 1 {name=lMNS2Bs lab=VSS}
 C {lab_pin.sym} 1420 160 0 1 {name=lMNS2Bb lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C0 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=C0 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 1 {name=lC0t lab=VBOOST}
 C {lab_pin.sym} 1000 330 0 1 {name=lC0b lab=PLATE0}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C1 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C1 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 1 {name=lC1t lab=VBOOST}
 C {lab_pin.sym} 1200 330 0 1 {name=lC1b lab=PLATE1}
-C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C2 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C2 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 1 {name=lC2t lab=VBOOST}
 C {lab_pin.sym} 1400 330 0 1 {name=lC2b lab=PLATE2}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=DWL}
