@@ -1,0 +1,47 @@
+.subckt sonboost CLK RST_N RD WR ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 DIN BOOST0 BOOST1 DOUT VDD VDDL VSS
+
+* SEQUENCER ON VDDL
+xsequencer CLK RST_N RD WR DONE PRE WLE SAE WE FIRE OPEN VDDL VSS sequencer
+
+* DOWN INVERTERS
+* A VDDL level on a VDD gate holds its PMOS off and stays within the thin oxide's rating.
+xdown_pre PRE PRE_N VDD VSS driver
+xdown_wle WLE WLE_N VDD VSS driver
+xdown_sae SAE SAE_N VDD VSS driver
+xdown_we WE WE_N VDD VSS driver
+xdown_fire FIRE FIRE_N VDD VSS driver
+xdown_open OPEN OPEN_N VDD VSS driver
+xopen OPEN_N OPEN_V VDD VSS driver
+
+* INPUT LATCHES
+xrow0 ROW0 OPEN_V OPEN_N A0 A0B VDD VSS input_latch
+xrow1 ROW1 OPEN_V OPEN_N A1 A1B VDD VSS input_latch
+xrow2 ROW2 OPEN_V OPEN_N A2 A2B VDD VSS input_latch
+xrow3 ROW3 OPEN_V OPEN_N A3 A3B VDD VSS input_latch
+xcol0 COL0 OPEN_V OPEN_N C0 C0B VDD VSS input_latch
+xcol1 COL1 OPEN_V OPEN_N C1 C1B VDD VSS input_latch
+xcol2 COL2 OPEN_V OPEN_N C2 C2B VDD VSS input_latch
+xcol3 COL3 OPEN_V OPEN_N C3 C3B VDD VSS input_latch
+xdin DIN OPEN_V OPEN_N D DB VDD VSS input_latch
+xcode0 BOOST0 OPEN_V OPEN_N B0 B0B VDD VSS input_latch
+xcode1 BOOST1 OPEN_V OPEN_N B1 B1B VDD VSS input_latch
+
+* WORDLINES AND BOOST
+xdecoder A0 A0B A1 A1B A2 A2B A3 A3B WLE_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VBOOST VDD VSS row_decoder
+xdecoder_wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VBOOST VSS row_decoder_wires
+xbooster DWL FIRE_N B0 B1 VBOOST VDD VSS booster
+
+* ARRAY
+xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
+xarray_wires BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VSS array_wires
+
+* REPLICA TIMING
+xreplica DWL PRE_N DONE_V DONE_VN VDD VSS replica_column
+xdone_shift DONE_V DONE_VN DONE VDDL VSS level_up
+
+* COLUMNS AND OUTPUT
+xcolumns BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N WE_N SAE_N C0 C0B C1 C1B C2 C2B C3 C3B D DB DOUT_V DOUT_VN VDD VSS column_periphery
+xcolumns_wires PRE_N WE_N SAE_N C0 C0B D DB VSS column_periphery_wires
+xdout_shift DOUT_V DOUT_VN DOUT_L VDDL VSS level_up
+xdout_driver DOUT DOUT_L VDDL VSS sg13g2_buf_2
+.ends
