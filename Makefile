@@ -22,3 +22,10 @@ pending:
 
 test: netlists pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+.PHONY: sequencer
+netlists: sequencer
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synthesize_sequencer.py
+	python3 scripts/synthesize_sequencer.py
