@@ -176,7 +176,7 @@ def whole_array(bit_of):
 def pattern_addresses():
     """32 addresses covering every row and every column twice."""
     first = [(row, (row * 3) % COLUMNS) for row in range(ROWS)]
-    second = [(row, (row * 5 + 8) % COLUMNS) for row in range(ROWS)]
+    second = [(row, (row * 3 + 8) % COLUMNS) for row in range(ROWS)]
     return first + second
 
 

@@ -1,0 +1,135 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import macro_benches as benches  # noqa: E402
+
+
+def transitions(wave):
+    """(time in ns, level) pairs of a pwl written by pin_wave, with 1 for {vddl} and 0 for 0."""
+    values = wave[len("pwl("):-1].split()
+    return [(float(time[:-1]), 0 if level == "0" else 1) for time, level in zip(values[::2], values[1::2])]
+
+
+def level_at(wave, time_ns):
+    level = None
+    for time, value in transitions(wave):
+        if time <= time_ns:
+            level = value
+    return level
+
+
+# PIN TIMING
+
+def test_pin_holds_each_access_value_across_its_edge():
+    levels = [1, 0, 0, 1]
+    wave = benches.pin_wave(levels, both_limits=True)
+    for cycle, level in enumerate(levels):
+        edge = benches.rising_ns(cycle)
+        assert level_at(wave, edge - benches.SETUP_NS + benches.EDGE_NS) == level
+        assert level_at(wave, edge + benches.HOLD_NS) == level
+
+
+def test_pin_shows_the_wrong_value_outside_the_window():
+    levels = [1, 0, 0, 1]
+    wave = benches.pin_wave(levels, both_limits=True)
+    for cycle, level in enumerate(levels[1:], start=1):
+        edge = benches.rising_ns(cycle)
+        assert level_at(wave, edge - benches.SETUP_NS - 5) == 1 - level
+        assert level_at(wave, edge - 100) == 1 - level
+
+
+def test_single_change_pin_moves_right_after_the_edge():
+    wave = benches.pin_wave([1, 0, 0, 1], both_limits=False)
+    assert transitions(wave)[1:] == [(300.3, 1), (301.3, 0), (700.3, 0), (701.3, 1)]
+
+
+def test_parameter_levels_are_scaled_to_the_logic_rail():
+    wave = benches.pin_wave(["column_bit0", "column_bit0"], both_limits=False)
+    assert wave == "pwl(0n {vddl*(column_bit0)})"
+
+
+# PATTERN
+
+def test_pattern_covers_every_row_and_column_with_both_data():
+    accesses = benches.pattern().accesses
+    writes = [access for access in accesses if access.operation == "write"]
+    reads = [access for access in accesses if access.operation == "read"]
+    assert len(accesses) == 128 and len(writes) == 64 and len(reads) == 64
+    assert {access.row for access in writes} == set(range(16))
+    assert {access.column for access in writes} == set(range(16))
+    addresses = {(access.row, access.column) for access in writes}
+    assert len(addresses) == 32
+    for address in addresses:
+        assert {access.data for access in writes if (access.row, access.column) == address} == {0, 1}
+
+
+def test_each_read_expects_the_last_data_written_there():
+    stored = {}
+    for access in benches.pattern().accesses:
+        if access.operation == "write":
+            stored[access.row, access.column] = access.data
+        else:
+            assert access.expect == stored[access.row, access.column]
+
+
+def test_cellfail_column_bits_rebuild_the_column():
+    parameters = benches.cellfail().parameters
+    for column in range(16):
+        bits = []
+        for i in range(4):
+            line = next(line for line in parameters if line.startswith(f".param column_bit{i} "))
+            expression = line.split("=", 1)[1].strip()[1:-1].replace("floor", "__import__('math').floor")
+            bits.append(eval(expression, {"column": column}))
+        assert sum(bit << i for i, bit in enumerate(bits)) == column
+
+
+# MEASUREMENTS IN NGSPICE
+
+def run_ngspice(tmp_path, lines):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(["measurement test", ".param vdd=0.55 vddl=1.2"] + lines + [".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name.lower(): float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+
+
+def clock_source():
+    half = benches.PERIOD_NS / 2
+    return [f"vclk clk 0 pulse(0 {{vddl}} {half - 0.5:g}n 1n 1n {half - 1:g}n {benches.PERIOD_NS}n)", "rclk clk 0 1meg"]
+
+
+def read_measures():
+    return [line for line in benches.read_bench().measures if "access_ns" in line or "rise_" in line or "fall_" in line]
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(37, 21), (21, 37)])
+def test_access_time_is_the_slower_of_both_dout_edges(tmp_path, rise_delay, fall_delay):
+    rise_at, fall_at = benches.rising_ns(1) + rise_delay, benches.rising_ns(2) + fall_delay
+    dout = f"vdout dout 0 pwl(0 0 {rise_at - 0.5:g}n 0 {rise_at + 0.5:g}n {{vddl}} {fall_at - 0.5:g}n {{vddl}} {fall_at + 0.5:g}n 0)"
+    stop = benches.rising_ns(3)
+    figures = run_ngspice(tmp_path, clock_source() + [dout, "rdout dout 0 1meg", f".tran 0.1n {stop:g}n"] + read_measures())
+    assert figures["access_ns"] == pytest.approx(37, abs=0.2)
+
+
+def test_dout_checks_count_each_wrong_read(tmp_path):
+    accesses = [benches.Access("read", expect=1), benches.Access("read", expect=0), benches.Access("read", expect=1)]
+    # DOUT shows 1, then 1 (wrong), then 0 (wrong).
+    turn = benches.rising_ns(2) + 30
+    dout = f"vdout dout 0 pwl(0 {{vddl}} {turn:g}n {{vddl}} {turn + 1:g}n 0)"
+    stop = benches.rising_ns(4)
+    figures = run_ngspice(tmp_path, [dout, "rdout dout 0 1meg", f".tran 1n {stop:g}n"] + benches.dout_checks(accesses))
+    assert figures["errors"] == 2
+
+
+def test_dout_check_fails_without_dout(tmp_path):
+    accesses = [benches.Access("read", expect=1)]
+    deck = tmp_path / "deck.sp"
+    lines = ["measurement test", ".param vdd=0.55 vddl=1.2", "vother other 0 1", "rother other 0 1k", ".tran 1n 600n"]
+    deck.write_text("\n".join(lines + benches.dout_checks(accesses) + [".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert "errors" not in dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)) or result.returncode != 0
