@@ -1,73 +1,48 @@
 sonboost boost bench
 
-.include ../build/xschem/bitcell.spice
-.include ../build/xschem/row_driver.spice
-.include ../build/xschem/booster.spice
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../spice/row_decoder.sp
 
-.param vdd=0.55
-
-* ROW OF CELLS WITH ITS WIRE
-.subckt row_load WL BL VDD VSS
-xc0 BL BL WL VDD VSS bitcell
-xc1 BL BL WL VDD VSS bitcell
-xc2 BL BL WL VDD VSS bitcell
-xc3 BL BL WL VDD VSS bitcell
-xc4 BL BL WL VDD VSS bitcell
-xc5 BL BL WL VDD VSS bitcell
-xc6 BL BL WL VDD VSS bitcell
-xc7 BL BL WL VDD VSS bitcell
-xc8 BL BL WL VDD VSS bitcell
-xc9 BL BL WL VDD VSS bitcell
-xc10 BL BL WL VDD VSS bitcell
-xc11 BL BL WL VDD VSS bitcell
-xc12 BL BL WL VDD VSS bitcell
-xc13 BL BL WL VDD VSS bitcell
-xc14 BL BL WL VDD VSS bitcell
-xc15 BL BL WL VDD VSS bitcell
-* wordline wire, 16 cells of about 2.5 um on Metal1
-cwire WL VSS 6f
+* ROW OF CELLS
+.subckt row_cells WL VDD VSS
+xc0 VDD VDD WL VDD VSS bitcell
+xc1 VDD VDD WL VDD VSS bitcell
+xc2 VDD VDD WL VDD VSS bitcell
+xc3 VDD VDD WL VDD VSS bitcell
+xc4 VDD VDD WL VDD VSS bitcell
+xc5 VDD VDD WL VDD VSS bitcell
+xc6 VDD VDD WL VDD VSS bitcell
+xc7 VDD VDD WL VDD VSS bitcell
+xc8 VDD VDD WL VDD VSS bitcell
+xc9 VDD VDD WL VDD VSS bitcell
+xc10 VDD VDD WL VDD VSS bitcell
+xc11 VDD VDD WL VDD VSS bitcell
+xc12 VDD VDD WL VDD VSS bitcell
+xc13 VDD VDD WL VDD VSS bitcell
+xc14 VDD VDD WL VDD VSS bitcell
+xc15 VDD VDD WL VDD VSS bitcell
 .ends
 
-* ONE BOOSTED ROW AT ONE CODE
-.subckt slice SEL_N FIRE_N B0 B1 WL VBOOST VDD VSS
-xsel SEL_N WL VBOOST VDD VSS row_driver
-xrow WL VDD VDD VSS row_load
-xdummy SEL_N DWL VBOOST VDD VSS row_driver
-xdummyrow DWL VDD VDD VSS row_load
-xidle1 VDD idle1 VBOOST VDD VSS row_driver
-xidle2 VDD idle2 VBOOST VDD VSS row_driver
-xidle3 VDD idle3 VBOOST VDD VSS row_driver
-xidle4 VDD idle4 VBOOST VDD VSS row_driver
-xidle5 VDD idle5 VBOOST VDD VSS row_driver
-xidle6 VDD idle6 VBOOST VDD VSS row_driver
-xidle7 VDD idle7 VBOOST VDD VSS row_driver
-xidle8 VDD idle8 VBOOST VDD VSS row_driver
-xidle9 VDD idle9 VBOOST VDD VSS row_driver
-xidle10 VDD idle10 VBOOST VDD VSS row_driver
-xidle11 VDD idle11 VBOOST VDD VSS row_driver
-xidle12 VDD idle12 VBOOST VDD VSS row_driver
-xidle13 VDD idle13 VBOOST VDD VSS row_driver
-xidle14 VDD idle14 VBOOST VDD VSS row_driver
-xidle15 VDD idle15 VBOOST VDD VSS row_driver
+* ONE DECODER AT ONE CODE
+* The address selects row 0, which carries a row of cells.
+.subckt slice WLE_N FIRE_N B0 B1 WL VBOOST VDD VSS
+xdecoder VSS VDD VSS VDD VSS VDD VSS VDD WLE_N WL idle1 idle2 idle3 idle4 idle5 idle6 idle7 idle8 idle9 idle10 idle11 idle12 idle13 idle14 idle15 DWL VBOOST VDD VSS row_decoder
+xwires WL idle1 idle2 idle3 idle4 idle5 idle6 idle7 idle8 idle9 idle10 idle11 idle12 idle13 idle14 idle15 DWL VBOOST VSS row_decoder_wires
+xrow WL VDD VSS row_cells
 xboost DWL FIRE_N B0 B1 VBOOST VDD VSS booster
-* VBOOST wire along the driver column
-cwire VBOOST VSS 10f
 .ends
 
 * SUPPLY AND DRIVE
 vdd vdd 0 {vdd}
-vsel sel 0 pwl(0 {vdd} 20n {vdd} 21n 0 160n 0 161n {vdd})
-rsel sel sel_n 1k
+vwle wle 0 pwl(0 {vdd} 20n {vdd} 21n 0 160n 0 161n {vdd})
+rwle wle wle_n 1k
 vfire fire 0 pwl(0 {vdd} 20n {vdd} 21n 0 160n 0 161n {vdd})
 rfire fire fire_n 1k
 
 * FOUR CODES
-xcode00 sel_n fire_n 0 0 wl00 vb00 vdd 0 slice
-xcode01 sel_n fire_n vdd 0 wl01 vb01 vdd 0 slice
-xcode10 sel_n fire_n 0 vdd wl10 vb10 vdd 0 slice
-xcode11 sel_n fire_n vdd vdd wl11 vb11 vdd 0 slice
+xcode00 wle_n fire_n 0 0 wl00 vb00 vdd 0 slice
+xcode01 wle_n fire_n vdd 0 wl01 vb01 vdd 0 slice
+xcode10 wle_n fire_n 0 vdd wl10 vb10 vdd 0 slice
+xcode11 wle_n fire_n vdd vdd wl11 vb11 vdd 0 slice
 
 .tran 0.1n 180n
 .meas tran wl00 avg v(wl00) from=80n to=90n
