@@ -7,7 +7,7 @@ E {}
 T {the pin drives a VDD gate directly, since a VDDL level holds the PMOS off and stays within the thin oxide's rating} -400 -400 0 0 0.2 0.2 {}
 T {two delay stages of stacked 0.5 um devices keep the required hold below zero, because their delay tracks the L = 0.3 um clock drivers over the corners at half the leakage of one 1 um device} -400 -380 0 0 0.2 0.2 {}
 T {the transmission gate and the feedback inverter stay at minimum size, so eleven latches load EN and EN_N lightly} -400 -360 0 0 0.2 0.2 {}
-T {QB and Q stay at minimum length, because they are off half the time in standby and the address has the whole low half cycle to settle} -400 -340 0 0 0.2 0.2 {}
+T {QB and Q keep minimum length for the least standby leakage, since the address has the whole low half cycle to settle} -400 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNDELAY1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=DELAY}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PIN}
