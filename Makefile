@@ -2,13 +2,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MACRO_BENCHES := pattern read workload standby powerup cellfail
 
-.PHONY: all netlists test pending
+.PHONY: all netlists sequencer benches unit test pending
 
-all: netlists
-	signoff sim signoff/sonboost.toml boost --corner tt
+all: netlists benches
+	signoff sim signoff/sonboost.toml pattern --corner tt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) sequencer
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch
@@ -17,15 +18,23 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@
 
-pending:
-	@cat signoff/pending
-
-test: netlists pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-
-.PHONY: sequencer
-netlists: sequencer
 sequencer: build/sequencer/sequencer.spice
 
 build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synthesize_sequencer.py
 	python3 scripts/synthesize_sequencer.py
+
+# The macro decks are committed; this writes them again from their generator.
+benches: $(MACRO_BENCHES:%=benches/%.sp)
+
+$(MACRO_BENCHES:%=benches/%.sp): scripts/macro_benches.py
+	python3 scripts/macro_benches.py benches
+
+unit:
+	python3 -m pytest -q tests
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: netlists benches unit pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -47,10 +47,11 @@ class Bench:
     saves: list = field(default_factory=list)
     both_limits: bool = True  # inputs valid only from the setup time, and moved right after the edge
     vddl_start_ns: float = 0  # the logic rail ramps up from here; VDD alone holds the array before it
-    clock: bool = True
+    clock_cycles: int = None  # the clock stops low after this many cycles; None runs it to the end
     extra_cycles: float = 1
     array: str = "../spice/array.sp"
     parameters: list = field(default_factory=list)
+    options: str = ""
 
     @property
     def stop_ns(self):
@@ -104,6 +105,7 @@ def pick(values):
 def deck(bench):
     lines = [bench.title, GENERATED, ""]
     lines += [f".include {bench.array}" if level == "array" else f".include ../spice/{level}.sp" for level in LEVELS]
+    lines += [".include ../build/sequencer/sequencer.spice"]
     if bench.parameters:
         lines += [""] + bench.parameters
 
@@ -116,10 +118,14 @@ def deck(bench):
 
     lines += ["", "* PINS THROUGH 1 KOHM"]
     half = PERIOD_NS / 2
-    if bench.clock:
+    if bench.clock_cycles is None:
         lines += [f"vclk clk_source 0 pulse(0 {{vddl}} {half - EDGE_NS / 2:g}n {EDGE_NS}n {EDGE_NS}n {half - EDGE_NS:g}n {PERIOD_NS}n)"]
     else:
-        lines += ["vclk clk_source 0 0"]
+        edges = []
+        for cycle in range(bench.clock_cycles):
+            rise = cycle * PERIOD_NS + half - EDGE_NS / 2
+            edges += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1), (rise + half + EDGE_NS, 0)]
+        lines += ["vclk clk_source 0 " + pwl([(0, "0")] + [(time, level_value(level)) for time, level in edges])]
     release = bench.vddl_start_ns + 60 if bench.vddl_start_ns else 40
     lines += [f"vrst rst_source 0 pwl(0 0 {release:g}n 0 {release + EDGE_NS:g}n {{vddl}})"]
     for pin in PINS:
@@ -139,6 +145,8 @@ def deck(bench):
             high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
             lines += [f".ic {cell_node(row, column, 'q')}={high} {cell_node(row, column, 'qb')}={low}"]
 
+    if bench.options:
+        lines += ["", f".option {bench.options}"]
     lines += ["", f".tran 1n {bench.stop_ns:g}n 0 2n"]
     lines += [".save " + " ".join(["v(clk)", "v(dout)"] + bench.saves)]
     lines += bench.measures
@@ -188,7 +196,9 @@ def pattern():
         for row, column in pattern_addresses():
             accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses))
+    # A looser relative tolerance halves the CPU time of the 130 cycles and gave the same DOUT and cell
+    # levels as the sign-off tolerance on the smoke bench.
+    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=1e-3")
 
 
 def smoke():
@@ -218,19 +228,19 @@ def read_bench():
     ]
     for label, cycle, group, (row, column) in (("one", 1, 7, one), ("zero", 2, 0, zero)):
         after = f"td={rising_ns(cycle):g}n"
+        sense = f"when v(xdut.xcolumns.sae{group})='vdd/2' rise=1 {after}"
         measures += [
-            f".meas tran sense_{label} when v(xdut.xcolumns.sae{group})='vdd/2' rise=1 {after}",
+            f".meas tran sense_{label} {sense}",
             f".meas tran replica_{label} when v(xdut.done_v)='vdd/2' rise=1 {after}",
-            f".meas tran fire_{label} when v(xdut.xbooster.fire)='vdd/2' rise=1 {after}",
-            f".meas tran split_{label} find par('abs(v(xdut.bl{column}) - v(xdut.blb{column}))') at=sense_{label}",
-            f".meas tran wordline_{label} find v(xdut.wl{row}) at=sense_{label}",
-            f".meas tran boosted_{label} find v(xdut.wl{row}) at=par('fire_{label} + 3n')",
+            f".meas tran split_{label} find par('abs(v(xdut.bl{column}) - v(xdut.blb{column}))') {sense}",
+            f".meas tran wordline_{label} find v(xdut.wl{row}) {sense}",
+            f".meas tran deepest_{label} min v(xdut.wl{row}) from={rising_ns(cycle):g}n to={rising_ns(cycle) + 95:g}n",
         ]
     measures += [
         ".meas tran bitline_differential_mv param='min(split_one, split_zero) * 1000'",
         ".meas tran wordline_at_sense_mv param='max(wordline_one, wordline_zero) * 1000'",
         ".meas tran sense_after_replica_ns param='min(sense_one - replica_one, sense_zero - replica_zero) * 1e9'",
-        ".meas tran droop_mv param='max(wordline_one - boosted_one, wordline_zero - boosted_zero) * 1000'",
+        ".meas tran droop_mv param='max(wordline_one - deepest_one, wordline_zero - deepest_zero) * 1000'",
     ]
     saves = ["v(xdut.done_v)", "v(xdut.xbooster.fire)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.xcolumns.sae0)",
              "v(xdut.xcolumns.sae7)", "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl15)", "v(xdut.blb15)"]
@@ -261,13 +271,15 @@ def workload():
 
 
 def standby():
-    """The macro idle with the clock stopped low, the array holding a checkerboard."""
+    """The macro idle with the clock stopped low after a write and a read, the array holding a checkerboard. The read
+    settles the sense amplifiers and the output latch, which a transient started from the operating point can leave
+    balanced."""
     preset = whole_array(lambda row, column: checkerboard(row, column, 0))
-    accesses = [Access("idle")] * 4
+    accesses = [Access("write", 5, 9, 1), Access("read", 5, 9, expect=1)] + [Access("idle")] * 4
     bench = Bench("sonboost standby bench", accesses, preset, saves=["i(vvdd)", "i(vvddl)"], both_limits=False,
-                  clock=False)
+                  clock_cycles=RESET_CYCLES + 2)
     start, stop = bench.stop_ns - 200, bench.stop_ns
-    bench.measures = [
+    bench.measures = dout_checks(accesses[:2], "errors") + [
         f".meas tran current_vdd avg i(vvdd) from={start:g}n to={stop:g}n",
         f".meas tran current_vddl avg i(vvddl) from={start:g}n to={stop:g}n",
         f".meas tran leakage_na_per_bit param='-current_vdd / {ROWS * COLUMNS} * 1e9'",
@@ -292,16 +304,16 @@ def powerup():
 def cellfail():
     """One row with mismatch: a write of the column and data that the seed picks, the other 15 cells half-selected,
     then a read of the row, then a check of all 16 cells. The wordline pulse of the write is the one that DONE makes."""
-    parameters = [".param column = {floor(aunif(0.5, 0.5) * 16)}", ".param data = {floor(aunif(0.5, 0.5) * 2)}"]
-    parameters += [f".param column_bit{i} = {{floor(column / {2 ** i}) - 2 * floor(column / {2 ** (i + 1)})}}" for i in range(4)]
-    parameters += [f".param chosen{c} = {{column == {c} ? 1 : 0}}" for c in range(COLUMNS)]
+    parameters = [".param target = {floor(aunif(0.5, 0.5) * 16)}", ".param data = {floor(aunif(0.5, 0.5) * 2)}"]
+    parameters += [f".param target_bit{i} = {{floor(target / {2 ** i}) - 2 * floor(target / {2 ** (i + 1)})}}" for i in range(4)]
+    parameters += [f".param chosen{c} = {{1 - abs(sgn(target - {c}))}}" for c in range(COLUMNS)]
     stored = [column % 2 for column in range(COLUMNS)]
-    accesses = [Access("write", 0, "column", "data"), Access("read", 0, "column", expect=None)]
+    accesses = [Access("write", 0, "target", "data"), Access("read", 0, "target", expect=None)]
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, array="cellfail_array.sp",
                   parameters=parameters, extra_cycles=0.2)
     # The written cell starts opposite to its data, every other cell holds the alternating row.
     for column in range(COLUMNS):
-        bit = f"(chosen{column} ? 1 - data : {stored[column]})"
+        bit = f"chosen{column} * (1 - data) + (1 - chosen{column}) * {stored[column]}"
         bench.parameters.append(f".param preset{column} = {{{bit}}}")
     lines = []
     for column in range(COLUMNS):
@@ -323,7 +335,7 @@ def cellfail():
     failures, peaks = [], []
     for column in range(COLUMNS):
         q, qb = q_of[column], qb_of[column]
-        expected = f"(chosen{column} ? data : {stored[column]})"
+        expected = f"(chosen{column} * data + (1 - chosen{column}) * {stored[column]})"
         measures += [f".meas tran final{column} find par('{q} - {qb}') at={end:g}n"]
         measures += [f".meas tran fail{column} param='(final{column} > 0) == {expected} ? 0 : 1'"]
         measures += [f".meas tran low{column} max par('min({q}, {qb})') from={read_edge:g}n to={end:g}n"]

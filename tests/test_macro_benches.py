@@ -49,8 +49,8 @@ def test_single_change_pin_moves_right_after_the_edge():
 
 
 def test_parameter_levels_are_scaled_to_the_logic_rail():
-    wave = benches.pin_wave(["column_bit0", "column_bit0"], both_limits=False)
-    assert wave == "pwl(0n {vddl*(column_bit0)})"
+    wave = benches.pin_wave(["target_bit0", "target_bit0"], both_limits=False)
+    assert wave == "pwl(0n {vddl*(target_bit0)})"
 
 
 # PATTERN
@@ -82,9 +82,9 @@ def test_cellfail_column_bits_rebuild_the_column():
     for column in range(16):
         bits = []
         for i in range(4):
-            line = next(line for line in parameters if line.startswith(f".param column_bit{i} "))
+            line = next(line for line in parameters if line.startswith(f".param target_bit{i} "))
             expression = line.split("=", 1)[1].strip()[1:-1].replace("floor", "__import__('math').floor")
-            bits.append(eval(expression, {"column": column}))
+            bits.append(eval(expression, {"target": column}))
         assert sum(bit << i for i, bit in enumerate(bits)) == column
 
 
