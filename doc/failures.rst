@@ -12,3 +12,53 @@ Boost close to its limit at ff_hot and 0.55 V
 ---------------------------------------------
 
 The boost bench gives -54.3 mV at ff_hot with VDD at 0.55 V, 4 mV inside the -50 mV limit, in the first sign-off run with the enlarged segments. The bcs MIM corner removes 10 % of each segment, which accounts for part of the loss. The rest is not analysed yet. The row is still met, and stays on the list of corner work.
+
+First bitcell flipped on a read at sf_cold
+------------------------------------------
+
+The first cell (access PMOS 0.3 um, pull-down 0.4 um) lifted its node holding 0 to about two thirds of VDD on a read at sf, 0 C, with the wordline boosted. One transient a sizing, with bitlines of 20 fF left floating, showed that the pull-down sets the disturb and the write at fs_hot sets its limit. A 0.6 um pull-down peaked at 249 mV with the wordline at -100 mV, 0.8 um at 148 mV and 1.0 um at 94 mV, while the write at fs_hot with the wordline at -50 mV failed from 0.9 um up. We took a 0.15 um access device and a 0.8 um pull-down, which writes in about 3 ns at -66 mV. The smaller access device lightened the wordlines, so the booster's segments went from 3.4 to 2.9 um square to keep code 10 near -0.15 VDD (-84.5 mV at tt and 0.55 V).
+
+Replica detector as a skewed inverter
+-------------------------------------
+
+A skewed inverter on the replica bitline tripped at 0.33 to 0.36 V even with a stack of three narrow NMOS under a 4 um PMOS, just above the 0.31 to 0.35 V floor that a bitline read through a PMOS access device reaches at ss_cold. Its gate load also slowed the replica bitline below a real one, so DONE came 30 to 50 ns late at tt and never at ss_cold. The detector became an NMOS pair that compares the replica bitline with its idle twin, powered only while the dummy wordline is low, with a latch cleared by precharge that holds DONE.
+
+Replica detector drew current in standby
+----------------------------------------
+
+The first standby run gave 3.6 nA a bit at tt, where the cells alone leak 0.05 nA. Splitting VDD by block put 900 nA in the replica column. With the comparator's tail off, its reset device held the output low, and the input pair, whose gates sit at the precharged bitlines, carried current from the diode-connected mirror through the output into the reset device. A PMOS header now cuts the mirror from VDD while the comparator is off, and the macro idles at 0.047 nA a bit at tt.
+
+Sense amplifier and common gates slow at ss_cold
+------------------------------------------------
+
+At ss, 0 C and 0.55 V the StrongARM decided 11 to 12 ns after SAE with 100 mV at its input, against about 6 ns in the budget, because the minimum-length PMOS barely conducts there and the latch regenerates weakly. Narrower cross-coupled NMOS gained little. The common NOR gate took 3.5 ns to drive SAE, so SAE got its own gate with wide series PMOS, and the output latch gathers the eight results in one stage. The decision time at ss_cold is still over its budget and is a corner item.
+
+Output stacks against the leakage rule
+--------------------------------------
+
+The NMOS that pulls a sense result low is off in standby, so the leakage rule held it at L = 0.13 um, which was slow at ss_cold. A foot device gated by SAE under both output stacks puts two off devices in series in standby, so the stack devices could take L = 0.3 um.
+
+Strobe flops glitched the controls
+----------------------------------
+
+With rising-edge flops holding RD and WR, the term that gates the access with CLK still saw the last cycle's access while CLK rose, which would pulse FIRE and WLE at the start of an idle cycle after an access. The strobes are now held by latches that are open while CLK is low, so they are settled before CLK gates them. This was found by analysis, and the flop version was not simulated.
+
+Synthesis folded the release order away
+---------------------------------------
+
+Yosys folded PRE into the inverse of the access term and OPEN into the inverse of CLK, which loses the order in which precharge and the input latches follow the released controls. The release gate sits in its own module, mapped alone and flattened after mapping. Yosys's read_slang also folded the strobe latch's reset into its enable, so the RTL is read with read_verilog -sv. Yosys's write_spice first wrote zero-volt sources on aliased port nets, which a flatten and opt_clean -purge removed.
+
+Random bench parameters drawn at every use
+------------------------------------------
+
+The cell-failure bench first drew its column with a random parameter and derived the column pins, the data and the presets from it. ngspice evaluates a random parameter again at every use, so the pins named column 8 while the checks looked at another. The column is now the level of one bench source, and the pins, data and checks follow that node.
+
+Pattern bench time
+------------------
+
+At the sign-off tolerance (reltol 1e-4) a macro cycle takes about 35 s of CPU at tt, so the 128 accesses would take about 76 minutes. With reltol at 1e-3 alone the time step collapsed at a clock edge after eight cycles. The pattern deck now sets reltol 1e-3, vntol 10 uV and abstol 10 pA, which took 15 s a cycle on the first ten cycles.
+
+Wordline and replica paths over budget at ss_cold
+-------------------------------------------------
+
+In the replica bench of the row decoder, WLE_N to the dummy row near ground took 17.1 ns at ss_cold against 6 ns, and FIRE to DONE 21.7 ns against 10 ns. About 9.7 ns is the row driver, all at L = 0.13 um under the leakage rule for devices on VBOOST, and about 7.3 ns is the WLE buffer driving 17 NAND3 gates. At ss_cold the replica bitline is only 75 mV above its floor when the comparator trips. These are not mended yet and belong to the corner work; the read access row at ss_cold shows what they cost.

@@ -50,7 +50,8 @@ class Bench:
     clock_cycles: int = None  # the clock stops low after this many cycles; None runs it to the end
     extra_cycles: float = 1
     array: str = "../spice/array.sp"
-    parameters: list = field(default_factory=list)
+    parameters: list = field(default_factory=list)  # deck lines ahead of the pins
+    pin_sources: dict = field(default_factory=dict)  # pin -> a source that replaces its wave
     options: str = ""
 
     @property
@@ -126,9 +127,14 @@ def deck(bench):
             rise = cycle * PERIOD_NS + half - EDGE_NS / 2
             edges += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1), (rise + half + EDGE_NS, 0)]
         lines += ["vclk clk_source 0 " + pwl([(0, "0")] + [(time, level_value(level)) for time, level in edges])]
-    release = bench.vddl_start_ns + 60 if bench.vddl_start_ns else 40
+    # Reset is released while CLK is high after the first edge, so the pins' values ahead of the first access's
+    # window can't start an access at that edge.
+    release = bench.vddl_start_ns + 60 if bench.vddl_start_ns else PERIOD_NS * 0.75
     lines += [f"vrst rst_source 0 pwl(0 0 {release:g}n 0 {release + EDGE_NS:g}n {{vddl}})"]
     for pin in PINS:
+        if pin in bench.pin_sources:
+            lines += [bench.pin_sources[pin]]
+            continue
         levels = [access.pins()[pin] for access in bench.accesses]
         lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits)}"]
     for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]:
@@ -148,7 +154,8 @@ def deck(bench):
     if bench.options:
         lines += ["", f".option {bench.options}"]
     lines += ["", f".tran 1n {bench.stop_ns:g}n 0 2n"]
-    lines += [".save " + " ".join(["v(clk)", "v(dout)"] + bench.saves)]
+    if bench.saves is not None:
+        lines += [".save " + " ".join(["v(clk)", "v(dout)"] + bench.saves)]
     lines += bench.measures
     lines += [".end", ""]
     return "\n".join(lines)
@@ -196,9 +203,10 @@ def pattern():
         for row, column in pattern_addresses():
             accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    # A looser relative tolerance halves the CPU time of the 130 cycles and gave the same DOUT and cell
-    # levels as the sign-off tolerance on the smoke bench.
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=1e-3")
+    # Looser tolerances halve the CPU time of the 130 cycles. With reltol alone at 1e-3 the step collapsed at a
+    # clock edge after eight cycles; the looser vntol and abstol ran through.
+    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses),
+                 options="reltol=1e-3 vntol=1e-5 abstol=1e-11")
 
 
 def smoke():
@@ -302,32 +310,38 @@ def powerup():
 
 
 def cellfail():
-    """One row with mismatch: a write of the column and data that the seed picks, the other 15 cells half-selected,
-    then a read of the row, then a check of all 16 cells. The wordline pulse of the write is the one that DONE makes."""
-    parameters = [".param target = {floor(aunif(0.5, 0.5) * 16)}", ".param data = {floor(aunif(0.5, 0.5) * 2)}"]
-    parameters += [f".param target_bit{i} = {{floor(target / {2 ** i}) - 2 * floor(target / {2 ** (i + 1)})}}" for i in range(4)]
-    parameters += [f".param chosen{c} = {{1 - abs(sgn(target - {c}))}}" for c in range(COLUMNS)]
+    """One row with mismatch: a write of the column that the seed picks, the other 15 cells half-selected, then a
+    read of the row, then a check of all 16 cells. The wordline pulse of the write is the one that DONE makes."""
+    # ngspice draws a random parameter again at each use, so the seed's column is drawn once, as the level of a
+    # bench source, and the column pins and data follow that node. The row holds the alternating pattern and the
+    # written data is the opposite of the chosen cell's, so the direction of the write follows the column too.
     stored = [column % 2 for column in range(COLUMNS)]
-    accesses = [Access("write", 0, "target", "data"), Access("read", 0, "target", expect=None)]
+    bit = "(floor(v(pick) / {weight}) - 2 * floor(v(pick) / {double}))"
+    written = "(1 - (v(pick) - 2 * floor(v(pick) / 2)))"
+    pins = {f"COL{i}": f"bcol{i} col{i}_source 0 v={{vddl}} * " + bit.format(weight=2 ** i, double=2 ** (i + 1))
+            for i in range(4)}
+    pins["DIN"] = f"bdin din_source 0 v={{vddl}} * {written}"
+    parameters = ["* CHOSEN COLUMN", "vpick pick 0 {floor(aunif(8, 8))}", "rpick pick 0 1meg"]
+    accesses = [Access("write", 0, 0, 0), Access("read", 0, 0)]
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, array="cellfail_array.sp",
-                  parameters=parameters, extra_cycles=0.2)
-    # The written cell starts opposite to its data, every other cell holds the alternating row.
-    for column in range(COLUMNS):
-        bit = f"chosen{column} * (1 - data) + (1 - chosen{column}) * {stored[column]}"
-        bench.parameters.append(f".param preset{column} = {{{bit}}}")
-    lines = []
-    for column in range(COLUMNS):
-        q, qb = cell_node(0, column, "q"), cell_node(0, column, "qb")
-        lines += [f".ic {q}={{vdd*preset{column}}} {qb}={{vdd*(1-preset{column})}}"]
+                  parameters=parameters, pin_sources=pins, extra_cycles=0.2)
+
     write_edge, read_edge, end = rising_ns(0), rising_ns(1), bench.stop_ns - 2
     wordline = "v(xdut.wl0)"
     q_of = [cell_node(0, column, "q") for column in range(COLUMNS)]
     qb_of = [cell_node(0, column, "qb") for column in range(COLUMNS)]
-    split = pick([f"({q} - {qb})" for q, qb in zip(q_of, qb_of)])
+    lines = [f".ic {q}={{vdd*{bit}}} {qb}={{vdd*{1 - bit}}}" for q, qb, bit in zip(q_of, qb_of, stored)]
+    chosen = "u(0.5 - abs(v(pick) - {column}))"
+    terms = [f"{chosen.format(column=column)} * ({q} - {qb})" for column, (q, qb) in enumerate(zip(q_of, qb_of))]
+    # The written cell's split, signed so that it rises through zero as the cell flips, as a probe of the bench.
+    lines += ["bwritten_split written_split 0 v=(2 * " + written + " - 1) * ("]
+    lines += ["+ " + term + (" +" if index < len(terms) - 1 else ")") for index, term in enumerate(terms)]
     measures = [
+        ".meas tran column find v(pick) at=1n",
+        ".meas tran written param='1 - (column - 2 * floor(column / 2))'",
         f".meas tran wordline_fall when {wordline}='vdd/2' fall=1 td={write_edge:g}n",
         f".meas tran wordline_rise when {wordline}='vdd/2' rise=1 td={write_edge:g}n",
-        f".meas tran flip when par('(2*data - 1) * ({split})')=0 rise=1 td={write_edge:g}n",
+        f".meas tran flip when v(written_split)=0 rise=1 td={write_edge:g}n",
         ".meas tran flip_ns param='(flip - wordline_fall) * 1e9'",
         ".meas tran pulse_ns param='(wordline_rise - wordline_fall) * 1e9'",
         ".meas tran pulse_over_flip param='pulse_ns / flip_ns'",
@@ -335,22 +349,25 @@ def cellfail():
     failures, peaks = [], []
     for column in range(COLUMNS):
         q, qb = q_of[column], qb_of[column]
-        expected = f"(chosen{column} * data + (1 - chosen{column}) * {stored[column]})"
+        picked = f"(abs(column - {column}) < 0.5)"
+        expected = f"({picked} ? written : {stored[column]})"
         measures += [f".meas tran final{column} find par('{q} - {qb}') at={end:g}n"]
         measures += [f".meas tran fail{column} param='(final{column} > 0) == {expected} ? 0 : 1'"]
         measures += [f".meas tran low{column} max par('min({q}, {qb})') from={read_edge:g}n to={end:g}n"]
-        measures += [f".meas tran half{column} max par('(1 - chosen{column}) * min({q}, {qb})') from={write_edge:g}n to={read_edge:g}n"]
+        measures += [f".meas tran half{column} max par('(1 - {chosen.format(column=column)}) * min({q}, {qb})') "
+                     f"from={write_edge:g}n to={read_edge:g}n"]
         failures.append(f"fail{column}")
         peaks += [f"low{column}", f"half{column}"]
     measures += [f".meas tran dout_read find v(dout) at={end:g}n"]
-    measures += [".meas tran read_miss param='(dout_read > vddl/2) == data ? 0 : 1'"]
+    measures += [".meas tran read_miss param='(dout_read > vddl/2) == written ? 0 : 1'"]
     measures += [f".meas tran failures param='{' + '.join(failures)} + read_miss'"]
     peak = peaks[0]
     for other in peaks[1:]:
         peak = f"max({peak}, {other})"
     measures += [f".meas tran disturb_peak_mv param='{peak} * 1000'"]
     bench.measures = lines + measures
-    bench.saves = [wordline, "v(xdut.done)", "v(xdut.vboost)"] + q_of + qb_of
+    # Every node is saved, because the measures' par() expressions need their own vectors.
+    bench.saves = None
     return bench
 
 

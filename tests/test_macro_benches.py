@@ -77,15 +77,21 @@ def test_each_read_expects_the_last_data_written_there():
             assert access.expect == stored[access.row, access.column]
 
 
-def test_cellfail_column_bits_rebuild_the_column():
-    parameters = benches.cellfail().parameters
+def test_cellfail_column_pins_rebuild_the_column():
+    sources = benches.cellfail().pin_sources
     for column in range(16):
         bits = []
         for i in range(4):
-            line = next(line for line in parameters if line.startswith(f".param target_bit{i} "))
-            expression = line.split("=", 1)[1].strip()[1:-1].replace("floor", "__import__('math').floor")
-            bits.append(eval(expression, {"target": column}))
+            expression = sources[f"COL{i}"].split("* ", 1)[1].replace("v(pick)", str(column))
+            bits.append(eval(expression.replace("floor", "__import__('math').floor")))
         assert sum(bit << i for i, bit in enumerate(bits)) == column
+
+
+def test_cellfail_writes_the_opposite_of_the_stored_bit():
+    source = benches.cellfail().pin_sources["DIN"]
+    for column in range(16):
+        expression = source.split("* ", 1)[1].replace("v(pick)", str(column)).replace("floor", "__import__('math').floor")
+        assert eval(expression) == 1 - column % 2
 
 
 # MEASUREMENTS IN NGSPICE

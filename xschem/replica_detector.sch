@@ -7,7 +7,7 @@ E {}
 T {ENABLE: DWL swings below ground with the boost but reaches gates only here, so nothing in the detector leaks into VBOOST} -400 -400 0 0 0.2 0.2 {}
 T {ENABLE: the comparator draws current only while DWL is low, so it costs nothing in standby} -400 -380 0 0 0.2 0.2 {}
 T {COMPARE: NMOS pair at minimum length with the RBL device four times wider, so the output rises 120 to 175 mV below the precharge level, clear of the floor of a PMOS-access bitline} -400 -360 0 0 0.2 0.2 {}
-T {RESET: MNR holds the comparator output low while the pair is off, so a floating mirror cannot raise DONE} -400 -340 0 0 0.2 0.2 {}
+T {RESET: MNR holds the comparator output low while the pair is off, so a floating mirror cannot raise DONE, and the header MPH cuts the mirror from VDD then, because MN1 and MN2 would otherwise carry a static current from the mirror into MNR} -400 -340 0 0 0.2 0.2 {}
 T {LATCH: NAND pair set by the comparator and cleared by PRE_N, so DONE stays up after the wordline is released until precharge restores RBL} -400 -320 0 0 0.2 0.2 {}
 T {LATCH: L = 0.3 um NMOS for speed at ss_cold, widths sized for the 2/0.3 um input pair of the DONE level shifter} -400 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -46,12 +46,12 @@ C {lab_pin.sym} 580 0 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 620 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 720 -30 0 1 {name=l29 lab=HEAD}
 C {lab_pin.sym} 680 0 0 0 {name=l30 lab=MIRROR}
 C {lab_pin.sym} 720 30 0 1 {name=l31 lab=MIRROR}
 C {lab_pin.sym} 720 0 0 1 {name=l32 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=HEAD}
 C {lab_pin.sym} 780 0 0 0 {name=l34 lab=MIRROR}
 C {lab_pin.sym} 820 30 0 1 {name=l35 lab=OUT}
 C {lab_pin.sym} 820 0 0 1 {name=l36 lab=VDD}
@@ -110,6 +110,11 @@ C {lab_pin.sym} 1920 -30 0 1 {name=l77 lab=XB}
 C {lab_pin.sym} 1880 0 0 0 {name=l78 lab=PRE_N}
 C {lab_pin.sym} 1920 30 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1920 0 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 250 0 0 {name=MPH l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 220 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 680 250 0 0 {name=l91 lab=EN_N}
+C {lab_pin.sym} 720 280 0 1 {name=l92 lab=HEAD}
+C {lab_pin.sym} 720 250 0 1 {name=l93 lab=VDD}
 C {iopin.sym} -500 -300 0 0 {name=p0 lab=RBL}
 C {iopin.sym} -500 -280 0 0 {name=p1 lab=RBLB}
 C {iopin.sym} -500 -260 0 0 {name=p2 lab=DWL}
