@@ -72,3 +72,68 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - minor
      - The datasheet gives the safe codes against VDD from the model. cellfail runs once outside CI at sf, 0.75 V with code 11 and at fs_hot with code 00.
      - the crossing record and the model's failure rates against code (to come)
+   * - R13
+     - The cell bench set its own write pulse, so a cell that needs 25 ns to flip at fs_hot passed there and would be lost in the macro, whose DONE ends the write sooner.
+     - serious
+     - The cell-failure bench runs the real macro with one row of cells, so its wordline is released by DONE from the real replica column, detector, level shifter and sequencer, all with mismatch. Each sample prints the written cell's flip time and the DONE pulse of the same run.
+     - cell_failures at sf_cold and fs_hot, and write_pulse_margin, a row of our own
+   * - R14
+     - The input latches could reopen while SAE was still on, so a column address moved during CLK high could reach another sense amplifier and change DOUT.
+     - serious
+     - The input latches open only while CLK is low and after precharge has restarted, which the sequencer raises only once SAE, WE, WLE and FIRE are released. The output latch is set or reset by whichever sense amplifier fires and holds while none does.
+     - the pattern and read benches move every input right after the rising edge and check DOUT just before the next one
+   * - R15
+     - A user launching the address from flops on the same CLK changes it a few tenths of a ns after the edge, before the latches close.
+     - serious
+     - The pin data passes a deliberate delay ahead of each input latch, so the latch's hold is negative at every corner (-7.5 ns at ss_cold). Setup and hold are stated with the pins.
+     - the pattern and read benches drive every input from 20 ns before the edge to 0.3 ns after it, with the opposite values outside
+   * - R16
+     - No run checked the array layout or put its extraction into the rows.
+     - serious
+     - signoff/array.toml of kind analog holds the drawn core to DRC, LVS and extraction, and the macro's pattern and read benches take the extracted core.
+     - the drawn core and its configuration (to come)
+   * - R17, R22, R23
+     - Code 10 sat 4 mV inside -50 mV at ff_hot and 0.55 V, and leakage into VBOOST, the selected predrivers' included, drooped the boost.
+     - serious
+     - Cut the leak into VBOOST and hold code 10 at -0.15 VDD with 15 mV from either limit up to SAE. The segments now give -84.5 mV at tt and 0.55 V; the leak paths are not cut yet.
+     - boost_level and boost_hold at every corner and supply (corner work to come)
+   * - R18
+     - Code 00 releases the clamp, so the selected row floats above ground.
+     - serious
+     - Keep the clamp on for code 00.
+     - a row of our own holding code 00 within 10 mV of ground (to come)
+   * - R19
+     - The dummy-row detector trips at 0.31 V, not near ground.
+     - minor
+     - Size it to trip low or correct its comment.
+     - row_at_fire_mv under 30 mV at every corner (4.9 mV at tt; the row is to come)
+   * - R20
+     - The bitcell's longer pull-up was not weaker at ss, against its comment.
+     - serious
+     - The pull-up is now minimum size, and its note says why the write is set by the pull-down and access widths.
+     - cell_failures at fs_hot, and the crossing run at fs cold (to come)
+   * - R21
+     - Decks named the kit's install path and the tt models.
+     - minor
+     - No deck carries model or kit lines; hand runs go through signoff sim.
+     - reading the decks
+   * - R24
+     - Drawn bitlines heavier than estimated would lose the replica's tracking.
+     - serious
+     - The drawn core holds the dummy row and the replica column beside the array.
+     - the drawn core (to come)
+   * - R25
+     - The cell bench's cost was set before its circuit grew.
+     - serious
+     - Each sample writes one column and reads the row once. One sample takes 45 to 50 s of CPU.
+     - the run times in the README
+   * - R26
+     - The write-pulse budget compared figures from runs that never meet.
+     - serious
+     - Each cell-failure sample prints the flip time and the DONE pulse of the same run.
+     - write_pulse_margin at sf_cold and fs_hot (one sample at fs_hot gives 1.6, under the 2 asked), and a 30-sample run at ff_hot (to come)
+   * - R27
+     - The first bitcell all but flipped on a read at sf_cold with the boosted wordline.
+     - fatal
+     - The cell was resized from its read at sf_cold with the wordline at -100 mV: access 0.15 um, pull-down 0.8 um, pull-up 0.15 um. The cell-failure bench prints the read-disturb peak as its analog margin.
+     - cell_failures at sf_cold and fs_hot, disturb_peak_mv

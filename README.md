@@ -57,6 +57,8 @@ Every figure below comes from the schematic with estimated wire loads. The runs 
 | bitline differential at SAE, 0.55 V | bitline_differential | tt | 176 mV | at least 100 mV |
 | wordline at SAE, 0.55 and 0.75 V | boost_hold | tt | -78.9 and -105.1 mV | -150 to -50 mV |
 | SAE after the replica trips, 0.55 and 0.75 V | sense_after_replica | tt | 2.1 and 0.84 ns | at least 0 |
+| active power, both rails, 16 accesses at 0.6 V | active_power | tt | 3.77 uW | 5 uW |
+| power-up in both rail orders, RD with WR, code 00 reads | powerup_errors (own) | tt | 0 errors | 0 |
 | standby leakage a bit, clock stopped | standby_leakage | tt / ff_hot | 0.047 / 4.18 nA | 3 nA (binding at ff_hot) |
 | logic-rail standby current | printed beside it | ff_hot | 142 nA | none |
 | written cell's flip time and DONE pulse, one sample | write_pulse_margin | sf_cold | 4.0 and 13.1 ns | pulse at least twice the flip |
