@@ -338,7 +338,8 @@ def cellfail():
     lines += ["+ " + term + (" +" if index < len(terms) - 1 else ")") for index, term in enumerate(terms)]
     measures = [
         ".meas tran column find v(pick) at=1n",
-        ".meas tran written param='1 - (column - 2 * floor(column / 2))'",
+        # A compare, since the parity's arithmetic leaves a residue of 1e-16 that an equality would see.
+        ".meas tran written param='(column - 2 * floor(column / 2)) < 0.5 ? 1 : 0'",
         f".meas tran wordline_fall when {wordline}='vdd/2' fall=1 td={write_edge:g}n",
         f".meas tran wordline_rise when {wordline}='vdd/2' rise=1 td={write_edge:g}n",
         f".meas tran flip when v(written_split)=0 rise=1 td={write_edge:g}n",

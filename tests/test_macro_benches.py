@@ -139,3 +139,11 @@ def test_dout_check_fails_without_dout(tmp_path):
     deck.write_text("\n".join(lines + benches.dout_checks(accesses) + [".end", ""]))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
     assert "errors" not in dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)) or result.returncode != 0
+
+
+@pytest.mark.parametrize("column, written", [(3, 0), (4, 1), (15, 0), (0, 1)])
+def test_cellfail_written_data_is_exact(tmp_path, column, written):
+    lines = [line for line in benches.cellfail().measures if " column " in line or " written " in line]
+    figures = run_ngspice(tmp_path, [f"vpick pick 0 {column}", "rpick pick 0 1k", ".tran 1n 10n"] + lines)
+    assert figures["column"] == column
+    assert figures["written"] == written
