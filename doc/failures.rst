@@ -56,9 +56,4 @@ The cell-failure bench first drew its column with a random parameter and derived
 Pattern bench time
 ------------------
 
-At the sign-off tolerance (reltol 1e-4) a macro cycle takes about 35 s of CPU at tt, so the 128 accesses would take about 76 minutes. With reltol at 1e-3 alone the time step collapsed at a clock edge after eight cycles. The pattern deck now sets reltol 1e-3, vntol 10 uV and abstol 10 pA, which took 15 s a cycle on the first ten cycles.
-
-Wordline and replica paths over budget at ss_cold
--------------------------------------------------
-
-In the replica bench of the row decoder, WLE_N to the dummy row near ground took 17.1 ns at ss_cold against 6 ns, and FIRE to DONE 21.7 ns against 10 ns. About 9.7 ns is the row driver, all at L = 0.13 um under the leakage rule for devices on VBOOST, and about 7.3 ns is the WLE buffer driving 17 NAND3 gates. At ss_cold the replica bitline is only 75 mV above its floor when the comparator trips. These are not mended yet and belong to the corner work; the read access row at ss_cold shows what they cost.
+At the sign-off tolerance (reltol 1e-4) a macro cycle takes about 35 s of CPU at tt, so the 128 accesses would take about 76 minutes. With reltol at 1e-3 the time step collapsed at a clock edge after eight cycles. Loosening vntol to 10 uV and abstol to 10 pA as well ran ten cycles at 15 s a cycle, but in the first whole sign-off run the step collapsed at every corner, at tt within 300 ns. The pattern deck now sets reltol 5e-4, which ran ten cycles at 19 s a cycle.

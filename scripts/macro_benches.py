@@ -203,10 +203,9 @@ def pattern():
         for row, column in pattern_addresses():
             accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    # Looser tolerances halve the CPU time of the 130 cycles. With reltol alone at 1e-3 the step collapsed at a
-    # clock edge after eight cycles; the looser vntol and abstol ran through.
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses),
-                 options="reltol=1e-3 vntol=1e-5 abstol=1e-11")
+    # A looser relative tolerance brings the 130 cycles under an hour. At 1e-3 the time step collapsed at
+    # a clock edge at every corner, with or without looser vntol and abstol.
+    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=5e-4")
 
 
 def smoke():

@@ -45,26 +45,31 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. The runs are `signoff sim signoff/sonboost.toml BENCH --corner tt`, one corner at a time. The figures at every corner come from `make test` (`signoff run signoff/sonboost.toml`), whose report lands in build/signoff/sonboost/report.json, and every row it misses stands in signoff/pending with its best figure.
+Every figure below comes from the schematic with estimated wire loads. Two kinds of run made them:
 
-| Figure | Row | Corner | Value | Limit |
-|---|---|---|---|---|
-| boost level, code 10, 0.55 V | boost_level | tt | -84.5 mV | -150 to -50 mV |
-| boost level, code 10, 0.75 V | boost_level | tt | -108.5 mV | -150 to -50 mV |
-| smallest code step, 0.55 V | boost_monotonic | tt | 43.9 mV | at least 1 mV |
-| selected row at FIRE, 0.55 V | own aim | tt | 4.9 mV | under 30 mV |
-| read access, VDDL 1.08 and 1.32 V | read_access | tt | 20.4 and 19.8 ns | 60 ns (binding at ss_cold) |
-| bitline differential at SAE, 0.55 V | bitline_differential | tt | 176 mV | at least 100 mV |
-| wordline at SAE, 0.55 and 0.75 V | boost_hold | tt | -78.9 and -105.1 mV | -150 to -50 mV |
-| SAE after the replica trips, 0.55 and 0.75 V | sense_after_replica | tt | 2.1 and 0.84 ns | at least 0 |
-| active power, both rails, 16 accesses at 0.6 V | active_power | tt | 3.77 uW | 5 uW |
-| power-up in both rail orders, RD with WR, code 00 reads | powerup_errors (own) | tt | 0 errors | 0 |
-| standby leakage a bit, clock stopped | standby_leakage | tt / ff_hot | 0.047 / 4.18 nA | 3 nA (binding at ff_hot) |
-| logic-rail standby current | printed beside it | ff_hot | 142 nA | none |
-| written cell's flip time and DONE pulse, one sample | write_pulse_margin | sf_cold | 4.0 and 13.1 ns | pulse at least twice the flip |
-| the same | write_pulse_margin | fs_hot | 7.9 and 12.5 ns | pulse at least twice the flip |
+- single benches at tt, `signoff sim signoff/sonboost.toml BENCH --corner tt`;
+- a whole `signoff run signoff/sonboost.toml` on a clean clone of commit c6067ec, stopped after its boost, read and cell-failure benches had run at every corner (called "the clone run" below). Its cell-failure deck still compared the written bit with a residue of 1e-16, so its failure counts below were taken from the cell states that the run printed.
 
-The standby figure at ff_hot misses its limit and the write pulse at fs_hot misses our own margin. Both are in signoff/pending and belong to the corner work.
+| Figure | Row | Worst corner | Value | Limit | Run |
+|---|---|---|---|---|---|
+| boost level, code 10 | boost_level | ff_hot, 0.55 V | -43.6 mV (missed; tt -84.5 mV, deepest -124.3 mV at ss_cold, 0.75 V) | -150 to -50 mV | clone run |
+| boost sigma, 30 samples | boost_sigma | tt | 0.97 mV | 15 mV | clone run |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 35.8 mV | at least 1 mV | clone run |
+| selected row at FIRE | own aim | sf_cold, 0.55 V | 13.4 mV | under 30 mV | clone run |
+| read access | read_access | ss_cold, 0.55 V | not measured: the read of a 0 after a 1 leaves DOUT high (tt 20.0 ns, sf_cold 21.9 ns) | 60 ns | clone run |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 149.9 mV | at least 100 mV | clone run |
+| wordline at SAE | boost_hold | ff_hot, 0.55 V and ss_cold, 0.75 V | -66.9 and -116.0 mV | -150 to -50 mV | clone run |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.60 ns | at least 0 | clone run |
+| cell failures, 200 samples | cell_failures | sf_cold | 0, read-disturb peak at most 44 mV | 0 | clone run |
+| cell failures | cell_failures | fs_hot | a failed write in the first sample | 0 | clone run |
+| DONE pulse over flip time | write_pulse_margin (own) | sf_cold / fs_hot | 2.24 / 1.42 | at least 2 | clone run |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt | 10.0 mV | 15 mV | offset bench at tt, first cut of the column path |
+| active power, 16 accesses at 0.6 V | active_power | tt | 3.77 uW | 5 uW | workload at tt |
+| standby leakage a bit, clock stopped | standby_leakage | ff_hot | 4.18 nA (missed; tt 0.047 nA) | 3 nA | standby at ff_hot and tt |
+| logic-rail standby current | printed beside it | ff_hot | 142 nA | none | standby at ff_hot |
+| power-up, RD with WR, code 00 reads | powerup_errors (own) | tt | 0 errors | 0 | powerup at tt |
+
+The missed rows stand in signoff/pending with these figures, and belong to the corner work. The pattern bench ran into a collapsed time step at every corner in the clone run, with the tolerances it had then (Design failures, section Pattern bench time).
 
 ## Run times
 
@@ -72,7 +77,7 @@ On this 8-core machine, with one ngspice thread a run:
 
 | Bench | CPU a run at tt |
 |---|---|
-| pattern, 130 cycles | about 15 s a cycle on its first ten cycles |
+| pattern, 130 cycles | about 19 s a cycle on its first ten cycles at reltol 5e-4, about 42 minutes in all |
 | read, three reads | about 4 minutes |
 | cellfail, one sample | 45 to 50 s |
 | boost, four codes | under a minute |
