@@ -56,4 +56,4 @@ The cell-failure bench first drew its column with a random parameter and derived
 Pattern bench time
 ------------------
 
-At the sign-off tolerance (reltol 1e-4) a macro cycle takes about 35 s of CPU at tt, so the 128 accesses would take about 76 minutes. With reltol at 1e-3 the time step collapsed at a clock edge after eight cycles. Loosening vntol to 10 uV and abstol to 10 pA as well ran ten cycles at 15 s a cycle, but in the first whole sign-off run the step collapsed at every corner, at tt within 300 ns. The pattern deck now sets reltol 5e-4, which ran ten cycles at 19 s a cycle.
+At the sign-off tolerance (reltol 1e-4) a macro cycle takes about 35 s of CPU at tt, so the 128 accesses would take about 76 minutes. With reltol at 1e-3 the time step collapsed at a clock edge after eight cycles. Loosening vntol to 10 uV and abstol to 10 pA as well ran ten cycles at 15 s a cycle, but in the first whole sign-off run the step collapsed at every corner, at tt within 300 ns. The pattern deck now sets reltol 5e-4, which ran ten cycles at 19 s a cycle, but a whole run at tt stopped the same way at 14.3 us, again at node clk. Every collapse so far came shortly after an edge of the clock or the pins, whose nodes see the ideal sources through 1 kohm and a few fF of gate load. This is not mended, so the pattern rows have no figure yet.

@@ -69,7 +69,7 @@ Every figure below comes from the schematic with estimated wire loads. Two kinds
 | logic-rail standby current | printed beside it | ff_hot | 142 nA | none | standby at ff_hot |
 | power-up, RD with WR, code 00 reads | powerup_errors (own) | tt | 0 errors | 0 | powerup at tt |
 
-The missed rows stand in signoff/pending with these figures, and belong to the corner work. The pattern bench ran into a collapsed time step at every corner in the clone run, with the tolerances it had then (Design failures, section Pattern bench time).
+The missed rows stand in signoff/pending with these figures, and belong to the corner work. The pattern bench has no figure yet. Its transient stopped on a collapsed time step at every corner in the clone run, and at 14.3 us at tt with the tolerance it has now (Design failures, section Pattern bench time), so pattern_typical and pattern_corners stand in signoff/pending. The read, power-up and workload benches read every word right at tt.
 
 ## Run times
 
@@ -77,7 +77,7 @@ On this 8-core machine, with one ngspice thread a run:
 
 | Bench | CPU a run at tt |
 |---|---|
-| pattern, 130 cycles | about 19 s a cycle on its first ten cycles at reltol 5e-4, about 42 minutes in all |
+| pattern, 130 cycles | about 19 s a cycle on its first ten cycles at reltol 5e-4; the whole run has not finished yet |
 | read, three reads | about 4 minutes |
 | cellfail, one sample | 45 to 50 s |
 | boost, four codes | under a minute |
@@ -92,7 +92,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds the netlists and the sequencer, writes the macro benches and runs the 128-access pattern at typical |
+| `make` | the main job: builds the netlists and the sequencer, writes the macro benches and runs the 128-access pattern at typical (it has not finished yet, see Results) |
 | `make test` | builds everything from source, runs the unit tests and `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what these need and calls `make test`.
