@@ -26,14 +26,11 @@ class Access:
     expect: int = None  # the DOUT that a read must give
 
     def pins(self):
-        """Each pin's level, 0 or 1, or an expression of deck parameters where the column or data is one."""
+        """Each pin's level, 0 or 1, or an expression of deck parameters where the data is one."""
         levels = {"RD": int(self.operation in ("read", "both")), "WR": int(self.operation in ("write", "both"))}
         levels["DIN"] = self.data
         levels |= {f"ROW{i}": self.row >> i & 1 for i in range(4)}
-        if isinstance(self.column, str):
-            levels |= {f"COL{i}": f"{self.column}_bit{i}" for i in range(4)}
-        else:
-            levels |= {f"COL{i}": self.column >> i & 1 for i in range(4)}
+        levels |= {f"COL{i}": self.column >> i & 1 for i in range(4)}
         levels |= {"BOOST0": self.code & 1, "BOOST1": self.code >> 1 & 1}
         return levels
 
@@ -97,10 +94,6 @@ def pin_wave(levels, both_limits):
 def cell_node(row, column, node):
     return f"v(xdut.xarray.xr{row}.xc{column}.{node})"
 
-
-def pick(values):
-    """The sum that picks, from one value a column, the one of the column that the seed chose."""
-    return " + ".join(f"chosen{column}*{value}" for column, value in enumerate(values))
 
 
 def deck(bench):
