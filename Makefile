@@ -23,6 +23,10 @@ sequencer: build/sequencer/sequencer.spice
 build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synthesize_sequencer.py
 	python3 scripts/synthesize_sequencer.py
 
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
 # The macro decks are committed; this writes them again from their generator.
 benches: $(MACRO_BENCHES:%=benches/%.sp)
 
