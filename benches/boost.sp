@@ -44,17 +44,36 @@ xcode01 wle_n fire_n vdd 0 wl01 vb01 vdd 0 slice
 xcode10 wle_n fire_n 0 vdd wl10 vb10 vdd 0 slice
 xcode11 wle_n fire_n vdd vdd wl11 vb11 vdd 0 slice
 
-.tran 0.1n 180n
-.meas tran wl00 avg v(wl00) from=80n to=90n
-.meas tran wl01 avg v(wl01) from=80n to=90n
-.meas tran wl10 avg v(wl10) from=80n to=90n
-.meas tran wl11 avg v(wl11) from=80n to=90n
-.meas tran level_mv param='wl10*1000'
-.meas tran min_step_mv param='min(min(wl00-wl01, wl01-wl10), wl10-wl11)*1000'
+* MEASURING TIME
+* The read bench showed FIRE to DONE up to about 22 ns at sf_cold and 30 to 40 ns at ss_cold,
+* so every level is taken 40 ns after FIRE. Delay lines give copies of code 10's FIRE 10 ns and
+* 40 ns late, because a measure cannot take its time from another measure.
+efire fire_copy 0 xcode10.xboost.fire 0 2
+rfire_early fire_copy early_line 50
+tfire_early early_line 0 fire_early 0 z0=50 td=10n
+rload_early fire_early 0 50
+rfire_late fire_copy late_line 50
+tfire_late late_line 0 fire_late 0 z0=50 td=40n
+rload_late fire_late 0 50
+
+.tran 0.1n 110n
 .meas tran fire_time when v(xcode10.xboost.fire)='vdd/2' rise=1
 .meas tran fire_ns param='fire_time*1e9'
 .meas tran row_at_fire find v(wl10) when v(xcode10.xboost.fire)='vdd/2' rise=1
 .meas tran row_at_fire_mv param='row_at_fire*1000'
-.meas tran wl10_early avg v(wl10) from=50n to=55n
-.meas tran droop_mv param='(wl10-wl10_early)*1000'
+
+.meas tran wl00 find v(wl00) when v(fire_late)='vdd/2' rise=1
+.meas tran wl01 find v(wl01) when v(fire_late)='vdd/2' rise=1
+.meas tran wl10 find v(wl10) when v(fire_late)='vdd/2' rise=1
+.meas tran wl11 find v(wl11) when v(fire_late)='vdd/2' rise=1
+.meas tran level00_mv param='wl00*1000'
+.meas tran level_mv param='wl10*1000'
+.meas tran margin_low_mv param='wl10*1000 + 150'
+.meas tran margin_high_mv param='-50 - wl10*1000'
+.meas tran min_step_mv param='min(min(wl00-wl01, wl01-wl10), wl10-wl11)*1000'
+
+.meas tran wl10_deepest min v(wl10)
+.meas tran wl10_early find v(wl10) when v(fire_early)='vdd/2' rise=1
+.meas tran droop_mv param='(wl10-wl10_deepest)*1000'
+.meas tran droop_mv_per_ns param='(wl10-wl10_early)*1000/30'
 .end

@@ -4,31 +4,56 @@ K {}
 V {}
 S {}
 E {}
-T {every device here has a terminal on VBOOST, so all keep L = 0.13 um for the least leakage and take speed from width} -360 -220 0 0 0.2 0.2 {}
-T {predriver source on VBOOST, so an unselected driver gate follows the boost and its VGS stays at zero} -360 -200 0 0 0.2 0.2 {}
-T {driver NMOS sized for a row of about 25 fF to fall within 6 ns at ss_cold} -360 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -60 0 0 {name=MPP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -90 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -120 -60 0 0 {name=l2 lab=SEL_N}
-C {lab_pin.sym} -80 -30 0 1 {name=l3 lab=GATE}
-C {lab_pin.sym} -80 -60 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 0 {name=MNP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 30 0 1 {name=l5 lab=GATE}
-C {lab_pin.sym} -120 60 0 0 {name=l6 lab=SEL_N}
-C {lab_pin.sym} -80 90 0 1 {name=l7 lab=VBOOST}
-C {lab_pin.sym} -80 60 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=MPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -90 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 80 -60 0 0 {name=l10 lab=GATE}
-C {lab_pin.sym} 120 -30 0 1 {name=l11 lab=WL}
-C {lab_pin.sym} 120 -60 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MND l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 30 0 1 {name=l13 lab=WL}
-C {lab_pin.sym} 80 60 0 0 {name=l14 lab=GATE}
-C {lab_pin.sym} 120 90 0 1 {name=l15 lab=VBOOST}
-C {lab_pin.sym} 120 60 0 1 {name=l16 lab=VSS}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=SEL_N}
-C {iopin.sym} -400 -280 0 0 {name=p2 lab=WL}
-C {iopin.sym} -400 -260 0 0 {name=p3 lab=VBOOST}
-C {iopin.sym} -400 -240 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 -220 0 0 {name=p5 lab=VSS}
+T {every device with a path into VBOOST, directly or through an on device, keeps L = 0.13 um and takes speed from width} -400 -400 0 0 0.2 0.2 {}
+T {PREDRIVER: sources on VBOOST, so an unselected driver's gate follows the boost and its VGS stays at zero} -400 -380 0 0 0.2 0.2 {}
+T {the pull-down is a stack of two because in the selected row its gate sits at ground while VBOOST is below it} -400 -360 0 0 0.2 0.2 {}
+T {the 0.45 um pull-up is off in the 15 unselected rows and leaks into VBOOST through their on pull-downs, so it is only as wide as the timing needs} -400 -340 0 0 0.2 0.2 {}
+T {DRIVER: a 2 um NMOS on GATE under a 3 um NMOS on TOP. In an unselected row TOP is at ground, so the upper device holds the lower one at a small VDS} -400 -320 0 0 0.2 0.2 {}
+T {the upper device takes L = 0.3 um for current at ss_cold, because its leakage reaches VBOOST only through the lower device, which is off whenever it is} -400 -300 0 0 0.2 0.2 {}
+T {TOP is a plain inverter on VDD and VSS with no path into VBOOST, so it may be fast} -400 -280 0 0 0.2 0.2 {}
+T {the 0.6 um PMOS only restores the row after DONE, and it is off in the selected row with its drain on VBOOST} -400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SEL_N}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=GATE}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=GATE}
+C {lab_pin.sym} 80 0 0 0 {name=l6 lab=SEL_N}
+C {lab_pin.sym} 120 30 0 1 {name=l7 lab=PREDRIVER_STACK}
+C {lab_pin.sym} 120 0 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=PREDRIVER_STACK}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=SEL_N}
+C {lab_pin.sym} 220 30 0 1 {name=l11 lab=VBOOST}
+C {lab_pin.sym} 220 0 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPT l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 280 0 0 0 {name=l14 lab=SEL_N}
+C {lab_pin.sym} 320 30 0 1 {name=l15 lab=TOP}
+C {lab_pin.sym} 320 0 0 1 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNT l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=TOP}
+C {lab_pin.sym} 380 0 0 0 {name=l18 lab=SEL_N}
+C {lab_pin.sym} 420 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 480 0 0 0 {name=l22 lab=GATE}
+C {lab_pin.sym} 520 30 0 1 {name=l23 lab=WL}
+C {lab_pin.sym} 520 0 0 1 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNDA l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=WL}
+C {lab_pin.sym} 580 0 0 0 {name=l26 lab=TOP}
+C {lab_pin.sym} 620 30 0 1 {name=l27 lab=DRIVER_STACK}
+C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MNDB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l29 lab=DRIVER_STACK}
+C {lab_pin.sym} 680 0 0 0 {name=l30 lab=GATE}
+C {lab_pin.sym} 720 30 0 1 {name=l31 lab=VBOOST}
+C {lab_pin.sym} 720 0 0 1 {name=l32 lab=VSS}
+C {iopin.sym} -500 -300 0 0 {name=p0 lab=SEL_N}
+C {iopin.sym} -500 -280 0 0 {name=p1 lab=WL}
+C {iopin.sym} -500 -260 0 0 {name=p2 lab=VBOOST}
+C {iopin.sym} -500 -240 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -500 -220 0 0 {name=p4 lab=VSS}
