@@ -40,5 +40,5 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlists benches unit pending
+test: netlists layout benches unit pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

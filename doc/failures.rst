@@ -48,6 +48,21 @@ Synthesis folded the release order away
 
 Yosys folded PRE into the inverse of the access term and OPEN into the inverse of CLK, which loses the order in which precharge and the input latches follow the released controls. The release gate sits in its own module, mapped alone and flattened after mapping. Yosys's read_slang also folded the strobe latch's reset into its enable, so the RTL is read with read_verilog -sv. Yosys's write_spice first wrote zero-volt sources on aliased port nets, which a flatten and opt_clean -purge removed.
 
+Input latch loop closed on its loaded output
+--------------------------------------------
+
+At ss_cold the read bench read column 15 and then missed the read of column 0. The column latch's feedback inverter took its input from QB, which also drove the column gates at minimum size. The pin changed 20 ns before the edge, the storage node followed after 17 ns, but QB had not moved when the latch closed, so the feedback pulled the storage node back and both outputs stopped near mid-rail. The latch now closes its loop on an unloaded inverter, and Q and QB are buffered outside it at L = 0.3 um. The second delay stage went from two stacked 0.5 um devices to one at L = 0.3 um to win back setup time.
+
+Dummy cells metastable in the core's standby bench
+--------------------------------------------------
+
+The first standby run of the drawn core at ff_hot gave 176 nA a bit. The 16 dummy-row cells have both access devices on VDD, so with no preset they sat at their metastable point and drew crowbar current. LVS cannot tell their two nodes apart, so the core's top cell now labels them and the bench presets them.
+
+Drawn bitlines heavier than estimated
+-------------------------------------
+
+With the rule-minimum 0.27 um between neighbouring columns' metal2, an extracted bitline carried 12 fF, 8.3 fF of it to the next column, twice the 6 fF estimate. We widened the gap to 0.57 um, which costs 0.3 um of cell width and brings a bitline to about 7.5 fF.
+
 Random bench parameters drawn at every use
 ------------------------------------------
 
