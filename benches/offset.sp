@@ -35,9 +35,9 @@ xoutput set_n vdd vdd vdd vdd vdd vdd vdd reset_n vdd vdd vdd vdd vdd vdd vdd do
 .tran 10p 60n
 
 * BISECTION OVER THE DIFFERENTIAL
-* A run whose set side of the latch ends lower read BL above BLB, so the trip point lies
-* below that differential. The latch nodes are compared rather than SET_N and RESET_N,
-* because a decision near the trip point may not reach the outputs within the run.
+* A run whose SET_N ends lower read BL above BLB, so the trip point lies below that
+* differential. The two outputs are compared rather than held to a threshold, because a
+* decision near the trip point may not regenerate fully within the run.
 .control
 set num_threads=1
 let low = -60e-3
@@ -48,7 +48,7 @@ repeat 14
   reset
   run
   let last = length(time) - 1
-  if v(xsense.latch_set)[last] < v(xsense.latch_reset)[last]
+  if v(set_n)[last] < v(reset_n)[last]
     let high = middle
   else
     let low = middle
