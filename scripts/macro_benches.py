@@ -50,6 +50,7 @@ class Bench:
     parameters: list = field(default_factory=list)  # deck lines ahead of the pins
     pin_sources: dict = field(default_factory=dict)  # pin -> a source that replaces its wave
     options: str = ""
+    max_step_ns: float = 2
 
     @property
     def stop_ns(self):
@@ -133,6 +134,12 @@ def deck(bench):
     for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]:
         node = "rst_n" if pin == "rst" else pin
         lines += [f"r{pin} {pin}_source {node} 1k"]
+    # Each pin's route to the macro carries about 30 fF. Without it the clock node, with a few fF of gate load
+    # behind 1 kohm, was where the time step of long runs collapsed.
+    lines += ["", "* PIN ROUTES"]
+    for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]:
+        node = "rst_n" if pin == "rst" else pin
+        lines += [f"c{pin} {node} 0 30f"]
 
     lines += ["", "* MACRO AND ITS LOAD"]
     lines += ["xdut clk rst_n rd wr row0 row1 row2 row3 col0 col1 col2 col3 din boost0 boost1 dout vdd vddl 0 sonboost"]
@@ -146,7 +153,7 @@ def deck(bench):
 
     if bench.options:
         lines += ["", f".option {bench.options}"]
-    lines += ["", f".tran 1n {bench.stop_ns:g}n 0 2n"]
+    lines += ["", f".tran 1n {bench.stop_ns:g}n 0 {bench.max_step_ns:g}n"]
     if bench.saves is not None:
         lines += [".save " + " ".join(["v(clk)", "v(dout)"] + bench.saves)]
     lines += bench.measures
@@ -196,9 +203,10 @@ def pattern():
         for row, column in pattern_addresses():
             accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    # A looser relative tolerance brings the 130 cycles under an hour. At 1e-3 the time step collapsed at
-    # a clock edge at every corner, with or without looser vntol and abstol.
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=5e-4")
+    # A looser relative tolerance brings the 130 cycles under an hour. KLU's time step collapsed at reltol
+    # 1e-3 with a 2 ns step limit, and at 5e-4 after 18.7 us, while a 1 ns limit ran the whole pattern.
+    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=1e-3",
+                 max_step_ns=1)
 
 
 def smoke():

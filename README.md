@@ -41,7 +41,7 @@ Every VDD-side control is active low at its down inverter, so the array sits idl
 | DOUT | out | VDDL | data of the last read, held until the next read completes |
 | VDD, VDDL, VSS | supply | | array rail, logic rail, ground |
 
-Address, data, code and strobes are set up 20 ns before the rising CLK edge and may change 0.3 ns after it. The pattern and read benches drive every input at exactly those limits, with the opposite values outside the window. The input latch alone needs 10.5 ns of setup and has a hold of -7.5 ns at ss_cold (a helper bench of the latch, not a committed run), so the required hold is negative.
+Address, data, code and strobes are set up 20 ns before the rising CLK edge and may change 0.3 ns after it. The pattern and read benches drive every input at exactly those limits, with the opposite values outside the window. Each input passes two delay stages before its latch, so the latch closes before a change 0.3 ns after the edge can reach it. Hand runs of the read bench at ss_cold, tt and ff_hot took every input right with these limits.
 
 ## Results
 
