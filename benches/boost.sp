@@ -35,7 +35,8 @@ xboost DWL FIRE_N B0 B1 VBOOST VDD VSS booster
 vdd vdd 0 {vdd}
 vwle wle 0 pwl(0 {vdd} 20n {vdd} 21n 0 160n 0 161n {vdd})
 rwle wle wle_n 1k
-vfire fire 0 pwl(0 {vdd} 20n {vdd} 21n 0 160n 0 161n {vdd})
+* FIRE_N is released 10 ns after WLE_N, as in the macro, where DONE releases the row while the boost holds.
+vfire fire 0 pwl(0 {vdd} 20n {vdd} 21n 0 170n 0 171n {vdd})
 rfire fire fire_n 1k
 
 * FOUR CODES
@@ -56,7 +57,7 @@ rfire_late fire_copy late_line 50
 tfire_late late_line 0 fire_late 0 z0=50 td=40n
 rload_late fire_late 0 50
 
-.tran 0.1n 110n
+.tran 0.1n 180n
 .meas tran fire_time when v(xcode10.xboost.fire)='vdd/2' rise=1
 .meas tran fire_ns param='fire_time*1e9'
 .meas tran row_at_fire find v(wl10) when v(xcode10.xboost.fire)='vdd/2' rise=1
@@ -72,8 +73,12 @@ rload_late fire_late 0 50
 .meas tran margin_high_mv param='-50 - wl10*1000'
 .meas tran min_step_mv param='min(min(wl00-wl01, wl01-wl10), wl10-wl11)*1000'
 
-.meas tran wl10_deepest min v(wl10)
+.meas tran wl10_deepest min v(wl10) from=0 to=150n
 .meas tran wl10_early find v(wl10) when v(fire_early)='vdd/2' rise=1
 .meas tran droop_mv param='(wl10-wl10_deepest)*1000'
 .meas tran droop_mv_per_ns param='(wl10-wl10_early)*1000/30'
+
+.meas tran release_start find v(wl10) at=159n
+.meas tran release_min min v(wl10) from=160n to=170n
+.meas tran release_dip_mv param='(release_start-release_min)*1000'
 .end

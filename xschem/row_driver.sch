@@ -10,8 +10,9 @@ T {the pull-down is a stack of two because in the selected row its gate sits at 
 T {the 0.45 um pull-up is off in the 15 unselected rows and leaks into VBOOST through their on pull-downs, so it is only as wide as the timing needs} -400 -340 0 0 0.2 0.2 {}
 T {DRIVER: a 2 um NMOS on GATE under a 3 um NMOS on TOP. In an unselected row TOP is at ground, so the upper device holds the lower one at a small VDS} -400 -320 0 0 0.2 0.2 {}
 T {the upper device takes L = 0.3 um for current at ss_cold, because its leakage reaches VBOOST only through the lower device, which is off whenever it is} -400 -300 0 0 0.2 0.2 {}
-T {TOP is a plain inverter on VDD and VSS with no path into VBOOST, so it may be fast} -400 -280 0 0 0.2 0.2 {}
-T {the 0.6 um PMOS only restores the row after DONE, and it is off in the selected row with its drain on VBOOST} -400 -260 0 0 0.2 0.2 {}
+T {TOP is a gate on VDD and VSS with no path into VBOOST, so it rises fast} -400 -280 0 0 0.2 0.2 {}
+T {TOP falls only once the row is back above the threshold of MNTW, because a row left floating while TOP falls is pulled about 90 mV below the boost} -400 -260 0 0 0.2 0.2 {}
+T {the 0.6 um PMOS only restores the row after DONE, and it is off in the selected row with its drain on VBOOST} -400 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SEL_N}
@@ -35,23 +36,28 @@ C {lab_pin.sym} 320 0 0 1 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNT l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=TOP}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=SEL_N}
-C {lab_pin.sym} 420 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 420 30 0 1 {name=l19 lab=TOP_STACK}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 480 0 0 0 {name=l22 lab=GATE}
-C {lab_pin.sym} 520 30 0 1 {name=l23 lab=WL}
-C {lab_pin.sym} 520 0 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNDA l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=WL}
-C {lab_pin.sym} 580 0 0 0 {name=l26 lab=TOP}
-C {lab_pin.sym} 620 30 0 1 {name=l27 lab=DRIVER_STACK}
-C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MNDB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l29 lab=DRIVER_STACK}
-C {lab_pin.sym} 680 0 0 0 {name=l30 lab=GATE}
-C {lab_pin.sym} 720 30 0 1 {name=l31 lab=VBOOST}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNTW l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l21 lab=TOP_STACK}
+C {lab_pin.sym} 480 0 0 0 {name=l22 lab=WL}
+C {lab_pin.sym} 520 30 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 520 0 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 580 0 0 0 {name=l26 lab=GATE}
+C {lab_pin.sym} 620 30 0 1 {name=l27 lab=WL}
+C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MNDA l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l29 lab=WL}
+C {lab_pin.sym} 680 0 0 0 {name=l30 lab=TOP}
+C {lab_pin.sym} 720 30 0 1 {name=l31 lab=DRIVER_STACK}
 C {lab_pin.sym} 720 0 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNDB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=DRIVER_STACK}
+C {lab_pin.sym} 780 0 0 0 {name=l34 lab=GATE}
+C {lab_pin.sym} 820 30 0 1 {name=l35 lab=VBOOST}
+C {lab_pin.sym} 820 0 0 1 {name=l36 lab=VSS}
 C {iopin.sym} -500 -300 0 0 {name=p0 lab=SEL_N}
 C {iopin.sym} -500 -280 0 0 {name=p1 lab=WL}
 C {iopin.sym} -500 -260 0 0 {name=p2 lab=VBOOST}
