@@ -1,8 +1,9 @@
 .subckt replica_column DWL PRE_N DONE_V DONE_VN VDD VSS
 * REPLICA CELLS
-* The first 2 cells read on DWL and pull RBL down together, the others stay off with WL at VDD.
+* One cell reads on DWL and the others stay off with WL at VDD. A single cell lengthens the write
+* pulse by about 2.3 ns at fs_hot, where the written cell flips only once the boost has arrived.
 xcell0 RBL RBLB DWL VDD VSS replica_cell
-xcell1 RBL RBLB DWL VDD VSS replica_cell
+xcell1 RBL RBLB VDD VDD VSS replica_cell
 xcell2 RBL RBLB VDD VDD VSS replica_cell
 xcell3 RBL RBLB VDD VDD VSS replica_cell
 xcell4 RBL RBLB VDD VDD VSS replica_cell
