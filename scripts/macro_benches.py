@@ -134,8 +134,7 @@ def deck(bench):
     for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]:
         node = "rst_n" if pin == "rst" else pin
         lines += [f"r{pin} {pin}_source {node} 1k"]
-    # Each pin's route to the macro carries about 30 fF. Without it the clock node, with a few fF of gate load
-    # behind 1 kohm, was where the time step of long runs collapsed.
+    # Each pin's route to the macro carries about 30 fF.
     lines += ["", "* PIN ROUTES"]
     for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]:
         node = "rst_n" if pin == "rst" else pin
@@ -203,10 +202,10 @@ def pattern():
         for row, column in pattern_addresses():
             accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    # A looser relative tolerance brings the 130 cycles under an hour. KLU's time step collapsed at reltol
-    # 1e-3 with a 2 ns step limit, and at 5e-4 after 18.7 us, while a 1 ns limit ran the whole pattern.
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=1e-3",
-                 max_step_ns=1)
+    # The pattern runs on the Sparse solver. With KLU the time step collapsed at node clk within a few
+    # microseconds at reltol 1e-3 and after 14 to 19 us at 5e-4, while Sparse carried on past them. A looser
+    # relative tolerance brings the 130 cycles near an hour.
+    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="sparse reltol=1e-3")
 
 
 def smoke():
