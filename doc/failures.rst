@@ -71,4 +71,4 @@ The cell-failure bench first drew its column with a random parameter and derived
 Pattern bench time
 ------------------
 
-At the sign-off tolerance (reltol 1e-4) a macro cycle takes about 35 s of CPU at tt, so the 128 accesses would take about 76 minutes. With reltol at 1e-3 the time step collapsed at a clock edge after eight cycles. Loosening vntol to 10 uV and abstol to 10 pA as well ran ten cycles at 15 s a cycle, but in the first whole sign-off run the step collapsed at every corner, at tt within 300 ns. The pattern deck now sets reltol 5e-4, which ran ten cycles at 19 s a cycle, but a whole run at tt stopped the same way at 14.3 us, again at node clk. Every collapse so far came shortly after an edge of the clock or the pins, whose nodes see the ideal sources through 1 kohm and a few fF of gate load. This is not mended, so the pattern rows have no figure yet.
+At the sign-off tolerance (reltol 1e-4) a macro cycle takes about 35 s of CPU at tt, so the 128 accesses would take about 76 minutes. On the KLU solver the looser runs stopped with "timestep too small" and the trouble at node clk. At reltol 1e-3 the step collapsed within 0.3 to 1.9 us, and at 5e-4 after 14.3 and 18.7 us. With a 1 ns step limit at 1e-3 one run finished with no error, but the same deck stopped at 0.9 us once the input latch had changed. Looser vntol and abstol, 30 fF on each pin node, a 1 Tohm shunt on every node and 100 Newton iterations a step did not stop it. The same deck at reltol 1e-3 on the Sparse solver ran past 10 us, where KLU had never got. KLU has no absolute pivot tolerance, which we take to be the cause. The pattern deck therefore runs on Sparse at reltol 1e-3, and keeps the 30 fF of pin route, which a real pin carries anyway.
