@@ -63,6 +63,16 @@ Drawn bitlines heavier than estimated
 
 With the rule-minimum 0.27 um between neighbouring columns' metal2, an extracted bitline carried 12 fF, 8.3 fF of it to the next column, twice the 6 fF estimate. We widened the gap to 0.57 um, which costs 0.3 um of cell width and brings a bitline to about 7.5 fF.
 
+Sense output stage waited on PMOS at ss_cold
+--------------------------------------------
+
+The inverter and NAND latch behind the StrongARM needed the latch node near ground before a minimum-length PMOS conducted, so SET_N fell 12.5 ns after the column's SAE at ss_cold, 4.3 ns of it in the inverter. SET_N and RESET_N are now the latch nodes themselves, with a stacked 3/0.3 um tail and 0.6 um cross-coupled PMOS. The decision takes 6.2 ns in the macro at ss_cold, the losing node dips 77 mV at most, and the offset sigma fell to 5.7 mV.
+
+Output latch gather against leakage
+-----------------------------------
+
+The gather PMOS also sets the latch when DOUT's other node falls, and the DOUT shifter cannot flip before it does. At 0.3 um the read of a 0 took 11.7 ns in the output latch at ss_cold, so the gather stays at 1 um and pays for it in standby current.
+
 Random bench parameters drawn at every use
 ------------------------------------------
 
