@@ -11,7 +11,17 @@ The first booster, with 2.8 x 2.8 um cap_cmim segments, gave -69 mV at code 10 o
 Boost close to its limit at ff_hot and 0.55 V
 ---------------------------------------------
 
-The boost bench gives -54.3 mV at ff_hot with VDD at 0.55 V, 4 mV inside the -50 mV limit, in the first sign-off run with the enlarged segments. The bcs MIM corner removes 10 % of each segment, which accounts for part of the loss. The rest is not analysed yet. The row is still met, and stays on the list of corner work.
+The boost bench gave -54.3 mV at ff_hot with VDD at 0.55 V, 4 mV inside the -50 mV limit, and -43.6 mV once the bitcell had shrunk. The 15 unselected drivers, the selected row's own predriver and the clamp's gate driver all leak into the floating VBOOST. Cutting those paths within the ss_cold wordline time only took the leak from about 88 to 63 nA (estimated from the droop rate). An 82 fF cap_cmim from VBOOST to ground, with the segments enlarged from 2.9 to 4.3 um square, brought the droop to 0.18 mV/ns and code 10 to -68.5 mV there, 18.5 mV from the limit.
+
+Stacked driver slowed the wordline
+----------------------------------
+
+The first leak fix put two 2 um NMOS in series on the driver's gate and narrowed the predriver's pull-up. The gate then charged 4 um of gate through a narrow device, and FIRE moved from 43.6 to 59.4 ns at ss_cold and 0.55 V. The upper device now has a gate of its own, TOP, on VDD at L = 0.3 um, which brought FIRE back to 44.3 ns.
+
+Released row dipped below the boost
+-----------------------------------
+
+With TOP driven by a plain inverter, TOP fell before the restore PMOS turned on, and the floating row was pulled about 90 mV below VBOOST, to -170 mV on the read bench at tt. A pull-down of TOP gated by the wordline makes TOP wait until the row has risen, and the dip is now 0 to 18 mV.
 
 First bitcell flipped on a read at sf_cold
 ------------------------------------------
