@@ -83,6 +83,16 @@ Output latch gather against leakage
 
 The gather PMOS also sets the latch when DOUT's other node falls, and the DOUT shifter cannot flip before it does. At 0.3 um the read of a 0 took 11.7 ns in the output latch at ss_cold, so the gather stays at 1 um and pays for it in standby current.
 
+Write at fs_hot waits for the boost
+-----------------------------------
+
+At fs_hot no cell size we tried writes with the wordline only at ground. The boost passes -30 mV about 3.7 ns after the wordline falls and reaches its floor 8 to 12 ns later, so a mismatched cell that needs most of the boost flips late, 9.2 ns into a 14.0 ns pulse for the present cell. We moved the replica to one cell on the dummy wordline and gave the cell more write margin. A delay stage in the replica detector lengthened the fs_hot pulse by 4.5 ns but added 11.4 ns to the read at ss_cold, and was taken out. The tail still needs a faster boost ramp at fs_hot or a delay after DONE for writes only.
+
+Read and write pull the pull-down apart
+---------------------------------------
+
+A 0.4/0.15 um pull-down met the fs_hot pulse ratio in 10 samples, but one of 30 sf_cold samples with the wordline at -124 mV lifted the node holding 0 to 370 mV, above its trip point. A 0.6/0.15 um pull-down kept that read under 158 mV but left the write at a ratio of 1.08. We took 0.5/0.15 um, with a 0.15/0.5 um pull-up, which is weaker than the short one at fs_hot (452 against 988 nA). A pull-down at L = 0.2 um read the same but leaked 2.26 nA a cell at ff_hot, against 1.48 nA at L = 0.15 um, since the lv threshold falls with length.
+
 Random bench parameters drawn at every use
 ------------------------------------------
 
