@@ -15,8 +15,8 @@ DESIGNS = {
     "netlist_": [ROOT / "build/sequencer/sequencer.v", KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"],
 }
 TESTS = {
-    "sequencer_bench": "failures",
-    "sequencer_reset": "reset_unknowns",
+    BENCHES / "sequencer_bench.sv": "failures",
+    BENCHES / "sequencer_reset.sv": "reset_unknowns",
 }
 
 
@@ -29,13 +29,14 @@ def run(command, log):
     return result.stdout
 
 
-def simulate(work, prefix, sources, top, figure):
+def simulate(work, prefix, sources, bench, figure):
     for source in sources:
         if not source.is_file():
             sys.exit("missing %s (run make netlists first)" % source)
+    top = bench.stem
     image = work / (prefix + top + ".vvp")
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array", "-s", top, "-o", str(image)]
-        + [str(source) for source in sources] + [str(BENCHES / (top + ".sv"))],
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image)]
+        + [str(source) for source in sources] + [str(bench)],
         work / (prefix + top + ".build.log"))
     output = run(["vvp", "-n", str(image)], work / (prefix + top + ".log"))
 
@@ -46,7 +47,7 @@ def simulate(work, prefix, sources, top, figure):
     for line in output.splitlines():
         if re.match(r"^\w+ = \d+$", line):
             print(prefix + line)
-        elif not line.startswith(str(BENCHES)):
+        elif not line.startswith(str(bench)):
             print(line)
 
 
@@ -54,8 +55,8 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/rtl"))
     work.mkdir(parents=True, exist_ok=True)
     for prefix, sources in DESIGNS.items():
-        for top, figure in TESTS.items():
-            simulate(work, prefix, sources, top, figure)
+        for bench, figure in TESTS.items():
+            simulate(work, prefix, sources, bench, figure)
 
 
 if __name__ == "__main__":
