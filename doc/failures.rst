@@ -93,6 +93,26 @@ Read and write pull the pull-down apart
 
 A 0.4/0.15 um pull-down met the fs_hot pulse ratio in 10 samples, but one of 30 sf_cold samples with the wordline at -124 mV lifted the node holding 0 to 370 mV, above its trip point. A 0.6/0.15 um pull-down kept that read under 158 mV but left the write at a ratio of 1.08. We took 0.5/0.15 um, with a 0.15/0.5 um pull-up, which is weaker than the short one at fs_hot (452 against 988 nA). A pull-down at L = 0.2 um read the same but leaked 2.26 nA a cell at ff_hot, against 1.48 nA at L = 0.15 um, since the lv threshold falls with length.
 
+Sequencer flow on a small core
+------------------------------
+
+A 30 um core stopped the stock power grid with PDN-0185, since its TopMetal straps need about 55 um. The core is now a 60 um square in a 95 um die.
+
+Tree builder took every control for a clock
+-------------------------------------------
+
+Every control of the sequencer is a gate of CLK, so the tree builder treated each control net as a gated clock and put two buffers on every path. Setup slack fell to -0.6 ns against the 1 ns budget, and repair_timing then stopped with ODB-0445. The tree is now kept to CLK with -clk_nets CLK and built with -apply_ndr none.
+
+Latch borrowing hid the strobes' margin
+---------------------------------------
+
+With the strobes arriving 20 ns before the rising edge, OpenSTA borrowed through the open latches, reported zero slack there and moved the borrowed time into the output budgets, where slack read -81 ns. The SDC now gives the strobes until 20 ns before the latches open, and the pins' setup to the edge is left to the transistor benches.
+
+Flow slack printed as zero
+--------------------------
+
+sta::worst_slack_cmd returns seconds, so the first flow run printed 0.000 slack at both corners. The script converts with sta::time_sta_ui.
+
 Random bench parameters drawn at every use
 ------------------------------------------
 
