@@ -85,32 +85,32 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R15
      - A user launching the address from flops on the same CLK changes it a few tenths of a ns after the edge, before the latches close.
      - serious
-     - The pin data passes a deliberate delay ahead of each input latch, so the latch's hold is negative at every corner (-7.5 ns at ss_cold). Setup and hold are stated with the pins.
+     - The pin data passes two delay stages ahead of each input latch, so a change 0.3 ns after the edge reaches the latch after it has closed. The latch closes its loop on an unloaded node and buffers its outputs, so it takes an address set up 20 ns ahead at ss_cold. Setup and hold are stated with the pins.
      - the pattern and read benches drive every input from 20 ns before the edge to 0.3 ns after it, with the opposite values outside
    * - R16
      - No run checked the array layout or put its extraction into the rows.
      - serious
-     - signoff/array.toml of kind analog holds the drawn core to DRC, LVS and extraction, and the macro's pattern and read benches take the extracted core.
-     - the drawn core and its configuration (to come)
+     - signoff/array.toml of kind analog holds the drawn core to DRC, LVS and extraction, with the missing bitline via planted for LVS. The macro's pattern and read benches are to take the extracted core.
+     - drc, lvs, pex and array_leakage in signoff/array.toml; the macro on the extracted core (to come)
    * - R17, R22, R23
      - Code 10 sat 4 mV inside -50 mV at ff_hot and 0.55 V, and leakage into VBOOST, the selected predrivers' included, drooped the boost.
      - serious
-     - Cut the leak into VBOOST and hold code 10 at -0.15 VDD with 15 mV from either limit up to SAE. The segments now give -84.5 mV at tt and 0.55 V; the leak paths are not cut yet.
-     - boost_level and boost_hold at every corner and supply (corner work to come)
+     - The row drivers' and the clamp's leak paths are cut within the ss_cold wordline time, and an 82 fF cap_cmim holds VBOOST. Code 10 gives -86.1 mV at tt and 0.55 V, and keeps 18.5 mV from -50 mV at ff_hot, 0.55 V and 27.3 mV from -150 mV at ss_cold, 0.75 V on the boost bench, 40 ns after FIRE.
+     - boost_level at every corner and supply, with its margins and droop rate printed; boost_hold on the read bench
    * - R18
      - Code 00 releases the clamp, so the selected row floats above ground.
      - serious
-     - Keep the clamp on for code 00.
-     - a row of our own holding code 00 within 10 mV of ground (to come)
+     - The clamp's gate is a NAND of FIRE and either code bit, so code 00 keeps the clamp on.
+     - boost_code_00, a row of our own holding code 00 within 10 mV of ground
    * - R19
      - The dummy-row detector trips at 0.31 V, not near ground.
      - minor
-     - Size it to trip low or correct its comment.
-     - row_at_fire_mv under 30 mV at every corner (4.9 mV at tt; the row is to come)
+     - The detector is now a 1/0.3 um NMOS against a 0.6 um PMOS, which trips at 0.28 to 0.46 VDD. A weaker PMOS that tripped lower cost 3 ns at tt, so its comment says so and FIRE's margin comes from the gates behind it.
+     - boost_row_at_fire, a row of our own holding the row under 30 mV at FIRE
    * - R20
      - The bitcell's longer pull-up was not weaker at ss, against its comment.
      - serious
-     - The pull-up is now minimum size, and its note says why the write is set by the pull-down and access widths.
+     - The pull-up is 0.15/0.5 um, measured weaker than the short one at fs_hot (452 against 988 nA) though stronger at ss_cold, and the write was sized at fs_hot, where it is hardest.
      - cell_failures at fs_hot, and the crossing run at fs cold (to come)
    * - R21
      - Decks named the kit's install path and the tt models.
@@ -120,8 +120,8 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R24
      - Drawn bitlines heavier than estimated would lose the replica's tracking.
      - serious
-     - The drawn core holds the dummy row and the replica column beside the array.
-     - the drawn core (to come)
+     - The drawn core holds the dummy row and the replica column beside the array, in one cell.
+     - bitline_differential, sense_after_replica and boost_row_at_fire on the extracted core (to come)
    * - R25
      - The cell bench's cost was set before its circuit grew.
      - serious
@@ -131,9 +131,9 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - The write-pulse budget compared figures from runs that never meet.
      - serious
      - Each cell-failure sample prints the flip time and the DONE pulse of the same run.
-     - write_pulse_margin at sf_cold and fs_hot (one sample at fs_hot gives 1.6, under the 2 asked), and a 30-sample run at ff_hot (to come)
+     - write_pulse_margin at sf_cold and fs_hot, and write_pulse_margin_fast and cell_failures_fast, 30-sample rows of our own at ff_hot
    * - R27
      - The first bitcell all but flipped on a read at sf_cold with the boosted wordline.
      - fatal
-     - The cell was resized from its read at sf_cold with the wordline at -100 mV: access 0.15 um, pull-down 0.8 um, pull-up 0.15 um. The cell-failure bench prints the read-disturb peak as its analog margin.
+     - The cell was resized from its read at sf_cold with the wordline at -124 mV, the deep end of the window: access 0.15/0.13 um, pull-down 0.5/0.15 um, pull-up 0.15/0.5 um, with a smallest margin of 98 mV to the trip point in 30 samples. The cell-failure bench prints the read-disturb peak as its analog margin.
      - cell_failures at sf_cold and fs_hot, disturb_peak_mv
