@@ -121,4 +121,11 @@ The cell-failure bench first drew its column with a random parameter and derived
 Pattern bench time
 ------------------
 
-At the sign-off tolerance (reltol 1e-4) a macro cycle takes about 35 s of CPU at tt, so the 128 accesses would take about 76 minutes. On the KLU solver the looser runs stopped with "timestep too small" and the trouble at node clk. At reltol 1e-3 the step collapsed within 0.3 to 1.9 us, and at 5e-4 after 14.3 and 18.7 us. With a 1 ns step limit at 1e-3 one run finished with no error, but the same deck stopped at 0.9 us once the input latch had changed. Looser vntol and abstol, 30 fF on each pin node, a 1 Tohm shunt on every node and 100 Newton iterations a step did not stop it. The same deck at reltol 1e-3 on the Sparse solver ran past 10 us, where KLU had never got. KLU has no absolute pivot tolerance, which we take to be the cause. The pattern deck therefore runs on Sparse at reltol 1e-3, and keeps the 30 fF of pin route, which a real pin carries anyway.
+At the sign-off tolerance (reltol 1e-4) a macro cycle takes 35 to 60 s of CPU at tt, so the 128 accesses would take well over an hour at every corner. Looser runs stopped with "timestep too small", always reporting the first free node in the deck (clk, or an input of the sequencer) rather than a culprit:
+
+- On KLU at reltol 1e-3 the step collapsed between 0.3 and 3.3 us, and at 5e-4 after 14.3 and 18.7 us.
+- On Sparse at 1e-3 it collapsed after 11.3 and 12.1 us.
+- With a 1 ns step limit at 1e-3 one run finished with no error, and the same deck stopped at 0.9 us once the input latch had changed.
+- At 1e-3, a 1 Tohm shunt on every node, 100 Newton iterations a step, trapezoidal and first-order integration each stopped within 2.2 us, and 30 fF on each pin node at 7.9 us.
+
+Most collapses came 6.5 to 9.7 ns after the pins moved, when the input latches pass the new address to the decoders, but holding the row, column or code pins still moved the failure elsewhere rather than removing it. A junction gmin of 0.1 nS carried the pattern furthest at 1e-3. It moves a floating bitline by about 4 mV in a read, so the pattern deck takes it, and no other deck does. We keep the 30 fF of pin route, which a real pin carries anyway.
