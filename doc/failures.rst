@@ -128,4 +128,4 @@ At the sign-off tolerance (reltol 1e-4) a macro cycle takes 35 to 60 s of CPU at
 - With a 1 ns step limit at 1e-3 one run finished with no error, and the same deck stopped at 0.9 us once the input latch had changed.
 - At 1e-3, a 1 Tohm shunt on every node, 100 Newton iterations a step, trapezoidal and first-order integration each stopped within 2.2 us, and 30 fF on each pin node at 7.9 us.
 
-Most collapses came 6.5 to 9.7 ns after the pins moved, when the input latches pass the new address to the decoders, but holding the row, column or code pins still moved the failure elsewhere rather than removing it. A junction gmin of 0.1 nS carried the pattern furthest at 1e-3. It moves a floating bitline by about 4 mV in a read, so the pattern deck takes it, and no other deck does. We keep the 30 fF of pin route, which a real pin carries anyway.
+Most collapses came 6.5 to 9.7 ns after the pins moved, when the input latches pass the new address to the decoders, but holding the row, column or code pins still moved the failure elsewhere rather than removing it. A junction gmin of 0.1 nS carried the pattern to 9.5 us at 1e-3, further than any other setting at that tolerance. It moves a floating bitline by about 4 mV in a read. The pattern deck therefore runs at reltol 5e-4 with that gmin, and no other deck takes it. We keep the 30 fF of pin route, which a real pin carries anyway.

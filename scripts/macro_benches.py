@@ -202,10 +202,10 @@ def pattern():
         for row, column in pattern_addresses():
             accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    # A looser relative tolerance brings the 130 cycles near an hour. Its time step collapsed at random points
-    # of the pattern on both solvers, mostly a few ns after the pins moved. A junction gmin of 0.1 nS, which
-    # moves a floating bitline by about 4 mV in a read, carried it further than any other setting we tried.
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=1e-3 gmin=1e-10")
+    # A looser relative tolerance brings the 130 cycles near an hour. The time step collapsed at random points
+    # of the pattern on both solvers, mostly a few ns after the pins moved, and less often at tighter tolerance
+    # and with a junction gmin of 0.1 nS, which moves a floating bitline by about 4 mV in a read.
+    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=5e-4 gmin=1e-10")
 
 
 def smoke():
