@@ -84,16 +84,25 @@ On this 8-core machine, with one ngspice thread a run:
 
 A macro cycle at the sign-off tolerance (reltol 1e-4) took about 35 s, so the pattern deck loosens its own tolerances (Design failures, section Pattern bench time).
 
+## Drawn core
+
+The core is the 16 x 16 array with its dummy row and its 17-cell replica column in one Magic cell, drawn by layout/core.tcl from the bitcell's sizes in xschem/bitcell.sch. Cells are mirrored about both axes, so wells, rails and contacts are shared and each cell's two halves see the same surroundings. signoff/array.toml holds it to DRC, LVS, extraction and its standby leakage a bit. The macro's benches still simulate the schematic array with estimated wire loads.
+
+![Drawn core](doc/core_layout.png)
+
+The image is written by `$PYTHON_EXE scripts/core_image.py` from the GDS that `make layout` draws.
+
 ## Tools
 
-The project needs the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, signoff/pending, which CI prints. The image's ngspice, xschem, Yosys (with the kit's sg13g2_stdcell), Magic, OpenROAD and Icarus are used where they lie.
+The project needs the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list, signoff/pending, which CI prints. The image's ngspice, xschem, Yosys (with the kit's sg13g2_stdcell), Magic, KLayout, Icarus Verilog and OpenROAD with its flow scripts are used where they lie.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds the netlists and the sequencer, writes the macro benches and runs the 128-access pattern at typical (it has not finished yet, see Results) |
-| `make test` | builds everything from source, runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make` | the main job: builds the netlists and the sequencer, writes the macro benches and runs the 128-access pattern at typical |
+| `make test` | builds everything from source (netlists, sequencer, core layout, benches), runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the core into build/layout/core.gds |
 
 `.ci/run` installs what these need and calls `make test`.
 
@@ -102,10 +111,11 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells |
-| spice/ | levels above the leaves, and the macro `sonboost` |
-| rtl/ | the sequencer in SystemVerilog |
+| spice/ | levels above the leaves, the drawn core's schematic `core` and the macro `sonboost` |
+| rtl/ | the sequencer in SystemVerilog and its timing constraints |
+| layout/ | the Magic script of the core |
 | benches/ | ngspice decks; the macro decks are written by scripts/macro_benches.py |
-| scripts/ | the bench generator and the sequencer's synthesis |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, and the planted faults in tests/faults/ |
-| doc/ | design review table and failure notes |
+| scripts/ | the bench generator, the sequencer's synthesis, its testbench runner and flow, and the core's image |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests, the sequencer's testbenches in tests/rtl/, and the planted faults in tests/faults/ |
+| doc/ | design review table, failure notes and the core's image |
