@@ -10,7 +10,7 @@ sonboost is a 256 x 1 always-on SRAM macro in IHP SG13G2 (sg13_lv MOS) for the s
                          ^              |        |
                          |              |   row decoder, dummy wordline, booster (cap_cmim) on VBOOST
                          |              |        | 16 WL + DWL
- DOUT <-- buffer <- level_up <----------+--  16 x 16 6T-PA array          replica column (2 cells on DWL)
+ DOUT <-- buffer <- level_up <----------+--  16 x 16 6T-PA array          replica column (1 cell on DWL) 
                          |              |        |                                  | detector
                          +-- DONE <- level_up <--|----------------------------------+
                                         |   precharge, write drivers, 8 x (2:1 mux, StrongARM), output latch
@@ -21,7 +21,7 @@ sonboost is a 256 x 1 always-on SRAM macro in IHP SG13G2 (sg13_lv MOS) for the s
 A strobe sampled at the rising CLK edge starts an access, which ends at the falling edge. Precharge fills the low half of the cycle.
 
 - The selected row and the dummy wordline fall together. The booster watches the dummy wordline and, once it is near ground, switches the cap_cmim segments that BOOST selects, which pulls VBOOST and the selected row below ground.
-- Two replica cells on the dummy wordline discharge the replica bitline. Its detector raises DONE, which reaches VDDL through a cross-coupled level shifter.
+- One replica cell on the dummy wordline discharges the replica bitline. Its detector raises DONE, which reaches VDDL through a cross-coupled level shifter.
 - DONE releases the wordline, for reads and writes alike, and for a read it enables the one sense amplifier that COL[3:1] selects. SAE is gated by DONE, so it never rises before the replica signal.
 - The output latch takes whichever sense amplifier fires and holds DOUT until the next read.
 - At the falling edge SAE, WE, WLE and FIRE are released first. Precharge restarts after them, and the input latches open only after precharge.
