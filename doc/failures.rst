@@ -86,7 +86,7 @@ The gather PMOS also sets the latch when DOUT's other node falls, and the DOUT s
 Write at fs_hot waits for the boost
 -----------------------------------
 
-At fs_hot no cell size we tried writes with the wordline only at ground. The boost passes -30 mV about 3.7 ns after the wordline falls and reaches its floor 8 to 12 ns later, so a mismatched cell that needs most of the boost flips late, 9.2 ns into a 14.0 ns pulse for the present cell. We moved the replica to one cell on the dummy wordline and gave the cell more write margin. A delay stage in the replica detector lengthened the fs_hot pulse by 4.5 ns but added 11.4 ns to the read at ss_cold, and was taken out. The tail still needs a faster boost ramp at fs_hot or a delay after DONE for writes only.
+At fs_hot no cell size we tried writes with the wordline only at ground. The boost passes -30 mV about 3.7 ns after the wordline falls and reaches its floor 8 to 12 ns later, so a mismatched cell that needs most of the boost flips late, 9.2 ns into a 14.0 ns pulse for the present cell. We moved the replica to one cell on the dummy wordline and gave the cell more write margin. A delay stage in the replica detector lengthened the fs_hot pulse by 4.5 ns but added 11.4 ns to the read at ss_cold, and was taken out. The tail still needs a faster boost ramp at fs_hot or a delay after DONE for writes only. In the whole sign-off run 2 of 200 fs_hot samples lost their write, and 16 others flipped in more than half the pulse.
 
 Read and write pull the pull-down apart
 ---------------------------------------
@@ -128,4 +128,6 @@ At the sign-off tolerance (reltol 1e-4) a macro cycle takes 35 to 60 s of CPU at
 - With a 1 ns step limit at 1e-3 one run finished with no error, and the same deck stopped at 0.9 us once the input latch had changed.
 - At 1e-3, a 1 Tohm shunt on every node, 100 Newton iterations a step, trapezoidal and first-order integration each stopped within 2.2 us, and 30 fF on each pin node at 7.9 us.
 
-Most collapses came 6.5 to 9.7 ns after the pins moved, when the input latches pass the new address to the decoders, but holding the row, column or code pins still moved the failure elsewhere rather than removing it. A junction gmin of 0.1 nS carried the pattern to 9.5 us at 1e-3, further than any other setting at that tolerance. It moves a floating bitline by about 4 mV in a read. The pattern deck therefore runs at reltol 5e-4 with that gmin, and no other deck takes it. We keep the 30 fF of pin route, which a real pin carries anyway.
+Most collapses came 6.5 to 9.7 ns after the pins moved, when the input latches pass the new address to the decoders, but holding the row, column or code pins still moved the failure elsewhere rather than removing it. A junction gmin of 0.1 nS carried the pattern to 9.5 us at 1e-3, further than any other setting at that tolerance. It moves a floating bitline by about 4 mV in a read. The pattern deck therefore runs at reltol 5e-4 with that gmin, and no other deck takes it. In the whole sign-off run this deck still stopped at every corner, at 3.7 us at tt, 8.6 us at ss_cold, 4.4 us at ff_hot, 23.4 us at sf_cold and 3.9 us at fs_hot, so the pattern has no figure yet. We keep the 30 fF of pin route, which a real pin carries anyway.
+
+The same run's power-up bench at ss_cold reported a singular matrix at the booster's plate node before its operating point failed. The plate and the nodes between the booster's stacked switches can be left with only off devices and a cap_cmim, which fits a linear solve that loses its way now and then. That is where we look next.

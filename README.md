@@ -45,44 +45,51 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. Two kinds of run made them:
-
-- single benches at tt, `signoff sim signoff/sonboost.toml BENCH --corner tt`;
-- a whole `signoff run signoff/sonboost.toml` on a clean clone of commit c6067ec, stopped after its boost, read and cell-failure benches had run at every corner (called "the clone run" below). Its cell-failure deck still compared the written bit with a residue of 1e-16, so its failure counts below were taken from the cell states that the run printed.
+Every figure below comes from the schematic with estimated wire loads, except the drawn core's rows, which come from its extracted layout. They were made by one whole `make test` on a clean clone of commit db6380b ("the whole run" below), unless the last column names another run.
 
 | Figure | Row | Worst corner | Value | Limit | Run |
 |---|---|---|---|---|---|
-| boost level, code 10 | boost_level | ff_hot, 0.55 V | -43.6 mV (missed; tt -84.5 mV, deepest -124.3 mV at ss_cold, 0.75 V) | -150 to -50 mV | clone run |
-| boost sigma, 30 samples | boost_sigma | tt | 0.97 mV | 15 mV | clone run |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 35.8 mV | at least 1 mV | clone run |
-| selected row at FIRE | own aim | sf_cold, 0.55 V | 13.4 mV | under 30 mV | clone run |
-| read access | read_access | ss_cold, 0.55 V | not measured: the read of a 0 after a 1 leaves DOUT high (tt 20.0 ns, sf_cold 21.9 ns) | 60 ns | clone run |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 149.9 mV | at least 100 mV | clone run |
-| wordline at SAE | boost_hold | ff_hot, 0.55 V and ss_cold, 0.75 V | -66.9 and -116.0 mV | -150 to -50 mV | clone run |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.60 ns | at least 0 | clone run |
-| cell failures, 200 samples | cell_failures | sf_cold | 0, read-disturb peak at most 44 mV | 0 | clone run |
-| cell failures | cell_failures | fs_hot | a failed write in the first sample | 0 | clone run |
-| DONE pulse over flip time | write_pulse_margin (own) | sf_cold / fs_hot | 2.24 / 1.42 | at least 2 | clone run |
-| sense offset sigma, 30 samples | sense_offset_sigma | tt | 10.0 mV | 15 mV | offset bench at tt, first cut of the column path |
-| active power, 16 accesses at 0.6 V | active_power | tt | 3.77 uW | 5 uW | workload at tt |
-| standby leakage a bit, clock stopped | standby_leakage | ff_hot | 4.18 nA (missed; tt 0.047 nA) | 3 nA | standby at ff_hot and tt |
-| logic-rail standby current | printed beside it | ff_hot | 142 nA | none | standby at ff_hot |
-| power-up, RD with WR, code 00 reads | powerup_errors (own) | tt | 0 errors | 0 | powerup at tt |
+| pattern errors | pattern_typical, pattern_corners | every corner | no figure: the transient stopped on a collapsed time step at every corner (Design failures, section Pattern bench time) | 0 | whole run |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 70.5 ns (missed; tt 19.6 ns), every read right at every corner | 60 ns | whole run |
+| boost level, code 10 | boost_level | ff_hot, 0.55 V | -68.5 mV (deepest -122.8 mV at ss_cold, 0.75 V) | -150 to -50 mV | whole run |
+| wordline at SAE | boost_hold | ff_hot, 0.55 V | -73.6 mV (deepest -119.2 mV) | -150 to -50 mV | whole run |
+| boost sigma, 30 samples | boost_sigma | tt | 0.49 mV | 15 mV | whole run |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 25.2 mV | at least 1 mV | whole run |
+| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.04 mV | within 10 mV of ground | whole run |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 17.3 mV | under 30 mV | whole run |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 144.7 mV | at least 100 mV | whole run |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.54 ns | at least 0 | whole run |
+| cell failures, 200 samples | cell_failures | fs_hot | 2 samples with wrong cells (missed); sf_cold none, read-disturb peak at most 75.6 mV | 0 | whole run |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 1.22, and 2 writes that never flipped (missed); sf_cold at least 3.04 | at least 2 | whole run |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 2.81 | at least 2 | whole run |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | whole run |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt | 5.7 mV | 15 mV | whole run |
+| active power, 16 accesses at 0.6 V | active_power | tt | 4.48 uW | 5 uW | whole run |
+| standby leakage a bit | standby_leakage | ff_hot | 3.92 nA (missed) | 3 nA | whole run |
+| logic-rail standby current | printed beside it | ff_hot | 141.7 nA | none | whole run |
+| power-up, RD with WR, code 00 reads | powerup_errors (own) | ss_cold | no figure: the operating point fails; 0 errors at the other four corners | 0 | whole run |
+| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | whole run |
+| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | whole run |
+| drawn core leakage a bit, extracted | array_leakage | ff_hot | 1.67 nA | 3 nA | whole run |
+| drawn core | drc, lvs, pex | | clean, matched, 3300 um2 | | whole run |
 
-The missed rows stand in signoff/pending with these figures, and belong to the corner work. The pattern bench has no figure yet. Its transient stopped on a collapsed time step at every corner in the clone run, and at 14.3 us at tt with the tolerance it has now (Design failures, section Pattern bench time), so pattern_typical and pattern_corners stand in signoff/pending. The read, power-up and workload benches read every word right at tt.
+The planted faults (BOOST[1] on one segment, against boost_level and boost_monotonic; WLE kept on after DONE, against logic_bench; a missing bitline via in the core, against LVS) were each caught in the whole run. The missed rows stand in signoff/pending with these figures.
+
+The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 13.2 fF on the dummy wordline, against 6 fF estimated for each in the schematic benches.
 
 ## Run times
 
-On this 8-core machine, with one ngspice thread a run:
+On this 8-core machine, with one ngspice thread a run, the whole run took about 85 minutes:
 
-| Bench | CPU a run at tt |
+| Bench | CPU a run |
 |---|---|
-| pattern, 130 cycles | about 19 s a cycle on its first ten cycles at reltol 5e-4; the whole run has not finished yet |
+| pattern, 130 cycles | stopped at 3.7 to 23.4 us of 26 us, after 10 to 55 minutes (tt and sf_cold) |
 | read, three reads | about 4 minutes |
-| cellfail, one sample | 45 to 50 s |
+| workload, 16 accesses | about 11 minutes |
+| power-up | about 8 minutes at tt |
+| cellfail, one sample | 40 to 47 s; 430 samples in all |
 | boost, four codes | under a minute |
-
-A macro cycle at the sign-off tolerance (reltol 1e-4) took about 35 s, so the pattern deck loosens its own tolerances (Design failures, section Pattern bench time).
+| sequencer flow | about 2.5 minutes |
 
 ## Drawn core
 
