@@ -73,7 +73,7 @@ Every figure below comes from the schematic with estimated wire loads, except th
 | drawn core leakage a bit, extracted | array_leakage | ff_hot | 1.67 nA | 3 nA | whole run |
 | drawn core | drc, lvs, pex | | clean, matched, 3300 um2 | | whole run |
 
-The planted faults (BOOST[1] on one segment, against boost_level and boost_monotonic; WLE kept on after DONE, against logic_bench; a missing bitline via in the core, against LVS) were each caught in the whole run. The missed rows stand in signoff/pending with these figures.
+The planted faults (BOOST[1] on one segment, against boost_level and boost_monotonic; WLE kept on after DONE, against logic_bench; a missing bitline via in the core, against LVS) were each caught in the whole run. The fault that leaves SAE ungated by DONE came after it; in its own faulted runs of the read bench SAE rose 11.7 ns before the replica tripped at tt and 2.4 ns before at sf_cold, 0.75 V, while the whole run's clean copy keeps at least 0.54 ns after it. The missed rows stand in signoff/pending with these figures.
 
 The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 13.2 fF on the dummy wordline, against 6 fF estimated for each in the schematic benches.
 
