@@ -50,7 +50,6 @@ class Bench:
     parameters: list = field(default_factory=list)  # deck lines ahead of the pins
     pin_sources: dict = field(default_factory=dict)  # pin -> a source that replaces its wave
     options: str = ""
-    max_step_ns: float = 2
 
     @property
     def stop_ns(self):
@@ -131,14 +130,11 @@ def deck(bench):
             continue
         levels = [access.pins()[pin] for access in bench.accesses]
         lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits)}"]
-    for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]:
-        node = "rst_n" if pin == "rst" else pin
-        lines += [f"r{pin} {pin}_source {node} 1k"]
+    pin_nodes = [(pin, "rst_n" if pin == "rst" else pin) for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]]
+    lines += [f"r{pin} {pin}_source {node} 1k" for pin, node in pin_nodes]
     # Each pin's route to the macro carries about 30 fF.
     lines += ["", "* PIN ROUTES"]
-    for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]:
-        node = "rst_n" if pin == "rst" else pin
-        lines += [f"c{pin} {node} 0 30f"]
+    lines += [f"c{pin} {node} 0 30f" for pin, node in pin_nodes]
 
     lines += ["", "* MACRO AND ITS LOAD"]
     lines += ["xdut clk rst_n rd wr row0 row1 row2 row3 col0 col1 col2 col3 din boost0 boost1 dout vdd vddl 0 sonboost"]
@@ -152,7 +148,7 @@ def deck(bench):
 
     if bench.options:
         lines += ["", f".option {bench.options}"]
-    lines += ["", f".tran 1n {bench.stop_ns:g}n 0 {bench.max_step_ns:g}n"]
+    lines += ["", f".tran 1n {bench.stop_ns:g}n 0 2n"]
     if bench.saves is not None:
         lines += [".save " + " ".join(["v(clk)", "v(dout)"] + bench.saves)]
     lines += bench.measures
