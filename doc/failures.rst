@@ -73,6 +73,11 @@ Drawn bitlines heavier than estimated
 
 With the rule-minimum 0.27 um between neighbouring columns' metal2, an extracted bitline carried 12 fF, 8.3 fF of it to the next column, twice the 6 fF estimate. We widened the gap to 0.57 um, which costs 0.3 um of cell width and brings a bitline to about 7.5 fF.
 
+PMOS contacts too close to the gate in the drawn cell
+-----------------------------------------------------
+
+The first drawing landed 0.3 um contacts on the 0.15 um PMOS strip, which broke the rule Gat.d (0.07 um from field poly) at the 0.11 um contact-to-gate spacing. The PMOS pitch now leaves 0.14 um there.
+
 Sense output stage waited on PMOS at ss_cold
 --------------------------------------------
 

@@ -47,35 +47,35 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 Every figure below comes from the schematic with estimated wire loads, except the drawn core's rows, which come from its extracted layout. They were made by one whole `make test` on a clean clone of commit db6380b ("the whole run" below), unless the last column names another run.
 
-| Figure | Row | Worst corner | Value | Limit | Run |
-|---|---|---|---|---|---|
-| pattern errors | pattern_typical, pattern_corners | every corner | no figure: the transient stopped on a collapsed time step at every corner (Design failures, section Pattern bench time) | 0 | whole run |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 70.5 ns (missed; tt 19.6 ns), every read right at every corner | 60 ns | whole run |
-| boost level, code 10 | boost_level | ff_hot, 0.55 V | -68.5 mV (deepest -122.8 mV at ss_cold, 0.75 V) | -150 to -50 mV | whole run |
-| wordline at SAE | boost_hold | ff_hot, 0.55 V | -73.6 mV (deepest -119.2 mV) | -150 to -50 mV | whole run |
-| boost sigma, 30 samples | boost_sigma | tt | 0.49 mV | 15 mV | whole run |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 25.2 mV | at least 1 mV | whole run |
-| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.04 mV | within 10 mV of ground | whole run |
-| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 17.3 mV | under 30 mV | whole run |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 144.7 mV | at least 100 mV | whole run |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.54 ns | at least 0 | whole run |
-| cell failures, 200 samples | cell_failures | fs_hot | 2 samples with wrong cells (missed); sf_cold none, read-disturb peak at most 75.6 mV | 0 | whole run |
-| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 1.22, and 2 writes that never flipped (missed); sf_cold at least 3.04 | at least 2 | whole run |
-| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 2.81 | at least 2 | whole run |
-| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | whole run |
-| sense offset sigma, 30 samples | sense_offset_sigma | tt | 5.7 mV | 15 mV | whole run |
-| active power, 16 accesses at 0.6 V | active_power | tt | 4.48 uW | 5 uW | whole run |
-| standby leakage a bit | standby_leakage | ff_hot | 3.92 nA (missed) | 3 nA | whole run |
-| logic-rail standby current | printed beside it | ff_hot | 141.7 nA | none | whole run |
-| power-up, RD with WR, code 00 reads | powerup_errors (own) | ss_cold | no figure: the operating point fails; 0 errors at the other four corners | 0 | whole run |
-| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | whole run |
-| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | whole run |
-| drawn core leakage a bit, extracted | array_leakage | ff_hot | 1.67 nA | 3 nA | whole run |
-| drawn core | drc, lvs, pex | | clean, matched, 3300 um2 | | whole run |
+| Figure | Row | Worst corner | Value | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| pattern errors | pattern_typical, pattern_corners | every corner | no figure: the transient stopped on a collapsed time step at every corner (Design failures, section Pattern bench time) | 0 | schematic | whole run |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 70.5 ns (missed; tt 19.6 ns), every read right at every corner | 60 ns | schematic | whole run |
+| boost level, code 10 | boost_level | ff_hot, 0.55 V | -68.5 mV (deepest -122.8 mV at ss_cold, 0.75 V) | -150 to -50 mV | schematic | whole run |
+| wordline at SAE | boost_hold | ff_hot, 0.55 V | -73.6 mV (deepest -119.2 mV) | -150 to -50 mV | schematic | whole run |
+| boost sigma, 30 samples | boost_sigma | tt | 0.49 mV | 15 mV | schematic | whole run |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 25.2 mV | at least 1 mV | schematic | whole run |
+| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.04 mV | within 10 mV of ground | schematic | whole run |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 17.3 mV | under 30 mV | schematic | whole run |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 144.7 mV | at least 100 mV | schematic | whole run |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.54 ns | at least 0 | schematic | whole run |
+| cell failures, 200 samples | cell_failures | fs_hot | 2 samples with wrong cells (missed); sf_cold none, read-disturb peak at most 75.6 mV | 0 | schematic | whole run |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 1.22, and 2 writes that never flipped (missed); sf_cold at least 3.04 | at least 2 | schematic | whole run |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 2.81 | at least 2 | schematic | whole run |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic | whole run |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt | 5.7 mV | 15 mV | schematic | whole run |
+| active power, 16 accesses at 0.6 V | active_power | tt | 4.48 uW | 5 uW | schematic | whole run |
+| standby leakage a bit | standby_leakage | ff_hot | 3.92 nA (missed) | 3 nA | schematic | whole run |
+| logic-rail standby current | printed beside it | ff_hot | 141.7 nA | none | schematic | whole run |
+| power-up, RD with WR, code 00 reads | powerup_errors (own) | ss_cold | no figure: the operating point fails; 0 errors at the other four corners | 0 | schematic | whole run |
+| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run |
+| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
+| drawn core leakage a bit, extracted | array_leakage | ff_hot | 1.67 nA | 3 nA | extracted layout | whole run |
+| drawn core | drc, lvs, pex | | clean, matched, 3300 um2 | | extracted layout | whole run |
 
 The planted faults (BOOST[1] on one segment, against boost_level and boost_monotonic; WLE kept on after DONE, against logic_bench; a missing bitline via in the core, against LVS) were each caught in the whole run. The fault that leaves SAE ungated by DONE came after it; in its own faulted runs of the read bench SAE rose 11.7 ns before the replica tripped at tt and 2.4 ns before at sf_cold, 0.75 V, while the whole run's clean copy keeps at least 0.54 ns after it. The missed rows stand in signoff/pending with these figures.
 
-The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 13.2 fF on the dummy wordline, against 6 fF estimated for each in the schematic benches.
+The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 13.2 fF on the dummy wordline, against 6 fF estimated for each in the schematic benches (summed from the extracted netlist of a `signoff run signoff/array.toml` on a clean clone of the same bitcell).
 
 ## Run times
 
