@@ -133,6 +133,15 @@ At the sign-off tolerance (reltol 1e-4) a macro cycle takes 35 to 60 s of CPU at
 - With a 1 ns step limit at 1e-3 one run finished with no error, and the same deck stopped at 0.9 us once the input latch had changed.
 - At 1e-3, a 1 Tohm shunt on every node, 100 Newton iterations a step, trapezoidal and first-order integration each stopped within 2.2 us, and 30 fF on each pin node at 7.9 us.
 
-Most collapses came 6.5 to 9.7 ns after the pins moved, when the input latches pass the new address to the decoders, but holding the row, column or code pins still moved the failure elsewhere rather than removing it. A junction gmin of 0.1 nS carried the pattern to 9.5 us at 1e-3, further than any other setting at that tolerance. It moves a floating bitline by about 4 mV in a read. The pattern deck therefore runs at reltol 5e-4 with that gmin, and no other deck takes it. In the whole sign-off run this deck still stopped at every corner, at 3.7 us at tt, 8.6 us at ss_cold, 4.4 us at ff_hot, 23.4 us at sf_cold and 3.9 us at fs_hot, so the pattern has no figure yet. We keep the 30 fF of pin route, which a real pin carries anyway.
+Most collapses came 6.5 to 9.7 ns after the pins moved, when the input latches pass the new address to the decoders, but holding the row, column or code pins still moved the failure elsewhere rather than removing it. A junction gmin of 0.1 nS carried the pattern to 9.5 us at 1e-3, further than any other setting at that tolerance. It moves a floating bitline by about 4 mV in a read. The pattern deck therefore runs at reltol 5e-4 with that gmin, and no other deck takes it. In the whole sign-off run on db6380b this deck still stopped at every corner, at 3.7 us at tt, 8.6 us at ss_cold, 4.4 us at ff_hot, 23.4 us at sf_cold and 3.9 us at fs_hot. We keep the 30 fF of pin route, which a real pin carries anyway.
 
-The same run's power-up bench at ss_cold reported a singular matrix at the booster's plate node before its operating point failed. The plate and the nodes between the booster's stacked switches can be left with only off devices and a cap_cmim, which fits a linear solve that loses its way now and then. That is where we look next.
+The cause is in how ngspice runs the kit's OSDI models, not in the macro:
+
+- A hand run of the tt deck with `set ngdebug` reported a NaN solution before the stop. The stop at 3.7009 us came back at exactly that time in four runs, with and without every node saved, so the run is deterministic on one machine.
+- We compiled the kit's own PSP source with OpenVAF, outside the project, once unchanged and once with a print of any terminal voltage above 4 V. Both stopped at 3.7009 us. The print showed Newton iterates far outside the rails many times a run, mostly inside the sequencer's standard cells and the DOUT buffers, where a node of about 1 fF is driven hard from the 1.2 V rail, and once up to 1e8 V across the column periphery. A device evaluated there returns NaN.
+- ngspice evaluates an OSDI device at the last Newton iterate, and a rejected step does not restore it. Built-in models start a retried step from their saved states instead. So one iterate that overflows poisons every smaller retry, and the step shrinks to its floor.
+- Induced gate noise switched off in a copy of the model card still stopped (at 4.3 us), and single devices at every geometry of the deck gave no NaN over plus and minus 200 V at DC, so no one bias point of the model is at fault.
+
+Fix: a step limit of 1 ns, half the 2 ns of the other decks, keeps each iterate near the last solution while the pins and the sequencer switch. With it the pattern ran to its end at tt with no error in 77 minutes (hand run of the committed deck). The other decks keep 2 ns, because their runs are short and none stopped.
+
+The same run's power-up bench at ss_cold reported a singular matrix at the booster's plate node before its operating point failed. Every gmin and source step of that operating point then ended in NaN, and it failed the same way with induced gate noise switched off. We take it for the same overflow of an iterate, here without a time step to shrink, and it stays open.

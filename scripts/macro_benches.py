@@ -50,6 +50,7 @@ class Bench:
     parameters: list = field(default_factory=list)  # deck lines ahead of the pins
     pin_sources: dict = field(default_factory=dict)  # pin -> a source that replaces its wave
     options: str = ""
+    step_limit_ns: float = 2
 
     @property
     def stop_ns(self):
@@ -148,7 +149,7 @@ def deck(bench):
 
     if bench.options:
         lines += ["", f".option {bench.options}"]
-    lines += ["", f".tran 1n {bench.stop_ns:g}n 0 2n"]
+    lines += ["", f".tran 1n {bench.stop_ns:g}n 0 {bench.step_limit_ns:g}n"]
     if bench.saves is not None:
         lines += [".save " + " ".join(["v(clk)", "v(dout)"] + bench.saves)]
     lines += bench.measures
@@ -198,10 +199,12 @@ def pattern():
         for row, column in pattern_addresses():
             accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    # A looser relative tolerance brings the 130 cycles near an hour. The time step collapsed at random points
-    # of the pattern on both solvers, mostly a few ns after the pins moved, and less often at tighter tolerance
-    # and with a junction gmin of 0.1 nS, which moves a floating bitline by about 4 mV in a read.
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), options="reltol=5e-4 gmin=1e-10")
+    # A looser relative tolerance brings the 130 cycles near an hour, and the junction gmin of 0.1 nS moves a
+    # floating bitline by about 4 mV in a read. The 1 ns step limit keeps Newton from running away when the pins
+    # move: ngspice restarts a rejected step of the kit's OSDI devices from the last iterate, so one iterate
+    # that overflowed stalls the step for good.
+    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses),
+                 options="reltol=5e-4 gmin=1e-10", step_limit_ns=1)
 
 
 def smoke():
