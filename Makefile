@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO_BENCHES := pattern read workload standby powerup cellfail
 
-.PHONY: all netlists sequencer benches unit test pending
+.PHONY: all netlists sequencer benches unit test pending crossings
 
 all: netlists benches
 	signoff sim signoff/sonboost.toml pattern --corner tt
@@ -32,6 +32,10 @@ benches: $(MACRO_BENCHES:%=benches/%.sp)
 
 $(MACRO_BENCHES:%=benches/%.sp): scripts/macro_benches.py
 	python3 scripts/macro_benches.py benches
+
+# Not part of CI. Each block's shortest bench at the crossings, about an hour on two cores.
+crossings: netlists
+	python3 scripts/crossings.py
 
 unit:
 	python3 -m pytest -q tests
