@@ -235,7 +235,8 @@ def report(results, commit):
         summary,
         table("Figures at the crossings", ["Case", "Bench", "Figure", "Value", "Limit", "Verdict", "Run"], judged),
         "Runs\n----\n",
-        "Each run has its folder in ``build/crossings/CORNER_BENCH``. The status is the command's exit code.\n",
+        "Each run has its folder in ``build/crossings/CORNER_BENCH``. The status is the command's exit code, "
+        "which is 1 when ``signoff sim`` finds one of its own rows missed.\n",
         table("Commands", ["Run", "Command", "Status"], runs),
     ])
 
