@@ -144,4 +144,12 @@ The cause is in how ngspice runs the kit's OSDI models, not in the macro:
 
 Fix: a step limit of 1 ns, half the 2 ns of the other decks, keeps each iterate near the last solution while the pins and the sequencer switch. With it the pattern ran to its end at tt with no error in 77 minutes (hand run of the committed deck). The other decks keep 2 ns, because their runs are short and none stopped.
 
+The step limit lowers the rate of these stops but does not remove them. Hand runs of the committed deck at the other corners:
+
+- sf_cold still stopped, at 2.90 us, and at the same time again with 50 Newton iterations a step, because ngspice 45 already allows 100.
+- ff_hot, fs_hot and ss_cold ran past 17.9, 19.4 and 19.6 us with no stop before we ended them to free the cores for the whole run.
+- At sf_cold a 0.5 ns limit, trapezoidal integration (about a third faster) and reltol 1e-4 each went past 2.9 us, to 9.4, 14.5 and 3.3 us, before we ended them. None of them is yet known to finish at every corner.
+
+So pattern_corners stays open at sf_cold. A cure needs either fewer runaway iterates or a restart from the last accepted point, which only ngspice can give.
+
 The same run's power-up bench at ss_cold reported a singular matrix at the booster's plate node before its operating point failed. Every gmin and source step of that operating point then ended in NaN, and it failed the same way with induced gate noise switched off. We take it for the same overflow of an iterate, here without a time step to shrink, and it stays open.
