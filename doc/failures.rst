@@ -146,7 +146,7 @@ Fix: a step limit of 1 ns, half the 2 ns of the other decks, keeps each iterate 
 
 The step limit lowers the rate of these stops but does not remove them. Hand runs of the committed deck at the other corners:
 
-- sf_cold still stopped, at 2.90 us, and at the same time again with 50 Newton iterations a step, because ngspice 45 already allows 100.
+- sf_cold still stopped, at 2.90 us, and at exactly that time again with itl4=50, so the iteration limit plays no part.
 - ff_hot, fs_hot and ss_cold ran past 17.9, 19.4 and 19.6 us with no stop before we ended them to free the cores for the whole run.
 - At sf_cold a 0.5 ns limit, trapezoidal integration (about a third faster) and reltol 1e-4 each went past 2.9 us, to 9.4, 14.5 and 3.3 us, before we ended them. None of them is yet known to finish at every corner.
 
