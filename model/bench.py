@@ -1,0 +1,110 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import benches, fit, sram
+
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if done.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited with {done.returncode}")
+    return text
+
+
+def main(argv):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    levels = benches.supplies(vdd)
+    with_read = "--cells-only" not in argv
+
+    # MACRO RUNS
+    # The read and boost decks run beside the cell decks, at most two ngspice at once.
+    pool = ThreadPoolExecutor(max_workers=2)
+    if with_read:
+        read_job = pool.submit(simulate, folder, "read",
+                               benches.inline_deck(benches.ROOT / "benches/read.sp", header, netlist,
+                                                   benches.READ_STEPS))
+    boost_text = simulate(folder, "boost", benches.inline_deck(benches.ROOT / "benches/boost.sp", header, netlist))
+
+    # CELL RUNS
+    simulate(folder, "cell_read", benches.cell_read_deck(header, netlist, levels, "cell_read.txt"))
+    simulate(folder, "cell_write", benches.cell_write_deck(header, netlist, levels, "cell_write.txt"))
+    devices_text = simulate(folder, "devices", benches.devices_deck(header, netlist, levels + [vddl]))
+    fo4_text = simulate(folder, "fo4", benches.fo4_deck(header, netlist, levels + [vddl]))
+    cap_text = simulate(folder, "capacitance", benches.capacitance_deck(header, netlist, vdd))
+
+    # FIT
+    ut = fit.thermal_voltage(temp)
+    n = len(levels) + 1
+    devices = benches.read_figures(devices_text, [f"{k}{i}" for i in range(n) for k in ("nmos", "pmos", "row")])
+    delays = benches.read_figures(fo4_text, [f"{k}{i}" for i in range(n) for k in ("fall", "rise")])
+    nodes = benches.read_figures(cap_text, ["bitline", "wordline", "replica", "segment"])
+    boost = benches.read_figures(boost_text, ["wl00", "wl01", "wl10", "wl11"])
+    read_table = benches.read_table((folder / "cell_read.txt").read_text())
+    write_table = benches.read_table((folder / "cell_write.txt").read_text())
+    wires = {
+        "array": (benches.ROOT / "spice/array_wires.sp").read_text(),
+        "decoder": (benches.ROOT / "spice/row_decoder.sp").read_text(),
+        "replica": (benches.ROOT / "spice/replica_column.sp").read_text(),
+    }
+    params = sram.fit_parameters(levels + [vddl], devices, delays, nodes, boost, read_table, write_table,
+                                 wires, ut, vdd, temp)
+    model = sram.Model(params)
+
+    # BLOCK RUNS
+    fire = [1e-9 * model.dummy_to_fire_ns(v) for v in levels]
+    boosted = [params["boost_per_volt"]["10"] * v for v in levels]
+    wire = benches.wire_capacitance(wires["replica"], "replica_column_wires", "crbl")
+    replica_text = simulate(folder, "replica", benches.replica_deck(header, netlist, levels, vddl, boosted, fire, wire))
+    sense_text = simulate(folder, "sense", benches.sense_deck(header, netlist, levels, vddl))
+    here = levels.index(round(vdd, 4))
+    replica = benches.read_sweep(replica_text, "replica", len(levels), here)
+    sense = benches.read_sweep(sense_text, "sense", len(levels), here)
+    sram.fit_blocks(model, levels, replica, sense)
+    print(params_summary(params), file=sys.stderr)
+    for step, ns in model.steps_ns(vdd, vddl, "10").items():
+        print(f"step {step}: {ns:.3f} ns", file=sys.stderr)
+
+    # FIGURES
+    access = model.access_ns(vdd, vddl, "10")
+    print(f"model_access_ns = {access:.4g}")
+    print(f"read_energy_fj = {model.read_energy_fj(vdd, '10'):.4g}")
+    vmin = model.vmin_v(vddl)
+    if vmin is None:
+        raise RuntimeError("no supply from 0.40 to 0.75 V reads and writes")
+    print(f"vmin_v = {vmin:.4g}")
+    if with_read:
+        read_text = read_job.result()
+        measured = benches.read_figures(read_text, ["access_ns", "errors", "rise_start", "rise_end"])
+        marks = benches.read_figures(read_text, ["step_wordline", "step_fire", "step_done", "step_sense"])
+        for name, t in marks.items():
+            print(f"read {name}: {1e9 * (t - measured['rise_start']):.3f} ns after CLK", file=sys.stderr)
+        print(f"read dout: {1e9 * (measured['rise_end'] - measured['rise_start']):.3f} ns after CLK", file=sys.stderr)
+        if measured["errors"] != 0:
+            raise RuntimeError("the transistor read returned wrong data")
+        print(f"transistor_access_ns = {measured['access_ns']:.4g}")
+        print(f"access_error_pct = {100 * abs(access - measured['access_ns']) / measured['access_ns']:.4g}")
+    pool.shutdown()
+    return 0
+
+
+def params_summary(params):
+    return "\n".join(f"{k}: {v}" for k, v in params.items() if not isinstance(v, dict))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

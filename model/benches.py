@@ -1,0 +1,283 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = [0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def supplies(vdd, vddl=None):
+    levels = sorted({round(v, 4) for v in SUPPLIES + [vdd]})
+    return levels + ([vddl] if vddl is not None else [])
+
+
+def head(title, header, netlist):
+    return f"{title}\n.include {header}\n.include {netlist}\n"
+
+
+# The wordline ramps 1.2 V in 2 us, slow against the cell's nanoseconds, so each point is nearly static.
+SETTLE = 20e-9
+RAMP = 2e-6
+
+
+def sweep(out, saves):
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"tran 2n {SETTLE + RAMP} uic",
+            f"wrdata {out} v(wl) {' '.join(saves)}", ".endc", ".end"]
+
+
+# CELL READ
+# BL and BLB sit at the copy's VDD through ammeters while the shared wordline ramps below ground.
+# A slow transient ramp stands in for a DC sweep, whose retried points lose the held state (every copy
+# jumped at the same step).
+def cell_read_deck(header, netlist, levels, out):
+    lines = [head("model cell read", header, netlist)]
+    saves = []
+    for i, v in enumerate(levels):
+        lines += [
+            f"vdd{i} vdd{i} 0 {v}",
+            f"vbl{i} vdd{i} bl{i} 0",
+            f"vblb{i} vdd{i} blb{i} 0",
+            f"xcell{i} bl{i} blb{i} wl vdd{i} 0 bitcell",
+            f".ic v(xcell{i}.q)=0 v(xcell{i}.qb)={v}",
+        ]
+        saves += [f"i(vbl{i})", f"v(xcell{i}.q)", f"v(xcell{i}.qb)"]
+    lines += [f"vwl wl 0 pwl(0 0 {SETTLE} 0 {SETTLE + RAMP} -0.4)"] + sweep(out, saves)
+    return "\n".join(lines) + "\n"
+
+
+# CELL WRITE
+# Q starts high and BL is held at ground, so the cell flips once the wordline is low enough.
+def cell_write_deck(header, netlist, levels, out):
+    lines = [head("model cell write", header, netlist)]
+    saves = []
+    for i, v in enumerate(levels):
+        lines += [
+            f"vdd{i} vdd{i} 0 {v}",
+            f"vbl{i} bl{i} 0 0",
+            f"vblb{i} vdd{i} blb{i} 0",
+            f"xcell{i} bl{i} blb{i} wl vdd{i} 0 bitcell",
+            f".ic v(xcell{i}.q)={v} v(xcell{i}.qb)=0",
+        ]
+        saves += [f"i(vbl{i})", f"v(xcell{i}.q)", f"v(xcell{i}.qb)"]
+    lines += [f"vwl wl 0 pwl(0 0.8 {SETTLE} 0.8 {SETTLE + RAMP} -0.4)"] + sweep(out, saves)
+    return "\n".join(lines) + "\n"
+
+
+# PERIPHERY CURRENTS
+# The driver cell is twice the plan's inverter (NMOS 0.3/0.3, PMOS 0.6/0.13), so its currents are halved.
+def devices_deck(header, netlist, levels):
+    lines = [head("model periphery currents", header, netlist)]
+    prints = []
+    for i, v in enumerate(levels):
+        lines += [
+            f"vdd{i} vdd{i} 0 {v}",
+            f"vmid{i} mid{i} 0 {v / 2}",
+            f"vyn{i} vdd{i} yn{i} 0",
+            f"xn{i} vdd{i} yn{i} vdd{i} 0 driver",
+            f"vyp{i} yp{i} 0 0",
+            f"xp{i} 0 yp{i} vdd{i} 0 driver",
+            f"vwr{i} mid{i} wr{i} 0",
+            f"xrow{i} 0 wr{i} 0 vdd{i} 0 row_driver",
+        ]
+        prints += [f"let nmos{i} = i(vyn{i}) / 2", f"let pmos{i} = i(vyp{i}) / 2",
+                   f"let row{i} = i(vwr{i})", f"print nmos{i} pmos{i} row{i}"]
+    lines += [".control", "op"] + prints + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# FAN-OUT OF FOUR
+def fo4_deck(header, netlist, levels):
+    lines = [head("model fan-out of four", header, netlist)]
+    for i, v in enumerate(levels):
+        lines += [
+            f"vdd{i} vdd{i} 0 {v}",
+            f"vin{i} in{i} 0 pulse(0 {v} 2n 1n 1n 40n 80n)",
+            f"xshape{i} in{i} a{i} vdd{i} 0 driver",
+            f"xstage{i} a{i} b{i} vdd{i} 0 driver",
+        ]
+        lines += [f"xload{i}_{j} b{i} c{i}_{j} vdd{i} 0 driver" for j in range(4)]
+        lines += [
+            f".meas tran fall{i} trig v(a{i}) val={v / 2} rise=1 targ v(b{i}) val={v / 2} fall=1",
+            f".meas tran rise{i} trig v(a{i}) val={v / 2} fall=1 targ v(b{i}) val={v / 2} rise=1",
+        ]
+    lines += [".tran 0.01n 90n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# REPLICA PATH
+# The replica column is built from its leaf cells. DWL falls from VDD at 5 ns and steps to the code's level when
+# the model places FIRE, and the run times DWL to DONE on VDDL through the detector and its level shifter.
+def replica_deck(header, netlist, levels, vddl, levels_v, fire_s, wire_f):
+    lines = [head("model replica path", header, netlist), f"vddl vddl 0 {vddl}"]
+    for i, (v, boost, fire) in enumerate(zip(levels, levels_v, fire_s)):
+        lines += [
+            f"vdd{i} vdd{i} 0 {v}",
+            f"vdwl{i} dwl{i} 0 pwl(0 {v} 5n {v} 6n 0 {5.5e-9 + fire:.4e} 0 {6.5e-9 + fire:.4e} {boost:.4f})",
+            f"vpre{i} pre{i} 0 pwl(0 0 3n 0 4n {v})",
+            f"xcell{i}_0 rbl{i} rblb{i} dwl{i} vdd{i} 0 replica_cell",
+        ]
+        lines += [f"xcell{i}_{j} rbl{i} rblb{i} vdd{i} vdd{i} 0 replica_cell" for j in range(1, 16)]
+        lines += [
+            f"xprecharge{i} rbl{i} rblb{i} pre{i} vdd{i} precharge",
+            f"crbl{i} rbl{i} 0 {wire_f:.4e}",
+            f"crblb{i} rblb{i} 0 {wire_f:.4e}",
+            f"xdetector{i} rbl{i} rblb{i} dwl{i} pre{i} done_v{i} done_vn{i} vdd{i} 0 replica_detector",
+            f"xshift{i} done_v{i} done_vn{i} done{i} vddl 0 level_up",
+            f"xload{i} load{i} done{i} vddl 0 sg13g2_buf_1",
+            f".meas tran replica{i} trig v(dwl{i}) val={v / 2} fall=1 targ v(done{i}) val={vddl / 2} rise=1",
+        ]
+    lines += [".tran 0.05n 400n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# SENSE PATH
+# One sense amplifier reads a 100 mV split through the output latch, the DOUT level shifter and the pin buffer,
+# timed from SAE_N at the sense enable to DOUT on VDDL. The other seven latch inputs stay idle at VDD.
+def sense_deck(header, netlist, levels, vddl):
+    lines = [head("model sense path", header, netlist), f"vddl vddl 0 {vddl}"]
+    for i, v in enumerate(levels):
+        idle = " ".join([f"vdd{i}"] * 7)
+        lines += [
+            f"vdd{i} vdd{i} 0 {v}",
+            f"vsbl{i} sbl{i} 0 {v}",
+            f"vsblb{i} sblb{i} 0 {v - 0.1:.4f}",
+            f"vsae{i} sae_n{i} 0 pwl(0 {v} 5n {v} 6n 0)",
+            f"xenable{i} sae_n{i} 0 sae{i} vdd{i} 0 sense_enable",
+            f"xsense{i} sbl{i} sblb{i} sae{i} set_n{i} reset_n{i} vdd{i} 0 sense_amp",
+            f"xlatch{i} set_n{i} {idle} reset_n{i} {idle} dout_v{i} dout_vn{i} vdd{i} 0 output_latch",
+            f".ic v(dout_v{i})=0 v(dout_vn{i})={v}",
+            f"xshift{i} dout_v{i} dout_vn{i} level{i} vddl 0 level_up",
+            f"xdriver{i} dout{i} level{i} vddl 0 sg13g2_buf_2",
+            f"xload{i} load{i} dout{i} vddl 0 sg13g2_buf_1",
+            f".meas tran sense{i} trig v(sae_n{i}) val={v / 2} fall=1 targ v(dout{i}) val={vddl / 2} rise=1",
+        ]
+    lines += [".tran 0.05n 300n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# NODE CAPACITANCE
+# A 1 MHz AC source on each node reads its devices' capacitance at the run's VDD; wires are added from the levels.
+def capacitance_deck(header, netlist, vdd):
+    cells = "\n".join(f"xcell{j} bl blb_{j} vdd vdd 0 bitcell" for j in range(16))
+    row = "\n".join(f"xrow{j} vdd vdd wl vdd 0 bitcell" for j in range(16))
+    replica = "\n".join(f"xreplica{j} rbl rblb vdd vdd 0 replica_cell" for j in range(16))
+    return head("model node capacitance", header, netlist) + f"""vdd vdd 0 {vdd}
+vbl bl 0 dc {vdd} ac 1
+{cells}
+xprecharge bl blb_0 vdd vdd precharge
+xmux bl blb_0 vdd vdd vdd vdd sbl sblb vdd column_mux
+xwrite bl blb_0 0 vdd 0 vdd 0 write_driver
+vwl wl 0 dc 0 ac 1
+{row}
+xdriver 0 wl 0 vdd 0 row_driver
+vrbl rbl 0 dc {vdd} ac 1
+vrblb rblb 0 {vdd}
+{replica}
+xrprecharge rbl rblb vdd vdd precharge
+xdetector rbl rblb vdd vdd done done_n vdd 0 replica_detector
+vplate plate 0 dc 0 ac 1
+xsegment plate 0 cap_cmim w=4.3e-6 l=4.3e-6
+.control
+ac lin 1 1e6 1e6
+let bitline = abs(imag(i(vbl))) / (2 * pi * 1e6)
+let wordline = abs(imag(i(vwl))) / (2 * pi * 1e6)
+let replica = abs(imag(i(vrbl))) / (2 * pi * 1e6)
+let segment = abs(imag(i(vplate))) / (2 * pi * 1e6)
+print bitline wordline replica segment
+.endc
+.end
+"""
+
+
+# COMMITTED DECKS
+# A committed bench is inlined as signoff inlines it: its level includes pasted in, the corner's header and cells first.
+def inline_deck(deck, header, netlist, extra=()):
+    deck = Path(deck)
+    lines = deck.read_text().splitlines()
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            body += (deck.parent / match.group(1)).resolve().read_text().splitlines()
+        elif line.strip().lower() == ".end":
+            body += list(extra) + [line]
+        else:
+            body.append(line)
+    return "\n".join(body) + "\n"
+
+
+# READ STEPS
+# Times of the first read's steps, added to the read deck as measures only, to show where the model departs.
+READ_STEPS = [
+    ".meas tran step_wordline when v(xdut.wl15)='vdd/2' fall=1 td=499n",
+    ".meas tran step_fire when v(xdut.xbooster.fire)='vdd/2' rise=1 td=499n",
+    ".meas tran step_done when v(xdut.done_v)='vdd/2' rise=1 td=499n",
+    ".meas tran step_sense when v(xdut.xcolumns.sae7)='vdd/2' rise=1 td=499n",
+]
+
+
+# PARSERS
+def read_figures(text, names):
+    """Values printed as 'name = number' (measures and prints); every name must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"\s*([A-Za-z_][\w.()]*)\s*=\s*({NUMBER})(?:\s|$)", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise ValueError(f"not printed: {', '.join(missing)}")
+    return {n: found[n.lower()] for n in names}
+
+
+def read_sweep(text, prefix, count, needed):
+    """Values prefix0 .. prefixN-1 of a run over supplies; a slow supply may fail, the run's own may not."""
+    found = {}
+    for i in range(count):
+        try:
+            found[i] = read_figures(text, [f"{prefix}{i}"])[f"{prefix}{i}"]
+        except ValueError:
+            continue
+    if needed not in found or len(found) < 3:
+        raise ValueError(f"{prefix}: too few supplies timed ({len(found)} of {count})")
+    return found
+
+
+def read_table(text):
+    """An ngspice wrdata table with one scale column and vector names in its first row."""
+    lines = [l.split() for l in text.splitlines() if l.strip()]
+    if len(lines) < 3:
+        raise ValueError("the table has no rows")
+    names = lines[0]
+    rows = np.array([[float(x) for x in l] for l in lines[1:]])
+    if rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise ValueError("the table's rows do not match its names")
+    return {name.lower(): rows[:, k] for k, name in enumerate(names)}
+
+
+def wire_capacitance(text, subckt, element):
+    """Value of one capacitor of one subcircuit in a level's SPICE text, in farads."""
+    inside = False
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == subckt.lower()
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == element.lower():
+            match = re.fullmatch(rf"({NUMBER})([fpn]?)", words[3].lower())
+            if not match:
+                break
+            return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    raise ValueError(f"no capacitor {element} in {subckt}")
+
+
+def detector_offset(temp_c, ratio=4.0, slope=1.5):
+    """Replica split at which the 4:1 input pair of the detector balances, in weak inversion."""
+    return slope * 8.617333e-5 * (temp_c + 273.15) * math.log(ratio)

@@ -1,0 +1,242 @@
+import numpy as np
+import pytest
+
+from model import benches, fit, sram
+
+UT = fit.thermal_voltage(27.0)
+
+
+# DEVICE LAW
+def test_law_recovers_known_device():
+    drive = np.linspace(0.35, 0.8, 10)
+    measured = fit.current(drive, 2e-4, 0.45, 1.4, UT)
+    params = fit.fit_law(drive, measured, UT)
+    assert params["vt"] == pytest.approx(0.45, abs=0.01)
+    assert params["n"] == pytest.approx(1.4, rel=0.05)
+    assert fit.law(params, 0.55) == pytest.approx(fit.current(0.55, 2e-4, 0.45, 1.4, UT), rel=0.02)
+
+
+def test_law_rises_with_drive():
+    params = fit.fit_law([0.4, 0.5, 0.6, 0.7], [1e-7, 1e-6, 4e-6, 9e-6], UT)
+    assert fit.law(params, 0.45) < fit.law(params, 0.65)
+
+
+@pytest.mark.parametrize("drive, measured", [
+    ([0.4, 0.5], [1e-6, 2e-6]),
+    ([0.4, 0.5, 0.6], [1e-6, 2e-6]),
+    ([0.4, 0.5, 0.6], [1e-6, -2e-6, 3e-6]),
+    ([0.4, 0.5, 0.6], [1e-6, float("nan"), 3e-6]),
+])
+def test_law_refuses_bad_currents(drive, measured):
+    with pytest.raises(ValueError):
+        fit.fit_law(drive, measured, UT)
+
+
+# STAGE CAPACITANCE
+def test_capacitance_from_delays():
+    volts = np.array([0.4, 0.55, 0.75])
+    currents = np.array([1e-6, 5e-6, 2e-5])
+    assert fit.fit_capacitance(volts, currents, 3e-15 * volts / currents) == pytest.approx(3e-15)
+
+
+def test_capacitance_refuses_negative_delay():
+    with pytest.raises(ValueError):
+        fit.fit_capacitance([0.4, 0.5], [1e-6, 2e-6], [1e-9, -1e-9])
+
+
+# FLIP POINTS
+def test_flip_found_sweeping_down():
+    levels = np.linspace(0.0, -0.4, 81)
+    q = np.interp(levels, [-0.4, -0.21, -0.19, 0.0], [0.55, 0.55, 0.0, 0.0])
+    assert fit.flip_level(levels, q, 0.55 - q) == pytest.approx(-0.2, abs=0.002)
+
+
+def test_flip_found_sweeping_up_with_nodes_swapped():
+    levels = np.linspace(-0.4, 0.8, 121)
+    q = np.interp(levels, [-0.4, 0.01, 0.03, 0.8], [0.0, 0.0, 0.55, 0.55])
+    assert fit.flip_level(levels, 0.55 - q, q) == pytest.approx(0.02, abs=0.002)
+
+
+def test_no_flip_is_none():
+    levels = np.linspace(0, -0.4, 11)
+    assert fit.flip_level(levels, np.zeros(11), np.full(11, 0.55)) is None
+
+
+def test_flip_refuses_short_nodes():
+    with pytest.raises(ValueError):
+        fit.flip_level([0, -0.1, -0.2], [0, 0], [0.5, 0.5])
+
+
+# PARSERS
+LOG = """
+fall0               =  2.799702e-09 targ=  4.845481e-08 trig=  4.565511e-08
+nmos0 = 1.2018642331e-06
+access_ns           =  2.00120e+01
+rise0               =  failed
+"""
+
+
+def test_figures_read_from_log():
+    got = benches.read_figures(LOG, ["fall0", "nmos0", "access_ns"])
+    assert got == {"fall0": 2.799702e-09, "nmos0": 1.2018642331e-06, "access_ns": 20.012}
+
+
+def test_failed_measure_is_missing():
+    with pytest.raises(ValueError, match="rise0"):
+        benches.read_figures(LOG, ["fall0", "rise0"])
+
+
+TABLE = """ v(wl) i(vbl0) v(xcell0.q)
+ 0.0 1e-6 0.01
+ -0.1 2e-6 0.02
+ -0.2 3e-6 0.03
+"""
+
+
+def test_table_columns_by_name():
+    table = benches.read_table(TABLE)
+    assert list(table) == ["v(wl)", "i(vbl0)", "v(xcell0.q)"]
+    assert table["i(vbl0)"][2] == pytest.approx(3e-6)
+    assert table["v(wl)"][1] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("text", ["", " v(wl) i(vbl0)\n 0.0 1e-6\n", TABLE.replace("3e-6", "3e-6 7"),
+                                  TABLE.replace("2e-6", "nan"), TABLE.replace("2e-6", "two")])
+def test_table_refuses_garbled(text):
+    with pytest.raises(ValueError):
+        benches.read_table(text)
+
+
+WIRES = """.subckt array_wires BL0 WL0 VSS
+cbl0 BL0 VSS 6f
+cwl0 WL0 VSS 0.012p
+.ends
+.subckt other BL0 VSS
+cbl0 BL0 VSS 99f
+.ends
+"""
+
+
+def test_wire_capacitance_of_named_subcircuit():
+    assert benches.wire_capacitance(WIRES, "array_wires", "cbl0") == pytest.approx(6e-15)
+    assert benches.wire_capacitance(WIRES, "array_wires", "cwl0") == pytest.approx(12e-15)
+    assert benches.wire_capacitance(WIRES, "other", "cbl0") == pytest.approx(99e-15)
+
+
+@pytest.mark.parametrize("subckt, element", [("array_wires", "cblb0"), ("missing", "cbl0")])
+def test_wire_capacitance_missing(subckt, element):
+    with pytest.raises(ValueError):
+        benches.wire_capacitance(WIRES, subckt, element)
+
+
+def test_wire_capacitance_garbled_value():
+    with pytest.raises(ValueError):
+        benches.wire_capacitance(WIRES.replace("6f", "six"), "array_wires", "cbl0")
+
+
+def test_detector_offset_grows_with_temperature():
+    assert benches.detector_offset(27.0) == pytest.approx(1.5 * UT * np.log(4))
+    assert benches.detector_offset(85.0) > benches.detector_offset(0.0)
+
+
+def test_inline_deck_pastes_levels(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice/level.sp").write_text(".subckt level A\n.ends\n")
+    deck = tmp_path / "benches/read.sp"
+    deck.write_text("title\n.include ../spice/level.sp\nvdd vdd 0 1\n.end\n")
+    text = benches.inline_deck(deck, "HEAD", "CELLS", [".meas tran x find v(a) at=1n"]).splitlines()
+    assert text == ["title", ".include HEAD", ".include CELLS", ".subckt level A", ".ends", "vdd vdd 0 1",
+                    ".meas tran x find v(a) at=1n", ".end"]
+
+
+# MODEL
+def synthetic():
+    law = {"k": 2e-4, "vt": 0.45, "n": 1.4, "ut": UT}
+    return {
+        "inverter_law": law, "row_law": law, "read_law": law, "stage_capacitance": 5e-15,
+        "supplies": np.array([0.4, 0.55, 0.75]),
+        "read_flip": np.array([-0.1, -0.2, -0.4]),
+        "write_flip": np.array([0.0, 0.02, 0.05]),
+        "boost_per_volt": {"00": 0.0, "01": -0.075, "10": -0.15, "11": -0.225},
+        "bitline_f": 12e-15, "wordline_f": 30e-15, "replica_f": 10e-15, "segment_f": 28e-15,
+        "detector_v": 0.05, "read_sigma_v": 0.02, "write_sigma_v": 0.02,
+        "replica_capacitance": 80e-15, "sense_capacitance": 50e-15,
+    }
+
+
+def test_wordline_step_is_c_v_over_i():
+    model = sram.Model(synthetic())
+    steps = model.steps_ns(0.55, 1.2, "10")
+    assert steps["wordline"] == pytest.approx(1e9 * 30e-15 * 0.55 / fit.current(0.55, 2e-4, 0.45, 1.4, UT))
+    assert model.access_ns(0.55, 1.2, "10") == pytest.approx(sum(steps.values()))
+
+
+def test_access_slows_at_low_supply_and_shallow_boost():
+    model = sram.Model(synthetic())
+    assert model.access_ns(0.45, 1.2, "10") > model.access_ns(0.75, 1.2, "10")
+    assert model.steps_ns(0.55, 1.2, "00")["bitline_split"] > model.steps_ns(0.55, 1.2, "11")["bitline_split"]
+
+
+def test_rates_are_normal_tails_of_margins():
+    model = sram.Model(synthetic())
+    # Code 10 at 0.55 V sits at -82.5 mV: 117.5 mV from the read flip and 102.5 mV from the write flip.
+    assert model.read_margin_v(0.55, "10") == pytest.approx(0.1175)
+    assert model.write_margin_v(0.55, "10") == pytest.approx(0.1025)
+    assert model.read_failure_rate(0.55, "10") == pytest.approx(2.11e-9, rel=0.02)
+    assert model.write_failure_rate(0.55, "00") == pytest.approx(0.1587, rel=0.01)
+    assert model.read_failure_rate(0.40, "11") == pytest.approx(0.3085, rel=0.01)
+
+
+def test_vmin_is_lowest_passing_supply():
+    params = synthetic()
+    model = sram.Model(params)
+    vmin = model.vmin_v(1.2)
+    assert 0.40 < vmin < 0.75
+    assert min(model.read_failure_rate(vmin, c) + model.write_failure_rate(vmin, c) for c in sram.CODES) < 1e-6
+    below = vmin - 0.005
+    assert min(model.read_failure_rate(below, c) + model.write_failure_rate(below, c) for c in sram.CODES) >= 1e-6
+
+
+def test_vmin_none_when_no_window():
+    params = synthetic()
+    params["write_flip"] = np.array([-0.5, -0.5, -0.5])
+    assert sram.Model(params).vmin_v(1.2) is None
+
+
+def test_energy_grows_as_v_squared_and_with_code():
+    model = sram.Model(synthetic())
+    assert model.read_energy_fj(0.75, "10") > model.read_energy_fj(0.55, "10")
+    plates = 2 * 28e-15 * 0.6 ** 2 * 1e15
+    assert model.read_energy_fj(0.6, "10") - model.read_energy_fj(0.6, "00") > plates
+
+
+def test_capacitance_weighs_supplies_alike():
+    volts = np.array([0.4, 0.55, 0.75])
+    currents = np.array([1e-7, 5e-6, 2e-5])
+    delays = 3e-15 * volts / currents * np.array([1.1, 0.9, 1.0])
+    assert fit.fit_capacitance(volts, currents, delays) == pytest.approx(3e-15, rel=0.02)
+
+
+def test_sweep_keeps_timed_supplies():
+    text = "sense0 = failed\nsense1 = 2e-9\nsense2 = 1e-9\nsense3 = 0.5e-9\n"
+    assert benches.read_sweep(text, "sense", 4, 2) == {1: 2e-9, 2: 1e-9, 3: 0.5e-9}
+
+
+@pytest.mark.parametrize("needed", [0, 5])
+def test_sweep_needs_the_run_supply(needed):
+    text = "sense0 = failed\nsense1 = 2e-9\nsense2 = 1e-9\nsense3 = 0.5e-9\n"
+    with pytest.raises(ValueError):
+        benches.read_sweep(text, "sense", 4, needed)
+
+
+def test_blocks_fit_after_the_steps_ahead():
+    model = sram.Model(synthetic())
+    levels = [0.45, 0.55, 0.65]
+    current = fit.current(np.array(levels), 2e-4, 0.45, 1.4, UT)
+    sense = {i: 40e-15 * v / current[i] for i, v in enumerate(levels)}
+    replica = {i: 70e-15 * v / current[i] + 1e-9 * (model.dummy_to_fire_ns(v) + model.bitline_split_ns(v, "10"))
+               for i, v in enumerate(levels)}
+    sram.fit_blocks(model, levels, replica, sense)
+    assert model.p["sense_capacitance"] == pytest.approx(40e-15)
+    assert model.p["replica_capacitance"] == pytest.approx(70e-15)
