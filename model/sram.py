@@ -79,15 +79,22 @@ def fit_parameters(levels, devices, delays, nodes, boost, read_table, write_tabl
 
 
 def fit_blocks(model, levels, replica, sense):
-    """Capacitances of the replica path and the sense path from their run times (by supply index), t = C V / I."""
+    """Effective current laws of the replica and sense paths from their run times (by supply index).
+
+    The detector's mirror and the sense latch do not scale with VDD as an inverter does, so each path gets a
+    law of its own, as the current that charges one fan-out-of-four capacitance in the path's time.
+    """
     def block(times, ahead):
         volts = np.array([levels[i] for i in times])
-        current = fit.law(model.p["inverter_law"], volts)
         rest = np.array([times[i] - 1e-9 * ahead(levels[i]) for i in times])
-        return fit.fit_capacitance(volts, current, rest)
+        kept = rest > 0
+        if kept.sum() < 3:
+            raise ValueError("a path is faster than the steps ahead of it at most supplies")
+        current = model.p["stage_capacitance"] * volts[kept] / rest[kept]
+        return fit.fit_law(volts[kept], current, model.p["inverter_law"]["ut"])
 
-    model.p["replica_capacitance"] = block(replica, lambda v: model.dummy_to_fire_ns(v) + model.bitline_split_ns(v, "10"))
-    model.p["sense_capacitance"] = block(sense, lambda v: 0.0)
+    model.p["replica_law"] = block(replica, lambda v: model.dummy_to_fire_ns(v) + model.bitline_split_ns(v, "10"))
+    model.p["sense_law"] = block(sense, lambda v: 0.0)
     return model
 
 
@@ -119,7 +126,7 @@ class Model:
         return 1e9 * self.p["replica_f"] * self.p["detector_v"] / self.read_current(v, code)
 
     def block_ns(self, name, v):
-        return 1e9 * self.p[name] * v / fit.law(self.p["inverter_law"], v)
+        return 1e9 * self.p["stage_capacitance"] * v / fit.law(self.p[name], v)
 
     def steps_ns(self, vdd, vddl, code):
         gates = {name: n * self.tau_ns(vdd) + nl * self.tau_ns(vddl) for name, (n, nl) in GATES.items()}
@@ -128,9 +135,9 @@ class Model:
             "wordline": self.wordline_ns(vdd),
             "dummy_to_fire": self.dummy_to_fire_ns(vdd),
             "bitline_split": self.bitline_split_ns(vdd, code),
-            "replica_to_done": self.block_ns("replica_capacitance", vdd),
+            "replica_to_done": self.block_ns("replica_law", vdd),
             "done_to_sense": gates["done_to_sense"],
-            "sense_to_dout": self.block_ns("sense_capacitance", vdd),
+            "sense_to_dout": self.block_ns("sense_law", vdd),
         }
 
     # ACCESS

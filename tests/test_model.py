@@ -161,7 +161,8 @@ def synthetic():
         "boost_per_volt": {"00": 0.0, "01": -0.075, "10": -0.15, "11": -0.225},
         "bitline_f": 12e-15, "wordline_f": 30e-15, "replica_f": 10e-15, "segment_f": 28e-15,
         "detector_v": 0.05, "read_sigma_v": 0.02, "write_sigma_v": 0.02,
-        "replica_capacitance": 80e-15, "sense_capacitance": 50e-15,
+        "replica_law": {"k": 1e-4, "vt": 0.45, "n": 1.4, "ut": UT},
+        "sense_law": {"k": 1.5e-4, "vt": 0.45, "n": 1.4, "ut": UT},
     }
 
 
@@ -232,11 +233,20 @@ def test_sweep_needs_the_run_supply(needed):
 
 def test_blocks_fit_after_the_steps_ahead():
     model = sram.Model(synthetic())
-    levels = [0.45, 0.55, 0.65]
-    current = fit.current(np.array(levels), 2e-4, 0.45, 1.4, UT)
-    sense = {i: 40e-15 * v / current[i] for i, v in enumerate(levels)}
-    replica = {i: 70e-15 * v / current[i] + 1e-9 * (model.dummy_to_fire_ns(v) + model.bitline_split_ns(v, "10"))
+    levels = [0.40, 0.45, 0.55, 0.65, 0.75]
+    path = fit.current(np.array(levels), 5e-5, 0.5, 1.6, UT)
+    sense = {i: 5e-15 * v / path[i] for i, v in enumerate(levels)}
+    replica = {i: 5e-15 * v / path[i] + 1e-9 * (model.dummy_to_fire_ns(v) + model.bitline_split_ns(v, "10"))
                for i, v in enumerate(levels)}
     sram.fit_blocks(model, levels, replica, sense)
-    assert model.p["sense_capacitance"] == pytest.approx(40e-15)
-    assert model.p["replica_capacitance"] == pytest.approx(70e-15)
+    for i, v in enumerate(levels):
+        assert model.block_ns("sense_law", v) == pytest.approx(1e9 * sense[i], rel=0.02)
+        assert model.block_ns("replica_law", v) == pytest.approx(1e9 * sense[i], rel=0.02)
+
+
+def test_blocks_refuse_paths_faster_than_their_steps():
+    model = sram.Model(synthetic())
+    levels = [0.45, 0.55, 0.65]
+    times = {i: 1e-12 for i in range(3)}
+    with pytest.raises(ValueError):
+        sram.fit_blocks(model, levels, times, times)
