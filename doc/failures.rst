@@ -153,3 +153,13 @@ The step limit lowers the rate of these stops but does not remove them. Hand run
 So pattern_corners stays open at sf_cold. A cure needs either fewer runaway iterates or a restart from the last accepted point, which only ngspice can give.
 
 The same run's power-up bench at ss_cold reported a singular matrix at the booster's plate node before its operating point failed. Every gmin and source step of that operating point then ended in NaN, and it failed the same way with induced gate noise switched off. We take it for the same overflow of an iterate, here without a time step to shrink, and it stays open.
+
+Model, first cut
+----------------
+
+- A DC sweep of the bitcell's wordline lost the held state at the same step for every supply, a jump of the solver rather than a real write. A slow transient ramp from a preset state replaced it, and the flip levels now move with VDD as they should.
+- Counting gates at a fan-out of two left the model 48 % fast at tt, because FIRE to DONE_V is set by the replica detector's weak mirror and not by gate delays. The replica and sense paths now take current laws of their own, fitted to block decks of those paths.
+- In an absolute least-squares fit the slow 0.40 V point outweighed the rest and left the replica path 56 % slow at the run's supply. The fits now minimise the relative error.
+- At ss_cold the model stays 17.25 % fast against the transistor read, short in clock to wordline (13.4 against 16.7 ns), the dummy wordline to FIRE (4.5 against 8.2 ns) and DONE_V to SAE (3.9 against 5.9 ns). This stays open.
+- The model's vmin is 0.555 V against the stretch limit of 0.45 V. Below about 0.55 V no code keeps both the read-disturb and the unboosted write failure rates under 1e-6 a bit.
+
