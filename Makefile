@@ -46,3 +46,11 @@ pending:
 
 test: netlists layout benches unit pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Tables and plots of doc/datasheet.rst from a sign-off run's values, for example
+# make datasheet VALUES=/path/to/values.csv RUN="whole run on commit abc1234"
+VALUES ?= build/signoff/sonboost/spec/values.csv
+RUN ?= the last run in build/signoff
+.PHONY: datasheet
+datasheet:
+	python3 scripts/datasheet.py --values $(VALUES) --run "$(RUN)"

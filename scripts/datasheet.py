@@ -1,0 +1,533 @@
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+CODES = ["00", "01", "10", "11"]
+WINDOW_MV = (-150.0, -50.0)
+FAILURE_TARGET = 1e-6
+HALF_PERIOD_NS = 100.0
+MODEL_FILE = ROOT / "doc/datasheet_model.csv"
+SAFE_SUPPLIES = [0.55, 0.60, 0.65, 0.70, 0.75]
+CURVE_SUPPLIES = [round(0.45 + 0.01 * i, 2) for i in range(31)]
+
+
+# ROWS
+class Row:
+    def __init__(self, name, figure, unit="", low=None, high=None, required=True, samples=False):
+        self.name = name
+        self.figure = figure
+        self.unit = unit
+        self.low = low
+        self.high = high
+        self.required = required
+        self.samples = samples
+
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.low is not None and self.high is not None:
+            return f"{format_number(self.low)} to {format_number(self.high)}{unit}"
+        if self.low is not None:
+            return f"at least {format_number(self.low)}{unit}"
+        return f"at most {format_number(self.high)}{unit}"
+
+    def margin(self, value):
+        """Distance to the nearer end of the limit, negative when the limit is missed."""
+        ends = []
+        if self.low is not None:
+            ends.append(value - self.low)
+        if self.high is not None:
+            ends.append(self.high - value)
+        return min(ends)
+
+
+# A row that a whole run may leave without a figure is optional, so that the datasheet says so rather than stopping.
+ROWS = [
+    Row("pattern_typical", "pattern errors, tt", high=0, required=False),
+    Row("pattern_corners", "pattern errors, every corner", high=0, required=False),
+    Row("read_access", "read access, CLK to DOUT", "ns", high=60),
+    Row("bitline_differential", "bitline differential at SAE", "mV", low=100),
+    Row("sense_after_replica", "SAE after the replica trips", "ns", low=0),
+    Row("sense_offset_sigma", "sense offset sigma, 30 samples", "mV", high=15),
+    Row("boost_level", "boost level, code 10", "mV", low=-150, high=-50),
+    Row("boost_hold", "selected wordline at SAE, code 10", "mV", low=-150, high=-50),
+    Row("boost_sigma", "boost sigma, 30 samples", "mV", high=15),
+    Row("boost_monotonic", "smallest code step", "mV", low=1),
+    Row("boost_code_00", "selected wordline at code 00", "mV", low=-10, high=10),
+    Row("boost_row_at_fire", "selected wordline at FIRE", "mV", low=-30, high=30),
+    Row("cell_failures", "cells wrong, 200 samples", high=0, samples=True),
+    Row("write_pulse_margin", "DONE pulse over flip time, 200 samples", low=2, required=False, samples=True),
+    Row("write_pulse_margin_fast", "DONE pulse over flip time, 30 samples", low=2, samples=True),
+    Row("cell_failures_fast", "cells wrong, 30 samples", high=0, samples=True),
+    Row("standby_leakage", "standby leakage a bit, VDD", "nA", high=3),
+    Row("array_leakage", "drawn core leakage a bit, extracted", "nA", high=3),
+    Row("active_power", "active power, both rails, 5 MHz", "uW", high=5),
+    Row("powerup_errors", "power-up errors", high=0, required=False),
+    Row("logic_bench", "sequencer testbench failures", high=0),
+    Row("logic_reset", "unknown outputs after reset", high=0),
+    Row("flow_setup_slack", "setup slack, routed sequencer", "ns", low=0),
+    Row("flow_hold_slack", "hold slack, routed sequencer", "ns", low=0),
+    Row("flow_violations", "routing, antenna and DRC violations", high=0),
+]
+BY_NAME = {row.name: row for row in ROWS}
+SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "command bench"}
+
+
+# READING
+def read_values(path):
+    """Rows of a sign-off values.csv as dicts with the place split into corner, vdd, vddl and sample."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "row,where,value,unit,netlist":
+        raise ValueError(f"{path}: not a values file (first line {lines[0] if lines else 'missing'!r})")
+    entries = []
+    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
+        if not fields:
+            continue
+        if len(fields) != 5:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields where 5 are expected")
+        name, where, value, unit, netlist = fields
+        try:
+            figure = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: value {value!r} is not a number") from None
+        if not math.isfinite(figure) or not name or not where:
+            raise ValueError(f"{path}:{number}: incomplete line")
+        entries.append(dict(row=name, where=where, value=figure, unit=unit, netlist=netlist, **place(where)))
+    return entries
+
+
+def place(where):
+    corner = re.split(r"[\s,]", where.strip())[0]
+    vdd = re.search(r"\bvdd=([\d.]+)", where)
+    vddl = re.search(r"\bvddl=([\d.]+)", where)
+    sample = re.search(r"\bsample (\d+)", where)
+    return dict(corner=corner, vdd=float(vdd.group(1)) if vdd else None,
+                vddl=float(vddl.group(1)) if vddl else None, sample=int(sample.group(1)) if sample else None)
+
+
+def worst(entries, rows=ROWS):
+    """The worst entry of each row by its limit, None for an optional row with no figure."""
+    result = {}
+    for row in rows:
+        mine = [e for e in entries if e["row"] == row.name]
+        if not mine:
+            if row.required:
+                raise ValueError(f"row {row.name} has no figure in the values file")
+            result[row.name] = None
+            continue
+        result[row.name] = min(mine, key=lambda e: row.margin(e["value"]))
+    return result
+
+
+# NUMBERS
+def format_number(value):
+    if value == 0:
+        return "0"
+    size = abs(value)
+    if float(value).is_integer() and size < 1e4:
+        return str(int(value))
+    if size >= 10:
+        return f"{value:.1f}"
+    if size >= 1:
+        return f"{value:.2f}"
+    if size >= 0.01:
+        return f"{value:.3f}"
+    return f"{value:.2g}"
+
+
+def status(row, entry):
+    if entry is None:
+        return "no figure"
+    return "met" if row.margin(entry["value"]) >= 0 else "missed"
+
+
+def failing_samples(entries, row):
+    return sorted(e["sample"] for e in entries if e["row"] == row.name and row.margin(e["value"]) < 0)
+
+
+# TABLES
+def list_table(title, header, rows, widths=None):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(w) for w in widths)}")
+    lines.append("")
+    for line in [header] + rows:
+        for i, cell in enumerate(line):
+            lines.append(f"   {'*' if i == 0 else ' '} - {cell if cell != '' else ' '}")
+    return "\n".join(lines)
+
+
+def summary_table(entries, run):
+    found = worst(entries)
+    body = []
+    for row in ROWS:
+        entry = found[row.name]
+        if entry is None:
+            body.append([row.figure, f"``{row.name}``", "no figure", "", row.limit(), "no figure", ""])
+            continue
+        value = format_number(entry["value"])
+        unit = f" {entry['unit']}" if entry["unit"] else ""
+        result = status(row, entry)
+        if row.samples:
+            there = [e for e in entries if e["row"] == row.name and e["corner"] == entry["corner"]]
+            failing = sum(1 for e in there if row.margin(e["value"]) < 0)
+            if failing:
+                result = f"missed in {failing} of {len(there)} samples at {entry['corner']}"
+        body.append([row.figure, f"``{row.name}``", f"{value}{unit}", entry["where"], row.limit(), result,
+                     SOURCES.get(entry["netlist"], entry["netlist"])])
+    return list_table(f"Worst figure of each row, {run}",
+                      ["Figure", "Row", "Worst", "Where", "Limit", "Status", "Source"], body)
+
+
+def corner_cell(entries, row, corner, vdd):
+    mine = [e for e in entries if e["row"] == row.name and e["corner"] == corner
+            and (vdd is None or e["vdd"] == vdd)]
+    if not mine:
+        return ""
+    entry = min(mine, key=lambda e: row.margin(e["value"]))
+    text = format_number(entry["value"])
+    if row.samples:
+        failing = sum(1 for e in mine if row.margin(e["value"]) < 0)
+        return f"{text} (worst of {len(mine)}, {failing} missed)" if failing else f"{text} (worst of {len(mine)})"
+    return text if row.margin(entry["value"]) >= 0 else f"{text} (missed)"
+
+
+CORNER_ROWS = [
+    ("read_access", [0.55]),
+    ("bitline_differential", [0.55, 0.75]),
+    ("sense_after_replica", [0.55, 0.75]),
+    ("boost_level", [0.55, 0.75]),
+    ("boost_hold", [0.55, 0.75]),
+    ("boost_row_at_fire", [0.55, 0.75]),
+    ("boost_code_00", [0.55, 0.75]),
+    ("boost_monotonic", [0.55, 0.75]),
+    ("sense_offset_sigma", [None]),
+    ("boost_sigma", [None]),
+    ("cell_failures", [0.55]),
+    ("cell_failures_fast", [0.75]),
+    ("write_pulse_margin_fast", [0.75]),
+    ("standby_leakage", [None]),
+    ("array_leakage", [None]),
+    ("active_power", [0.6]),
+]
+
+
+def corner_table(entries, model, run):
+    body = []
+    for name, supplies in CORNER_ROWS:
+        row = BY_NAME[name]
+        for vdd in supplies:
+            cells = [corner_cell(entries, row, c, vdd) for c in CORNERS]
+            if not any(cells):
+                continue
+            unit = f" ({row.unit})" if row.unit else ""
+            body.append([f"{row.figure}{unit}", "" if vdd is None else f"{vdd:.2f}"] + cells + [row.limit()])
+            if name in ("boost_level", "boost_hold"):
+                margins = []
+                for corner in CORNERS:
+                    mine = [e["value"] for e in entries if e["row"] == name and e["corner"] == corner
+                            and e["vdd"] == vdd]
+                    margins.append(format_number(min(row.margin(v) for v in mine)) if mine else "")
+                body.append([f"{row.figure}, margin to the window (mV)", f"{vdd:.2f}"] + margins
+                            + ["at least 15 mV (plan)"])
+    for quantity, label, vdd in [("access_ns", "read access, model (ns)", 0.55),
+                                 ("energy_fj", "VDD energy a read, model (fJ)", 0.60)]:
+        cells = [format_number(model[(c, vdd, "10", quantity)]) if (c, vdd, "10", quantity) in model else ""
+                 for c in CORNERS]
+        if any(cells):
+            limit = "at most 300 fJ (stretch)" if quantity == "energy_fj" else "none (model)"
+            body.append([label, f"{vdd:.2f}"] + cells + [limit])
+    return list_table(f"Figures at each corner, {run}", ["Figure", "VDD (V)"] + CORNERS + ["Limit"], body)
+
+
+# MODEL
+def fit_model(folder):
+    """The model fitted again from the logs of one model bench run, as model/bench.py fits it."""
+    from model import benches, fit, sram
+
+    folder = Path(folder)
+    header = (folder / "header.spice").read_text()
+    corner = header.splitlines()[0].lstrip("* ").split()[0]
+    vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
+    vddl = float(re.search(r"^\.param vddl=(\S+)", header, re.M).group(1))
+    temp = float(re.search(r"^\.temp (\S+)", header, re.M).group(1))
+
+    def log(name):
+        return (folder / f"{name}.log").read_text(errors="replace")
+
+    levels = benches.supplies(vdd)
+    n = len(levels) + 1
+    devices = benches.read_figures(log("devices"), [f"{k}{i}" for i in range(n) for k in ("nmos", "pmos", "row")])
+    delays = benches.read_figures(log("fo4"), [f"{k}{i}" for i in range(n) for k in ("fall", "rise")])
+    nodes = benches.read_figures(log("capacitance"), ["bitline", "wordline", "replica", "segment"])
+    boost = benches.read_figures(log("boost"), ["wl00", "wl01", "wl10", "wl11"])
+    read_table = benches.read_table((folder / "cell_read.txt").read_text())
+    write_table = benches.read_table((folder / "cell_write.txt").read_text())
+    wires = {
+        "array": (ROOT / "spice/array_wires.sp").read_text(),
+        "decoder": (ROOT / "spice/row_decoder.sp").read_text(),
+        "replica": (ROOT / "spice/replica_column.sp").read_text(),
+    }
+    params = sram.fit_parameters(levels + [vddl], devices, delays, nodes, boost, read_table, write_table,
+                                 wires, fit.thermal_voltage(temp), vdd, temp)
+    model = sram.Model(params)
+    here = levels.index(round(vdd, 4))
+    replica = benches.read_sweep(log("replica"), "replica", len(levels), here)
+    sense = benches.read_sweep(log("sense"), "sense", len(levels), here)
+    sram.fit_blocks(model, levels, replica, sense)
+    read = benches.read_figures(log("read"), ["access_ns", "rise_start", "step_wordline", "step_fire",
+                                              "step_done", "step_sense", "rise_end"])
+    return corner, vdd, vddl, model, read
+
+
+def model_rows(folder, run):
+    corner, vdd, vddl, model, read = fit_model(folder)
+    rows = []
+    for v in CURVE_SUPPLIES:
+        for code in CODES:
+            rows.append([corner, run, "model", v, code, "access_ns", model.access_ns(v, vddl, code)])
+    for v in SAFE_SUPPLIES:
+        for code in CODES:
+            rows += [
+                [corner, run, "model", v, code, "level_mv", 1e3 * model.boost_v(v, code)],
+                [corner, run, "model", v, code, "read_rate", model.read_failure_rate(v, code)],
+                [corner, run, "model", v, code, "write_rate", model.write_failure_rate(v, code)],
+                [corner, run, "model", v, code, "energy_fj", model.read_energy_fj(v, code, vddl)],
+            ]
+    start = read["rise_start"]
+    for event in ("step_wordline", "step_fire", "step_done", "step_sense", "rise_end"):
+        rows.append([corner, run, "schematic", vdd, "10", f"{event}_ns", 1e9 * (read[event] - start)])
+    rows.append([corner, run, "schematic", vdd, "10", "transistor_access_ns", read["access_ns"]])
+    return rows
+
+
+def write_model_file(folders, run, path=MODEL_FILE):
+    rows = [row for folder in folders for row in model_rows(folder, run)]
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["corner", "run", "source", "vdd", "code", "quantity", "value"])
+        for row in rows:
+            out.writerow(row[:3] + [f"{row[3]:.2f}", row[4], row[5], f"{row[6]:.6g}"])
+
+
+def read_model_file(path=MODEL_FILE):
+    model, runs = {}, {}
+    with open(path, newline="") as handle:
+        for line in csv.DictReader(handle):
+            model[(line["corner"], float(line["vdd"]), line["code"], line["quantity"])] = float(line["value"])
+            runs[line["corner"]] = line["run"]
+    return model, runs
+
+
+def safe_codes(model, corner, v):
+    codes = []
+    for code in CODES:
+        level = model[(corner, v, code, "level_mv")]
+        rates = max(model[(corner, v, code, "read_rate")], model[(corner, v, code, "write_rate")])
+        access = model.get((corner, v, code, "access_ns"), 0.0)
+        inside = code == "00" or WINDOW_MV[0] <= level <= WINDOW_MV[1]
+        if inside and rates < FAILURE_TARGET and access < HALF_PERIOD_NS:
+            codes.append(code)
+    return codes
+
+
+def safe_table(model, runs):
+    corners = [c for c in CORNERS if c in runs]
+    body = []
+    for v in SAFE_SUPPLIES:
+        line = [f"{v:.2f}"]
+        for corner in corners:
+            levels = ", ".join(f"{format_number(model[(corner, v, code, 'level_mv')])}" for code in CODES[1:])
+            codes = safe_codes(model, corner, v)
+            rate = max(model[(corner, v, "10", "read_rate")], model[(corner, v, "10", "write_rate")])
+            line += [", ".join(codes) if codes else "none", levels, f"{rate:.1e}"]
+        body.append(line)
+    header = ["VDD (V)"]
+    for corner in corners:
+        header += [f"safe codes, {corner}", f"levels of 01, 10, 11 at {corner} (mV)",
+                   f"code 10 failure rate a bit at {corner}"]
+    return list_table("Safe boost codes against VDD (model)", header, body)
+
+
+def access_table(model, runs):
+    corners = [c for c in CORNERS if c in runs]
+    body = []
+    for v in SAFE_SUPPLIES:
+        body.append([f"{v:.2f}"] + [format_number(model[(c, v, "10", "access_ns")]) for c in corners])
+    for corner in corners:
+        key = (corner, 0.55, "10", "transistor_access_ns")
+        if key in model:
+            body.append([f"0.55, transistors at {corner}"] + [format_number(model[key]) if c == corner else ""
+                                                               for c in corners])
+    return list_table("Read access at code 10 against VDD (model, ns)", ["VDD (V)"] + corners, body)
+
+
+# PLOTS
+def figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 9})
+    fig, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    return plt, fig, axis
+
+
+def save(plt, fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def plot_boost(entries, path):
+    plt, fig, axis = figure()
+    axis.axhspan(*WINDOW_MV, color="0.92", label="limit window")
+    for i, corner in enumerate(CORNERS):
+        for name, style, label in (("boost_level", "-o", "boost bench"), ("boost_hold", "--x", "at SAE")):
+            points = sorted((e["vdd"], e["value"]) for e in entries if e["row"] == name and e["corner"] == corner)
+            if points:
+                x, y = zip(*points)
+                axis.plot(x, y, style, color=f"C{i}", label=f"{corner}, {label}")
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("selected wordline, code 10 (mV)")
+    axis.set_ylim(-200, -40)
+    axis.legend(fontsize=7, ncol=3, loc="lower left")
+    save(plt, fig, path)
+
+
+def plot_access(model, runs, path):
+    plt, fig, axis = figure()
+    for corner in [c for c in CORNERS if c in runs]:
+        for code, style in (("01", ":"), ("10", "-"), ("11", "--")):
+            x = [v for v in CURVE_SUPPLIES if (corner, v, code, "access_ns") in model]
+            y = [model[(corner, v, code, "access_ns")] for v in x]
+            axis.plot(x, y, style, label=f"model, {corner}, code {code}",
+                      color="C0" if corner == "tt" else "C3")
+        key = (corner, 0.55, "10", "transistor_access_ns")
+        if key in model:
+            axis.plot([0.55], [model[key]], "s", color="C0" if corner == "tt" else "C3",
+                      label=f"transistors, {corner}, code 10")
+    axis.axhline(60, color="k", linewidth=0.8)
+    axis.text(0.66, 64, "60 ns limit at ss_cold", fontsize=7)
+    axis.set_yscale("log")
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("read access, CLK to DOUT (ns)")
+    axis.legend(fontsize=7)
+    save(plt, fig, path)
+
+
+def plot_read_timing(model, path, corner="tt"):
+    plt, fig, axis = figure()
+    t = {name: model[(corner, 0.55, "10", f"{name}_ns")] for name in
+         ("step_wordline", "step_fire", "step_done", "step_sense", "rise_end")}
+    end = 200
+
+    def rise(at, low=0, high=1):
+        return [(at - 0.5, low), (at + 0.5, high)]
+
+    # The row is drawn straight from high to ground at FIRE, through its measured half-swing time.
+    release = t["step_done"] + 2
+    traces = [
+        ("CLK", [(-3, 0)] + rise(0) + [(end, 1)]),
+        ("WL (selected)", [(-3, 1), (2 * t["step_wordline"] - t["step_fire"], 1), (t["step_fire"], 0),
+                           (t["step_fire"] + 1.5, -0.25), (release, -0.25), (release + 4, 1), (end, 1)]),
+        ("FIRE", [(-3, 0)] + rise(t["step_fire"]) + [(end, 1)]),
+        ("DONE_V", [(-3, 0)] + rise(t["step_done"]) + [(end, 1)]),
+        ("SAE", [(-3, 0)] + rise(t["step_sense"]) + [(end, 1)]),
+        ("DOUT", [(-3, 0), (t["rise_end"] - 1, 0), (t["rise_end"] + 1, 1), (end, 1)]),
+    ]
+    for i, (name, points) in enumerate(traces):
+        x, y = zip(*points)
+        base = (len(traces) - 1 - i) * 1.6
+        axis.plot(x, [base + 0.8 * v for v in y], color="C0")
+        axis.text(-4, base + 0.3, name, ha="right", fontsize=8)
+    for i, name in enumerate(("step_wordline", "step_fire", "step_done", "step_sense", "rise_end")):
+        axis.axvline(t[name], color="0.8", linewidth=0.6, zorder=0)
+        axis.text(t[name], -0.6 - 0.5 * (i % 2), f"{t[name]:.1f}", ha="center", fontsize=7)
+    axis.set_xlim(-15, 1.6 * t["rise_end"] + 2)
+    axis.set_ylim(-1.3, len(traces) * 1.6)
+    axis.set_yticks([])
+    axis.set_xlabel("time after the rising CLK edge (ns)")
+    save(plt, fig, path)
+
+
+def plot_write_timing(path):
+    plt, fig, axis = figure()
+    traces = [
+        ("CLK", [(-10, 0), (0, 0), (1, 1), (100, 1), (101, 0), (130, 0)]),
+        ("WE", [(-10, 0), (4, 0), (5, 1), (100, 1), (101, 0), (130, 0)]),
+        ("WL (selected)", [(-10, 1), (6, 1), (14, 0.05), (20, 0), (22, -0.25), (52, -0.25), (56, 1), (130, 1)]),
+        ("FIRE", [(-10, 0), (20, 0), (21, 1), (100, 1), (101, 0), (130, 0)]),
+        ("BL (written 0)", [(-10, 1), (5, 1), (12, 0), (100, 0), (104, 1), (130, 1)]),
+        ("Q (written cell)", [(-10, 1), (22, 1), (30, 0), (130, 0)]),
+        ("DONE_V", [(-10, 0), (48, 0), (49, 1), (104, 1), (106, 0), (130, 0)]),
+        ("PRE_N", [(-10, 0), (0, 0), (2, 1), (101, 1), (103, 0), (130, 0)]),
+    ]
+    for i, (name, points) in enumerate(traces):
+        x, y = zip(*points)
+        base = (len(traces) - 1 - i) * 1.6
+        axis.plot(x, [base + 0.8 * v for v in y], color="C2")
+        axis.text(-12, base + 0.3, name, ha="right", fontsize=8)
+    axis.set_xlim(-45, 130)
+    axis.set_ylim(-0.5, len(traces) * 1.6)
+    axis.set_yticks([])
+    axis.set_xticks([0, 100])
+    axis.set_xticklabels(["rising CLK", "falling CLK"])
+    save(plt, fig, path)
+
+
+# DOCUMENT
+def replace_section(text, name, body):
+    begin = f".. BEGIN GENERATED {name}"
+    end = f".. END GENERATED {name}"
+    pattern = re.compile(rf"^{re.escape(begin)}\n.*?^{re.escape(end)}$", re.S | re.M)
+    if not pattern.search(text):
+        raise ValueError(f"the datasheet has no markers for {name}")
+    note = "..\n   Written by scripts/datasheet.py; edit the script, not this table."
+    return pattern.sub(lambda _: f"{begin}\n\n{note}\n\n{body}\n\n{end}", text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's tables and plots from a sign-off run.")
+    parser.add_argument("--values", default="build/signoff/sonboost/spec/values.csv")
+    parser.add_argument("--array-values", help="default: build/signoff/array/spec/values.csv beside --values")
+    parser.add_argument("--run", required=True, help="the run's name, as the tables print it")
+    parser.add_argument("--model", nargs="*", default=[], metavar="FOLDER",
+                        help="model bench run folders to fit the model from again; writes doc/datasheet_model.csv")
+    parser.add_argument("--model-run", help="the model runs' name")
+    parser.add_argument("--doc", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+
+    values = Path(args.values)
+    array_values = Path(args.array_values or values.parent.parent.parent / "array/spec/values.csv")
+    entries = read_values(values) + read_values(array_values)
+    doc = Path(args.doc)
+    if args.model:
+        write_model_file(args.model, args.model_run or args.run, doc / MODEL_FILE.name)
+    model, runs = read_model_file(doc / MODEL_FILE.name)
+
+    sheet = doc / "datasheet.rst"
+    text = sheet.read_text()
+    text = replace_section(text, "summary", summary_table(entries, args.run))
+    text = replace_section(text, "corners", corner_table(entries, model, args.run))
+    text = replace_section(text, "safe codes", safe_table(model, runs))
+    text = replace_section(text, "access", access_table(model, runs))
+    sheet.write_text(text)
+
+    plot_boost(entries, doc / "datasheet_boost.png")
+    plot_access(model, runs, doc / "datasheet_access.png")
+    if "tt" in runs:
+        plot_read_timing(model, doc / "datasheet_read.png")
+    plot_write_timing(doc / "datasheet_write.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
