@@ -52,7 +52,7 @@ Pins
    * - RD, WR
      - in
      - VDDL
-     - strobes, sampled at the rising CLK edge; RD with WR is a read
+     - strobes, sampled at the rising CLK edge, RD with WR taken as a read
    * - ROW[3:0], COL[3:0]
      - in
      - VDDL
@@ -130,7 +130,7 @@ Electrical figures
 
 Each figure below comes from the run named in its table. The schematic figures carry estimated
 wire loads, and the drawn core's leakage comes from its extracted layout. The specification binds
-read access at ss_cold alone; at tt and 0.55 V the same run's read took 19.6 ns.
+read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
 
 .. BEGIN GENERATED summary
 
@@ -576,7 +576,7 @@ db6380b:
      - 0.55
      - 17.6
      - 58.2
-     -  
+     - 8.22
      -  
      -  
      - none (model)
@@ -584,7 +584,7 @@ db6380b:
      - 0.60
      - 250.1
      - 259.7
-     -  
+     - 257.7
      -  
      -  
      - at most 300 fJ (stretch)
@@ -592,7 +592,9 @@ db6380b:
 .. END GENERATED corners
 
 A blank cell is a corner at which the row does not run. The model's access and energy lines come
-from ``doc/datasheet_model.csv`` (next section).
+from ``doc/datasheet_model.csv`` (next sections). Each model run was fitted at its corner's own VDD
+and is evaluated here at the line's VDD. At tt the model bench's own fit at 0.6 V gives the same
+energy within 1 fJ.
 
 .. figure:: datasheet_boost.png
    :width: 600px
@@ -612,12 +614,14 @@ the selected row at ground.
 We call a code safe at a supply when the model puts its level inside -150 to -50 mV (code 00
 excepted), keeps both its read-disturb and its write-failure rates under 1e-6 a bit, and finishes
 the access within the 100 ns half cycle. The model's margins are static, its sensitivities to each
-threshold are unit ones not yet checked against a mismatch run, and it has been fitted at tt and
-ss_cold only. The table is therefore a guide for choosing a code, not a guarantee, and the
+threshold are unit ones not yet checked against a mismatch run, and it has been fitted at tt,
+ss_cold and ff_hot only. The table is therefore a guide for choosing a code, not a guarantee, and the
 transistor runs above take precedence where they disagree. At 0.55 V the model finds no safe code
-at either corner, because it puts code 10's read-disturb rate above 1e-6 a bit, while 200 mismatch
+at tt or ss_cold, because it puts code 10's read-disturb rate above 1e-6 a bit, while 200 mismatch
 samples of the cell-failure bench at sf_cold showed no read flip. The model is pessimistic there
-until its sensitivities are checked. ff_hot, sf_cold and fs_hot have no model run yet.
+until its sensitivities are checked. Code 01 stays above -50 mV at ff_hot over the whole supply
+range, as the design review found with bcs MIM. sf_cold and fs_hot, where read disturb and write
+are hardest, have no model run yet.
 
 .. BEGIN GENERATED safe codes
 
@@ -634,6 +638,9 @@ until its sensitivities are checked. ff_hot, sf_cold and fs_hot have no model ru
      - safe codes, ss_cold
      - levels of 01, 10, 11 at ss_cold (mV)
      - code 10 failure rate a bit at ss_cold
+     - safe codes, ff_hot
+     - levels of 01, 10, 11 at ff_hot (mV)
+     - code 10 failure rate a bit at ff_hot
    * - 0.55
      - none
      - -39.1, -86.0, -130.8
@@ -641,6 +648,9 @@ until its sensitivities are checked. ff_hot, sf_cold and fs_hot have no model ru
      - none
      - -44.5, -93.5, -140.2
      - 8.6e-04
+     - 10, 11
+     - -24.7, -67.3, -107.2
+     - 8.3e-16
    * - 0.60
      - 10
      - -42.7, -93.8, -142.7
@@ -648,6 +658,9 @@ until its sensitivities are checked. ff_hot, sf_cold and fs_hot have no model ru
      - none
      - -48.5, -102.0, -152.9
      - 3.8e-06
+     - 10, 11
+     - -27.0, -73.4, -117.0
+     - 2.2e-18
    * - 0.65
      - 10
      - -46.3, -101.6, -154.6
@@ -655,6 +668,9 @@ until its sensitivities are checked. ff_hot, sf_cold and fs_hot have no model ru
      - 10
      - -52.6, -110.5, -165.7
      - 1.7e-09
+     - 00, 10, 11
+     - -29.2, -79.6, -126.7
+     - 1.3e-21
    * - 0.70
      - 10
      - -49.8, -109.4, -166.5
@@ -662,6 +678,9 @@ until its sensitivities are checked. ff_hot, sf_cold and fs_hot have no model ru
      - 10
      - -56.6, -119.0, -178.4
      - 1.6e-12
+     - 00, 10, 11
+     - -31.5, -85.7, -136.5
+     - 1.9e-24
    * - 0.75
      - 01, 10
      - -53.4, -117.3, -178.4
@@ -669,6 +688,9 @@ until its sensitivities are checked. ff_hot, sf_cold and fs_hot have no model ru
      - 10
      - -60.7, -127.5, -191.2
      - 1.5e-15
+     - 00, 10, 11
+     - -33.7, -91.8, -146.2
+     - 1.6e-27
 
 .. END GENERATED safe codes
 
@@ -690,36 +712,48 @@ SAE, so its figures at ss_cold read short.
    * - VDD (V)
      - tt
      - ss_cold
+     - ff_hot
    * - 0.55
      - 17.6
      - 58.2
+     - 8.22
    * - 0.60
      - 12.1
      - 29.1
+     - 6.63
    * - 0.65
      - 8.94
      - 17.6
+     - 5.53
    * - 0.70
      - 7.01
      - 12.0
+     - 4.74
    * - 0.75
      - 5.73
      - 8.93
+     - 4.15
    * - 0.55, transistors at tt
      - 19.6
+     -  
      -  
    * - 0.55, transistors at ss_cold
      -  
      - 70.4
+     -  
+   * - 0.75, transistors at ff_hot
+     -  
+     -  
+     - 4.49
 
 .. END GENERATED access
 
 .. figure:: datasheet_access.png
    :width: 600px
 
-   Read access against VDD from the model at tt and ss_cold for codes 01, 10 and 11, with the
-   transistor read at 0.55 V (squares) from the same model bench runs (schematic). The runs are
-   named in ``doc/datasheet_model.csv``.
+   Read access at code 10 against VDD from the model at tt, ss_cold and ff_hot (lines), with the
+   transistor read of the schematic at each run's own VDD (squares), from the same model bench runs
+   named in ``doc/datasheet_model.csv``. Codes 01 and 11 differ from each other by under 4 % of it.
 
 Shmoo
 -----
@@ -737,4 +771,4 @@ beside it. Another run is given by its values file and its name::
 The model's figures are read from ``doc/datasheet_model.csv``. To fit them again from model bench
 runs, pass the runs' folders::
 
-    python3 scripts/datasheet.py --run NAME --model FOLDER_TT FOLDER_SS_COLD --model-run "NAME"
+    python3 scripts/datasheet.py --values VALUES --run NAME --model FOLDER ... --model-run NAME

@@ -357,16 +357,20 @@ def safe_table(model, runs):
     return list_table("Safe boost codes against VDD (model)", header, body)
 
 
+def transistor_points(model, corner):
+    return sorted((v, value) for (c, v, code, quantity), value in model.items()
+                  if c == corner and quantity == "transistor_access_ns")
+
+
 def access_table(model, runs):
     corners = [c for c in CORNERS if c in runs]
     body = []
     for v in SAFE_SUPPLIES:
         body.append([f"{v:.2f}"] + [format_number(model[(c, v, "10", "access_ns")]) for c in corners])
     for corner in corners:
-        key = (corner, 0.55, "10", "transistor_access_ns")
-        if key in model:
-            body.append([f"0.55, transistors at {corner}"] + [format_number(model[key]) if c == corner else ""
-                                                               for c in corners])
+        for v, value in transistor_points(model, corner):
+            body.append([f"{v:.2f}, transistors at {corner}"] + [format_number(value) if c == corner else ""
+                                                                 for c in corners])
     return list_table("Read access at code 10 against VDD (model, ns)", ["VDD (V)"] + corners, body)
 
 
@@ -404,16 +408,14 @@ def plot_boost(entries, path):
 
 def plot_access(model, runs, path):
     plt, fig, axis = figure()
-    for corner in [c for c in CORNERS if c in runs]:
-        for code, style in (("01", ":"), ("10", "-"), ("11", "--")):
-            x = [v for v in CURVE_SUPPLIES if (corner, v, code, "access_ns") in model]
-            y = [model[(corner, v, code, "access_ns")] for v in x]
-            axis.plot(x, y, style, label=f"model, {corner}, code {code}",
-                      color="C0" if corner == "tt" else "C3")
-        key = (corner, 0.55, "10", "transistor_access_ns")
-        if key in model:
-            axis.plot([0.55], [model[key]], "s", color="C0" if corner == "tt" else "C3",
-                      label=f"transistors, {corner}, code 10")
+    for i, corner in enumerate(CORNERS):
+        if corner not in runs:
+            continue
+        x = [v for v in CURVE_SUPPLIES if (corner, v, "10", "access_ns") in model]
+        axis.plot(x, [model[(corner, v, "10", "access_ns")] for v in x], "-", color=f"C{i}", label=f"model, {corner}")
+        points = transistor_points(model, corner)
+        if points:
+            axis.plot(*zip(*points), "s", color=f"C{i}", label=f"transistors, {corner}")
     axis.axhline(60, color="k", linewidth=0.8)
     axis.text(0.66, 64, "60 ns limit at ss_cold", fontsize=7)
     axis.set_yscale("log")
