@@ -628,7 +628,7 @@ are hardest, have no model run yet.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Safe boost codes against VDD (model)
+.. list-table:: Safe boost codes against VDD, model, model bench hand runs on commits 40349d4 and d739138 (same circuits)
    :header-rows: 1
 
    * - VDD (V)
@@ -706,7 +706,7 @@ SAE, so its figures at ss_cold read short.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Read access at code 10 against VDD (model, ns)
+.. list-table:: Read access at code 10 against VDD in ns, model, model bench hand runs on commits 40349d4 and d739138 (same circuits)
    :header-rows: 1
 
    * - VDD (V)

@@ -327,6 +327,10 @@ def read_model_file(path=MODEL_FILE):
     return model, runs
 
 
+def model_label(runs):
+    return ", ".join(sorted(set(runs.values())))
+
+
 def safe_codes(model, corner, v):
     codes = []
     for code in CODES:
@@ -354,7 +358,7 @@ def safe_table(model, runs):
     for corner in corners:
         header += [f"safe codes, {corner}", f"levels of 01, 10, 11 at {corner} (mV)",
                    f"code 10 failure rate a bit at {corner}"]
-    return list_table("Safe boost codes against VDD (model)", header, body)
+    return list_table(f"Safe boost codes against VDD, model, {model_label(runs)}", header, body)
 
 
 def transistor_points(model, corner):
@@ -371,7 +375,8 @@ def access_table(model, runs):
         for v, value in transistor_points(model, corner):
             body.append([f"{v:.2f}, transistors at {corner}"] + [format_number(value) if c == corner else ""
                                                                  for c in corners])
-    return list_table("Read access at code 10 against VDD (model, ns)", ["VDD (V)"] + corners, body)
+    return list_table(f"Read access at code 10 against VDD in ns, model, {model_label(runs)}",
+                      ["VDD (V)"] + corners, body)
 
 
 # PLOTS
