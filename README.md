@@ -110,6 +110,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 | `make` | the main job: builds the netlists and the sequencer, writes the macro benches and runs the 128-access pattern at typical |
 | `make test` | builds everything from source (netlists, sequencer, core layout, benches), runs the unit tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the core into build/layout/core.gds |
+| `make datasheet` | writes the tables and plots of the datasheet from a sign-off run's values, for example `make datasheet VALUES=build/signoff/sonboost/spec/values.csv RUN="whole run on commit X"` |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, about 30 minutes on two cores, written to doc/crossings.rst |
 
 `.ci/run` installs what these need and calls `make test`.
