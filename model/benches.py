@@ -28,42 +28,36 @@ def sweep(out, saves):
             f"wrdata {out} v(wl) {' '.join(saves)}", ".endc", ".end"]
 
 
-# CELL READ
-# BL and BLB sit at the copy's VDD through ammeters while the shared wordline ramps below ground.
-# A slow transient ramp stands in for a DC sweep, whose retried points lose the held state (every copy
-# jumped at the same step).
-def cell_read_deck(header, netlist, levels, out):
-    lines = [head("model cell read", header, netlist)]
+# CELL RAMPS
+# A slow transient ramp of the shared wordline stands in for a DC sweep, whose retried points lose the
+# held state (every copy jumped at the same step).
+def cell_ramp_deck(title, header, netlist, levels, out, read):
+    lines = [head(title, header, netlist)]
     saves = []
     for i, v in enumerate(levels):
+        bit_line = f"vbl{i} vdd{i} bl{i} 0" if read else f"vbl{i} bl{i} 0 0"
+        q, qb = (0, v) if read else (v, 0)
         lines += [
             f"vdd{i} vdd{i} 0 {v}",
-            f"vbl{i} vdd{i} bl{i} 0",
+            bit_line,
             f"vblb{i} vdd{i} blb{i} 0",
             f"xcell{i} bl{i} blb{i} wl vdd{i} 0 bitcell",
-            f".ic v(xcell{i}.q)=0 v(xcell{i}.qb)={v}",
+            f".ic v(xcell{i}.q)={q} v(xcell{i}.qb)={qb}",
         ]
         saves += [f"i(vbl{i})", f"v(xcell{i}.q)", f"v(xcell{i}.qb)"]
-    lines += [f"vwl wl 0 pwl(0 0 {SETTLE} 0 {SETTLE + RAMP} -0.4)"] + sweep(out, saves)
+    start = 0 if read else 0.8
+    lines += [f"vwl wl 0 pwl(0 {start} {SETTLE} {start} {SETTLE + RAMP} -0.4)"] + sweep(out, saves)
     return "\n".join(lines) + "\n"
 
 
-# CELL WRITE
+# Both bitlines sit at VDD through ammeters while the wordline ramps below ground.
+def cell_read_deck(header, netlist, levels, out):
+    return cell_ramp_deck("model cell read", header, netlist, levels, out, read=True)
+
+
 # Q starts high and BL is held at ground, so the cell flips once the wordline is low enough.
 def cell_write_deck(header, netlist, levels, out):
-    lines = [head("model cell write", header, netlist)]
-    saves = []
-    for i, v in enumerate(levels):
-        lines += [
-            f"vdd{i} vdd{i} 0 {v}",
-            f"vbl{i} bl{i} 0 0",
-            f"vblb{i} vdd{i} blb{i} 0",
-            f"xcell{i} bl{i} blb{i} wl vdd{i} 0 bitcell",
-            f".ic v(xcell{i}.q)={v} v(xcell{i}.qb)=0",
-        ]
-        saves += [f"i(vbl{i})", f"v(xcell{i}.q)", f"v(xcell{i}.qb)"]
-    lines += [f"vwl wl 0 pwl(0 0.8 {SETTLE} 0.8 {SETTLE + RAMP} -0.4)"] + sweep(out, saves)
-    return "\n".join(lines) + "\n"
+    return cell_ramp_deck("model cell write", header, netlist, levels, out, read=False)
 
 
 # PERIPHERY CURRENTS
