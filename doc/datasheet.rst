@@ -137,7 +137,7 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Worst figure of each row, whole run on commit db6380b
+.. list-table:: Worst figure of each row, whole run on commit fc4fe0c
    :header-rows: 1
 
    * - Figure
@@ -149,11 +149,11 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
      - Source
    * - pattern errors, tt
      - ``pattern_typical``
-     - no figure
-     -  
+     - 0
+     - tt vdd=0.55
      - at most 0
-     - no figure
-     -  
+     - met
+     - schematic
    * - pattern errors, every corner
      - ``pattern_corners``
      - no figure
@@ -326,7 +326,7 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
 .. END GENERATED summary
 
 The missed and empty rows stand in ``signoff/pending``. In plain words, for the whole run on commit
-db6380b:
+fc4fe0c:
 
 - Read access at ss_cold and 0.55 V is 70.5 ns against the 60 ns limit, with every read right.
 - Standby leakage at ff_hot is 3.92 nA a bit against 3 nA. The cells take about 1.5 nA of it and
@@ -336,8 +336,8 @@ db6380b:
 - The 200-sample DONE pulse row has no figure, because those two writes never flipped and so gave
   no flip time. Over the other samples fs_hot went down to 1.22 against 2, and sf_cold kept at
   least 3.04.
-- The 128-access pattern gave no figure at any corner, since its transient stopped on a collapsed
-  time step. The power-up bench gave no figure at ss_cold, where the operating point fails, and
+- The 128-access pattern ran with 0 errors at tt, ss_cold and ff_hot. It gave no figure at sf_cold
+  and fs_hot, where its transient stopped on a collapsed time step. The power-up bench gave no figure at ss_cold, where the operating point fails, and
   read every preset cell back at the other four corners.
 
 .. BEGIN GENERATED corners
@@ -345,7 +345,7 @@ db6380b:
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Figures at each corner, whole run on commit db6380b
+.. list-table:: Figures at each corner, whole run on commit fc4fe0c
    :header-rows: 1
 
    * - Figure

@@ -45,11 +45,12 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, except the drawn core's rows, which come from its extracted layout. They were made by one whole `make test` on a clean clone of commit db6380b ("the whole run" below), unless the last column names another run.
+Every figure below comes from the schematic with estimated wire loads, except the drawn core's rows, which come from its extracted layout. They were made by one whole `make test` on a clean clone of commit fc4fe0c ("the whole run" below), unless the last column names another run.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| pattern errors | pattern_typical, pattern_corners | every corner | no figure: the transient stopped on a collapsed time step at every corner (Design failures, section Pattern bench time) | 0 | schematic | whole run |
+| pattern errors | pattern_typical | tt | 0 | 0 | schematic | whole run |
+| pattern errors | pattern_corners | sf_cold, fs_hot | no figure: the transient stopped on a collapsed time step at 2.9 us at sf_cold and 25.3 us at fs_hot (Design failures, section Pattern bench time); 0 errors at ss_cold and ff_hot | 0 | schematic | whole run |
 | read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 70.5 ns (missed; tt 19.6 ns), every read right at every corner | 60 ns | schematic | whole run |
 | boost level, code 10 | boost_level | ff_hot, 0.55 V | -68.5 mV (deepest -122.8 mV at ss_cold, 0.75 V) | -150 to -50 mV | schematic | whole run |
 | wordline at SAE | boost_hold | ff_hot, 0.55 V | -73.6 mV (deepest -119.2 mV) | -150 to -50 mV | schematic | whole run |
@@ -73,17 +74,17 @@ Every figure below comes from the schematic with estimated wire loads, except th
 | drawn core leakage a bit, extracted | array_leakage | ff_hot | 1.67 nA | 3 nA | extracted layout | whole run |
 | drawn core | drc, lvs, pex | | clean, matched, 3300 um2 | | extracted layout | whole run |
 
-The planted faults (BOOST[1] on one segment, against boost_level and boost_monotonic; WLE kept on after DONE, against logic_bench; a missing bitline via in the core, against LVS) were each caught in the whole run. The fault that leaves SAE ungated by DONE came after it; in its own faulted runs of the read bench SAE rose 11.7 ns before the replica tripped at tt and 2.4 ns before at sf_cold, 0.75 V, while the whole run's clean copy keeps at least 0.54 ns after it. The missed rows stand in signoff/pending with these figures.
+The planted faults (BOOST[1] on one segment, against boost_level and boost_monotonic; WLE kept on after DONE, against logic_bench; a missing bitline via in the core, against LVS) were each caught in the whole run. The fault that leaves SAE ungated by DONE, against sense_after_replica, was caught too. The missed rows stand in signoff/pending with these figures.
 
 The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 13.2 fF on the dummy wordline, against 6 fF estimated for each in the schematic benches (summed from the extracted netlist of a `signoff run signoff/array.toml` on a clean clone of the same bitcell).
 
 ## Run times
 
-On this 8-core machine, with one ngspice thread a run, the whole run took about 85 minutes:
+On this 8-core machine, with one ngspice thread a run, the whole run took about 148 minutes:
 
 | Bench | CPU a run |
 |---|---|
-| pattern, 130 cycles | stopped at 3.7 to 23.4 us of 26 us, after 10 to 55 minutes (tt and sf_cold) |
+| pattern, 130 cycles | 65 to 73 minutes for the whole pattern (ss_cold, tt, ff_hot); stopped after 66 minutes at fs_hot and 10 at sf_cold |
 | read, three reads | about 4 minutes |
 | workload, 16 accesses | about 11 minutes |
 | power-up | about 8 minutes at tt |
