@@ -30,7 +30,7 @@ layout:
 # The macro decks are committed; this writes them again from their generator.
 benches: $(MACRO_BENCHES:%=benches/%.sp)
 
-$(MACRO_BENCHES:%=benches/%.sp): scripts/macro_benches.py
+$(MACRO_BENCHES:%=benches/%.sp): scripts/macro_benches.py spice/sonboost.sp
 	python3 scripts/macro_benches.py benches
 
 # Not part of CI. Each block's shortest bench at the crossings, about an hour on two cores.
@@ -54,3 +54,13 @@ RUN ?= the last run in build/signoff
 .PHONY: datasheet
 datasheet:
 	python3 scripts/datasheet.py --values $(VALUES) --run "$(RUN)"
+
+# Access and failure rates against VDD and boost code at each corner, from the model bench's run folders.
+.PHONY: sweeps shmoo
+sweeps:
+	python3 scripts/sweeps.py
+
+# Pass and fail at typical, from the transistors where a sign-off run judged a point, for example
+# make shmoo VALUES=/work/ci-run3/build/signoff/sonboost/spec/values.csv
+shmoo:
+	python3 scripts/shmoo.py $(VALUES)

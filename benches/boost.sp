@@ -28,6 +28,7 @@ xc15 VDD VDD WL VDD VSS bitcell
 xdecoder VSS VDD VSS VDD VSS VDD VSS VDD WLE_N WL idle1 idle2 idle3 idle4 idle5 idle6 idle7 idle8 idle9 idle10 idle11 idle12 idle13 idle14 idle15 DWL VBOOST VDD VSS row_decoder
 xwires WL idle1 idle2 idle3 idle4 idle5 idle6 idle7 idle8 idle9 idle10 idle11 idle12 idle13 idle14 idle15 DWL VBOOST VSS row_decoder_wires
 xrow WL VDD VSS row_cells
+xdummy DWL VDD VSS dummy_row
 xboost DWL FIRE_N B0 B1 VBOOST VDD VSS booster
 .ends
 

@@ -18,7 +18,7 @@ set bitcell_sizes [device_sizes $root/xschem/bitcell.sch]
 set replica_sizes [device_sizes $root/xschem/replica_cell.sch]
 
 # Replica cells on the dummy wordline, as in spice/replica_column.sp.
-set replica_count 2
+set replica_count 1
 set rows 16
 set columns 16
 
@@ -329,7 +329,7 @@ for {set row 0} {$row <= $rows} {incr row} {
 }
 
 # REPLICA WORDLINES
-# The replica cells on DWL hang on a metal2 strap of their own at the dummy row's far end.
+# With more than one replica cell on DWL, they hang on a metal2 strap of their own at the dummy row's far end.
 # The others tie their wordline to the VDD rail beside them.
 set replica_tie [expr {$core_width + 0.35}]
 set replica_strap [expr {$core_width + 1.1}]
@@ -343,7 +343,7 @@ for {set row 0} {$row <= $rows} {incr row} {
         contact_at pc $replica_tie $y
         paint_box m1 [expr {$replica_tie - $contact / 2}] $y [expr {$replica_tie + $contact / 2}] $rail
         centred m1 $replica_tie $y $contact [expr {$contact + 2 * $metal1_endcap}]
-    } else {
+    } elseif {$replica_count > 1} {
         paint_box poly $core_width [expr {$y - $wordline_width / 2}] $replica_strap [expr {$y + $wordline_width / 2}]
         centred poly $replica_strap $y $landing $landing
         contact_at pc $replica_strap $y
@@ -353,8 +353,10 @@ for {set row 0} {$row <= $rows} {incr row} {
 }
 set strap_low [row_y $first_strapped [expr {($wordline_bottom + $wordline_top) / 2}]]
 set strap_high [row_y $rows [expr {($wordline_bottom + $wordline_top) / 2}]]
-paint_box m2 [expr {$replica_strap - 0.12}] [expr {min($strap_low, $strap_high) - 0.16}] \
-    [expr {$replica_strap + 0.12}] [expr {max($strap_low, $strap_high) + 0.16}]
+if {$replica_count > 1} {
+    paint_box m2 [expr {$replica_strap - 0.12}] [expr {min($strap_low, $strap_high) - 0.16}] \
+        [expr {$replica_strap + 0.12}] [expr {max($strap_low, $strap_high) + 0.16}]
+}
 # The dummy row's replica cell joins DWL across the cut that the other rows keep.
 set y [row_y $rows [expr {($wordline_bottom + $wordline_top) / 2}]]
 paint_box poly [expr {$columns * $cell_width - 0.01}] [expr {$y - $wordline_width / 2}] \

@@ -276,7 +276,7 @@ xdummy_column13 VDD VDD DWL VDD VSS bitcell
 xdummy_column14 VDD VDD DWL VDD VSS bitcell
 xdummy_column15 VDD VDD DWL VDD VSS bitcell
 * REPLICA COLUMN
-* Rows 15 and the dummy row read on DWL through the strap at the dummy row's far end.
+* Only the dummy row's replica cell reads on DWL. The others keep their wordline at VDD.
 xreplica_row0 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row1 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row2 RBL RBLB VDD VDD VSS replica_cell
@@ -292,6 +292,6 @@ xreplica_row11 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row12 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row13 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row14 RBL RBLB VDD VDD VSS replica_cell
-xreplica_row15 RBL RBLB DWL VDD VSS replica_cell
+xreplica_row15 RBL RBLB VDD VDD VSS replica_cell
 xreplica_dummy RBL RBLB DWL VDD VSS replica_cell
 .ends

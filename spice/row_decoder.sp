@@ -47,6 +47,11 @@ xdriver15 SEL_N15 WL15 VBOOST VDD VSS row_driver
 * Inputs B and C are tied high, so the dummy follows WLE alone and falls with the selected row.
 xgate_dummy WLE VDD VDD SEL_N_DUMMY VDD VSS nand3
 xdriver_dummy SEL_N_DUMMY DWL VBOOST VDD VSS row_driver
+.ends
+
+* DUMMY ROW
+* The macro's dummy row is drawn in the core. Block benches put this copy on DWL instead.
+.subckt dummy_row DWL VDD VSS
 xdummy0 VDD VDD DWL VDD VSS bitcell
 xdummy1 VDD VDD DWL VDD VSS bitcell
 xdummy2 VDD VDD DWL VDD VSS bitcell
@@ -65,24 +70,31 @@ xdummy14 VDD VDD DWL VDD VSS bitcell
 xdummy15 VDD VDD DWL VDD VSS bitcell
 .ends
 
-* Metal1 wordlines of about 40 um and the VBOOST strap along the driver column.
+* WIRES
+* Wordline loads as extracted from the drawn core (10.9 fF a row, 11.7 fF on DWL), for benches
+* that load the decoder with schematic rows. The macro takes the core's extracted netlist instead.
 .subckt row_decoder_wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VBOOST VSS
-cwl0 WL0 VSS 6f
-cwl1 WL1 VSS 6f
-cwl2 WL2 VSS 6f
-cwl3 WL3 VSS 6f
-cwl4 WL4 VSS 6f
-cwl5 WL5 VSS 6f
-cwl6 WL6 VSS 6f
-cwl7 WL7 VSS 6f
-cwl8 WL8 VSS 6f
-cwl9 WL9 VSS 6f
-cwl10 WL10 VSS 6f
-cwl11 WL11 VSS 6f
-cwl12 WL12 VSS 6f
-cwl13 WL13 VSS 6f
-cwl14 WL14 VSS 6f
-cwl15 WL15 VSS 6f
-cdwl DWL VSS 6f
+cwl0 WL0 VSS 11f
+cwl1 WL1 VSS 11f
+cwl2 WL2 VSS 11f
+cwl3 WL3 VSS 11f
+cwl4 WL4 VSS 11f
+cwl5 WL5 VSS 11f
+cwl6 WL6 VSS 11f
+cwl7 WL7 VSS 11f
+cwl8 WL8 VSS 11f
+cwl9 WL9 VSS 11f
+cwl10 WL10 VSS 11f
+cwl11 WL11 VSS 11f
+cwl12 WL12 VSS 11f
+cwl13 WL13 VSS 11f
+cwl14 WL14 VSS 11f
+cwl15 WL15 VSS 11f
+cdwl DWL VSS 12f
+xvboost VBOOST VSS vboost_wires
+.ends
+
+* The VBOOST strap runs along the driver column, outside the core.
+.subckt vboost_wires VBOOST VSS
 cvboost VBOOST VSS 10f
 .ends

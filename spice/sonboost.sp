@@ -28,15 +28,15 @@ xcode1 BOOST1 OPEN_V OPEN_N B1 B1B VDD VSS input_latch
 
 * WORDLINES AND BOOST
 xdecoder A0 A0B A1 A1B A2 A2B A3 A3B WLE_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VBOOST VDD VSS row_decoder
-xdecoder_wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VBOOST VSS row_decoder_wires
+xvboost_wires VBOOST VSS vboost_wires
 xbooster DWL FIRE_N B0 B1 VBOOST VDD VSS booster
 
-* ARRAY
-xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array
-xarray_wires BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VSS array_wires
+* CORE
+* The drawn array with its dummy row and replica column, extracted where signoff has its layout.
+xcore BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL RBL RBLB VDD VSS core
 
 * REPLICA TIMING
-xreplica DWL PRE_N DONE_V DONE_VN VDD VSS replica_column
+xreplica DWL PRE_N RBL RBLB DONE_V DONE_VN VDD VSS replica_column
 xdone_shift DONE_V DONE_VN DONE VDDL VSS level_up
 
 * COLUMNS AND OUTPUT
