@@ -37,7 +37,9 @@ xcore BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL
 
 * REPLICA TIMING
 xreplica DWL PRE_N RBL RBLB DONE_V DONE_VN VDD VSS replica_column
-xdone_shift DONE_V DONE_VN DONE VDDL VSS level_up
+xdone_shift DONE_V DONE_VN DONE_SHIFTED VDDL VSS level_up
+* A write's DONE waits for a delay from the replica's own DONE, so the cell flips under the boost's floor at fs_hot.
+xwrite_hold DONE_VN WE DONE_SHIFTED DONE VDD VDDL VSS write_hold
 
 * COLUMNS AND OUTPUT
 xcolumns BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N WE_N SAE_N C0 C0B C1 C1B C2 C2B C3 C3B D DB DOUT_V DOUT_VN VDD VSS column_periphery
