@@ -21,31 +21,17 @@ def simulate(folder, name, deck):
     return text
 
 
-def main(argv):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddl = float(os.environ["SIGNOFF_VDDL"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+def fit_model(folder, header, netlist, vdd, vddl, temp, run):
+    """The model fitted from the cell and block decks; run(name, deck) returns each deck's log."""
     levels = benches.supplies(vdd)
-    with_read = "--cells-only" not in argv
-
-    # MACRO RUNS
-    # The read and boost decks run beside the cell decks, at most two ngspice at once.
-    pool = ThreadPoolExecutor(max_workers=2)
-    if with_read:
-        read_job = pool.submit(simulate, folder, "read",
-                               benches.inline_deck(benches.ROOT / "benches/read.sp", header, netlist,
-                                                   benches.READ_STEPS))
-    boost_text = simulate(folder, "boost", benches.inline_deck(benches.ROOT / "benches/boost.sp", header, netlist))
+    boost_text = run("boost", benches.inline_deck(benches.ROOT / "benches/boost.sp", header, netlist))
 
     # CELL RUNS
-    simulate(folder, "cell_read", benches.cell_read_deck(header, netlist, levels, "cell_read.txt"))
-    simulate(folder, "cell_write", benches.cell_write_deck(header, netlist, levels, "cell_write.txt"))
-    devices_text = simulate(folder, "devices", benches.devices_deck(header, netlist, levels + [vddl]))
-    fo4_text = simulate(folder, "fo4", benches.fo4_deck(header, netlist, levels + [vddl]))
-    cap_text = simulate(folder, "capacitance", benches.capacitance_deck(header, netlist, vdd))
+    run("cell_read", benches.cell_read_deck(header, netlist, levels, "cell_read.txt"))
+    run("cell_write", benches.cell_write_deck(header, netlist, levels, "cell_write.txt"))
+    devices_text = run("devices", benches.devices_deck(header, netlist, levels + [vddl]))
+    fo4_text = run("fo4", benches.fo4_deck(header, netlist, levels + [vddl]))
+    cap_text = run("capacitance", benches.capacitance_deck(header, netlist, vdd))
 
     # FIT
     ut = fit.thermal_voltage(temp)
@@ -60,22 +46,60 @@ def main(argv):
         "array": (benches.ROOT / "spice/array_wires.sp").read_text(),
         "decoder": (benches.ROOT / "spice/row_decoder.sp").read_text(),
         "replica": (benches.ROOT / "spice/replica_column.sp").read_text(),
+        "columns": (benches.ROOT / "spice/column_periphery.sp").read_text(),
     }
     params = sram.fit_parameters(levels + [vddl], devices, delays, nodes, boost, read_table, write_table,
                                  wires, ut, vdd, temp)
     model = sram.Model(params)
+    here = levels.index(round(vdd, 4))
+
+    # GATE PATHS
+    wordline_wire = (benches.wire_capacitance(wires["array"], "array_wires", "cwl0")
+                     + benches.wire_capacitance(wires["decoder"], "row_decoder_wires", "cwl0"))
+    sense_wire = benches.wire_capacitance(wires["columns"], "column_periphery_wires", "csae_n")
+    gates_text = run("gates", benches.gates_deck(header, netlist, levels, vddl, wordline_wire, sense_wire))
+    sram.fit_gates(model, levels, *(benches.read_sweep(gates_text, name, len(levels), here)
+                                    for name in ("wordline", "fire", "enable")))
 
     # BLOCK RUNS
+    # The replica deck places FIRE where the fitted gate path puts it.
     fire = [1e-9 * model.dummy_to_fire_ns(v) for v in levels]
     boosted = [params["boost_per_volt"]["10"] * v for v in levels]
     wire = benches.wire_capacitance(wires["replica"], "replica_column_wires", "crbl")
-    replica_text = simulate(folder, "replica", benches.replica_deck(header, netlist, levels, vddl, boosted, fire, wire))
-    sense_text = simulate(folder, "sense", benches.sense_deck(header, netlist, levels, vddl))
-    here = levels.index(round(vdd, 4))
+    replica_text = run("replica", benches.replica_deck(header, netlist, levels, vddl, boosted, fire, wire))
+    sense_text = run("sense", benches.sense_deck(header, netlist, levels, vddl))
     replica = benches.read_sweep(replica_text, "replica", len(levels), here)
     sense = benches.read_sweep(sense_text, "sense", len(levels), here)
     sram.fit_blocks(model, levels, replica, sense)
-    print(params_summary(params), file=sys.stderr)
+    return model
+
+
+def fit_folder(folder, vdd, vddl, temp):
+    """The model fitted again from the logs that a model bench run left in its folder."""
+    folder = Path(folder)
+    return fit_model(folder, "", "", vdd, vddl, temp,
+                     lambda name, deck: (folder / f"{name}.log").read_text(errors="replace"))
+
+
+def main(argv):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    with_read = "--cells-only" not in argv
+
+    # MACRO RUN
+    # The read deck runs beside the cell decks, so at most two ngspice run at once.
+    pool = ThreadPoolExecutor(max_workers=1)
+    if with_read:
+        read_job = pool.submit(simulate, folder, "read",
+                               benches.inline_deck(benches.ROOT / "benches/read.sp", header, netlist,
+                                                   benches.READ_STEPS))
+    model = fit_model(folder, header, netlist, vdd, vddl, temp,
+                      lambda name, deck: simulate(folder, name, deck))
+    print(params_summary(model.p), file=sys.stderr)
     for step, ns in model.steps_ns(vdd, vddl, "10").items():
         print(f"step {step}: {ns:.3f} ns", file=sys.stderr)
 

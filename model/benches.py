@@ -152,6 +152,62 @@ def sense_deck(header, netlist, levels, vddl):
     return "\n".join(lines) + "\n"
 
 
+# GATE PATHS
+# The logic steps are timed on their own cells, each with the loads it has in the macro. CLK rises on VDDL
+# through the sequencer's and2 and nor2b, the WLE down driver and the enable driver into 17 nand3, and the
+# selected and the dummy row fall together; the booster times FIRE from the dummy wordline. DONE rises on
+# VDDL through the sequencer's nand3 and nor2 and the SAE down driver into the eight sense enables.
+def gates_deck(header, netlist, levels, vddl, wordline_wire_f, sense_wire_f):
+    lines = [head("model gate paths", header, netlist), f"vddl vddl 0 {vddl}"]
+    for i, v in enumerate(levels):
+        lines += [
+            f"vdd{i} vdd{i} 0 {v}",
+            f"vclk{i} clk_source{i} 0 pwl(0 0 5n 0 6n {vddl})",
+            f"rclk{i} clk_source{i} clk{i} 1k",
+            f"cclk{i} clk{i} 0 30f",
+            f"xfire_gate{i} strobe{i} vddl clk{i} vddl 0 sg13g2_and2_1",
+            f"xwle_gate{i} wle{i} 0 strobe{i} vddl 0 sg13g2_nor2b_1",
+            f"xwe_gate{i} we{i} 0 strobe{i} vddl 0 sg13g2_and2_1",
+            f"xpre_gate{i} pre{i} strobe{i} 0 wle{i} 0 vddl 0 sg13g2_nor4_1",
+            f"xdown_fire{i} strobe{i} fire_n{i} vdd{i} 0 driver",
+            f"xdown_wle{i} wle{i} wle_n{i} vdd{i} 0 driver",
+            f"xenable{i} wle_n{i} wle_v{i} vdd{i} 0 driver",
+            f"xselect{i} wle_v{i} vdd{i} vdd{i} sel_n{i} vdd{i} 0 nand3",
+            f"xdummy_gate{i} wle_v{i} vdd{i} vdd{i} dsel_n{i} vdd{i} 0 nand3",
+        ]
+        lines += [f"xidle{i}_{j} wle_v{i} 0 vdd{i} idle{i}_{j} vdd{i} 0 nand3" for j in range(15)]
+        lines += [
+            f"xdriver{i} sel_n{i} wl{i} vboost{i} vdd{i} 0 row_driver",
+            f"xdummy_driver{i} dsel_n{i} dwl{i} vboost{i} vdd{i} 0 row_driver",
+            f"cwl{i} wl{i} 0 {wordline_wire_f:.4e}",
+            f"cdwl{i} dwl{i} 0 {wordline_wire_f:.4e}",
+        ]
+        lines += [f"xrow{i}_{j} vdd{i} vdd{i} wl{i} vdd{i} 0 bitcell" for j in range(16)]
+        lines += [f"xdummy{i}_{j} vdd{i} vdd{i} dwl{i} vdd{i} 0 bitcell" for j in range(16)]
+        lines += [
+            f"xreplica{i} vdd{i} vdd{i} dwl{i} vdd{i} 0 replica_cell",
+            f"xbooster{i} dwl{i} fire_n{i} 0 vdd{i} vboost{i} vdd{i} 0 booster",
+            f"vdone{i} done{i} 0 pwl(0 0 5n 0 5.5n {vddl})",
+            f"xsense_gate{i} sense_n{i} done{i} vddl vddl vddl 0 sg13g2_nand3_1",
+            f"xwle_load{i} wle_load{i} done{i} vddl vddl 0 sg13g2_nor2b_1",
+            f"xsae_gate{i} sae{i} 0 sense_n{i} vddl 0 sg13g2_nor2_1",
+            f"xpre_load{i} pre_load{i} 0 0 0 sae{i} vddl 0 sg13g2_nor4_1",
+            f"xdown_sae{i} sae{i} sae_n{i} vdd{i} 0 driver",
+            f"csae_n{i} sae_n{i} 0 {sense_wire_f:.4e}",
+            f"xgroup{i}_0 sae_n{i} 0 sae{i}_0 vdd{i} 0 sense_enable",
+        ]
+        lines += [f"xgroup{i}_{j} sae_n{i} vdd{i} sae{i}_{j} vdd{i} 0 sense_enable" for j in range(1, 8)]
+        lines += [
+            f".meas tran wordline{i} trig v(clk{i}) val={vddl / 2} rise=1 targ v(wl{i}) val={v / 2} fall=1",
+            f".meas tran fire{i} trig v(wl{i}) val={v / 2} fall=1 targ v(xbooster{i}.fire) val={v / 2} rise=1",
+            f".meas tran enable{i} trig v(done{i}) val={vddl / 2} rise=1 targ v(sae_n{i}) val={v / 2} fall=1",
+        ]
+    # The step bound is ten times the replica deck's: the error control still resolves each edge, and the
+    # nine supplies in one matrix would otherwise take most of the bench's time.
+    lines += [".tran 0.5n 400n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # NODE CAPACITANCE
 # A 1 MHz AC source on each node reads its devices' capacitance at the run's VDD; wires are added from the levels.
 def capacitance_deck(header, netlist, vdd):

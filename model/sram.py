@@ -12,7 +12,8 @@ AVT_NMOS = 0.0039
 AVT_PMOS = 0.0022
 
 # GATE DELAYS
-# Logical effort in units of tau, a fifth of the measured fan-out-of-four stage, as (VDD, VDDL). Each gate is
+# The logical-effort count stands in only where no gate path was timed, as in run folders older than the
+# gates deck. Logical effort in units of tau, a fifth of the measured fan-out-of-four stage, as (VDD, VDDL). Each gate is
 # p + g h with h from the gate areas in the netlists.
 # clock to wordline: and2 and nor2b of the sequencer; down driver (h 1), WLE driver into 17 nand3 (h 13),
 #   nand3 (h 1.2), row driver TOP stage into the 3 um pull-down (two in series, h 5.4).
@@ -98,6 +99,30 @@ def fit_blocks(model, levels, replica, sense):
     return model
 
 
+def fit_gates(model, levels, wordline, fire, enable):
+    """Logic steps from the gate paths' run times (by supply index), as tables over supply.
+
+    Clock to wordline keeps what the path takes beyond the wordline's own C V / I, so that the two steps add
+    up to the timed path.
+    """
+    def table(times, ahead):
+        kept = sorted(times)
+        volts = np.array([levels[i] for i in kept])
+        rest = np.array([1e9 * times[i] - ahead(levels[i]) for i in kept])
+        if len(kept) < 3 or np.any(np.diff(volts) <= 0):
+            raise ValueError("a gate path needs at least three timed supplies")
+        if not np.all(np.isfinite(rest)) or np.any(rest <= 0):
+            raise ValueError("a gate path is faster than the steps inside it")
+        return {"supplies": volts, "log_ns": np.log(rest)}
+
+    model.p["gate_tables"] = {
+        "clock_to_wordline": table(wordline, model.wordline_ns),
+        "dummy_to_fire": table(fire, lambda v: 0.0),
+        "done_to_sense": table(enable, lambda v: 0.0),
+    }
+    return model
+
+
 class Model:
     def __init__(self, params):
         self.p = params
@@ -118,9 +143,22 @@ class Model:
     def wordline_ns(self, v):
         return 1e9 * self.p["wordline_f"] * v / fit.law(self.p["row_law"], v)
 
+    def gate_ns(self, name, v):
+        """A timed gate path, interpolated in log over supply; the ends hold outside the timed range."""
+        table = self.p["gate_tables"][name]
+        return float(np.exp(np.interp(v, table["supplies"], table["log_ns"])))
+
+    def logic_ns(self, name, vdd, vddl):
+        if "gate_tables" in self.p:
+            return self.gate_ns(name, vdd)
+        n, nl = GATES[name]
+        if name == "dummy_to_fire":
+            # The detector waits for the row's tail, about half a swing more at the driver's current.
+            return self.wordline_ns(vdd) / 2 + n * self.tau_ns(vdd)
+        return n * self.tau_ns(vdd) + nl * self.tau_ns(vddl)
+
     def dummy_to_fire_ns(self, v):
-        # The detector waits for the row's tail, about half a swing more at the driver's current.
-        return self.wordline_ns(v) / 2 + GATES["dummy_to_fire"][0] * self.tau_ns(v)
+        return self.logic_ns("dummy_to_fire", v, None)
 
     def bitline_split_ns(self, v, code):
         return 1e9 * self.p["replica_f"] * self.p["detector_v"] / self.read_current(v, code)
@@ -129,14 +167,13 @@ class Model:
         return 1e9 * self.p["stage_capacitance"] * v / fit.law(self.p[name], v)
 
     def steps_ns(self, vdd, vddl, code):
-        gates = {name: n * self.tau_ns(vdd) + nl * self.tau_ns(vddl) for name, (n, nl) in GATES.items()}
         return {
-            "clock_to_wordline": gates["clock_to_wordline"],
+            "clock_to_wordline": self.logic_ns("clock_to_wordline", vdd, vddl),
             "wordline": self.wordline_ns(vdd),
             "dummy_to_fire": self.dummy_to_fire_ns(vdd),
             "bitline_split": self.bitline_split_ns(vdd, code),
             "replica_to_done": self.block_ns("replica_law", vdd),
-            "done_to_sense": gates["done_to_sense"],
+            "done_to_sense": self.logic_ns("done_to_sense", vdd, vddl),
             "sense_to_dout": self.block_ns("sense_law", vdd),
         }
 

@@ -250,3 +250,67 @@ def test_blocks_refuse_paths_faster_than_their_steps():
     times = {i: 1e-12 for i in range(3)}
     with pytest.raises(ValueError):
         sram.fit_blocks(model, levels, times, times)
+
+
+# GATE PATHS
+def timed_paths(model, levels):
+    wordline = {i: 1e-9 * (20.0 / v + model.wordline_ns(v)) for i, v in enumerate(levels)}
+    fire = {i: 1e-9 * 3.0 / v for i, v in enumerate(levels)}
+    enable = {i: 1e-9 * 2.0 / v ** 2 for i, v in enumerate(levels)}
+    return wordline, fire, enable
+
+
+def test_gate_paths_give_the_logic_steps():
+    model = sram.Model(synthetic())
+    levels = [0.40, 0.45, 0.55, 0.65, 0.75]
+    sram.fit_gates(model, levels, *timed_paths(model, levels))
+    steps = model.steps_ns(0.55, 1.2, "10")
+    assert steps["clock_to_wordline"] == pytest.approx(20.0 / 0.55, rel=1e-6)
+    assert steps["dummy_to_fire"] == pytest.approx(3.0 / 0.55, rel=1e-6)
+    assert steps["done_to_sense"] == pytest.approx(2.0 / 0.55 ** 2, rel=1e-6)
+    assert steps["clock_to_wordline"] + steps["wordline"] == pytest.approx(1e9 * timed_paths(model, levels)[0][2])
+    # Between timed supplies the table interpolates in log, within 2 % of the 1 / V path.
+    assert model.gate_ns("dummy_to_fire", 0.60) == pytest.approx(3.0 / 0.60, rel=0.02)
+
+
+def test_gate_paths_skip_untimed_supplies_in_either_order():
+    model = sram.Model(synthetic())
+    levels = [0.40, 0.45, 0.55, 0.65, 0.75]
+    wordline, fire, enable = timed_paths(model, levels)
+    del fire[0]
+    shuffled = dict(reversed(list(fire.items())))
+    sram.fit_gates(model, levels, wordline, shuffled, enable)
+    assert model.gate_ns("dummy_to_fire", 0.65) == pytest.approx(3.0 / 0.65, rel=1e-6)
+    assert model.gate_ns("dummy_to_fire", 0.40) == pytest.approx(3.0 / 0.45, rel=1e-6)
+
+
+def test_gate_paths_refuse_a_path_faster_than_its_wordline():
+    model = sram.Model(synthetic())
+    levels = [0.45, 0.55, 0.65]
+    short = {i: 1e-9 * 0.5 * model.wordline_ns(v) for i, v in enumerate(levels)}
+    fire = {i: 1e-9 for i in range(3)}
+    with pytest.raises(ValueError):
+        sram.fit_gates(model, levels, short, fire, fire)
+
+
+def test_gate_paths_refuse_too_few_supplies():
+    model = sram.Model(synthetic())
+    levels = [0.45, 0.55, 0.65]
+    times = {0: 1e-8, 1: 1e-8}
+    with pytest.raises(ValueError):
+        sram.fit_gates(model, levels, times, times, times)
+
+
+def test_logical_effort_stands_in_without_gate_paths():
+    model = sram.Model(synthetic())
+    n, nl = sram.GATES["done_to_sense"]
+    expected = n * model.tau_ns(0.55) + nl * model.tau_ns(1.2)
+    assert model.steps_ns(0.55, 1.2, "10")["done_to_sense"] == pytest.approx(expected)
+
+
+def test_gates_deck_times_each_path_at_each_supply():
+    deck = benches.gates_deck("h.spice", "n.spice", [0.45, 0.55], 1.2, 12e-15, 12e-15)
+    for name in ("wordline", "fire", "enable"):
+        assert deck.count(f".meas tran {name}") == 2
+    assert ".meas tran wordline1 trig v(clk1) val=0.6 rise=1 targ v(wl1) val=0.275 fall=1" in deck
+    assert deck.count(" nand3\n") == 2 * 17
