@@ -90,8 +90,8 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R16
      - No run checked the array layout or put its extraction into the rows.
      - serious
-     - signoff/array.toml of kind analog holds the drawn core to DRC, LVS and extraction, with the missing bitline via planted for LVS. The macro's pattern and read benches are to take the extracted core.
-     - drc, lvs, pex and array_leakage in signoff/array.toml; the macro on the extracted core (to come)
+     - signoff/array.toml of kind analog holds the drawn core to DRC, LVS and extraction, with the missing bitline via planted for LVS. The core has its layout key in signoff/sonboost.toml, so every macro bench simulates its extracted netlist and a missing layout fails the run. Only the cell-failure bench keeps one real row and a stand-in for the rest, with the extracted wire loads, since it runs 430 samples.
+     - drc, lvs, pex and array_leakage in signoff/array.toml; pattern, read, standby, workload and powerup on the extracted core in signoff/sonboost.toml
    * - R17, R22, R23
      - Code 10 sat 4 mV inside -50 mV at ff_hot and 0.55 V, and leakage into VBOOST, the selected predrivers' included, drooped the boost.
      - serious
@@ -120,8 +120,8 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R24
      - Drawn bitlines heavier than estimated would lose the replica's tracking.
      - serious
-     - The drawn core holds the dummy row and the replica column beside the array, in one cell.
-     - bitline_differential, sense_after_replica and boost_row_at_fire on the extracted core (to come)
+     - The drawn core holds the dummy row and the replica column beside the array, in one cell, with one replica cell on DWL as in the macro's schematic. The boost bench's wordline loads are the extracted ones.
+     - bitline_differential and sense_after_replica on the extracted core, boost_row_at_fire on the boost bench with the extracted loads
    * - R25
      - The cell bench's cost was set before its circuit grew.
      - serious

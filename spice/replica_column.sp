@@ -8,9 +8,8 @@ xprecharge RBL RBLB PRE_N VDD precharge
 xdetector RBL RBLB DWL PRE_N DONE_V DONE_VN VDD VSS replica_detector
 .ends
 
-* Metal2 bitlines of about 40 um, as in an array column. RBL and RBLB stay inside the column,
-* so its level instantiates these loads itself, and they are dropped with the array's once it is extracted.
+* Replica bitline wiring as extracted from the drawn core, for the model. The macro simulates the extracted core.
 .subckt replica_column_wires RBL RBLB VSS
-crbl RBL VSS 6f
+crbl RBL VSS 8f
 crblb RBLB VSS 6f
 .ends
