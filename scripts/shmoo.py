@@ -1,5 +1,6 @@
 import argparse
 import csv
+import glob
 import sys
 import tomllib
 from pathlib import Path
@@ -99,7 +100,7 @@ def main(argv):
     measured = transistor_points(values, limits(ROOT / args.limits)) if values.exists() else {}
     if not values.exists():
         print(f"{values}: no sign-off values, every point from the model", file=sys.stderr)
-    roots = sorted({p for pattern in args.runs for p in ROOT.glob(pattern)})
+    roots = sorted({Path(p) for pattern in args.runs for p in glob.glob(str(ROOT / pattern))})
     folder = sweeps.find_run(roots, CORNER)
     if folder is None:
         print(f"no model bench run at {CORNER}", file=sys.stderr)
@@ -115,7 +116,7 @@ def main(argv):
         writer.writerows(rows)
     plot(rows, ROOT / args.plot)
     print(f"{sum(r['source'] == 'transistor' for r in rows)} points from {values}, "
-          f"the rest from {folder.relative_to(ROOT)}")
+          f"the rest from {folder}")
     return 0
 
 

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import glob
 import re
 import subprocess
 import sys
@@ -95,7 +96,7 @@ def main(argv):
     parser.add_argument("--out", default="runs/sweeps")
     parser.add_argument("--simulate", action="store_true", help="run the model bench where no folder holds it")
     args = parser.parse_args(argv)
-    roots = sorted({p for pattern in args.runs for p in ROOT.glob(pattern)}) if args.runs else []
+    roots = sorted({Path(p) for pattern in args.runs for p in glob.glob(str(ROOT / pattern))}) if args.runs else []
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
@@ -113,7 +114,7 @@ def main(argv):
             failures.append(f"{corner}: {error}")
             continue
         rows += sweep(model, corner, conditions["vddl"])
-        print(f"{corner}: fitted from {folder.relative_to(ROOT)}")
+        print(f"{corner}: fitted from {folder}")
 
     # OUTPUT
     with open(out / "sweeps.csv", "w", newline="") as handle:
