@@ -13,8 +13,10 @@ from scripts import sweeps  # noqa: E402
 
 SUPPLIES = [round(0.40 + 0.025 * k, 3) for k in range(15)]
 CORNER = "tt"
-# The read, pattern and boost benches read at code 10 (BOOST[1] high, BOOST[0] low).
+# The read, pattern and boost benches read at code 10 (BOOST[1] high, BOOST[0] low). Rows of other benches
+# mix codes or judge no read, so they place no point.
 BENCH_CODE = "10"
+BENCHES = ("pattern.", "read.", "boost.")
 FIELDS = ["vdd", "code", "passes", "source", "detail"]
 
 
@@ -39,7 +41,7 @@ def transistor_points(values_path, specs, corner=CORNER):
             if len(words) != 2 or words[0] != corner or not words[1].startswith("vdd="):
                 continue
             spec = specs.get(line["row"])
-            if spec is None:
+            if spec is None or not spec.get("figure", "").startswith(BENCHES):
                 continue
             vdd = round(float(words[1][4:]), 3)
             value = float(line["value"])

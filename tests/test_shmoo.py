@@ -3,9 +3,10 @@ import pytest
 from scripts import shmoo
 
 SPECS = {
-    "pattern_typical": {"max": 0},
-    "bitline_differential": {"min": 100},
-    "sense_after_replica": {"min": 0},
+    "pattern_typical": {"figure": "pattern.errors", "max": 0},
+    "bitline_differential": {"figure": "read.bitline_differential_mv", "min": 100},
+    "sense_after_replica": {"figure": "read.sense_after_replica_ns", "min": 0},
+    "active_power": {"figure": "workload.power_uw", "max": 5},
 }
 
 
@@ -24,6 +25,7 @@ def test_points_pass_where_every_row_meets_its_limit(tmp_path):
         ("bitline_differential", "ss_cold vdd=0.55", 144.7),
         ("bitline_differential", "tt vdd=0.55 vddl=1.08", 20.0),
         ("cell_failures", "tt vdd=0.55", 3),
+        ("active_power", "tt vdd=0.6", 4.5),
     ])
     points = shmoo.transistor_points(path, SPECS)
     assert set(points) == {0.55, 0.75}
