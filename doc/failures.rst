@@ -91,7 +91,11 @@ The gather PMOS also sets the latch when DOUT's other node falls, and the DOUT s
 Write at fs_hot waits for the boost
 -----------------------------------
 
-At fs_hot no cell size we tried writes with the wordline only at ground. The boost passes -30 mV about 3.7 ns after the wordline falls and reaches its floor 8 to 12 ns later, so a mismatched cell that needs most of the boost flips late, 9.2 ns into a 14.0 ns pulse for the present cell. We moved the replica to one cell on the dummy wordline and gave the cell more write margin. A delay stage in the replica detector lengthened the fs_hot pulse by 4.5 ns but added 11.4 ns to the read at ss_cold, and was taken out. The tail still needs a faster boost ramp at fs_hot or a delay after DONE for writes only. In the whole sign-off run 2 of 200 fs_hot samples lost their write, and 16 others flipped in more than half the pulse.
+At fs_hot no cell size we tried writes with the wordline only at ground. The boost passes -30 mV about 3.7 ns after the wordline falls and reaches its floor 8 to 12 ns later, so a mismatched cell that needs most of the boost flips late, 9.2 ns into a 14.0 ns pulse for the present cell. We moved the replica to one cell on the dummy wordline and gave the cell more write margin. A delay stage in the replica detector lengthened the fs_hot pulse by 4.5 ns but added 11.4 ns to the read at ss_cold, and was taken out. In the whole sign-off run on fc4fe0c 2 of 200 fs_hot samples lost their write, and 16 others flipped in more than half the pulse. We then tried a delay after DONE for writes only, three ways, on a deck of the DONE path alone (`signoff sim` of a characterisation deck, not committed) and on the cell-failure bench:
+
+- A NOR of DONE_VN and a write-only block between the detector's latch and the DONE level shifter, with a delay chain on VDD behind the block. The write's DONE came 12.1 ns later at fs_hot, but the read's DONE came 3.6 ns later at ss_cold, because one VDD gate at 0.55 V costs nanoseconds there. Dropped.
+- Pass gates on DONE_V and DONE_VN that opened only for reads, with hold devices for the write. The read's DONE came 3.5 ns later at ss_cold, since a fully-on pass PMOS at ss and 0.55 V is about as weak as the latch's own pull-up. Dropped.
+- Kept: the delay chain stays on VDD, starting from DONE_VN, with a level shifter of its own, and the gating sits after the DONE level shifter on VDDL (the write_hold cell), where a gate costs tens of ps. The read's DONE moves by 0.04 to 0.15 ns, and the write's DONE comes 17.7 ns later at fs_hot, 14.9 at sf_cold, 6.6 at ff_hot and 0.75 V and 34.8 at ss_cold. The read at ss_cold gave 70.23 and 70.26 ns at the two ends of VDDL, against 70.39 and 70.48 ns in the whole run. Hand runs of the cell-failure bench gave pulse_over_flip at least 3.67 in 16 fs_hot samples and at least 9.55 in 20 sf_cold samples, with no failure and an unchanged read-disturb peak. The 200-sample rows come from the next whole run.
 
 Read and write pull the pull-down apart
 ---------------------------------------
