@@ -6,7 +6,7 @@ MACRO_BENCHES := pattern read workload standby powerup cellfail
 
 .PHONY: all netlists sequencer benches unit test pending crossings
 
-all: netlists benches
+all: netlists layout benches
 	signoff sim signoff/sonboost.toml pattern --corner tt
 
 netlists: $(NETLISTS) sequencer
@@ -61,6 +61,6 @@ sweeps:
 	python3 scripts/sweeps.py
 
 # Pass and fail at typical, from the transistors where a sign-off run judged a point, for example
-# make shmoo VALUES=/work/ci-run3/build/signoff/sonboost/spec/values.csv
+# make shmoo VALUES=build/signoff/sonboost/spec/values.csv
 shmoo:
 	python3 scripts/shmoo.py $(VALUES)

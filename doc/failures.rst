@@ -166,4 +166,16 @@ Model, first cut
 - In an absolute least-squares fit the slow 0.40 V point outweighed the rest and left the replica path 56 % slow at the run's supply. The fits now minimise the relative error.
 - At ss_cold the model stays 17.25 % fast against the transistor read, short in clock to wordline (13.4 against 16.7 ns), the dummy wordline to FIRE (4.5 against 8.2 ns) and DONE_V to SAE (3.9 against 5.9 ns). This stays open.
 - The model's vmin is 0.555 V against the stretch limit of 0.45 V. Below about 0.55 V no code keeps both the read-disturb and the unboosted write failure rates under 1e-6 a bit.
+- The first model counted the gates from clock to wordline, from the dummy wordline to FIRE and from DONE to SAE by logical effort, with one stage delay from a test inverter with a 0.3 um NMOS. The path's gates mostly use 0.13 um devices, about 2.4 times slower at ss, 0 C. A deck that times the three paths on their own cells with their loads brought ss_cold to 13.37 % and tt to 13.83 % (hand runs on the schematic read).
+- The first gate-path deck capped its step at 0.05 ns for nine supplies in one matrix and ran over 4 minutes at ss_cold before we stopped it. A 0.5 ns step with DONE starting at 5 ns finished in 80 s.
 
+Standby leakage of the periphery
+--------------------------------
+
+The standby bench gave 3.92 nA a bit at ff_hot in the whole run on fc4fe0c, against 3 nA. The cells take 1.48 nA of it.
+
+- Device runs showed that an lv PMOS at L = 0.13 um leaks 2.75 nA/um at ff, 85 C, 0.75 V, and 0.87 nA/um at L = 0.2 um, while it drives 2.50 against 2.03 uA/um at ss_cold. The off PMOS of the output latch and the sense enables and the input latch buffers moved to L = 0.2 um. The standby bench gave 3.47 nA a bit at ff_hot, and the read at ss_cold 68.9 ns at VDDL 1.08 V and 68.5 ns at 1.32 V, against 70.5 ns before (hand runs on the schematic array).
+- The shared NOR2 write select, whose 1/0.13 um PMOS leak in standby, moved into the write driver with 0.8/0.2 um PMOS. That gave 3.42 nA a bit with the bench's write and read back correct. We took it out again, because the model's capacitance deck instantiates the write driver with its old pins.
+- Two tries to split VDD by block on a copy of the standby bench gave no figure. One took in levels that were being changed at the time, and the other stopped at 6.4 ns with "timestep too small".
+
+The sense amplifier tails, the write driver pull-downs, the column predecode gates and the input latch NMOS still leak about 180 nA in all by estimate from the device figures. Footers gated by PRE_N and WE are the next step.

@@ -41,7 +41,7 @@ def find_run(roots, corner):
 
 def simulate_corner(corner, out):
     """Runs the model bench at one corner through signoff when no run folder holds its cell results."""
-    command = ["signoff", "sim", "model/model.toml", "model", "--corner", corner, "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", "signoff/sonboost.toml", "model", "--corner", corner, "-j", "1", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT)
     if done.returncode != 0:
         raise RuntimeError(f"{corner}: the model bench failed")

@@ -45,7 +45,7 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, except the drawn core's rows, which come from its extracted layout. They were made by one whole `make test` on a clean clone of commit fc4fe0c ("the whole run" below), unless the last column names another run.
+Every figure below comes from the schematic with estimated wire loads, except the drawn core's rows, which come from its extracted layout. They were made by one whole `make test` on a clean clone of commit fc4fe0c ("the whole run" below), unless the last column names another run. Since that run the macro's benches take the extracted core, a write's DONE waits for the write hold, and the periphery's PMOS that are off in standby moved to L = 0.2 um; the next whole run replaces these figures.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ On this 8-core machine, with one ngspice thread a run, the whole run took about 
 
 ## Drawn core
 
-The core is the 16 x 16 array with its dummy row and its 17-cell replica column in one Magic cell, drawn by layout/core.tcl from the bitcell's sizes in xschem/bitcell.sch. Cells are mirrored about both axes, so wells, rails and contacts are shared and each cell's two halves see the same surroundings. signoff/array.toml holds it to DRC, LVS, extraction and its standby leakage a bit. The macro's benches still simulate the schematic array with estimated wire loads.
+The core is the 16 x 16 array with its dummy row and its 17-cell replica column in one Magic cell, drawn by layout/core.tcl from the bitcell's sizes in xschem/bitcell.sch. Cells are mirrored about both axes, so wells, rails and contacts are shared and each cell's two halves see the same surroundings. signoff/array.toml holds it to DRC, LVS, extraction and its standby leakage a bit. The core has its layout key in signoff/sonboost.toml, so every macro bench simulates its extracted netlist, wiring included, and fails where the layout is missing. Only the dummy row's replica cell reads on DWL, as in the schematic. The cell-failure bench alone keeps one real row and a stand-in for the rest with the extracted wire loads, because it runs 430 mismatch samples.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -108,10 +108,12 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds the netlists and the sequencer, writes the macro benches and runs the 128-access pattern at typical |
+| `make` | the main job: builds the netlists, the sequencer and the core's layout, writes the macro benches and runs the 128-access pattern at typical on the extracted core |
 | `make test` | builds everything from source (netlists, sequencer, core layout, benches), runs the unit tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make datasheet` | writes the tables and plots of the datasheet from a sign-off run's values, for example `make datasheet VALUES=build/signoff/sonboost/spec/values.csv RUN="whole run on commit X"` |
+| `make sweeps` | outside CI: the model's access time and failure rates against VDD and boost code at each corner with a model run, into runs/sweeps/ |
+| `make shmoo` | outside CI: pass and fail over VDD and boost code, from a sign-off run's values where they exist and from the model elsewhere, into runs/shmoo/ and doc/datasheet_shmoo.png |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, about 30 minutes on two cores, written to doc/crossings.rst |
 
 `.ci/run` installs what these need and calls `make test`.
