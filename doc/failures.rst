@@ -95,7 +95,7 @@ At fs_hot no cell size we tried writes with the wordline only at ground. The boo
 
 - A NOR of DONE_VN and a write-only block between the detector's latch and the DONE level shifter, with a delay chain on VDD behind the block. The write's DONE came 12.1 ns later at fs_hot, but the read's DONE came 3.6 ns later at ss_cold, because one VDD gate at 0.55 V costs nanoseconds there. Dropped.
 - Pass gates on DONE_V and DONE_VN that opened only for reads, with hold devices for the write. The read's DONE came 3.5 ns later at ss_cold, since a fully-on pass PMOS at ss and 0.55 V is about as weak as the latch's own pull-up. Dropped.
-- Kept: the delay chain stays on VDD, starting from DONE_VN, with a level shifter of its own, and the gating sits after the DONE level shifter on VDDL (the write_hold cell), where a gate costs tens of ps. The read's DONE moves by 0.04 to 0.15 ns, and the write's DONE comes 17.7 ns later at fs_hot, 14.9 at sf_cold, 6.6 at ff_hot and 0.75 V and 34.8 at ss_cold. The read at ss_cold gave 70.23 and 70.26 ns at the two ends of VDDL, against 70.39 and 70.48 ns in the whole run. Hand runs of the cell-failure bench gave pulse_over_flip at least 3.67 in 16 fs_hot samples and at least 9.55 in 20 sf_cold samples, with no failure and an unchanged read-disturb peak. The 200-sample rows come from the next whole run.
+- Kept: the delay chain stays on VDD, starting from DONE_VN, with a level shifter of its own, and the gating sits after the DONE level shifter on VDDL (the write_hold cell), where a gate costs tens of ps. The read's DONE moves by 0.04 to 0.15 ns, and the write's DONE comes 17.7 ns later at fs_hot, 14.9 at sf_cold, 6.6 at ff_hot and 0.75 V and 34.8 at ss_cold. The read at ss_cold gave 70.23 and 70.26 ns at the two ends of VDDL, against 70.39 and 70.48 ns in the whole run. Hand runs of the cell-failure bench gave pulse_over_flip at least 3.67 in 16 fs_hot samples and at least 9.55 in 20 sf_cold samples, with no failure and an unchanged read-disturb peak. In the whole run on 0f3eb03 every fs_hot sample whose cell flipped kept a ratio of at least 2.50, but 4 of 200 lost their write, with the written cell never flipping in a pulse of about 34 ns. Those cells can't be written at fs_hot with the boost at its floor, however long the pulse, so the next step is the cell's write ratio (the access device against the pull-up), sized again at fs_hot and checked for read disturb at sf_cold.
 
 Read and write pull the pull-down apart
 ---------------------------------------
@@ -157,6 +157,22 @@ The step limit lowers the rate of these stops but does not remove them. Hand run
 So pattern_corners stays open at sf_cold. A cure needs either fewer runaway iterates or a restart from the last accepted point, which only ngspice can give.
 
 The same run's power-up bench at ss_cold reported a singular matrix at the booster's plate node before its operating point failed. Every gmin and source step of that operating point then ended in NaN, and it failed the same way with induced gate noise switched off. We take it for the same overflow of an iterate, here without a time step to shrink, and it stays open.
+
+Pattern on the extracted core
+-----------------------------
+
+Once the macro's benches took the core's extracted netlist, with its 5,160 coupling capacitors, and the write hold and the periphery's L = 0.2 um PMOS had landed, the pattern deck stopped again with "timestep too small" in the whole run on commit 0f3eb03: at 5.13 us at tt, 2.59 us at ss_cold, 5.12 us at ff_hot and 3.11 us at sf_cold. fs_hot ran all 128 accesses with 0 errors. Hand runs of the tt deck from that run:
+
+- Trapezoidal integration stopped at 5.10 us, 30 ns from where gear stopped, so the integration method plays no part.
+- At reltol 1e-4 the deck ran about half as fast as at 5e-4, which the whole run can't afford at five corners.
+- The same deck with the core's schematic in place of its extraction, and no wire loads in the core, stopped at 5.33 us. So the coupling capacitors are not the cause. Since the whole run on fc4fe0c the periphery has gained the write hold and its L = 0.2 um PMOS, and the array has lost its estimated loads, and any of these moves the iterates that overflow.
+
+In the same run the read bench stopped the same way at tt, 0.75 V (909 ns) and at ss_cold, 0.55 V with VDDL at 1.32 V (353 ns), as did one cell-failure sample at fs_hot and one at sf_cold. The stops follow the same path as before (Pattern bench time): the last messages name a singular matrix at the internal gate node of a pull-up in the core, and then clk. pattern_typical is open again, with pattern_corners.
+
+Active power after the write hold and the extracted core
+--------------------------------------------------------
+
+The workload bench gave 6.66 uW at tt and 0.6 V in the whole run on 0f3eb03, against 4.48 uW on fc4fe0c and a limit of 5 uW. VDD took 4.97 uW against 3.00 uW, and VDDL 1.69 against 1.48 uW. Both the write hold's VDD delay chain, whose 0.15/2 um stages switch slowly, and the extracted core's wiring came in between, and we have not yet split the rise between them.
 
 Model, first cut
 ----------------

@@ -45,50 +45,52 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, except the drawn core's rows, which come from its extracted layout. They were made by one whole `make test` on a clean clone of commit fc4fe0c ("the whole run" below), unless the last column names another run. Since that run the macro's benches take the extracted core, a write's DONE waits for the write hold, and the periphery's PMOS that are off in standby moved to L = 0.2 um; the next whole run replaces these figures.
+The figures below were made by one whole `make test` on a clean clone of commit 0f3eb03 ("the whole run"). The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, except the cell-failure bench, which simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| pattern errors | pattern_typical | tt | 0 | 0 | schematic | whole run |
-| pattern errors | pattern_corners | sf_cold, fs_hot | no figure: the transient stopped on a collapsed time step at 2.9 us at sf_cold and 25.3 us at fs_hot (Design failures, section Pattern bench time); 0 errors at ss_cold and ff_hot | 0 | schematic | whole run |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 70.5 ns (missed; tt 19.6 ns), every read right at every corner | 60 ns | schematic | whole run |
-| boost level, code 10 | boost_level | ff_hot, 0.55 V | -68.5 mV (deepest -122.8 mV at ss_cold, 0.75 V) | -150 to -50 mV | schematic | whole run |
-| wordline at SAE | boost_hold | ff_hot, 0.55 V | -73.6 mV (deepest -119.2 mV) | -150 to -50 mV | schematic | whole run |
-| boost sigma, 30 samples | boost_sigma | tt | 0.49 mV | 15 mV | schematic | whole run |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 25.2 mV | at least 1 mV | schematic | whole run |
+| pattern errors | pattern_typical | tt | no figure: the transient stopped on a collapsed time step at 5.13 us (Design failures, section Pattern on the extracted core) | 0 | extracted core | whole run |
+| pattern errors | pattern_corners | tt, ss_cold, ff_hot, sf_cold | no figure at those four, stopped at 5.13, 2.59, 5.12 and 3.11 us; 0 errors at fs_hot | 0 | extracted core | whole run |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.08 V | 70.7 ns (missed); no figure with VDDL at 1.32 V, where the read stopped on a collapsed time step | 60 ns | extracted core | whole run |
+| boost level, code 10 | boost_level | ff_hot, 0.55 V | -65.4 mV (deepest -118.8 mV at ss_cold, 0.75 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run |
+| wordline at SAE | boost_hold | ff_hot, 0.55 V | -73.8 mV (deepest -118.7 mV); no figure at tt, 0.75 V, where the read stopped on a collapsed time step | -150 to -50 mV | extracted core | whole run |
+| boost sigma, 30 samples | boost_sigma | tt | 0.56 mV | 15 mV | schematic | whole run |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 23.4 mV | at least 1 mV | schematic | whole run |
 | code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.04 mV | within 10 mV of ground | schematic | whole run |
-| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 17.3 mV | under 30 mV | schematic | whole run |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 144.7 mV | at least 100 mV | schematic | whole run |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.54 ns | at least 0 | schematic | whole run |
-| cell failures, 200 samples | cell_failures | fs_hot | 2 samples with wrong cells (missed); sf_cold none, read-disturb peak at most 75.6 mV | 0 | schematic | whole run |
-| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 1.22, and 2 writes that never flipped (missed); sf_cold at least 3.04 | at least 2 | schematic | whole run |
-| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 2.81 | at least 2 | schematic | whole run |
-| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic | whole run |
-| sense offset sigma, 30 samples | sense_offset_sigma | tt | 5.7 mV | 15 mV | schematic | whole run |
-| active power, 16 accesses at 0.6 V | active_power | tt | 4.48 uW | 5 uW | schematic | whole run |
-| standby leakage a bit | standby_leakage | ff_hot | 3.92 nA (missed) | 3 nA | schematic | whole run |
-| logic-rail standby current | printed beside it | ff_hot | 141.7 nA | none | schematic | whole run |
-| power-up, RD with WR, code 00 reads | powerup_errors (own) | ss_cold | no figure: the operating point fails; 0 errors at the other four corners | 0 | schematic | whole run |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 20.1 mV | under 30 mV | schematic | whole run |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 137.1 mV; no figure at tt, 0.75 V | at least 100 mV | extracted core | whole run |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.68 ns; no figure at tt, 0.75 V | at least 0 | extracted core | whole run |
+| cell failures, 200 samples | cell_failures | fs_hot | 4 samples whose written cell never flipped (missed), and one sample at fs_hot and one at sf_cold that stopped on a collapsed time step; read-disturb peak at most 87.6 mV at sf_cold | 0 | schematic row, extracted loads | whole run |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 2.50 where the cell flipped, no value for the 4 lost writes (missed); sf_cold at least 6.69 | at least 2 | schematic row, extracted loads | whole run |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 9.93 | at least 2 | schematic row, extracted loads | whole run |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic row, extracted loads | whole run |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt | 5.74 mV | 15 mV | schematic | whole run |
+| active power, 16 accesses at 0.6 V | active_power | tt | 6.66 uW (missed), 4.97 uW of it on VDD | 5 uW | extracted core | whole run |
+| standby leakage a bit | standby_leakage | ff_hot | 3.52 nA (missed) | 3 nA | extracted core | whole run |
+| power-up, RD with WR, code 00 reads | powerup_errors (own) | ss_cold | 1 error, the code 00 read of a 0 (missed); 0 at the other corners | 0 | extracted core | whole run |
+| model access against the transistor read | model_agreement | ss_cold | 12.01 % (6.29 % at fs_hot to 12.01 %) | 15 % | model against the extracted core | whole run |
+| minimum VDD for read and write | vmin (stretch) | tt | 0.555 V (missed) | 0.45 V | model | whole run |
+| energy per read at 0.6 V | read_energy (stretch) | tt | 268.9 fJ | 300 fJ | model | whole run |
 | sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run |
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
-| drawn core leakage a bit, extracted | array_leakage | ff_hot | 1.67 nA | 3 nA | extracted layout | whole run |
-| drawn core | drc, lvs, pex | | clean, matched, 3300 um2 | | extracted layout | whole run |
+| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, matched, 3300 um2, leakage within its row | 3 nA | extracted layout | whole run |
 
-The planted faults (BOOST[1] on one segment, against boost_level and boost_monotonic; WLE kept on after DONE, against logic_bench; a missing bitline via in the core, against LVS) were each caught in the whole run. The fault that leaves SAE ungated by DONE, against sense_after_replica, was caught too. The missed rows stand in signoff/pending with these figures.
+The missed rows stand in signoff/pending with these figures. The planted faults are listed in signoff/sonboost.toml and signoff/array.toml, and the whole run judged each of them.
 
-The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 13.2 fF on the dummy wordline, against 6 fF estimated for each in the schematic benches (summed from the extracted netlist of a `signoff run signoff/array.toml` on a clean clone of the same bitcell).
+The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 11.7 fF on the dummy wordline. The boost bench and the cell-failure bench's stand-in take these figures as their wire loads.
 
 ## Run times
 
-On this 8-core machine, with one ngspice thread a run, the whole run took about 148 minutes:
+On this 8-core machine, with one ngspice thread a run, the whole run took WHOLE_TIME. Its CPU a run, from the runs' logs:
 
 | Bench | CPU a run |
 |---|---|
-| pattern, 130 cycles | 65 to 73 minutes for the whole pattern (ss_cold, tt, ff_hot); stopped after 66 minutes at fs_hot and 10 at sf_cold |
-| read, three reads | about 4 minutes |
-| workload, 16 accesses | about 11 minutes |
-| power-up | about 8 minutes at tt |
-| cellfail, one sample | 40 to 47 s; 430 samples in all |
+| pattern, 130 cycles | 72 minutes for the whole pattern at fs_hot; 6 to 18 minutes at the corners where it stopped |
+| read, three reads | 1.6 to 4.4 minutes |
+| workload, 16 accesses | about 21 minutes |
+| power-up | 11 to 13 minutes |
+| cellfail, one sample | 29 to 108 s; 430 samples in all |
+| model, one corner and supply | about 6 minutes (hand runs) |
 | boost, four codes | under a minute |
 | sequencer flow | about 2.5 minutes |
 
