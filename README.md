@@ -75,13 +75,13 @@ The figures below were made by one whole `make test` on a clean clone of commit 
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
 | drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, matched, 3300 um2, leakage within its row | 3 nA | extracted layout | whole run |
 
-The missed rows stand in signoff/pending with these figures. The planted faults are listed in signoff/sonboost.toml and signoff/array.toml, and the whole run judged each of them.
+The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level and boost_monotonic), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS). The fault that leaves SAE ungated by DONE can catch nothing while sense_after_replica has no figure at tt, 0.75 V without it, so it stands in signoff/pending too.
 
 The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 11.7 fF on the dummy wordline. The boost bench and the cell-failure bench's stand-in take these figures as their wire loads.
 
 ## Run times
 
-On this 8-core machine, with one ngspice thread a run, the whole run took WHOLE_TIME. Its CPU a run, from the runs' logs:
+On this 8-core machine, with one ngspice thread a run, the whole run took about 149 minutes, over the 100-minute aim. Its CPU a run, from the runs' logs:
 
 | Bench | CPU a run |
 |---|---|
