@@ -125,7 +125,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R25
      - The cell bench's cost was set before its circuit grew.
      - serious
-     - Each sample writes one column and reads the row once. One sample takes 45 to 50 s of CPU.
+     - Each sample writes one column and reads the row once. One sample took 29 to 108 s of CPU in the whole run on 0f3eb03.
      - the run times in the README
    * - R26
      - The write-pulse budget compared figures from runs that never meet.
