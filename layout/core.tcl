@@ -17,7 +17,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set bitcell_sizes [device_sizes $root/xschem/bitcell.sch]
 set replica_sizes [device_sizes $root/xschem/replica_cell.sch]
 
-# Replica cells on the dummy wordline, as in spice/replica_column.sp.
+# Replica cells on the dummy wordline, as in spice/core.sp.
 set replica_count 1
 set rows 16
 set columns 16

@@ -107,7 +107,10 @@ def deck(bench):
         # signoff puts the extracted core in place of any subcircuit named core, so the stand-in takes a name of
         # its own and the macro's level is copied here with its core instance pointed at it.
         stand_in = Path(bench.core).stem
-        macro = (ROOT / "spice/sonboost.sp").read_text().replace(" VDD VSS core\n", f" VDD VSS {stand_in}\n")
+        macro = (ROOT / "spice/sonboost.sp").read_text()
+        if macro.count(" VDD VSS core\n") != 1:
+            raise ValueError("spice/sonboost.sp must instantiate the core exactly once for the stand-in to replace it")
+        macro = macro.replace(" VDD VSS core\n", f" VDD VSS {stand_in}\n")
         lines += [f".include {bench.core}", "", "* THE MACRO ON THE STAND-IN", macro.rstrip()]
     lines += [".include ../build/sequencer/sequencer.spice"]
     if bench.parameters:
