@@ -156,7 +156,7 @@ The step limit lowers the rate of these stops but does not remove them. Hand run
 
 So pattern_corners stays open at sf_cold. A cure needs either fewer runaway iterates or a restart from the last accepted point, which only ngspice can give.
 
-The same run's power-up bench at ss_cold reported a singular matrix at the booster's plate node before its operating point failed. Every gmin and source step of that operating point then ended in NaN, and it failed the same way with induced gate noise switched off. We take it for the same overflow of an iterate, here without a time step to shrink, and it stays open.
+The same run's power-up bench at ss_cold reported a singular matrix at the booster's plate node before its operating point failed. Every gmin and source step of that operating point then ended in NaN, and it failed the same way with induced gate noise switched off. We take it for the same overflow of an iterate, here without a time step to shrink, and it stays open. In the whole run on 0f3eb03 that operating point converged, but the read at code 00 of row 5, column 6 gave 1 for its stored 0 at ss_cold, since the unboosted PMOS access is too weak there. The code 00 read at ss_cold stays open.
 
 Pattern on the extracted core
 -----------------------------
