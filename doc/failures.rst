@@ -169,6 +169,15 @@ Once the macro's benches took the core's extracted netlist, with its 5,160 coupl
 
 In the same run the read bench stopped the same way at tt, 0.75 V (909 ns) and at ss_cold, 0.55 V with VDDL at 1.32 V (353 ns), as did one cell-failure sample at fs_hot and one at sf_cold. The stops follow the same path as before (Pattern bench time): the last messages name a singular matrix at the internal gate node of a pull-up in the core, and then clk. pattern_typical is open again, with pattern_corners.
 
+Whole run over its time
+-----------------------
+
+The whole run on 0f3eb03 took about 149 minutes on 8 cores, over the 100 we aim at and over the 120 that CI allows. The cell-failure bench alone took about 430 runs of 29 to 108 s. A hand run of one fs_hot run with ngspice's accounting spent 77 of its 86 s loading the matrix, 15.6 ms a load for its 1,700 MOS, over 4,971 Newton iterations. So the time goes with the number of iterations, not with the matrix.
+
+- The simulator tolerance of every deck moved from reltol 1e-4 to 5e-4, which the pattern deck already had. The same fs_hot run took 53 s in place of 91 s with the flip within 0.05 ns and the pulse over flip within 1 % (hand runs, 8 runs at once on the machine). At 1e-3 it took 46 s but moved the flip by 0.2 ns, so we kept 5e-4.
+- The cell-failure bench now writes at the first CLK edge, with reset released 50 ns before it, in place of after a reset cycle. The first 300 ns had taken a quarter of its iterations. One fs_hot run now takes 38 s and gives the same flip, pulse and ratio (6.08 ns, 34.66 ns, 5.70, `signoff sim` at fs_hot, nominal).
+- The read, pattern and power-up decks end 1 ns before the CLK edge after their last DOUT check, in place of a whole cycle later. The pins then held the last access's hold values, which made that edge start a write that nothing measured. The read at tt and 0.75 V had stopped with "timestep too small" 10 ns into that write, at 910 ns. It now ends at 899 ns, with every figure from the three reads (`signoff sim` at tt).
+
 Active power after the write hold and the extracted core
 --------------------------------------------------------
 

@@ -46,7 +46,8 @@ class Bench:
     both_limits: bool = True  # inputs valid only from the setup time, and moved right after the edge
     vddl_start_ns: float = 0  # the logic rail ramps up from here; VDD alone holds the array before it
     clock_cycles: int = None  # the clock stops low after this many cycles; None runs it to the end
-    extra_cycles: float = 1
+    extra_cycles: float = 1  # cycles after the last access; half a cycle ends just after its DOUT check
+    reset_cycles: int = RESET_CYCLES
     core: str = ""  # a stand-in for the drawn core, by file; empty takes the core that signoff supplies
     parameters: list = field(default_factory=list)  # deck lines ahead of the pins
     pin_sources: dict = field(default_factory=dict)  # pin -> a source that replaces its wave
@@ -55,12 +56,13 @@ class Bench:
 
     @property
     def stop_ns(self):
-        return rising_ns(len(self.accesses) + self.extra_cycles) - PERIOD_NS / 2
+        # The run ends ahead of the next CLK edge, so the clock starts nothing after the last check.
+        return rising_ns(len(self.accesses) + self.extra_cycles, self.reset_cycles) - PERIOD_NS / 2 - EDGE_NS
 
 
-def rising_ns(cycle):
-    """The rising CLK edge of access number cycle; the reset cycle comes first."""
-    return (RESET_CYCLES + cycle) * PERIOD_NS + PERIOD_NS / 2
+def rising_ns(cycle, reset_cycles=RESET_CYCLES):
+    """The rising CLK edge of access number cycle; the reset cycles come first."""
+    return (reset_cycles + cycle) * PERIOD_NS + PERIOD_NS / 2
 
 
 def pwl(points):
@@ -73,7 +75,7 @@ def level_value(level):
     return "{vddl}" if level else "0"
 
 
-def pin_wave(levels, both_limits):
+def pin_wave(levels, both_limits, reset_cycles=RESET_CYCLES):
     """A pin at VDDL levels. With both_limits it shows the opposite value outside the window from the setup
     time before each rising edge to just after it, so both the setup and the hold of the latches are exercised."""
     points, last = [(0, levels[0] ^ 1 if both_limits else levels[0])], None
@@ -86,7 +88,7 @@ def pin_wave(levels, both_limits):
             last = level
 
     for cycle, level in enumerate(levels):
-        edge = rising_ns(cycle)
+        edge = rising_ns(cycle, reset_cycles)
         move(edge - SETUP_NS, level)
         following = levels[cycle + 1] if cycle + 1 < len(levels) else level
         move(edge + HOLD_NS, following ^ 1 if both_limits else following)
@@ -136,13 +138,16 @@ def deck(bench):
     # Reset is released while CLK is high after the first edge, so the pins' values ahead of the first access's
     # window can't start an access at that edge.
     release = bench.vddl_start_ns + 60 if bench.vddl_start_ns else PERIOD_NS * 0.75
+    if not bench.reset_cycles:
+        # With no reset cycle the pins hold the first access from the start, so reset ends ahead of its edge.
+        release = PERIOD_NS / 4
     lines += [f"vrst rst_source 0 pwl(0 0 {release:g}n 0 {release + EDGE_NS:g}n {{vddl}})"]
     for pin in PINS:
         if pin in bench.pin_sources:
             lines += [bench.pin_sources[pin]]
             continue
         levels = [access.pins()[pin] for access in bench.accesses]
-        lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits)}"]
+        lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits, bench.reset_cycles)}"]
     pin_nodes = [(pin, "rst_n" if pin == "rst" else pin) for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]]
     lines += [f"r{pin} {pin}_source {node} 1k" for pin, node in pin_nodes]
     # Each pin's route to the macro carries about 30 fF.
@@ -216,7 +221,7 @@ def pattern():
     # move: ngspice restarts a rejected step of the kit's OSDI devices from the last iterate, so one iterate
     # that overflowed stalls the step for good.
     return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses),
-                 options="reltol=5e-4 gmin=1e-10", step_limit_ns=1)
+                 options="reltol=5e-4 gmin=1e-10", step_limit_ns=1, extra_cycles=0.5)
 
 
 def smoke():
@@ -262,7 +267,7 @@ def read_bench():
     ]
     saves = ["v(xdut.done_v)", "v(xdut.xbooster.fire)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.xcolumns.sae0)",
              "v(xdut.xcolumns.sae7)", "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl15)", "v(xdut.blb15)"]
-    return Bench("sonboost read bench", accesses, preset, measures, saves)
+    return Bench("sonboost read bench", accesses, preset, measures, saves, extra_cycles=0.5)
 
 
 def workload():
@@ -316,7 +321,8 @@ def powerup():
     accesses += [Access("read", row, column, expect=bit) for row, column, bit in cells]
     accesses += [Access("both", 0, 0, data=0), Access("read", 0, 0, expect=1)]
     accesses += [Access("read", 5, 6, code=0b00, expect=0), Access("read", 10, 11, code=0b00, expect=1)]
-    return Bench("sonboost power-up bench", accesses, preset, dout_checks(accesses), vddl_start_ns=PERIOD_NS * 2)
+    return Bench("sonboost power-up bench", accesses, preset, dout_checks(accesses), vddl_start_ns=PERIOD_NS * 2,
+                 extra_cycles=0.5)
 
 
 def cellfail():
@@ -334,9 +340,9 @@ def cellfail():
     parameters = ["* CHOSEN COLUMN", "vpick pick 0 {floor(aunif(8, 8))}", "rpick pick 0 1meg"]
     accesses = [Access("write", 0, 0, 0), Access("read", 0, 0)]
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
-                  parameters=parameters, pin_sources=pins, extra_cycles=0.2)
+                  parameters=parameters, pin_sources=pins, extra_cycles=0.2, reset_cycles=0)
 
-    write_edge, read_edge, end = rising_ns(0), rising_ns(1), bench.stop_ns - 2
+    write_edge, read_edge, end = rising_ns(0, 0), rising_ns(1, 0), bench.stop_ns - 2
     wordline = "v(xdut.wl0)"
     q_of = [cell_node(0, column, "q", flat=False) for column in range(COLUMNS)]
     qb_of = [cell_node(0, column, "qb", flat=False) for column in range(COLUMNS)]
