@@ -48,6 +48,7 @@ class Bench:
     clock_cycles: int = None  # the clock stops low after this many cycles; None runs it to the end
     extra_cycles: float = 1  # cycles after the last access; half a cycle ends just after its DOUT check
     reset_cycles: int = RESET_CYCLES
+    end_at_fall: bool = False  # end just ahead of the last access's falling CLK edge
     core: str = ""  # a stand-in for the drawn core, by file; empty takes the core that signoff supplies
     parameters: list = field(default_factory=list)  # deck lines ahead of the pins
     pin_sources: dict = field(default_factory=dict)  # pin -> a source that replaces its wave
@@ -56,6 +57,8 @@ class Bench:
 
     @property
     def stop_ns(self):
+        if self.end_at_fall:
+            return rising_ns(len(self.accesses) - 1, self.reset_cycles) + PERIOD_NS / 2 - 2 * EDGE_NS
         # The run ends ahead of the next CLK edge, so the clock starts nothing after the last check.
         return rising_ns(len(self.accesses) + self.extra_cycles, self.reset_cycles) - PERIOD_NS / 2 - EDGE_NS
 
@@ -216,12 +219,10 @@ def pattern():
         for row, column in pattern_addresses():
             accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    # A looser relative tolerance brings the 130 cycles near an hour, and the junction gmin of 0.1 nS moves a
-    # floating bitline by about 4 mV in a read. The 1 ns step limit keeps Newton from running away when the pins
-    # move: ngspice restarts a rejected step of the kit's OSDI devices from the last iterate, so one iterate
-    # that overflowed stalls the step for good.
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses),
-                 options="reltol=5e-4 gmin=1e-10", step_limit_ns=1, extra_cycles=0.5)
+    # The 1 ns step limit keeps Newton from running away when the pins move: ngspice restarts a rejected step of
+    # the kit's OSDI devices from the last iterate, so one iterate that overflowed stalls the step for good.
+    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), step_limit_ns=1,
+                 extra_cycles=0.5)
 
 
 def smoke():
@@ -340,7 +341,7 @@ def cellfail():
     parameters = ["* CHOSEN COLUMN", "vpick pick 0 {floor(aunif(8, 8))}", "rpick pick 0 1meg"]
     accesses = [Access("write", 0, 0, 0), Access("read", 0, 0)]
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
-                  parameters=parameters, pin_sources=pins, extra_cycles=0.2, reset_cycles=0)
+                  parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True)
 
     write_edge, read_edge, end = rising_ns(0, 0), rising_ns(1, 0), bench.stop_ns - 2
     wordline = "v(xdut.wl0)"
