@@ -97,6 +97,95 @@ At fs_hot no cell size we tried writes with the wordline only at ground. The boo
 - Pass gates on DONE_V and DONE_VN that opened only for reads, with hold devices for the write. The read's DONE came 3.5 ns later at ss_cold, since a fully-on pass PMOS at ss and 0.55 V is about as weak as the latch's own pull-up. Dropped.
 - Kept: the delay chain stays on VDD, starting from DONE_VN, with a level shifter of its own, and the gating sits after the DONE level shifter on VDDL (the write_hold cell), where a gate costs tens of ps. The read's DONE moves by 0.04 to 0.15 ns, and the write's DONE comes 17.7 ns later at fs_hot, 14.9 at sf_cold, 6.6 at ff_hot and 0.75 V and 34.8 at ss_cold. The read at ss_cold gave 70.23 and 70.26 ns at the two ends of VDDL, against 70.39 and 70.48 ns in the whole run. Hand runs of the cell-failure bench gave pulse_over_flip at least 3.67 in 16 fs_hot samples and at least 9.55 in 20 sf_cold samples, with no failure and an unchanged read-disturb peak. In the whole run on 0f3eb03 every fs_hot sample whose cell flipped kept a ratio of at least 2.50, but 4 of 200 lost their write, with the written cell never flipping in a pulse of about 34 ns. Those cells can't be written at fs_hot with the boost at its floor, however long the pulse, so the next step is the cell's write ratio (the access device against the pull-up), sized again at fs_hot and checked for read disturb at sf_cold.
 
+Cell write ratio at fs_hot
+--------------------------
+
+In the whole run on 0f3eb03, 4 of 200 fs_hot samples at 0.55 V (seeds 49, 73, 86 and 165) lost their write. A hand run of seed 49 on the cell-failure bench reproduced it, with the written cell never flipping in a 33.9 ns pulse. With the boost at its floor the access PMOS could not pull the node holding 1 below the other half's trip point against the 0.15/0.5 um pull-up, which was not the weak device its length suggested (review finding R20). At W = 0.15 um an lv PMOS drives more at L = 0.2 to 0.5 um than at 0.13 um at ss, and length only weakens it well from about 1 um. On-currents at 0.55 V across gate and drain, from device runs:
+
+.. list-table:: Pull-up on-current, W = 0.15 um
+   :header-rows: 1
+
+   * - L (um)
+     - fs_hot (nA)
+     - ss_cold (nA)
+   * - 0.13
+     - 1162
+     - 188
+   * - 0.5
+     - 465
+     - 220
+   * - 1
+     - 262
+     - 138
+   * - 2
+     - 140
+     - 77
+
+The 0.15/0.13 um access device with its gate at -60 mV drives 2256 nA at fs_hot and 688 nA at ss_cold. We measured the write's flip level, the wordline level at which one cell flips while its wordline falls slowly with BL at ground and BLB at VDD, in 100 mismatch samples at fs_hot and 0.55 V (hand runs of a one-cell deck):
+
+.. list-table:: Flip level at fs_hot, 100 samples
+   :header-rows: 1
+
+   * - Pull-up (um)
+     - Access (um)
+     - Mean (mV)
+     - Sigma (mV)
+     - Deepest (mV)
+   * - 0.15/0.5
+     - 0.15/0.13
+     - -31.2
+     - 16.1
+     - -65.6
+   * - 0.15/1
+     - 0.15/0.13
+     - -21.3
+     - 15.7
+     - -54.4
+   * - 0.15/1.5
+     - 0.15/0.13
+     - -15.5
+     - 15.7
+     - -49.3
+   * - 0.15/2
+     - 0.15/0.13
+     - -11.7
+     - 15.7
+     - -44.8
+   * - 0.15/3
+     - 0.15/0.13
+     - -7.2
+     - 15.4
+     - -40.0
+   * - 0.15/0.5
+     - 0.2/0.13
+     - -34.9
+     - 13.7
+     - -64.0
+   * - 0.15/1
+     - 0.2/0.13
+     - -23.8
+     - 13.5
+     - -53.2
+   * - 0.15/1
+     - 0.15/0.2
+     - -33.0
+     - 13.9
+     - -60.8
+
+On the bench the wordline's floor at fs_hot was -86.6 mV in the run of seed 49, but a cell must flip well within the pulse, so these static levels count only against one another. With 4 of 200 writes lost, the last cell written lies about 2 sigma, or 33 mV, below the 0.5 um mean. A wider or longer access device only moved the mean deeper, so we lengthened the pull-up and took 0.15/2 um, 1.2 sigma shallower than before. The deepest of 200 samples at 2 um was -49.6 mV, and 3 um would gain another 4.5 mV for 2 um more of cell width.
+
+Hand runs of the cell-failure bench with its stand-in core, on the deck of 97ba07e at reltol 5e-4, with the 0.15/2 um pull-up:
+
+- fs_hot, seeds 49, 73, 86 and 165: pulse_over_flip 3.95, 4.48, 4.30 and 3.87, flips in 7.9 to 8.6 ns, no failures. With 0.15/0.5 um, seed 49 still never flipped.
+- The same four seeds on the deck as it stood at 0f3eb03, at reltol 1e-4: 3.52, 4.20, 4.54 and 3.52. A 0.15/1 um pull-up gave 3.21 and 3.25 for seeds 49 and 165.
+- fs_hot, with the stand-in's wordlines at the 18.6 fF of the new drawn core: 3.47, 4.23, 4.42 and 3.79 for seeds 49, 73, 86 and 165, and 5.08 to 7.77 for seeds 1 to 12, with no failures.
+- sf_cold, seeds 1 to 10: pulse_over_flip 8.37 to 12.8 and read-disturb peak 25.8 to 38.9 mV, no failures. The 0.5 um pull-up gave 10.1 to 15.0 and 27.8 to 44.3 mV on the same seeds. The pull-up's gate adds capacitance to the cell's nodes, which slows the write a little and damps the disturb.
+- ff_hot, 0.75 V, nominal: pulse_over_flip 12.7 (15.7 with the 0.5 um pull-up), no failures.
+
+One cell leaks 1.40 nA at ff_hot and 0.75 V, against 1.48 nA before (hand run of the schematic cell). The drawn core passes DRC, LVS and extraction, and array_leakage gives 1.58 nA a bit at ff_hot (`signoff run` of signoff/array.toml). In a one-cell DC run at sf_cold with the wordline at -124 mV, the trip point falls from 290 to 278 mV. At the crossings the one-cell deck gave mean flip levels of -34.1 mV at fs, 0 C and -24.9 mV at ss, 0 C in 100 samples, against -43.3 and -29.6 mV at 0.5 um. We have not run the crossing benches.
+
+The longer pull-up costs area and wordline load. The inverter pitch follows the pull-up's length, so the cell grows from 3.83 to 6.83 um wide and the core from 3300 to 5736 um2. An extracted wordline now carries 18.6 fF and DWL 19.8 fF, against 10.9 and 11.7 fF, so the 11 fF estimates of the cell-failure stand-in and the row decoder's wires are now short. With 18.6 fF on the stand-in's wordlines the floor in the run of seed 49 moved from -86.6 to -79.4 mV, and that cell flipped with its wordline at -78.6 mV. The heavier wordline thus gives back about 7 of the 19.5 mV gained, and the booster's segments and the wire estimates need sizing again for the new core. The read at ss_cold, 0.55 V and VDDL 1.08 V took 74.3 ns on the new extracted core (`signoff sim` of the read bench at reltol 5e-4), against 70.7 ns in the whole run at reltol 1e-4, and the run with VDDL at 1.32 V stopped on a collapsed time step.
+
 Read and write pull the pull-down apart
 ---------------------------------------
 
@@ -177,6 +266,10 @@ The whole run on 0f3eb03 took about 149 minutes on 8 cores, over the 100 we aim 
 - The simulator tolerance of every deck moved from reltol 1e-4 to 5e-4, which the pattern deck already had. The same fs_hot run took 53 s in place of 91 s with the flip within 0.05 ns and the pulse over flip within 1 % (hand runs, 8 runs at once on the machine). At 1e-3 it took 46 s but moved the flip by 0.2 ns, so we kept 5e-4.
 - The cell-failure bench now writes at the first CLK edge, with reset released 50 ns before it, in place of after a reset cycle. The first 300 ns had taken a quarter of its iterations. One fs_hot run now takes 38 s and gives the same flip, pulse and ratio (6.08 ns, 34.66 ns, 5.70, `signoff sim` at fs_hot, nominal).
 - The read, pattern and power-up decks end 1 ns before the CLK edge after their last DOUT check, in place of a whole cycle later. The pins then held the last access's hold values, which made that edge start a write that nothing measured. The read at tt and 0.75 V had stopped with "timestep too small" 10 ns into that write, at 910 ns. It now ends at 899 ns, with every figure from the three reads (`signoff sim` at tt).
+- The cell-failure bench ends 2 ns ahead of the read's falling CLK edge and checks the row's cells there. The restart of precharge and the latches' opening had taken 13 % of its iterations, and the flip, pulse and read-disturb figures came out the same (hand run at fs_hot).
+- The pattern deck lost its junction gmin of 0.1 nS. With it the operating point failed every gmin and source step and fell back on a transient operating point that took about 5 minutes, against 45 s without it (hand runs at tt). A hand run without it still stopped with "timestep too small", at 3.93 us, so the gmin had not been keeping the pattern going either.
+- ngspice's accounting of the pattern's first microsecond at tt gave 8,031 Newton iterations over 1,793 time points, 22 ms a matrix load for its 3,100 MOS, and 9.6 s of 237 s in factoring. A 2 ns or 5 ns step limit in place of 1 ns, trapezoidal integration, abstol 0.1 nA, vntol 10 uV and trtol 20 or 50 each saved under 20 % of the iterations or moved the cell-failure bench's flip time by up to 10 %, so none was taken. Eight runs side by side take about 2.2 times as long each as one alone on this machine.
+- A pattern run that goes to its end takes about 90 minutes at tt with the machine full, so five corners of it alone need most of the 100 minutes. The whole run's time therefore still depends on how far the pattern runs get.
 
 Active power after the write hold and the extracted core
 --------------------------------------------------------

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {devices and sizes follow xschem/bitcell.sch, so a replica cell reads exactly as an array cell} -400 -400 0 0 0.2 0.2 {}
+T {devices and sizes follow xschem/bitcell.sch, the 0.15/2 um pull-ups included, so a replica cell reads exactly as an array cell} -400 -400 0 0 0.2 0.2 {}
 T {MPU1 and MPD1 take their gates from VDD instead of QB, so Q holds 0 and the cell always discharges BL} -400 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPU1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPU1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=Q}
@@ -16,7 +16,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=Q}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPU2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPU2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=Q}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=QB}
