@@ -21,8 +21,11 @@ def simulate(folder, name, deck):
     return text
 
 
-def fit_model(folder, header, netlist, vdd, vddl, temp, run):
+def fit_model(folder, header, netlist, wires, vdd, vddl, temp, run):
     """The model fitted from the cell and block decks; run(name, deck) returns each deck's log."""
+    # SAE_N runs outside the core, so its wire keeps the estimate of the column periphery.
+    sense_wire = benches.wire_capacitance((benches.ROOT / "spice/column_periphery.sp").read_text(),
+                                          "column_periphery_wires", "csae_n")
     levels = benches.supplies(vdd)
     boost_text = run("boost", benches.inline_deck(benches.ROOT / "benches/boost.sp", header, netlist))
 
@@ -42,22 +45,14 @@ def fit_model(folder, header, netlist, vdd, vddl, temp, run):
     boost = benches.read_figures(boost_text, ["wl00", "wl01", "wl10", "wl11"])
     read_table = benches.read_table((folder / "cell_read.txt").read_text())
     write_table = benches.read_table((folder / "cell_write.txt").read_text())
-    wires = {
-        "array": (benches.ROOT / "spice/array_wires.sp").read_text(),
-        "decoder": (benches.ROOT / "spice/row_decoder.sp").read_text(),
-        "replica": (benches.ROOT / "spice/replica_column.sp").read_text(),
-        "columns": (benches.ROOT / "spice/column_periphery.sp").read_text(),
-    }
     params = sram.fit_parameters(levels + [vddl], devices, delays, nodes, boost, read_table, write_table,
                                  wires, ut, vdd, temp)
     model = sram.Model(params)
     here = levels.index(round(vdd, 4))
 
     # GATE PATHS
-    wordline_wire = (benches.wire_capacitance(wires["array"], "array_wires", "cwl0")
-                     + benches.wire_capacitance(wires["decoder"], "row_decoder_wires", "cwl0"))
-    sense_wire = benches.wire_capacitance(wires["columns"], "column_periphery_wires", "csae_n")
-    gates_text = run("gates", benches.gates_deck(header, netlist, levels, vddl, wordline_wire, sense_wire))
+    gates_text = run("gates", benches.gates_deck(header, netlist, levels, vddl, wires["wordline"],
+                                                 wires["dummy_wordline"], sense_wire))
     sram.fit_gates(model, levels, *(benches.read_sweep(gates_text, name, len(levels), here)
                                     for name in ("wordline", "fire", "enable")))
 
@@ -65,8 +60,7 @@ def fit_model(folder, header, netlist, vdd, vddl, temp, run):
     # The replica deck places FIRE where the fitted gate path puts it.
     fire = [1e-9 * model.dummy_to_fire_ns(v) for v in levels]
     boosted = [params["boost_per_volt"]["10"] * v for v in levels]
-    wire = benches.wire_capacitance(wires["replica"], "replica_column_wires", "crbl")
-    replica_text = run("replica", benches.replica_deck(header, netlist, levels, vddl, boosted, fire, wire))
+    replica_text = run("replica", benches.replica_deck(header, netlist, levels, vddl, boosted, fire, wires["replica"]))
     sense_text = run("sense", benches.sense_deck(header, netlist, levels, vddl))
     replica = benches.read_sweep(replica_text, "replica", len(levels), here)
     sense = benches.read_sweep(sense_text, "sense", len(levels), here)
@@ -75,10 +69,16 @@ def fit_model(folder, header, netlist, vdd, vddl, temp, run):
 
 
 def fit_folder(folder, vdd, vddl, temp):
-    """The model fitted again from the logs that a model bench run left in its folder."""
+    """The model fitted again from the logs and the netlist that a model bench run left in its folder."""
     folder = Path(folder)
-    return fit_model(folder, "", "", vdd, vddl, temp,
+    netlist = folder / "cells.spice"
+    return fit_model(folder, "", netlist, core_wires(netlist), vdd, vddl, temp,
                      lambda name, deck: (folder / f"{name}.log").read_text(errors="replace"))
+
+
+def core_wires(netlist):
+    """Wire loads of the core's lines, from the extracted netlist that signoff wrote for the run."""
+    return benches.core_wires(Path(netlist).read_text())
 
 
 def main(argv):
@@ -89,6 +89,7 @@ def main(argv):
     vddl = float(os.environ["SIGNOFF_VDDL"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     with_read = "--cells-only" not in argv
+    wires = core_wires(netlist)
 
     # MACRO RUN
     # The read deck runs beside the cell decks, so at most two ngspice run at once.
@@ -97,7 +98,7 @@ def main(argv):
         read_job = pool.submit(simulate, folder, "read",
                                benches.inline_deck(benches.ROOT / "benches/read.sp", header, netlist,
                                                    benches.READ_STEPS))
-    model = fit_model(folder, header, netlist, vdd, vddl, temp,
+    model = fit_model(folder, header, netlist, wires, vdd, vddl, temp,
                       lambda name, deck: simulate(folder, name, deck))
     print(params_summary(model.p), file=sys.stderr)
     for step, ns in model.steps_ns(vdd, vddl, "10").items():

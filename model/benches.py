@@ -60,96 +60,113 @@ def cell_write_deck(header, netlist, levels, out):
     return cell_ramp_deck("model cell write", header, netlist, levels, out, read=False)
 
 
+# COPIES A SUPPLY
+def copies(template, levels, **values):
+    """The template once a supply, at index i and level v (half is v / 2); a list value gives one entry a supply."""
+    out = []
+    for i, v in enumerate(levels):
+        own = {k: x[i] if isinstance(x, list) else x for k, x in values.items()}
+        out.append(template.format(i=i, v=v, half=v / 2, **own).rstrip("\n"))
+    return out
+
+
+def repeat(line, indices):
+    return "".join(line.replace("{j}", str(j)) + "\n" for j in indices)
+
+
 # PERIPHERY CURRENTS
 # The driver cell is twice the plan's inverter (NMOS 0.3/0.3, PMOS 0.6/0.13), so its currents are halved.
+DEVICES = """\
+vdd{i} vdd{i} 0 {v}
+vmid{i} mid{i} 0 {half}
+vyn{i} vdd{i} yn{i} 0
+xn{i} vdd{i} yn{i} vdd{i} 0 driver
+vyp{i} yp{i} 0 0
+xp{i} 0 yp{i} vdd{i} 0 driver
+vwr{i} mid{i} wr{i} 0
+xrow{i} 0 wr{i} 0 vdd{i} 0 row_driver
+"""
+DEVICE_PRINTS = """\
+let nmos{i} = i(vyn{i}) / 2
+let pmos{i} = i(vyp{i}) / 2
+let row{i} = i(vwr{i})
+print nmos{i} pmos{i} row{i}
+"""
+
+
 def devices_deck(header, netlist, levels):
-    lines = [head("model periphery currents", header, netlist)]
-    prints = []
-    for i, v in enumerate(levels):
-        lines += [
-            f"vdd{i} vdd{i} 0 {v}",
-            f"vmid{i} mid{i} 0 {v / 2}",
-            f"vyn{i} vdd{i} yn{i} 0",
-            f"xn{i} vdd{i} yn{i} vdd{i} 0 driver",
-            f"vyp{i} yp{i} 0 0",
-            f"xp{i} 0 yp{i} vdd{i} 0 driver",
-            f"vwr{i} mid{i} wr{i} 0",
-            f"xrow{i} 0 wr{i} 0 vdd{i} 0 row_driver",
-        ]
-        prints += [f"let nmos{i} = i(vyn{i}) / 2", f"let pmos{i} = i(vyp{i}) / 2",
-                   f"let row{i} = i(vwr{i})", f"print nmos{i} pmos{i} row{i}"]
-    lines += [".control", "op"] + prints + [".endc", ".end"]
+    lines = [head("model periphery currents", header, netlist)] + copies(DEVICES, levels)
+    lines += [".control", "op"] + copies(DEVICE_PRINTS, levels) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # FAN-OUT OF FOUR
+FO4 = """\
+vdd{i} vdd{i} 0 {v}
+vin{i} in{i} 0 pulse(0 {v} 2n 1n 1n 40n 80n)
+xshape{i} in{i} a{i} vdd{i} 0 driver
+xstage{i} a{i} b{i} vdd{i} 0 driver
+""" + repeat("xload{i}_{j} b{i} c{i}_{j} vdd{i} 0 driver", range(4)) + """\
+.meas tran fall{i} trig v(a{i}) val={half} rise=1 targ v(b{i}) val={half} fall=1
+.meas tran rise{i} trig v(a{i}) val={half} fall=1 targ v(b{i}) val={half} rise=1
+"""
+
+
 def fo4_deck(header, netlist, levels):
-    lines = [head("model fan-out of four", header, netlist)]
-    for i, v in enumerate(levels):
-        lines += [
-            f"vdd{i} vdd{i} 0 {v}",
-            f"vin{i} in{i} 0 pulse(0 {v} 2n 1n 1n 40n 80n)",
-            f"xshape{i} in{i} a{i} vdd{i} 0 driver",
-            f"xstage{i} a{i} b{i} vdd{i} 0 driver",
-        ]
-        lines += [f"xload{i}_{j} b{i} c{i}_{j} vdd{i} 0 driver" for j in range(4)]
-        lines += [
-            f".meas tran fall{i} trig v(a{i}) val={v / 2} rise=1 targ v(b{i}) val={v / 2} fall=1",
-            f".meas tran rise{i} trig v(a{i}) val={v / 2} fall=1 targ v(b{i}) val={v / 2} rise=1",
-        ]
-    lines += [".tran 0.01n 90n", ".end"]
-    return "\n".join(lines) + "\n"
+    lines = [head("model fan-out of four", header, netlist)] + copies(FO4, levels)
+    return "\n".join(lines + [".tran 0.01n 90n", ".end"]) + "\n"
 
 
 # REPLICA PATH
 # The replica column is built from its leaf cells. DWL falls from VDD at 5 ns and steps to the code's level when
 # the model places FIRE, and the run times DWL to DONE on VDDL through the detector and its level shifter.
+REPLICA = """\
+vdd{i} vdd{i} 0 {v}
+vdwl{i} dwl{i} 0 pwl(0 {v} 5n {v} 6n 0 {step_start:.4e} 0 {step_end:.4e} {boost:.4f})
+vpre{i} pre{i} 0 pwl(0 0 3n 0 4n {v})
+xcell{i}_0 rbl{i} rblb{i} dwl{i} vdd{i} 0 replica_cell
+""" + repeat("xcell{i}_{j} rbl{i} rblb{i} vdd{i} vdd{i} 0 replica_cell", range(1, 16)) + """\
+xprecharge{i} rbl{i} rblb{i} pre{i} vdd{i} precharge
+crbl{i} rbl{i} 0 {wire:.4e}
+crblb{i} rblb{i} 0 {wire:.4e}
+xdetector{i} rbl{i} rblb{i} dwl{i} pre{i} done_v{i} done_vn{i} vdd{i} 0 replica_detector
+xshift{i} done_v{i} done_vn{i} done{i} vddl 0 level_up
+xload{i} load{i} done{i} vddl 0 sg13g2_buf_1
+.meas tran replica{i} trig v(dwl{i}) val={half} fall=1 targ v(done{i}) val={half_vddl} rise=1
+"""
+
+
 def replica_deck(header, netlist, levels, vddl, levels_v, fire_s, wire_f):
     lines = [head("model replica path", header, netlist), f"vddl vddl 0 {vddl}"]
-    for i, (v, boost, fire) in enumerate(zip(levels, levels_v, fire_s)):
-        lines += [
-            f"vdd{i} vdd{i} 0 {v}",
-            f"vdwl{i} dwl{i} 0 pwl(0 {v} 5n {v} 6n 0 {5.5e-9 + fire:.4e} 0 {6.5e-9 + fire:.4e} {boost:.4f})",
-            f"vpre{i} pre{i} 0 pwl(0 0 3n 0 4n {v})",
-            f"xcell{i}_0 rbl{i} rblb{i} dwl{i} vdd{i} 0 replica_cell",
-        ]
-        lines += [f"xcell{i}_{j} rbl{i} rblb{i} vdd{i} vdd{i} 0 replica_cell" for j in range(1, 16)]
-        lines += [
-            f"xprecharge{i} rbl{i} rblb{i} pre{i} vdd{i} precharge",
-            f"crbl{i} rbl{i} 0 {wire_f:.4e}",
-            f"crblb{i} rblb{i} 0 {wire_f:.4e}",
-            f"xdetector{i} rbl{i} rblb{i} dwl{i} pre{i} done_v{i} done_vn{i} vdd{i} 0 replica_detector",
-            f"xshift{i} done_v{i} done_vn{i} done{i} vddl 0 level_up",
-            f"xload{i} load{i} done{i} vddl 0 sg13g2_buf_1",
-            f".meas tran replica{i} trig v(dwl{i}) val={v / 2} fall=1 targ v(done{i}) val={vddl / 2} rise=1",
-        ]
-    lines += [".tran 0.05n 400n", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += copies(REPLICA, levels, boost=list(levels_v), step_start=[5.5e-9 + t for t in fire_s],
+                    step_end=[6.5e-9 + t for t in fire_s], wire=wire_f, half_vddl=vddl / 2)
+    return "\n".join(lines + [".tran 0.05n 400n", ".end"]) + "\n"
 
 
 # SENSE PATH
 # One sense amplifier reads a 100 mV split through the output latch, the DOUT level shifter and the pin buffer,
 # timed from SAE_N at the sense enable to DOUT on VDDL. The other seven latch inputs stay idle at VDD.
+SENSE = """\
+vdd{i} vdd{i} 0 {v}
+vsbl{i} sbl{i} 0 {v}
+vsblb{i} sblb{i} 0 {low:.4f}
+vsae{i} sae_n{i} 0 pwl(0 {v} 5n {v} 6n 0)
+xenable{i} sae_n{i} 0 sae{i} vdd{i} 0 sense_enable
+xsense{i} sbl{i} sblb{i} sae{i} set_n{i} reset_n{i} vdd{i} 0 sense_amp
+xlatch{i} set_n{i} {idle} reset_n{i} {idle} dout_v{i} dout_vn{i} vdd{i} 0 output_latch
+.ic v(dout_v{i})=0 v(dout_vn{i})={v}
+xshift{i} dout_v{i} dout_vn{i} level{i} vddl 0 level_up
+xdriver{i} dout{i} level{i} vddl 0 sg13g2_buf_2
+xload{i} load{i} dout{i} vddl 0 sg13g2_buf_1
+.meas tran sense{i} trig v(sae_n{i}) val={half} fall=1 targ v(dout{i}) val={half_vddl} rise=1
+"""
+
+
 def sense_deck(header, netlist, levels, vddl):
     lines = [head("model sense path", header, netlist), f"vddl vddl 0 {vddl}"]
-    for i, v in enumerate(levels):
-        idle = " ".join([f"vdd{i}"] * 7)
-        lines += [
-            f"vdd{i} vdd{i} 0 {v}",
-            f"vsbl{i} sbl{i} 0 {v}",
-            f"vsblb{i} sblb{i} 0 {v - 0.1:.4f}",
-            f"vsae{i} sae_n{i} 0 pwl(0 {v} 5n {v} 6n 0)",
-            f"xenable{i} sae_n{i} 0 sae{i} vdd{i} 0 sense_enable",
-            f"xsense{i} sbl{i} sblb{i} sae{i} set_n{i} reset_n{i} vdd{i} 0 sense_amp",
-            f"xlatch{i} set_n{i} {idle} reset_n{i} {idle} dout_v{i} dout_vn{i} vdd{i} 0 output_latch",
-            f".ic v(dout_v{i})=0 v(dout_vn{i})={v}",
-            f"xshift{i} dout_v{i} dout_vn{i} level{i} vddl 0 level_up",
-            f"xdriver{i} dout{i} level{i} vddl 0 sg13g2_buf_2",
-            f"xload{i} load{i} dout{i} vddl 0 sg13g2_buf_1",
-            f".meas tran sense{i} trig v(sae_n{i}) val={v / 2} fall=1 targ v(dout{i}) val={vddl / 2} rise=1",
-        ]
-    lines += [".tran 0.05n 300n", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += copies(SENSE, levels, low=[v - 0.1 for v in levels], half_vddl=vddl / 2,
+                    idle=[" ".join([f"vdd{i}"] * 7) for i in range(len(levels))])
+    return "\n".join(lines + [".tran 0.05n 300n", ".end"]) + "\n"
 
 
 # GATE PATHS
@@ -157,51 +174,48 @@ def sense_deck(header, netlist, levels, vddl):
 # through the sequencer's and2 and nor2b, the WLE down driver and the enable driver into 17 nand3, and the
 # selected and the dummy row fall together; the booster times FIRE from the dummy wordline. DONE rises on
 # VDDL through the sequencer's nand3 and nor2 and the SAE down driver into the eight sense enables.
-def gates_deck(header, netlist, levels, vddl, wordline_wire_f, sense_wire_f):
+GATE_PATHS = """\
+vdd{i} vdd{i} 0 {v}
+vclk{i} clk_source{i} 0 pwl(0 0 5n 0 6n {vddl})
+rclk{i} clk_source{i} clk{i} 1k
+cclk{i} clk{i} 0 30f
+xfire_gate{i} strobe{i} vddl clk{i} vddl 0 sg13g2_and2_1
+xwle_gate{i} wle{i} 0 strobe{i} vddl 0 sg13g2_nor2b_1
+xwe_gate{i} we{i} 0 strobe{i} vddl 0 sg13g2_and2_1
+xpre_gate{i} pre{i} strobe{i} 0 wle{i} 0 vddl 0 sg13g2_nor4_1
+xdown_fire{i} strobe{i} fire_n{i} vdd{i} 0 driver
+xdown_wle{i} wle{i} wle_n{i} vdd{i} 0 driver
+xenable{i} wle_n{i} wle_v{i} vdd{i} 0 driver
+xselect{i} wle_v{i} vdd{i} vdd{i} sel_n{i} vdd{i} 0 nand3
+xdummy_gate{i} wle_v{i} vdd{i} vdd{i} dsel_n{i} vdd{i} 0 nand3
+""" + repeat("xidle{i}_{j} wle_v{i} 0 vdd{i} idle{i}_{j} vdd{i} 0 nand3", range(15)) + """\
+xdriver{i} sel_n{i} wl{i} vboost{i} vdd{i} 0 row_driver
+xdummy_driver{i} dsel_n{i} dwl{i} vboost{i} vdd{i} 0 row_driver
+cwl{i} wl{i} 0 {wordline_wire:.4e}
+cdwl{i} dwl{i} 0 {dummy_wire:.4e}
+""" + repeat("xrow{i}_{j} vdd{i} vdd{i} wl{i} vdd{i} 0 bitcell", range(16)) \
+    + repeat("xdummy{i}_{j} vdd{i} vdd{i} dwl{i} vdd{i} 0 bitcell", range(16)) + """\
+xreplica{i} vdd{i} vdd{i} dwl{i} vdd{i} 0 replica_cell
+xbooster{i} dwl{i} fire_n{i} 0 vdd{i} vboost{i} vdd{i} 0 booster
+vdone{i} done{i} 0 pwl(0 0 5n 0 5.5n {vddl})
+xsense_gate{i} sense_n{i} done{i} vddl vddl vddl 0 sg13g2_nand3_1
+xwle_load{i} wle_load{i} done{i} vddl vddl 0 sg13g2_nor2b_1
+xsae_gate{i} sae{i} 0 sense_n{i} vddl 0 sg13g2_nor2_1
+xpre_load{i} pre_load{i} 0 0 0 sae{i} vddl 0 sg13g2_nor4_1
+xdown_sae{i} sae{i} sae_n{i} vdd{i} 0 driver
+csae_n{i} sae_n{i} 0 {sense_wire:.4e}
+xgroup{i}_0 sae_n{i} 0 sae{i}_0 vdd{i} 0 sense_enable
+""" + repeat("xgroup{i}_{j} sae_n{i} vdd{i} sae{i}_{j} vdd{i} 0 sense_enable", range(1, 8)) + """\
+.meas tran wordline{i} trig v(clk{i}) val={half_vddl} rise=1 targ v(wl{i}) val={half} fall=1
+.meas tran fire{i} trig v(wl{i}) val={half} fall=1 targ v(xbooster{i}.fire) val={half} rise=1
+.meas tran enable{i} trig v(done{i}) val={half_vddl} rise=1 targ v(sae_n{i}) val={half} fall=1
+"""
+
+
+def gates_deck(header, netlist, levels, vddl, wordline_wire_f, dummy_wire_f, sense_wire_f):
     lines = [head("model gate paths", header, netlist), f"vddl vddl 0 {vddl}"]
-    for i, v in enumerate(levels):
-        lines += [
-            f"vdd{i} vdd{i} 0 {v}",
-            f"vclk{i} clk_source{i} 0 pwl(0 0 5n 0 6n {vddl})",
-            f"rclk{i} clk_source{i} clk{i} 1k",
-            f"cclk{i} clk{i} 0 30f",
-            f"xfire_gate{i} strobe{i} vddl clk{i} vddl 0 sg13g2_and2_1",
-            f"xwle_gate{i} wle{i} 0 strobe{i} vddl 0 sg13g2_nor2b_1",
-            f"xwe_gate{i} we{i} 0 strobe{i} vddl 0 sg13g2_and2_1",
-            f"xpre_gate{i} pre{i} strobe{i} 0 wle{i} 0 vddl 0 sg13g2_nor4_1",
-            f"xdown_fire{i} strobe{i} fire_n{i} vdd{i} 0 driver",
-            f"xdown_wle{i} wle{i} wle_n{i} vdd{i} 0 driver",
-            f"xenable{i} wle_n{i} wle_v{i} vdd{i} 0 driver",
-            f"xselect{i} wle_v{i} vdd{i} vdd{i} sel_n{i} vdd{i} 0 nand3",
-            f"xdummy_gate{i} wle_v{i} vdd{i} vdd{i} dsel_n{i} vdd{i} 0 nand3",
-        ]
-        lines += [f"xidle{i}_{j} wle_v{i} 0 vdd{i} idle{i}_{j} vdd{i} 0 nand3" for j in range(15)]
-        lines += [
-            f"xdriver{i} sel_n{i} wl{i} vboost{i} vdd{i} 0 row_driver",
-            f"xdummy_driver{i} dsel_n{i} dwl{i} vboost{i} vdd{i} 0 row_driver",
-            f"cwl{i} wl{i} 0 {wordline_wire_f:.4e}",
-            f"cdwl{i} dwl{i} 0 {wordline_wire_f:.4e}",
-        ]
-        lines += [f"xrow{i}_{j} vdd{i} vdd{i} wl{i} vdd{i} 0 bitcell" for j in range(16)]
-        lines += [f"xdummy{i}_{j} vdd{i} vdd{i} dwl{i} vdd{i} 0 bitcell" for j in range(16)]
-        lines += [
-            f"xreplica{i} vdd{i} vdd{i} dwl{i} vdd{i} 0 replica_cell",
-            f"xbooster{i} dwl{i} fire_n{i} 0 vdd{i} vboost{i} vdd{i} 0 booster",
-            f"vdone{i} done{i} 0 pwl(0 0 5n 0 5.5n {vddl})",
-            f"xsense_gate{i} sense_n{i} done{i} vddl vddl vddl 0 sg13g2_nand3_1",
-            f"xwle_load{i} wle_load{i} done{i} vddl vddl 0 sg13g2_nor2b_1",
-            f"xsae_gate{i} sae{i} 0 sense_n{i} vddl 0 sg13g2_nor2_1",
-            f"xpre_load{i} pre_load{i} 0 0 0 sae{i} vddl 0 sg13g2_nor4_1",
-            f"xdown_sae{i} sae{i} sae_n{i} vdd{i} 0 driver",
-            f"csae_n{i} sae_n{i} 0 {sense_wire_f:.4e}",
-            f"xgroup{i}_0 sae_n{i} 0 sae{i}_0 vdd{i} 0 sense_enable",
-        ]
-        lines += [f"xgroup{i}_{j} sae_n{i} vdd{i} sae{i}_{j} vdd{i} 0 sense_enable" for j in range(1, 8)]
-        lines += [
-            f".meas tran wordline{i} trig v(clk{i}) val={vddl / 2} rise=1 targ v(wl{i}) val={v / 2} fall=1",
-            f".meas tran fire{i} trig v(wl{i}) val={v / 2} fall=1 targ v(xbooster{i}.fire) val={v / 2} rise=1",
-            f".meas tran enable{i} trig v(done{i}) val={vddl / 2} rise=1 targ v(sae_n{i}) val={v / 2} fall=1",
-        ]
+    lines += copies(GATE_PATHS, levels, vddl=vddl, half_vddl=vddl / 2, wordline_wire=wordline_wire_f,
+                    dummy_wire=dummy_wire_f, sense_wire=sense_wire_f)
     # The step bound is ten times the replica deck's: the error control still resolves each edge, and the
     # nine supplies in one matrix would otherwise take most of the bench's time.
     lines += [".tran 0.5n 400n", ".end"]
@@ -308,10 +322,19 @@ def read_table(text):
     return {name.lower(): rows[:, k] for k, name in enumerate(names)}
 
 
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def spice_value(word):
+    match = re.fullmatch(rf"({NUMBER})([fpnu]?)", word.lower())
+    if not match:
+        raise ValueError(f"{word!r} is not a value")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
 def wire_capacitance(text, subckt, element):
     """Value of one capacitor of one subcircuit in a level's SPICE text, in farads."""
     inside = False
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -321,11 +344,52 @@ def wire_capacitance(text, subckt, element):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0].lower() == element.lower():
-            match = re.fullmatch(rf"({NUMBER})([fpn]?)", words[3].lower())
-            if not match:
-                break
-            return float(match.group(1)) * scale.get(match.group(2), 1.0)
+            return spice_value(words[3])
     raise ValueError(f"no capacitor {element} in {subckt}")
+
+
+# CORE WIRES
+# Nodes of the extracted core whose wiring the model takes, by the model's names for them.
+CORE_NODES = {"bitline": "BL0", "wordline": "WL0", "dummy_wordline": "DWL", "replica": "RBL"}
+
+
+def core_wires(text, subckt="core", nodes=CORE_NODES):
+    """Wire capacitance on each node of the extracted core, in farads, with every capacitor that touches it.
+
+    A coupling capacitor counts in full on both of its nodes, whatever the other one is.
+    """
+    wanted = {node.lower(): name for name, node in nodes.items()}
+    totals = dict.fromkeys(nodes, 0.0)
+    counted = dict.fromkeys(nodes, 0)
+    inside = found = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+            found = found or inside
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("c"):
+            if len(words) < 4:
+                raise ValueError(f"netlist line {number}: a capacitor without a value")
+            try:
+                value = spice_value(words[3])
+            except ValueError:
+                raise ValueError(f"netlist line {number}: capacitor value {words[3]!r} is not read") from None
+            for node in {words[1].lower(), words[2].lower()} & wanted.keys():
+                totals[wanted[node]] += value
+                counted[wanted[node]] += 1
+        elif inside and key.startswith("+"):
+            raise ValueError(f"netlist line {number}: a continued line, which the wire sum does not read")
+    if not found:
+        raise ValueError(f"the netlist has no subcircuit {subckt}")
+    bare = [nodes[name] for name, n in counted.items() if n == 0]
+    if bare:
+        raise ValueError(f"no capacitor on {', '.join(bare)} in {subckt}: not an extracted netlist")
+    return totals
 
 
 def detector_offset(temp_c, ratio=4.0, slope=1.5):

@@ -32,6 +32,16 @@ def sigma(avt, w_um, l_um):
     return avt / np.sqrt(w_um * l_um)
 
 
+def line_capacitances(nodes, wires):
+    """Each line's devices from the capacitance deck with its wire from the extracted core, each counted once."""
+    return {
+        "bitline_f": nodes["bitline"] + wires["bitline"],
+        "wordline_f": nodes["wordline"] + wires["wordline"],
+        "dummy_wordline_f": nodes["wordline"] + wires["dummy_wordline"],
+        "replica_f": nodes["replica"] + wires["replica"],
+    }
+
+
 def fit_parameters(levels, devices, delays, nodes, boost, read_table, write_table, wires, ut, vdd, temp):
     volts = np.array(levels)
     count = len(levels)
@@ -65,10 +75,7 @@ def fit_parameters(levels, devices, delays, nodes, boost, read_table, write_tabl
 
     # BOOST AND NODES
     params["boost_per_volt"] = {code: boost[f"wl{code}"] / vdd for code in CODES}
-    params["bitline_f"] = nodes["bitline"] + benches.wire_capacitance(wires["array"], "array_wires", "cbl0")
-    params["wordline_f"] = (nodes["wordline"] + benches.wire_capacitance(wires["array"], "array_wires", "cwl0")
-                            + benches.wire_capacitance(wires["decoder"], "row_decoder_wires", "cwl0"))
-    params["replica_f"] = nodes["replica"] + benches.wire_capacitance(wires["replica"], "replica_column_wires", "crbl")
+    params.update(line_capacitances(nodes, wires))
     params["segment_f"] = nodes["segment"]
     params["detector_v"] = benches.detector_offset(temp)
     params["read_sigma_v"] = float(np.hypot(sigma(AVT_PMOS, 0.15, 0.13), sigma(AVT_NMOS, 0.5, 0.15)))
@@ -210,7 +217,7 @@ class Model:
         current = self.read_current(v, code)
         bitlines = 16 * self.p["bitline_f"] * v * min(v, current * wordline_on / self.p["bitline_f"])
         replica = self.p["replica_f"] * v * min(v, current * wordline_on / self.p["replica_f"])
-        wordlines = 2 * self.p["wordline_f"] * v * (v - self.boost_v(v, code))
+        wordlines = (self.p["wordline_f"] + self.p["dummy_wordline_f"]) * v * (v - self.boost_v(v, code))
         plates = CODES[code] * self.p["segment_f"] * v ** 2
         periphery = PERIPHERY_STAGES * self.p["stage_capacitance"] * v ** 2
         return 1e15 * float(bitlines + replica + wordlines + plates + periphery)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import benches, fit, sram
+from model import bench, benches, fit, sram
 
 UT = fit.thermal_voltage(27.0)
 
@@ -134,6 +134,72 @@ def test_wire_capacitance_garbled_value():
         benches.wire_capacitance(WIRES.replace("6f", "six"), "array_wires", "cbl0")
 
 
+CORE = """* core, extracted by Magic
+.subckt core BL0 BLB0 WL0 DWL RBL RBLB VDD VSS
+X0 xq WL0 BL0 VDD sg13_lv_pmos w=0.15u l=0.13u
+Cw0 BL0 BLB0 0.7f
+Cw1 BL0 VSS 3.9e-15
+Cw2 BL0 WL0 1.5e-17
+Cw3 WL0 VSS 10e-15
+Cw4 DWL VSS 11.7f
+Cw5 RBL VDD 8e-15
+Cw6 RBLB VSS 5e-15
+.ends core
+.subckt bitcell BL BLB WL VDD VSS
+C0 BL VSS 99f
+.ends
+"""
+
+
+def test_core_wires_count_every_capacitor_on_a_node():
+    wires = benches.core_wires(CORE)
+    assert wires["bitline"] == pytest.approx(0.7e-15 + 3.9e-15 + 1.5e-17)
+    assert wires["wordline"] == pytest.approx(10e-15 + 1.5e-17)
+    assert wires["dummy_wordline"] == pytest.approx(11.7e-15)
+    assert wires["replica"] == pytest.approx(8e-15)
+
+
+def test_line_capacitance_counts_the_wire_once():
+    nodes = {"bitline": 9e-15, "wordline": 5e-15, "replica": 7e-15, "segment": 28e-15}
+    lines = sram.line_capacitances(nodes, benches.core_wires(CORE))
+    assert lines["wordline_f"] == pytest.approx(5e-15 + 10.015e-15)
+    assert lines["dummy_wordline_f"] == pytest.approx(5e-15 + 11.7e-15)
+    assert lines["bitline_f"] == pytest.approx(9e-15 + 4.615e-15)
+    assert lines["replica_f"] == pytest.approx(15e-15)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    CORE.replace(".subckt core", ".subckt array"),
+    CORE.replace("Cw4 DWL VSS 11.7f\n", ""),
+    CORE.replace("3.9e-15", "3.9x"),
+    CORE.replace("Cw5 RBL VDD 8e-15", "Cw5 RBL VDD"),
+    CORE.replace("Cw3 WL0 VSS 10e-15", "Cw3 WL0 VSS\n+ 10e-15"),
+])
+def test_core_wires_refuse_a_netlist_they_cannot_read(text):
+    with pytest.raises(ValueError):
+        benches.core_wires(text)
+
+
+def test_core_wires_of_a_missing_netlist_fail(tmp_path):
+    with pytest.raises(OSError):
+        bench.core_wires(tmp_path / "cells.spice")
+
+
+@pytest.mark.parametrize("netlist", [None, ".subckt core BL0 VSS\nX0 BL0 VSS VSS VSS sg13_lv_nmos\n.ends\n"])
+def test_bench_stops_before_simulating_without_the_core_wires(tmp_path, monkeypatch, netlist):
+    path = tmp_path / "cells.spice"
+    if netlist is not None:
+        path.write_text(netlist)
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", path), ("SIGNOFF_VDD", 0.55), ("SIGNOFF_VDDL", 1.2),
+                        ("SIGNOFF_TEMP", 27)):
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises((OSError, ValueError)):
+        bench.main([])
+    assert not list(tmp_path.glob("*.sp"))
+
+
 def test_detector_offset_grows_with_temperature():
     assert benches.detector_offset(27.0) == pytest.approx(1.5 * UT * np.log(4))
     assert benches.detector_offset(85.0) > benches.detector_offset(0.0)
@@ -159,7 +225,8 @@ def synthetic():
         "read_flip": np.array([-0.1, -0.2, -0.4]),
         "write_flip": np.array([0.0, 0.02, 0.05]),
         "boost_per_volt": {"00": 0.0, "01": -0.075, "10": -0.15, "11": -0.225},
-        "bitline_f": 12e-15, "wordline_f": 30e-15, "replica_f": 10e-15, "segment_f": 28e-15,
+        "bitline_f": 12e-15, "wordline_f": 30e-15, "dummy_wordline_f": 32e-15, "replica_f": 10e-15,
+        "segment_f": 28e-15,
         "detector_v": 0.05, "read_sigma_v": 0.02, "write_sigma_v": 0.02,
         "replica_law": {"k": 1e-4, "vt": 0.45, "n": 1.4, "ut": UT},
         "sense_law": {"k": 1.5e-4, "vt": 0.45, "n": 1.4, "ut": UT},
@@ -309,8 +376,10 @@ def test_logical_effort_stands_in_without_gate_paths():
 
 
 def test_gates_deck_times_each_path_at_each_supply():
-    deck = benches.gates_deck("h.spice", "n.spice", [0.45, 0.55], 1.2, 12e-15, 12e-15)
+    deck = benches.gates_deck("h.spice", "n.spice", [0.45, 0.55], 1.2, 11e-15, 11.7e-15, 12e-15)
     for name in ("wordline", "fire", "enable"):
         assert deck.count(f".meas tran {name}") == 2
     assert ".meas tran wordline1 trig v(clk1) val=0.6 rise=1 targ v(wl1) val=0.275 fall=1" in deck
     assert deck.count(" nand3\n") == 2 * 17
+    assert "cwl1 wl1 0 1.1000e-14\ncdwl1 dwl1 0 1.1700e-14\n" in deck
+    assert deck.count(" bitcell\n") == 2 * 32
