@@ -1,5 +1,6 @@
 import argparse
 import csv
+import fnmatch
 import math
 import re
 import sys
@@ -21,13 +22,13 @@ CURVE_SUPPLIES = [round(0.45 + 0.01 * i, 2) for i in range(31)]
 
 # ROWS
 class Row:
-    def __init__(self, name, figure, unit="", low=None, high=None, required=True, samples=False):
+    def __init__(self, name, figure, unit="", low=None, high=None, samples=False, configuration="sonboost"):
         self.name = name
+        self.configuration = configuration
         self.figure = figure
         self.unit = unit
         self.low = low
         self.high = high
-        self.required = required
         self.samples = samples
 
     def limit(self):
@@ -48,10 +49,9 @@ class Row:
         return min(ends)
 
 
-# A row that a whole run may leave without a figure is optional, so that the datasheet says so rather than stopping.
 ROWS = [
-    Row("pattern_typical", "pattern errors, tt", high=0, required=False),
-    Row("pattern_corners", "pattern errors, every corner", high=0, required=False),
+    Row("pattern_typical", "pattern errors, tt", high=0),
+    Row("pattern_corners", "pattern errors, every corner", high=0),
     Row("read_access", "read access, CLK to DOUT", "ns", high=60),
     Row("bitline_differential", "bitline differential at SAE", "mV", low=100),
     Row("sense_after_replica", "SAE after the replica trips", "ns", low=0),
@@ -63,13 +63,13 @@ ROWS = [
     Row("boost_code_00", "selected wordline at code 00", "mV", low=-10, high=10),
     Row("boost_row_at_fire", "selected wordline at FIRE", "mV", low=-30, high=30),
     Row("cell_failures", "cells wrong, 200 samples", high=0, samples=True),
-    Row("write_pulse_margin", "DONE pulse over flip time, 200 samples", low=2, required=False, samples=True),
+    Row("write_pulse_margin", "DONE pulse over flip time, 200 samples", low=2, samples=True),
     Row("write_pulse_margin_fast", "DONE pulse over flip time, 30 samples", low=2, samples=True),
     Row("cell_failures_fast", "cells wrong, 30 samples", high=0, samples=True),
     Row("standby_leakage", "standby leakage a bit, VDD", "nA", high=3),
-    Row("array_leakage", "drawn core leakage a bit, extracted", "nA", high=3),
+    Row("array_leakage", "drawn core leakage a bit, extracted", "nA", high=3, configuration="array"),
     Row("active_power", "active power, both rails, 5 MHz", "uW", high=5),
-    Row("powerup_errors", "power-up errors", high=0, required=False),
+    Row("powerup_errors", "power-up errors", high=0),
     Row("logic_bench", "sequencer testbench failures", high=0),
     Row("logic_reset", "unknown outputs after reset", high=0),
     Row("flow_setup_slack", "setup slack, routed sequencer", "ns", low=0),
@@ -78,6 +78,7 @@ ROWS = [
 ]
 BY_NAME = {row.name: row for row in ROWS}
 SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "command bench"}
+PENDING_FILE = ROOT / "signoff/pending"
 
 
 # READING
@@ -113,14 +114,42 @@ def place(where):
                 vddl=float(vddl.group(1)) if vddl else None, sample=int(sample.group(1)) if sample else None)
 
 
-def worst(entries, rows=ROWS):
-    """The worst entry of each row by its limit, None for an optional row with no figure."""
+# PENDING ROWS
+def read_pending(path=PENDING_FILE):
+    """The spec rows of the pending list, as (configuration, row, reason) from its lines 'NAME:spec:ROW  reason'.
+
+    The other keys of the list are the project's own and are passed over.
+    """
+    found = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        parts = words[0].split(":")
+        if len(parts) != 3 or parts[1] != "spec":
+            continue
+        if len(words) < 2:
+            raise ValueError(f"{path}:{number}: {words[0]} gives no reason")
+        found.append((parts[0], parts[2], words[1].strip()))
+    return found
+
+
+def pending_reason(pending, row):
+    """The reason the pending list gives for a row, with the list's wildcards, or None."""
+    for configuration, name, reason in pending:
+        if fnmatch.fnmatchcase(row.configuration, configuration) and fnmatch.fnmatchcase(row.name, name):
+            return reason
+    return None
+
+
+def worst(entries, pending, rows=ROWS):
+    """The worst entry of each row by its limit, None for a row with no figure that the pending list gives."""
     result = {}
     for row in rows:
         mine = [e for e in entries if e["row"] == row.name]
         if not mine:
-            if row.required:
-                raise ValueError(f"row {row.name} has no figure in the values file")
+            if pending_reason(pending, row) is None:
+                raise ValueError(f"row {row.name} has no figure in the values file and is not on the pending list")
             result[row.name] = None
             continue
         result[row.name] = min(mine, key=lambda e: row.margin(e["value"]))
@@ -165,13 +194,14 @@ def list_table(title, header, rows, widths=None):
     return "\n".join(lines)
 
 
-def summary_table(entries, run):
-    found = worst(entries)
+def summary_table(entries, run, pending):
+    found = worst(entries, pending)
     body = []
     for row in ROWS:
         entry = found[row.name]
         if entry is None:
-            body.append([row.figure, f"``{row.name}``", "no figure", "", row.limit(), "no figure", ""])
+            body.append([row.figure, f"``{row.name}``", "no figure", "", row.limit(),
+                         f"open: {pending_reason(pending, row)}", ""])
             continue
         value = format_number(entry["value"])
         unit = f" {entry['unit']}" if entry["unit"] else ""
@@ -250,42 +280,17 @@ def corner_table(entries, model, run):
 
 # MODEL
 def fit_model(folder):
-    """The model fitted again from the logs of one model bench run, as model/bench.py fits it."""
-    from model import benches, fit, sram
+    """The model of one model bench run, fitted again by the bench's own fit, and the run's transistor read."""
+    import sweeps
+    from model import benches
 
     folder = Path(folder)
-    header = (folder / "header.spice").read_text()
-    corner = header.splitlines()[0].lstrip("* ").split()[0]
-    vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
-    vddl = float(re.search(r"^\.param vddl=(\S+)", header, re.M).group(1))
-    temp = float(re.search(r"^\.temp (\S+)", header, re.M).group(1))
-
-    def log(name):
-        return (folder / f"{name}.log").read_text(errors="replace")
-
-    levels = benches.supplies(vdd)
-    n = len(levels) + 1
-    devices = benches.read_figures(log("devices"), [f"{k}{i}" for i in range(n) for k in ("nmos", "pmos", "row")])
-    delays = benches.read_figures(log("fo4"), [f"{k}{i}" for i in range(n) for k in ("fall", "rise")])
-    nodes = benches.read_figures(log("capacitance"), ["bitline", "wordline", "replica", "segment"])
-    boost = benches.read_figures(log("boost"), ["wl00", "wl01", "wl10", "wl11"])
-    read_table = benches.read_table((folder / "cell_read.txt").read_text())
-    write_table = benches.read_table((folder / "cell_write.txt").read_text())
-    wires = {
-        "array": (ROOT / "spice/array_wires.sp").read_text(),
-        "decoder": (ROOT / "spice/row_decoder.sp").read_text(),
-        "replica": (ROOT / "spice/replica_column.sp").read_text(),
-    }
-    params = sram.fit_parameters(levels + [vddl], devices, delays, nodes, boost, read_table, write_table,
-                                 wires, fit.thermal_voltage(temp), vdd, temp)
-    model = sram.Model(params)
-    here = levels.index(round(vdd, 4))
-    replica = benches.read_sweep(log("replica"), "replica", len(levels), here)
-    sense = benches.read_sweep(log("sense"), "sense", len(levels), here)
-    sram.fit_blocks(model, levels, replica, sense)
-    read = benches.read_figures(log("read"), ["access_ns", "rise_start", "step_wordline", "step_fire",
-                                              "step_done", "step_sense", "rise_end"])
-    return corner, vdd, vddl, model, read
+    model, run = sweeps.fitted(folder)
+    corner = (folder / "header.spice").read_text().splitlines()[0].lstrip("* ").split()[0]
+    read = benches.read_figures((folder / "read.log").read_text(errors="replace"),
+                                ["access_ns", "rise_start", "step_wordline", "step_fire", "step_done", "step_sense",
+                                 "rise_end"])
+    return corner, run["vdd"], run["vddl"], model, read
 
 
 def model_rows(folder, run):
@@ -509,12 +514,14 @@ def main(argv=None):
     parser.add_argument("--model", nargs="*", default=[], metavar="FOLDER",
                         help="model bench run folders to fit the model from again; writes doc/datasheet_model.csv")
     parser.add_argument("--model-run", help="the model runs' name")
+    parser.add_argument("--pending", default=str(PENDING_FILE), help="the project's pending list")
     parser.add_argument("--doc", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
 
     values = Path(args.values)
     array_values = Path(args.array_values or values.parent.parent.parent / "array/spec/values.csv")
     entries = read_values(values) + read_values(array_values)
+    pending = read_pending(args.pending)
     doc = Path(args.doc)
     if args.model:
         write_model_file(args.model, args.model_run or args.run, doc / MODEL_FILE.name)
@@ -522,7 +529,7 @@ def main(argv=None):
 
     sheet = doc / "datasheet.rst"
     text = sheet.read_text()
-    text = replace_section(text, "summary", summary_table(entries, args.run))
+    text = replace_section(text, "summary", summary_table(entries, args.run, pending))
     text = replace_section(text, "corners", corner_table(entries, model, args.run))
     text = replace_section(text, "safe codes", safe_table(model, runs))
     text = replace_section(text, "access", access_table(model, runs))
