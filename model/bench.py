@@ -90,6 +90,8 @@ def main(argv):
     temp = float(os.environ["SIGNOFF_TEMP"])
     with_read = "--cells-only" not in argv
     wires = core_wires(netlist)
+    for line, farads in wires.items():
+        print(f"wire {line}: {1e15 * farads:.3f} fF", file=sys.stderr)
 
     # MACRO RUN
     # The read deck runs beside the cell decks, so at most two ngspice run at once.

@@ -21,19 +21,21 @@ Every deck runs one copy a supply (0.40 to 0.75 V and the run's VDD), so the law
 
 The bench takes the wires of the core's lines from the extracted netlist in `$SIGNOFF_NETLIST`, the flat subcircuit `core`. A line's wire is the sum of every capacitor on its node, a coupling capacitor counted in full whatever its other node is. Each wire is counted once, on top of the devices of the capacitance deck, and the gate and replica decks load their lines with the same figures.
 
-| Model line | Core node | Extracted wire |
-|---|---|---|
-| bitline | BL0 | 6.87 fF |
-| wordline | WL0 | 10.95 fF |
-| dummy wordline | DWL | 11.71 fF |
-| replica bitline | RBL | 8.08 fF |
+| Model line | Core node |
+|---|---|
+| bitline | BL0 |
+| wordline | WL0 |
+| dummy wordline | DWL |
+| replica bitline | RBL |
+
+The bench's log gives each wire as it was read.
 
 - The bench stops before its first simulation when the netlist is missing, has no subcircuit `core`, has no capacitor on one of these nodes, or has a capacitor line it cannot read.
 - A run folder keeps the netlist as `cells.spice`, which the refit of a folder reads again.
 - SAE_N runs outside the core, so its wire stays the estimate of `column_periphery_wires` in spice/column_periphery.sp.
-- The replica deck loads RBLB with the wire of RBL. The core's RBLB has 5.71 fF.
+- The replica deck loads RBLB with the wire of RBL.
 - The core's schematic, spice/core.sp, holds no capacitor, so the model bench stops under `--schematic`.
-- BL0 is the edge column. The inner columns carry about 0.9 fF more (BL7 has 7.81 fF).
+- BL0 is the edge column, whose wire is about 1 fF lighter than an inner column's.
 
 ## Equations
 
