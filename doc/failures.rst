@@ -274,7 +274,28 @@ The whole run on 0f3eb03 took about 149 minutes on 8 cores, over the 100 we aim 
 Active power after the write hold and the extracted core
 --------------------------------------------------------
 
-The workload bench gave 6.66 uW at tt and 0.6 V in the whole run on 0f3eb03, against 4.48 uW on fc4fe0c and a limit of 5 uW. VDD took 4.97 uW against 3.00 uW, and VDDL 1.69 against 1.48 uW. Both the write hold's VDD delay chain, whose 0.15/2 um stages switch slowly, and the extracted core's wiring came in between, and we have not yet split the rise between them.
+The workload bench gave 6.66 uW at tt and 0.6 V in the whole run on 0f3eb03, against 4.48 uW on fc4fe0c and a limit of 5 uW. VDD took 4.97 uW against 3.00 uW, and VDDL 1.69 against 1.48 uW. Both the write hold and the extracted core came in between.
+
+We split the rails by block in a hand run of that run's workload deck at tt and 0.6 V, with every block of the macro on a supply source of its own and the whole run's reltol of 1e-4. It gave the whole run's 6.66 uW again, with 0 errors. Charge is given for one access, power for the bench's 3.2 us.
+
+=====================  ========  =========  ========
+Supply                 Read      Write      Power
+=====================  ========  =========  ========
+Core, VDD              593 fC    1788 fC    3.57 uW
+Columns, VDD           143 fC    94 fC      0.36 uW
+Write hold, VDD        18.5 fC   18.5 fC    0.06 uW
+Rest of VDD                                 0.99 uW
+Write hold, VDDL       42 fC     47 fC      0.27 uW
+Rest of VDDL                                1.42 uW
+=====================  ========  =========  ========
+
+- The write hold's delay chain takes 18.5 fC of VDD an access, so its slow stages are not the cause. Its level shifter and gates take 0.27 uW of VDDL, which is about the VDDL rise.
+- The core takes 72 % of VDD, nearly all of it while DWL is low. The 16 dummy-row cells have their access devices on VDD, so with DWL low each one draws a read current from VDD into its node holding 0, 65 to 80 uA in all. A read holds DWL low for 9.3 ns, and a write, held back by the write hold, for 22.5 ns. So a write costs 1195 fC more than a read, and the bench's 8 writes 1.79 uW, which is most of the VDD rise.
+- The bitlines and their precharge take 0.36 uW, so the core's wiring is not the cause.
+
+A second hand run, with the outer ends of the 32 dummy access devices left floating in a copy of the extracted netlist, gave 3.13 uW (VDD 1.44 uW, VDDL 1.69 uW) with 0 errors. The core's VDD fell to 12.6 fC a read and 18.3 fC a write, DONE moved by 0.02 ns at most and DWL's boost by 2 mV at most, so DWL keeps its load.
+
+The fix is in the drawn core: the dummy row's access devices end on a diffusion of their own instead of VDD, in layout/core.tcl and spice/core.sp. Raising DWL once DONE is latched would not do, because the booster's FIRE needs DWL low and the write would lose its boost. The write hold is unchanged, and active_power stays open until the core is drawn again.
 
 Model, first cut
 ----------------
