@@ -122,23 +122,23 @@ cbl14 BL14 VSS 7.8f
 cblb14 BLB14 VSS 7.8f
 cbl15 BL15 VSS 7.8f
 cblb15 BLB15 VSS 7.8f
-cwl0 WL0 VSS 11f
-cwl1 WL1 VSS 11f
-cwl2 WL2 VSS 11f
-cwl3 WL3 VSS 11f
-cwl4 WL4 VSS 11f
-cwl5 WL5 VSS 11f
-cwl6 WL6 VSS 11f
-cwl7 WL7 VSS 11f
-cwl8 WL8 VSS 11f
-cwl9 WL9 VSS 11f
-cwl10 WL10 VSS 11f
-cwl11 WL11 VSS 11f
-cwl12 WL12 VSS 11f
-cwl13 WL13 VSS 11f
-cwl14 WL14 VSS 11f
-cwl15 WL15 VSS 11f
-cdwl DWL VSS 12f
-crbl RBL VSS 8f
-crblb RBLB VSS 6f
+cwl0 WL0 VSS 18.6f
+cwl1 WL1 VSS 18.6f
+cwl2 WL2 VSS 18.6f
+cwl3 WL3 VSS 18.6f
+cwl4 WL4 VSS 18.6f
+cwl5 WL5 VSS 18.6f
+cwl6 WL6 VSS 18.6f
+cwl7 WL7 VSS 18.6f
+cwl8 WL8 VSS 18.6f
+cwl9 WL9 VSS 18.6f
+cwl10 WL10 VSS 18.6f
+cwl11 WL11 VSS 18.6f
+cwl12 WL12 VSS 18.6f
+cwl13 WL13 VSS 18.6f
+cwl14 WL14 VSS 18.6f
+cwl15 WL15 VSS 18.6f
+cdwl DWL VSS 19.8f
+crbl RBL VSS 7.8f
+crblb RBLB VSS 5.4f
 .ends

@@ -136,7 +136,7 @@ proc label_at {name x y layer} {
 }
 
 # BITCELL
-# Variants: bitcell, dummy (access devices tied to VDD under the passing bitlines) and replica
+# Variants: bitcell, dummy (access devices ending on their own diffusion under the passing bitlines) and replica
 # (Q held low, wordline cut from the row).
 proc draw_cell {name sizes variant} {
     global x_bl x_wl1 x_q_contact x_qb_gate x_rail x_q_gate x_qb_contact x_wl2 x_blb cell_width
@@ -233,9 +233,9 @@ proc draw_cell {name sizes variant} {
     foreach x [list $x_bl $x_blb] {
         paint_box m2 [expr {$x - 0.12}] 0 [expr {$x + 0.12}] $cell_height
         if {$variant eq "dummy"} {
-            # The dummy row's access devices stop at VDD, so DWL falling never pulls on a bitline.
-            centred m1 $x $pmos_center [expr {$contact + 2 * $metal1_endcap}] $contact
-            paint_box m1 [expr {$x - $contact / 2}] $pmos_center [expr {$x + $contact / 2}] $cell_height
+            # The dummy row's access devices end on their own diffusion, so DWL falling never pulls on a
+            # bitline or on VDD.
+            centred m1 $x $pmos_center 0.26 0.36
         } else {
             centred m1 $x $pmos_center 0.26 0.36
             centred v1 $x $pmos_center $via1 $via1
@@ -380,7 +380,7 @@ for {set column 0} {$column <= $columns} {incr column} {
 }
 
 # DUMMY ROW NODES
-# LVS can't tell Q from QB in a dummy cell, whose bitline ports are both VDD, so the
+# LVS can't tell Q from QB in a dummy cell, whose bitline ports both end on diffusion, so the
 # extracted nodes carry these names only from labels drawn in the top cell.
 for {set column 0} {$column < $columns} {incr column} {
     set left [expr {$column * $cell_width}]

@@ -257,24 +257,25 @@ xrow15_column13 BL13 BLB13 WL15 VDD VSS bitcell
 xrow15_column14 BL14 BLB14 WL15 VDD VSS bitcell
 xrow15_column15 BL15 BLB15 WL15 VDD VSS bitcell
 * DUMMY ROW
-* The dummy cells sit under the bitlines, but their access devices end at VDD, so DWL
-* falling on every access loads the row without pulling on a bitline.
-xdummy_column0 VDD VDD DWL VDD VSS bitcell
-xdummy_column1 VDD VDD DWL VDD VSS bitcell
-xdummy_column2 VDD VDD DWL VDD VSS bitcell
-xdummy_column3 VDD VDD DWL VDD VSS bitcell
-xdummy_column4 VDD VDD DWL VDD VSS bitcell
-xdummy_column5 VDD VDD DWL VDD VSS bitcell
-xdummy_column6 VDD VDD DWL VDD VSS bitcell
-xdummy_column7 VDD VDD DWL VDD VSS bitcell
-xdummy_column8 VDD VDD DWL VDD VSS bitcell
-xdummy_column9 VDD VDD DWL VDD VSS bitcell
-xdummy_column10 VDD VDD DWL VDD VSS bitcell
-xdummy_column11 VDD VDD DWL VDD VSS bitcell
-xdummy_column12 VDD VDD DWL VDD VSS bitcell
-xdummy_column13 VDD VDD DWL VDD VSS bitcell
-xdummy_column14 VDD VDD DWL VDD VSS bitcell
-xdummy_column15 VDD VDD DWL VDD VSS bitcell
+* The dummy cells sit under the bitlines, but their access devices end on diffusions of their own, so DWL
+* falling on every access loads the row without pulling on a bitline. Tied to VDD they had fought the node
+* holding 0 for as long as DWL was low.
+xdummy_column0 DUMMY_BL0 DUMMY_BLB0 DWL VDD VSS bitcell
+xdummy_column1 DUMMY_BL1 DUMMY_BLB1 DWL VDD VSS bitcell
+xdummy_column2 DUMMY_BL2 DUMMY_BLB2 DWL VDD VSS bitcell
+xdummy_column3 DUMMY_BL3 DUMMY_BLB3 DWL VDD VSS bitcell
+xdummy_column4 DUMMY_BL4 DUMMY_BLB4 DWL VDD VSS bitcell
+xdummy_column5 DUMMY_BL5 DUMMY_BLB5 DWL VDD VSS bitcell
+xdummy_column6 DUMMY_BL6 DUMMY_BLB6 DWL VDD VSS bitcell
+xdummy_column7 DUMMY_BL7 DUMMY_BLB7 DWL VDD VSS bitcell
+xdummy_column8 DUMMY_BL8 DUMMY_BLB8 DWL VDD VSS bitcell
+xdummy_column9 DUMMY_BL9 DUMMY_BLB9 DWL VDD VSS bitcell
+xdummy_column10 DUMMY_BL10 DUMMY_BLB10 DWL VDD VSS bitcell
+xdummy_column11 DUMMY_BL11 DUMMY_BLB11 DWL VDD VSS bitcell
+xdummy_column12 DUMMY_BL12 DUMMY_BLB12 DWL VDD VSS bitcell
+xdummy_column13 DUMMY_BL13 DUMMY_BLB13 DWL VDD VSS bitcell
+xdummy_column14 DUMMY_BL14 DUMMY_BLB14 DWL VDD VSS bitcell
+xdummy_column15 DUMMY_BL15 DUMMY_BLB15 DWL VDD VSS bitcell
 * REPLICA COLUMN
 * Only the dummy row's replica cell reads on DWL. The others keep their wordline at VDD.
 xreplica_row0 RBL RBLB VDD VDD VSS replica_cell

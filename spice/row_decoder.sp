@@ -50,47 +50,48 @@ xdriver_dummy SEL_N_DUMMY DWL VBOOST VDD VSS row_driver
 .ends
 
 * DUMMY ROW
-* The macro's dummy row is drawn in the core. Block benches put this copy on DWL instead.
+* The macro's dummy row is drawn in the core. Block benches put this copy on DWL instead. Its access devices
+* end on diffusions of their own, as in the core.
 .subckt dummy_row DWL VDD VSS
-xdummy0 VDD VDD DWL VDD VSS bitcell
-xdummy1 VDD VDD DWL VDD VSS bitcell
-xdummy2 VDD VDD DWL VDD VSS bitcell
-xdummy3 VDD VDD DWL VDD VSS bitcell
-xdummy4 VDD VDD DWL VDD VSS bitcell
-xdummy5 VDD VDD DWL VDD VSS bitcell
-xdummy6 VDD VDD DWL VDD VSS bitcell
-xdummy7 VDD VDD DWL VDD VSS bitcell
-xdummy8 VDD VDD DWL VDD VSS bitcell
-xdummy9 VDD VDD DWL VDD VSS bitcell
-xdummy10 VDD VDD DWL VDD VSS bitcell
-xdummy11 VDD VDD DWL VDD VSS bitcell
-xdummy12 VDD VDD DWL VDD VSS bitcell
-xdummy13 VDD VDD DWL VDD VSS bitcell
-xdummy14 VDD VDD DWL VDD VSS bitcell
-xdummy15 VDD VDD DWL VDD VSS bitcell
+xdummy0 BL0 BLB0 DWL VDD VSS bitcell
+xdummy1 BL1 BLB1 DWL VDD VSS bitcell
+xdummy2 BL2 BLB2 DWL VDD VSS bitcell
+xdummy3 BL3 BLB3 DWL VDD VSS bitcell
+xdummy4 BL4 BLB4 DWL VDD VSS bitcell
+xdummy5 BL5 BLB5 DWL VDD VSS bitcell
+xdummy6 BL6 BLB6 DWL VDD VSS bitcell
+xdummy7 BL7 BLB7 DWL VDD VSS bitcell
+xdummy8 BL8 BLB8 DWL VDD VSS bitcell
+xdummy9 BL9 BLB9 DWL VDD VSS bitcell
+xdummy10 BL10 BLB10 DWL VDD VSS bitcell
+xdummy11 BL11 BLB11 DWL VDD VSS bitcell
+xdummy12 BL12 BLB12 DWL VDD VSS bitcell
+xdummy13 BL13 BLB13 DWL VDD VSS bitcell
+xdummy14 BL14 BLB14 DWL VDD VSS bitcell
+xdummy15 BL15 BLB15 DWL VDD VSS bitcell
 .ends
 
 * WIRES
-* Wordline loads as extracted from the drawn core (10.9 fF a row, 11.7 fF on DWL), for benches
+* Wordline loads as extracted from the drawn core (18.6 fF a row, 19.8 fF on DWL), for benches
 * that load the decoder with schematic rows. The macro takes the core's extracted netlist instead.
 .subckt row_decoder_wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VBOOST VSS
-cwl0 WL0 VSS 11f
-cwl1 WL1 VSS 11f
-cwl2 WL2 VSS 11f
-cwl3 WL3 VSS 11f
-cwl4 WL4 VSS 11f
-cwl5 WL5 VSS 11f
-cwl6 WL6 VSS 11f
-cwl7 WL7 VSS 11f
-cwl8 WL8 VSS 11f
-cwl9 WL9 VSS 11f
-cwl10 WL10 VSS 11f
-cwl11 WL11 VSS 11f
-cwl12 WL12 VSS 11f
-cwl13 WL13 VSS 11f
-cwl14 WL14 VSS 11f
-cwl15 WL15 VSS 11f
-cdwl DWL VSS 12f
+cwl0 WL0 VSS 18.6f
+cwl1 WL1 VSS 18.6f
+cwl2 WL2 VSS 18.6f
+cwl3 WL3 VSS 18.6f
+cwl4 WL4 VSS 18.6f
+cwl5 WL5 VSS 18.6f
+cwl6 WL6 VSS 18.6f
+cwl7 WL7 VSS 18.6f
+cwl8 WL8 VSS 18.6f
+cwl9 WL9 VSS 18.6f
+cwl10 WL10 VSS 18.6f
+cwl11 WL11 VSS 18.6f
+cwl12 WL12 VSS 18.6f
+cwl13 WL13 VSS 18.6f
+cwl14 WL14 VSS 18.6f
+cwl15 WL15 VSS 18.6f
+cdwl DWL VSS 19.8f
 xvboost VBOOST VSS vboost_wires
 .ends
 
