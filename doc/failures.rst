@@ -295,7 +295,9 @@ Rest of VDDL                                1.42 uW
 
 A second hand run, with the outer ends of the 32 dummy access devices left floating in a copy of the extracted netlist, gave 3.13 uW (VDD 1.44 uW, VDDL 1.69 uW) with 0 errors. The core's VDD fell to 12.6 fC a read and 18.3 fC a write, DONE moved by 0.02 ns at most and DWL's boost by 2 mV at most, so DWL keeps its load.
 
-The fix is in the drawn core: the dummy row's access devices end on a diffusion of their own instead of VDD, in layout/core.tcl and spice/core.sp. Raising DWL once DONE is latched would not do, because the booster's FIRE needs DWL low and the write would lose its boost. The write hold is unchanged, and active_power stays open until the core is drawn again.
+The fix is in the drawn core: the dummy row's access devices end on a diffusion of their own instead of VDD, in layout/core.tcl and spice/core.sp. Raising DWL once DONE is latched would not do, because the booster's FIRE needs DWL low and the write would lose its boost. The write hold is unchanged.
+
+The core is now drawn that way, and its DRC and LVS pass. A hand run of the workload deck at tt and 0.6 V on the redrawn core, which also has the 0.15/2 um pull-up, gave 3.16 uW (VDD 1.47 uW, VDDL 1.69 uW) with 0 errors. At reltol 5e-4 the same deck stopped with "timestep too small" at 0.72 us, and a helper's run of the previous tree at 1.92 us, so the workload deck keeps reltol 1e-4.
 
 Model, first cut
 ----------------

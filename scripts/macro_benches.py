@@ -291,7 +291,9 @@ def workload():
         ".meas tran power_vddl_uw param='-current_vddl * vddl * 1e6'",
         ".meas tran power_uw param='power_vdd_uw + power_vddl_uw'",
     ]
-    return Bench("sonboost workload bench", accesses, preset, measures, ["i(vvdd)", "i(vvddl)"], both_limits=False)
+    # At the whole run's reltol of 5e-4 this deck stopped with "timestep too small" at 0.72 us, so it keeps 1e-4.
+    return Bench("sonboost workload bench", accesses, preset, measures, ["i(vvdd)", "i(vvddl)"], both_limits=False,
+                 options="reltol=1e-4")
 
 
 def standby():

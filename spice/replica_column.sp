@@ -7,9 +7,3 @@ xprecharge RBL RBLB PRE_N VDD precharge
 * DETECTOR
 xdetector RBL RBLB DWL PRE_N DONE_V DONE_VN VDD VSS replica_detector
 .ends
-
-* Replica bitline wiring as extracted from the drawn core, for the model. The macro simulates the extracted core.
-.subckt replica_column_wires RBL RBLB VSS
-crbl RBL VSS 7.8f
-crblb RBLB VSS 5.4f
-.ends
