@@ -95,7 +95,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R17, R22, R23
      - Code 10 sat 4 mV inside -50 mV at ff_hot and 0.55 V, and leakage into VBOOST, the selected predrivers' included, drooped the boost.
      - serious
-     - The row drivers' and the clamp's leak paths are cut within the ss_cold wordline time, and an 82 fF cap_cmim holds VBOOST. Code 10 gives -86.1 mV at tt and 0.55 V, and keeps 18.5 mV from -50 mV at ff_hot, 0.55 V and 27.3 mV from -150 mV at ss_cold, 0.75 V on the boost bench, 40 ns after FIRE.
+     - The row drivers' and the clamp's leak paths are cut within the ss_cold wordline time, and an 82 fF cap_cmim holds VBOOST. Code 10 gave -86.1 mV at tt and 0.55 V, and kept 18.5 mV from -50 mV at ff_hot, 0.55 V and 27.3 mV from -150 mV at ss_cold, 0.75 V on the boost bench, 40 ns after FIRE. With the wordline wiring of the cell's longer pull-up, 18.6 fF in place of 10.9 fF, the margin at ff_hot and 0.55 V fell to 11.6 mV (-61.6 mV, `signoff sim` of the boost bench), under the 15 mV we keep, and stays open until the booster's segments grow.
      - boost_level at every corner and supply, with its margins and droop rate printed; boost_hold on the read bench
    * - R18
      - Code 00 releases the clamp, so the selected row floats above ground.
@@ -110,8 +110,8 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R20
      - The bitcell's longer pull-up was not weaker at ss, against its comment.
      - serious
-     - The pull-up is 0.15/0.5 um, measured weaker than the short one at fs_hot (452 against 988 nA) though stronger at ss_cold, and the write was sized at fs_hot, where it is hardest.
-     - cell_failures at fs_hot, and the crossing run at fs cold (to come)
+     - The pull-up is 0.15/2 um. At W = 0.15 um an lv PMOS drives more at L = 0.2 to 0.5 um than at 0.13 um at ss, so only a length of about 1 um or more weakens it at every corner: 140 nA at fs_hot and 77 nA at ss_cold against the access device's 2256 and 688 nA with its gate at -60 mV. The 0.15/0.5 um pull-up had lost 4 of 200 fs_hot writes in the whole run on 0f3eb03. The longer device widens the cell from 3.83 to 6.83 um and loads each wordline with 18.6 fF of wiring in place of 10.9 fF.
+     - cell_failures and write_pulse_margin at fs_hot, and the crossing run at fs cold (to come)
    * - R21
      - Decks named the kit's install path and the tt models.
      - minor
@@ -135,5 +135,5 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R27
      - The first bitcell all but flipped on a read at sf_cold with the boosted wordline.
      - fatal
-     - The cell was resized from its read at sf_cold with the wordline at -124 mV, the deep end of the window: access 0.15/0.13 um, pull-down 0.5/0.15 um, pull-up 0.15/0.5 um, with a smallest margin of 98 mV to the trip point in 30 samples. The cell-failure bench prints the read-disturb peak as its analog margin.
+     - The cell was resized from its read at sf_cold with the wordline at -124 mV, the deep end of the window: access 0.15/0.13 um, pull-down 0.5/0.15 um, with a smallest margin of 98 mV to the trip point in 30 samples. The pull-up later grew to 0.15/2 um for the write (R20), which lowered the trip point at sf_cold with the wordline at -124 mV from 290 to 278 mV while the read-disturb peak of ten sf_cold samples, which had ranged from 27.8 to 44.3 mV, fell to between 25.8 and 38.9 mV (hand runs). The cell-failure bench prints the read-disturb peak as its analog margin.
      - cell_failures at sf_cold and fs_hot, disturb_peak_mv

@@ -13,6 +13,8 @@ Boost close to its limit at ff_hot and 0.55 V
 
 The boost bench gave -54.3 mV at ff_hot with VDD at 0.55 V, 4 mV inside the -50 mV limit, and -43.6 mV once the bitcell had shrunk. The 15 unselected drivers, the selected row's own predriver and the clamp's gate driver all leak into the floating VBOOST. Cutting those paths within the ss_cold wordline time only took the leak from about 88 to 63 nA (estimated from the droop rate). An 82 fF cap_cmim from VBOOST to ground, with the segments enlarged from 2.9 to 4.3 um square, brought the droop to 0.18 mV/ns and code 10 to -68.5 mV there, 18.5 mV from the limit.
 
+The bitcell's 0.15/2 um pull-up widened the cell, and each wordline now carries 18.6 fF of extracted wiring in place of 10.9 fF. The boost bench with those loads gave -61.6 mV at ff_hot and 0.55 V (`signoff sim`), 11.6 mV from the limit and under the 15 mV we keep. The limit itself holds. Larger segments would win the margin back, and stay to be sized.
+
 Stacked driver slowed the wordline
 ----------------------------------
 
