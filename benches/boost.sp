@@ -58,7 +58,9 @@ rfire_late fire_copy late_line 50
 tfire_late late_line 0 fire_late 0 z0=50 td=40n
 rload_late fire_late 0 50
 
-.tran 0.1n 180n
+* The step limit is 1 ns, not the 0.1 ns print step, which moved the levels by under 2 mV at ff_hot and took
+* a quarter of the Newton iterations.
+.tran 0.1n 180n 0 1n
 .meas tran fire_time when v(xcode10.xboost.fire)='vdd/2' rise=1
 .meas tran fire_ns param='fire_time*1e9'
 .meas tran row_at_fire find v(wl10) when v(xcode10.xboost.fire)='vdd/2' rise=1

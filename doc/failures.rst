@@ -308,6 +308,7 @@ Model, first cut
 - Counting gates at a fan-out of two left the model 48 % fast at tt, because FIRE to DONE_V is set by the replica detector's weak mirror and not by gate delays. The replica and sense paths now take current laws of their own, fitted to block decks of those paths.
 - In an absolute least-squares fit the slow 0.40 V point outweighed the rest and left the replica path 56 % slow at the run's supply. The fits now minimise the relative error.
 - At ss_cold the model stays 17.25 % fast against the transistor read, short in clock to wordline (13.4 against 16.7 ns), the dummy wordline to FIRE (4.5 against 8.2 ns) and DONE_V to SAE (3.9 against 5.9 ns). This stays open.
+- The model had counted the wordline's wire twice, once from the array's wire file and once from the decoder's. It now reads the bitline, wordline, dummy wordline and replica bitline wires from the core's extracted netlist. That took the whole run on a166576 to 16.18 % at ss_cold, over the 15 % limit, and 6.86 to 13.59 % at the other corners. Hand runs at ss_cold put the model's wordline and FIRE within 0.8 ns of the transistor read, with DONE 49.3 against 56.3 ns and SAE 49.8 against 61.7 ns, so the replica and sense paths' current laws are short at ss_cold. The double count had hidden this.
 - The model's vmin is 0.555 V against the stretch limit of 0.45 V. Below about 0.55 V no code keeps both the read-disturb and the unboosted write failure rates under 1e-6 a bit.
 - The first model counted the gates from clock to wordline, from the dummy wordline to FIRE and from DONE to SAE by logical effort, with one stage delay from a test inverter with a 0.3 um NMOS. The path's gates mostly use 0.13 um devices, about 2.4 times slower at ss, 0 C. A deck that times the three paths on their own cells with their loads brought ss_cold to 13.37 % and tt to 13.83 % (hand runs on the schematic read).
 - The first gate-path deck capped its step at 0.05 ns for nine supplies in one matrix and ran over 4 minutes at ss_cold before we stopped it. A 0.5 ns step with DONE starting at 5 ns finished in 80 s.
