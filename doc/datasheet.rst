@@ -137,7 +137,7 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Worst figure of each row, whole run on commit fc4fe0c
+.. list-table:: Worst figure of each row, whole run on a166576, with the boost rows from the boost run on 814bc9f
    :header-rows: 1
 
    * - Figure
@@ -149,144 +149,144 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
      - Source
    * - pattern errors, tt
      - ``pattern_typical``
-     - 0
-     - tt vdd=0.55
+     - no figure
+     -  
      - at most 0
-     - met
-     - schematic
+     - open: no figure at tt: the transient stopped with "timestep too small" at 0.33 us of 26 us (whole run on a166576, extracted core), when a Newton iterate overflowed inside the kit's OSDI models (Design failures, sections Pattern bench time, Pattern on the extracted core and Whole run over its time); it ran to its end with 0 errors on fc4fe0c
+     -  
    * - pattern errors, every corner
      - ``pattern_corners``
      - no figure
      -  
      - at most 0
-     - no figure
+     - open: no figure at any corner: the transient stopped with "timestep too small" at 0.33 us at tt, 11.16 us at ss_cold, 22.0 us at ff_hot, 9.71 us at sf_cold and 6.33 us at fs_hot (whole run on a166576, extracted core), the same collapse as at tt
      -  
    * - read access, CLK to DOUT
      - ``read_access``
-     - 70.5 ns
+     - 74.0 ns
      - ss_cold vdd=0.55 vddl=1.32
      - at most 60 ns
      - missed
      - schematic
    * - bitline differential at SAE
      - ``bitline_differential``
-     - 144.7 mV
+     - 128.5 mV
      - ss_cold vdd=0.55
      - at least 100 mV
      - met
      - schematic
    * - SAE after the replica trips
      - ``sense_after_replica``
-     - 0.538 ns
+     - 0.672 ns
      - ff_hot vdd=0.75
      - at least 0 ns
      - met
      - schematic
    * - sense offset sigma, 30 samples
      - ``sense_offset_sigma``
-     - 5.72 mV
+     - 5.74 mV
      - tt, sigma of 30 samples
      - at most 15 mV
      - met
      - schematic
    * - boost level, code 10
      - ``boost_level``
-     - -68.5 mV
+     - -60.8 mV
      - ff_hot vdd=0.55
      - -150 to -50 mV
      - met
      - schematic
    * - selected wordline at SAE, code 10
      - ``boost_hold``
-     - -73.6 mV
+     - -71.2 mV
      - ff_hot vdd=0.55
      - -150 to -50 mV
      - met
      - schematic
    * - boost sigma, 30 samples
      - ``boost_sigma``
-     - 0.489 mV
+     - 0.653 mV
      - tt, sigma of 30 samples
      - at most 15 mV
      - met
      - schematic
    * - smallest code step
      - ``boost_monotonic``
-     - 25.2 mV
+     - 22.1 mV
      - ff_hot vdd=0.55
      - at least 1 mV
      - met
      - schematic
    * - selected wordline at code 00
      - ``boost_code_00``
-     - 0.040 mV
+     - 0.199 mV
      - ff_hot vdd=0.55
      - -10 to 10 mV
      - met
      - schematic
    * - selected wordline at FIRE
      - ``boost_row_at_fire``
-     - 17.3 mV
+     - 22.6 mV
      - ff_hot vdd=0.75
      - -30 to 30 mV
      - met
      - schematic
    * - cells wrong, 200 samples
      - ``cell_failures``
-     - 2
-     - fs_hot vdd=0.55 sample 110
+     - no figure
+     -  
      - at most 0
-     - missed in 2 of 200 samples at fs_hot
-     - schematic
+     - open: no failure in any sample that ran (fs_hot 199, sf_cold 198, whole run on a166576), but sample 91 at fs_hot and samples 100 and 187 at sf_cold stopped with "timestep too small" and gave no figure; the read-disturb peak was at most 55.4 mV at sf_cold
+     -  
    * - DONE pulse over flip time, 200 samples
      - ``write_pulse_margin``
      - no figure
      -  
      - at least 2
-     - no figure
+     - open: at least 3.46 at fs_hot and 5.79 at sf_cold in every sample that ran (whole run on a166576), but the same three samples that stopped gave no value
      -  
    * - DONE pulse over flip time, 30 samples
      - ``write_pulse_margin_fast``
-     - 2.81
-     - ff_hot vdd=0.75 sample 15
+     - no figure
+     -  
      - at least 2
-     - met
-     - schematic
+     - open: at least 9.43 in 29 of 30 ff_hot samples at 0.75 V (whole run on a166576); sample 13 stopped with "timestep too small" at 107 ns and gave no value
+     -  
    * - cells wrong, 30 samples
      - ``cell_failures_fast``
-     - 0
-     - ff_hot vdd=0.75 sample 1
+     - no figure
+     -  
      - at most 0
-     - met
-     - schematic
+     - open: no failure in 29 of 30 ff_hot samples at 0.75 V (whole run on a166576); sample 13 stopped with "timestep too small" at 107 ns and gave no value
+     -  
    * - standby leakage a bit, VDD
      - ``standby_leakage``
-     - 3.92 nA
+     - 3.39 nA
      - ff_hot
      - at most 3 nA
      - missed
      - schematic
    * - drawn core leakage a bit, extracted
      - ``array_leakage``
-     - 1.67 nA
+     - 1.55 nA
      - ff_hot
      - at most 3 nA
      - met
      - extracted layout
    * - active power, both rails, 5 MHz
      - ``active_power``
-     - 4.48 uW
+     - 3.16 uW
      - tt vdd=0.6
      - at most 5 uW
      - met
      - schematic
    * - power-up errors
      - ``powerup_errors``
-     - no figure
-     -  
+     - 1
+     - ss_cold
      - at most 0
-     - no figure
-     -  
+     - missed
+     - schematic
    * - sequencer testbench failures
      - ``logic_bench``
      - 0
@@ -326,26 +326,24 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
 .. END GENERATED summary
 
 The missed and empty rows stand in ``signoff/pending``. In plain words, for the whole run on commit
-fc4fe0c:
+a166576:
 
-- Read access at ss_cold and 0.55 V is 70.5 ns against the 60 ns limit, with every read right.
-- Standby leakage at ff_hot is 3.92 nA a bit against 3 nA. The cells take about 1.5 nA of it and
-  the periphery about 2.3 nA.
-- In 200 mismatch samples at fs_hot, two samples had wrong cells, because the written cell did not
-  flip within the DONE pulse. sf_cold had none in 200 samples.
-- The 200-sample DONE pulse row has no figure, because those two writes never flipped and so gave
-  no flip time. Over the other samples fs_hot went down to 1.22 against 2, and sf_cold kept at
-  least 3.04.
-- The 128-access pattern ran with 0 errors at tt, ss_cold and ff_hot. It gave no figure at sf_cold
-  and fs_hot, where its transient stopped on a collapsed time step. The power-up bench gave no figure at ss_cold, where the operating point fails, and
-  read every preset cell back at the other four corners.
+- Read access at ss_cold and 0.55 V is 74.0 ns against the 60 ns limit, with every read right.
+- Standby leakage at ff_hot is 3.39 nA a bit against 3 nA. The cells take 1.40 nA of it.
+- No sample of the 200 at sf_cold or at fs_hot, or of the 30 at ff_hot and 0.75 V, had a wrong cell.
+  Three of the 400 and one of the 30 stopped on a collapsed time step and gave no figure, so the
+  cell rows stay open. The DONE pulse was at least 3.46 times the flip time at fs_hot.
+- The 128-access pattern gave no figure at any corner, where its transient stopped on a collapsed
+  time step. The power-up bench read every preset cell back at four corners, and misread one code
+  00 read at ss_cold, where the unboosted access is too weak.
+- The model lies within 15 % of the transistor read at four corners, and 16.2 % at ss_cold.
 
 .. BEGIN GENERATED corners
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Figures at each corner, whole run on commit fc4fe0c
+.. list-table:: Figures at each corner, whole run on a166576, with the boost rows from the boost run on 814bc9f
    :header-rows: 1
 
    * - Figure
@@ -359,158 +357,158 @@ fc4fe0c:
    * - read access, CLK to DOUT (ns)
      - 0.55
      -  
-     - 70.5 (missed)
+     - 74.0 (missed)
      -  
      -  
      -  
      - at most 60 ns
    * - bitline differential at SAE (mV)
      - 0.55
-     - 183.6
-     - 144.7
-     - 230.1
-     - 198.4
-     - 197.4
+     - 156.5
+     - 128.5
+     - 192.3
+     - 172.3
+     - 166.4
      - at least 100 mV
    * - bitline differential at SAE (mV)
      - 0.75
-     - 315.5
-     - 270.1
-     - 363.2
-     - 313.0
-     - 324.6
+     - 264.5
+     - 228.6
+     - 300.6
+     - 264.6
+     - 268.0
      - at least 100 mV
    * - SAE after the replica trips (ns)
      - 0.55
-     - 1.75
-     - 5.93
-     - 0.843
-     - 1.59
-     - 1.67
+     - 1.78
+     - 5.39
+     - 1.02
+     - 1.73
+     - 1.79
      - at least 0 ns
    * - SAE after the replica trips (ns)
      - 0.75
-     - 0.756
+     - 0.873
      - 1.20
-     - 0.538
-     - 0.656
-     - 0.884
+     - 0.672
+     - 0.708
+     - 1.06
      - at least 0 ns
    * - boost level, code 10 (mV)
      - 0.55
-     - -86.0
-     - -93.5
-     - -68.5
-     - -82.7
-     - -83.5
+     - -79.8
+     - -86.8
+     - -60.8
+     - -74.1
+     - -78.0
      - -150 to -50 mV
    * - boost level, code 10, margin to the window (mV)
      - 0.55
-     - 36.0
-     - 43.5
-     - 18.5
-     - 32.7
-     - 33.5
+     - 29.8
+     - 36.8
+     - 10.8
+     - 24.1
+     - 28.0
      - at least 15 mV (plan)
    * - boost level, code 10 (mV)
      - 0.75
-     - -111.7
-     - -122.8
-     - -91.8
-     - -111.7
-     - -109.0
+     - -103.8
+     - -114.3
+     - -83.0
+     - -102.8
+     - -98.8
      - -150 to -50 mV
    * - boost level, code 10, margin to the window (mV)
      - 0.75
-     - 38.3
-     - 27.2
-     - 41.8
-     - 38.3
-     - 41.0
+     - 46.2
+     - 35.7
+     - 33.0
+     - 47.2
+     - 48.8
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.55
-     - -83.5
-     - -91.1
-     - -73.6
-     - -80.3
-     - -83.6
+     - -81.5
+     - -88.4
+     - -71.2
+     - -78.1
+     - -80.9
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.55
-     - 33.5
-     - 41.1
-     - 23.6
-     - 30.3
-     - 33.6
+     - 31.5
+     - 38.4
+     - 21.2
+     - 28.1
+     - 30.9
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.75
-     - -110.2
-     - -119.2
-     - -97.8
-     - -108.4
-     - -108.0
+     - -105.6
+     - -115.0
+     - -91.2
+     - -105.1
+     - -102.4
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.75
-     - 39.8
-     - 30.8
-     - 47.8
-     - 41.6
-     - 42.0
+     - 44.4
+     - 35.0
+     - 41.2
+     - 44.9
+     - 47.6
      - at least 15 mV (plan)
    * - selected wordline at FIRE (mV)
      - 0.55
-     - 5.63
-     - 1.55
-     - 9.51
-     - 11.3
-     - 3.87
+     - 5.77
+     - 2.13
+     - 17.4
+     - 22.4
+     - 3.47
      - -30 to 30 mV
    * - selected wordline at FIRE (mV)
      - 0.75
-     - 9.28
-     - 4.88
-     - 17.3
-     - 12.2
-     - 8.56
+     - 12.3
+     - 5.29
+     - 22.6
+     - 14.7
+     - 10.1
      - -30 to 30 mV
    * - selected wordline at code 00 (mV)
      - 0.55
-     - 0.0013
-     - 0.00064
-     - 0.040
-     - 0.00072
+     - 0.0036
+     - 0.0016
+     - 0.199
+     - 0.0083
      - 0.010
      - -10 to 10 mV
    * - selected wordline at code 00 (mV)
      - 0.75
-     - 0.00054
-     - 6.1e-05
-     - 0.020
-     - 0.00034
-     - 0.0042
+     - 0.0018
+     - 7.8e-05
+     - 0.019
+     - 0.00023
+     - 0.0038
      - -10 to 10 mV
    * - smallest code step (mV)
      - 0.55
-     - 39.1
-     - 44.5
-     - 25.2
-     - 36.3
-     - 37.0
+     - 36.2
+     - 40.5
+     - 22.1
+     - 30.5
+     - 34.8
      - at least 1 mV
    * - smallest code step (mV)
      - 0.75
-     - 49.2
-     - 56.5
-     - 33.8
-     - 48.6
-     - 46.6
+     - 44.7
+     - 52.3
+     - 29.0
+     - 43.9
+     - 40.5
      - at least 1 mV
    * - sense offset sigma, 30 samples (mV)
      -  
-     - 5.72
+     - 5.74
      -  
      -  
      -  
@@ -518,55 +516,31 @@ fc4fe0c:
      - at most 15 mV
    * - boost sigma, 30 samples (mV)
      -  
-     - 0.489
+     - 0.653
      -  
      -  
      -  
      -  
      - at most 15 mV
-   * - cells wrong, 200 samples
-     - 0.55
-     -  
-     -  
-     -  
-     - 0 (worst of 200)
-     - 2 (worst of 200, 2 missed)
-     - at most 0
-   * - cells wrong, 30 samples
-     - 0.75
-     -  
-     -  
-     - 0 (worst of 30)
-     -  
-     -  
-     - at most 0
-   * - DONE pulse over flip time, 30 samples
-     - 0.75
-     -  
-     -  
-     - 2.81 (worst of 30)
-     -  
-     -  
-     - at least 2
    * - standby leakage a bit, VDD (nA)
      -  
      -  
      -  
-     - 3.92 (missed)
+     - 3.39 (missed)
      -  
      -  
      - at most 3 nA
    * - drawn core leakage a bit, extracted (nA)
      -  
      - 0.012
-     - 0.00018
-     - 1.67
+     - 0.00033
+     - 1.55
      -  
      -  
      - at most 3 nA
    * - active power, both rails, 5 MHz (uW)
      - 0.60
-     - 4.48
+     - 3.16
      -  
      -  
      -  
@@ -574,19 +548,19 @@ fc4fe0c:
      - at most 5 uW
    * - read access, model (ns)
      - 0.55
-     - 17.6
-     - 58.2
-     - 8.22
-     -  
-     -  
+     - 18.4
+     - 61.9
+     - 8.21
+     - 18.9
+     - 20.8
      - none (model)
    * - VDD energy a read, model (fJ)
      - 0.60
-     - 250.1
-     - 259.7
-     - 257.7
-     -  
-     -  
+     - 260.6
+     - 270.3
+     - 268.0
+     - 249.1
+     - 279.6
      - at most 300 fJ (stretch)
 
 .. END GENERATED corners
@@ -628,7 +602,7 @@ are hardest, have no model run yet.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Safe boost codes against VDD, model, model bench hand runs on commits 40349d4 and d739138 (same circuits)
+.. list-table:: Safe boost codes against VDD, model, whole run on a166576
    :header-rows: 1
 
    * - VDD (V)
@@ -641,56 +615,92 @@ are hardest, have no model run yet.
      - safe codes, ff_hot
      - levels of 01, 10, 11 at ff_hot (mV)
      - code 10 failure rate a bit at ff_hot
+     - safe codes, sf_cold
+     - levels of 01, 10, 11 at sf_cold (mV)
+     - code 10 failure rate a bit at sf_cold
+     - safe codes, fs_hot
+     - levels of 01, 10, 11 at fs_hot (mV)
+     - code 10 failure rate a bit at fs_hot
    * - 0.55
-     - none
-     - -39.1, -86.0, -130.8
-     - 2.0e-06
-     - none
-     - -44.5, -93.5, -140.2
-     - 8.6e-04
-     - 10, 11
-     - -24.7, -67.3, -107.2
-     - 8.3e-16
-   * - 0.60
      - 10
-     - -42.7, -93.8, -142.7
-     - 3.3e-12
+     - -34.4, -77.9, -120.2
+     - 2.6e-07
      - none
-     - -48.5, -102.0, -152.9
-     - 3.8e-06
-     - 10, 11
-     - -27.0, -73.4, -117.0
-     - 2.2e-18
-   * - 0.65
-     - 10
-     - -46.3, -101.6, -154.6
-     - 1.3e-15
-     - 10
-     - -52.6, -110.5, -165.7
-     - 1.7e-09
+     - -40.5, -86.8, -131.5
+     - 2.4e-04
      - 00, 10, 11
-     - -29.2, -79.6, -126.7
-     - 1.3e-21
+     - -18.7, -58.3, -95.9
+     - 3.8e-20
+     - none
+     - -30.8, -74.4, -116.5
+     - 7.7e-01
+     - 11
+     - -33.5, -76.8, -118.7
+     - 1.2e-04
+   * - 0.60
+     - 10, 11
+     - -37.5, -85.0, -131.2
+     - 1.5e-13
+     - 10
+     - -44.2, -94.7, -143.4
+     - 6.1e-07
+     - 00, 10, 11
+     - -20.4, -63.6, -104.6
+     - 7.9e-24
+     - none
+     - -33.6, -81.1, -127.0
+     - 2.0e-01
+     - 11
+     - -36.6, -83.8, -129.5
+     - 1.5e-06
+   * - 0.65
+     - 10, 11
+     - -40.7, -92.1, -142.1
+     - 5.1e-18
+     - 10
+     - -47.9, -102.6, -155.4
+     - 2.8e-10
+     - 00, 10, 11
+     - -22.1, -68.9, -113.4
+     - 4.8e-28
+     - 00
+     - -36.4, -87.9, -137.6
+     - 1.0e-03
+     - 10, 11
+     - -39.6, -90.7, -140.3
+     - 8.6e-09
    * - 0.70
      - 10
-     - -49.8, -109.4, -166.5
-     - 1.4e-18
+     - -43.8, -99.2, -153.0
+     - 3.1e-22
      - 10
-     - -56.6, -119.0, -178.4
-     - 1.6e-12
+     - -51.6, -110.5, -167.3
+     - 5.5e-14
      - 00, 10, 11
-     - -31.5, -85.7, -136.5
-     - 1.9e-24
+     - -23.8, -74.2, -122.1
+     - 1.6e-32
+     - 00, 10
+     - -39.2, -94.6, -148.2
+     - 2.8e-10
+     - 10
+     - -42.7, -97.7, -151.1
+     - 1.9e-11
    * - 0.75
-     - 01, 10
-     - -53.4, -117.3, -178.4
-     - 5.2e-22
      - 10
-     - -60.7, -127.5, -191.2
-     - 1.5e-15
+     - -46.9, -106.3, -164.0
+     - 5.8e-27
+     - 01, 10
+     - -55.3, -118.4, -179.3
+     - 5.1e-18
      - 00, 10, 11
-     - -33.7, -91.8, -146.2
-     - 1.6e-27
+     - -25.5, -79.5, -130.8
+     - 1.2e-37
+     - 00, 10
+     - -42.0, -101.4, -158.8
+     - 3.3e-25
+     - 10
+     - -45.7, -104.7, -161.9
+     - 2.1e-14
 
 .. END GENERATED safe codes
 
@@ -706,45 +716,75 @@ SAE, so its figures at ss_cold read short.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Read access at code 10 against VDD in ns, model, model bench hand runs on commits 40349d4 and d739138 (same circuits)
+.. list-table:: Read access at code 10 against VDD in ns, model, whole run on a166576
    :header-rows: 1
 
    * - VDD (V)
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
    * - 0.55
-     - 17.6
-     - 58.2
-     - 8.22
+     - 18.4
+     - 61.9
+     - 8.21
+     - 18.9
+     - 20.8
    * - 0.60
-     - 12.1
-     - 29.1
-     - 6.63
-   * - 0.65
-     - 8.94
-     - 17.6
-     - 5.53
-   * - 0.70
-     - 7.01
+     - 12.6
+     - 30.2
+     - 6.69
      - 12.0
-     - 4.74
+     - 14.4
+   * - 0.65
+     - 9.36
+     - 18.1
+     - 5.64
+     - 8.63
+     - 10.8
+   * - 0.70
+     - 7.41
+     - 12.6
+     - 4.89
+     - 6.65
+     - 8.62
    * - 0.75
-     - 5.73
-     - 8.93
-     - 4.15
+     - 6.16
+     - 9.58
+     - 4.34
+     - 5.46
+     - 7.20
    * - 0.55, transistors at tt
-     - 19.6
+     - 21.3
+     -  
+     -  
      -  
      -  
    * - 0.55, transistors at ss_cold
      -  
-     - 70.4
+     - 73.9
+     -  
+     -  
      -  
    * - 0.75, transistors at ff_hot
      -  
      -  
-     - 4.49
+     - 4.90
+     -  
+     -  
+   * - 0.55, transistors at sf_cold
+     -  
+     -  
+     -  
+     - 21.9
+     -  
+   * - 0.55, transistors at fs_hot
+     -  
+     -  
+     -  
+     -  
+     - 22.3
 
 .. END GENERATED access
 

@@ -272,6 +272,7 @@ The whole run on 0f3eb03 took about 149 minutes on 8 cores, over the 100 we aim 
 - The pattern deck lost its junction gmin of 0.1 nS. With it the operating point failed every gmin and source step and fell back on a transient operating point that took about 5 minutes, against 45 s without it (hand runs at tt). A hand run without it still stopped with "timestep too small", at 3.93 us, so the gmin had not been keeping the pattern going either.
 - ngspice's accounting of the pattern's first microsecond at tt gave 8,031 Newton iterations over 1,793 time points, 22 ms a matrix load for its 3,100 MOS, and 9.6 s of 237 s in factoring. A 2 ns or 5 ns step limit in place of 1 ns, trapezoidal integration, abstol 0.1 nA, vntol 10 uV and trtol 20 or 50 each saved under 20 % of the iterations or moved the cell-failure bench's flip time by up to 10 %, so none was taken. Eight runs side by side take about 2.2 times as long each as one alone on this machine.
 - A pattern run that goes to its end takes about 90 minutes at tt with the machine full, so five corners of it alone need most of the 100 minutes. The whole run's time therefore still depends on how far the pattern runs get.
+- The whole run on a166576 took 114 minutes, with every pattern run stopping short, the longest after 80 minutes at ff_hot. Its faults took 17 minutes, because a fault reruns its row one corner after another. The SAE fault now reruns a copy of sense_after_replica at tt alone, and the boost bench took a 1 ns step limit in place of the 0.1 ns that its print step gave. That cut the boost bench's Newton iterations to a quarter and moved its levels by under 2 mV at ff_hot (hand runs), and a `signoff sim` of the boost bench met every boost row with all 30 mismatch samples, one of which had stopped at its last time point in the whole run.
 
 Active power after the write hold and the extracted core
 --------------------------------------------------------

@@ -45,58 +45,58 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-The figures below were made by one whole `make test` on a clean clone of commit 0f3eb03 ("the whole run"). The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, except the cell-failure bench, which simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout.
+The figures below were made by one whole `make test` on a clean clone of commit a166576 ("the whole run"). The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, except the cell-failure bench, which simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The boost rows come from `signoff sim signoff/sonboost.toml boost` on 814bc9f ("boost run"), after the boost bench took a 1 ns step limit. In the whole run the same bench, then at a 0.1 ns limit, met every boost row but lost one of the 30 mismatch samples of boost_sigma to a stop at its last time point.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| pattern errors | pattern_typical | tt | no figure: the transient stopped on a collapsed time step at 5.13 us (Design failures, section Pattern on the extracted core) | 0 | extracted core | whole run |
-| pattern errors | pattern_corners | tt, ss_cold, ff_hot, sf_cold | no figure at those four, stopped at 5.13, 2.59, 5.12 and 3.11 us; 0 errors at fs_hot | 0 | extracted core | whole run |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.08 V | 70.7 ns (missed); no figure with VDDL at 1.32 V, where the read stopped on a collapsed time step | 60 ns | extracted core | whole run |
-| boost level, code 10 | boost_level | ff_hot, 0.55 V | -65.4 mV (deepest -118.8 mV at ss_cold, 0.75 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run |
-| wordline at SAE | boost_hold | ff_hot, 0.55 V | -73.8 mV (deepest -118.7 mV); no figure at tt, 0.75 V, where the read stopped on a collapsed time step | -150 to -50 mV | extracted core | whole run |
-| boost sigma, 30 samples | boost_sigma | tt | 0.56 mV | 15 mV | schematic | whole run |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 23.4 mV | at least 1 mV | schematic | whole run |
-| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.04 mV | within 10 mV of ground | schematic | whole run |
-| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 20.1 mV | under 30 mV | schematic | whole run |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 137.1 mV; no figure at tt, 0.75 V | at least 100 mV | extracted core | whole run |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.68 ns; no figure at tt, 0.75 V | at least 0 | extracted core | whole run |
-| cell failures, 200 samples | cell_failures | fs_hot | 4 samples whose written cell never flipped (missed), and one sample at fs_hot and one at sf_cold that stopped on a collapsed time step; read-disturb peak at most 87.6 mV at sf_cold | 0 | schematic row, extracted loads | whole run |
-| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 2.50 where the cell flipped, no value for the 4 lost writes (missed); sf_cold at least 6.69 | at least 2 | schematic row, extracted loads | whole run |
-| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 9.93 | at least 2 | schematic row, extracted loads | whole run |
-| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic row, extracted loads | whole run |
+| pattern errors | pattern_typical | tt | no figure: the transient stopped on a collapsed time step at 0.33 us (Design failures, section Pattern on the extracted core) | 0 | extracted core | whole run |
+| pattern errors | pattern_corners | every corner | no figure, stopped at 0.33, 11.16, 22.0, 9.71 and 6.33 us at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0 | extracted core | whole run |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 73.99 ns (missed), 73.88 ns with VDDL at 1.08 V | 60 ns | extracted core | whole run |
+| boost level, code 10 | boost_level | ff_hot, 0.55 V | -60.8 mV (deepest -114.3 mV) | -150 to -50 mV | schematic, extracted wordline loads | boost run |
+| wordline at SAE | boost_hold | ff_hot, 0.55 V | -71.2 mV (deepest -115.0 mV) | -150 to -50 mV | extracted core | whole run |
+| boost sigma, 30 samples | boost_sigma | tt | 0.65 mV | 15 mV | schematic | boost run |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 22.1 mV | at least 1 mV | schematic | boost run |
+| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.20 mV | within 10 mV of ground | schematic | boost run |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 22.6 mV | under 30 mV | schematic | boost run |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 128.5 mV | at least 100 mV | extracted core | whole run |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.67 ns | at least 0 | extracted core | whole run |
+| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in every sample that ran; 3 samples (fs_hot 91, sf_cold 100 and 187) stopped on a collapsed time step; read-disturb peak at most 55.4 mV at sf_cold | 0 | schematic row, extracted loads | whole run |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.46 (sf_cold at least 5.79); no value for the 3 stopped samples | at least 2 | schematic row, extracted loads | whole run |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 9.43 in 29 samples; sample 13 stopped | at least 2 | schematic row, extracted loads | whole run |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 in 29 samples; sample 13 stopped | 0 | schematic row, extracted loads | whole run |
 | sense offset sigma, 30 samples | sense_offset_sigma | tt | 5.74 mV | 15 mV | schematic | whole run |
-| active power, 16 accesses at 0.6 V | active_power | tt | 6.66 uW (missed), 4.97 uW of it on VDD | 5 uW | extracted core | whole run |
-| standby leakage a bit | standby_leakage | ff_hot | 3.52 nA (missed) | 3 nA | extracted core | whole run |
+| active power, 16 accesses at 0.6 V | active_power | tt | 3.16 uW, 1.47 uW of it on VDD | 5 uW | extracted core | whole run |
+| standby leakage a bit | standby_leakage | ff_hot | 3.39 nA (missed) | 3 nA | extracted core | whole run |
 | power-up, RD with WR, code 00 reads | powerup_errors (own) | ss_cold | 1 error, the code 00 read of a 0 (missed); 0 at the other corners | 0 | extracted core | whole run |
-| model access against the transistor read | model_agreement | ss_cold | 12.01 % (6.29 % at fs_hot to 12.01 %) | 15 % | model against the extracted core | whole run |
-| minimum VDD for read and write | vmin (stretch) | tt | 0.555 V (missed) | 0.45 V | model | whole run |
-| energy per read at 0.6 V | read_energy (stretch) | tt | 268.9 fJ | 300 fJ | model | whole run |
+| model access against the transistor read | model_agreement | ss_cold | 16.18 % (missed); 6.86 % at fs_hot to 13.59 % at sf_cold elsewhere | 15 % | model against the extracted core | whole run |
+| minimum VDD for read and write | vmin (stretch) | tt | 0.545 V (missed) | 0.45 V | model | whole run |
+| energy per read at 0.6 V | read_energy (stretch) | tt | 260.2 fJ | 300 fJ | model | whole run |
 | sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run |
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
-| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, matched, 3300 um2, leakage within its row | 3 nA | extracted layout | whole run |
+| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, matched, 5736 um2, 1.55 nA a bit | 3 nA | extracted layout | whole run |
 
-The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level and boost_monotonic), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS). The fault that leaves SAE ungated by DONE can catch nothing while sense_after_replica has no figure at tt, 0.75 V without it, so it stands in signoff/pending too.
+The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level and boost_monotonic), WLE kept on after DONE (against logic_bench), SAE not gated by DONE (against sense_after_replica, -12.6 ns at tt and 0.55 V) and the missing bitline via in the core (against LVS). The SAE fault is now judged on sense_after_replica_typical, a copy of the row at tt alone, and the boost faults on the boost bench with its 1 ns step limit. A faults-only run on 814bc9f with that change caught all three before we ended it, so the whole run's fault phase of 17 minutes should shrink.
 
-The extracted core carries 7.8 fF of wiring on a bitline, 10.9 fF on a wordline and 11.7 fF on the dummy wordline. The boost bench and the cell-failure bench's stand-in take these figures as their wire loads.
+The extracted core carries 7.7 fF of wiring on a bitline, 18.6 fF on a wordline and 19.8 fF on the dummy wordline, since the cell's 0.15/2 um pull-up widened it. The boost bench and the cell-failure bench's stand-in take these figures as their wire loads, and the model reads them from the extracted netlist.
 
 ## Run times
 
-On this 8-core machine, with one ngspice thread a run, the whole run took about 149 minutes, over the 100-minute aim. Its CPU a run, from the runs' logs:
+On this 8-core machine, with one ngspice thread a run, the whole run on a166576 took 114 minutes: about 96 for the macro's rows, 17 for its planted faults, and the rest for the builds and the core's own configuration. The run before it, on 0f3eb03, took 149 minutes. Since the whole run, the boost bench takes a quarter of its Newton iterations and the SAE fault reruns two reads in place of ten, which we expect to bring the whole run near 100 minutes; this has not been timed in a whole run. Every deck runs at reltol 5e-4, except the workload deck at 1e-4 (Design failures, section Whole run over its time). CPU a run, from the whole run's logs, with the machine full:
 
 | Bench | CPU a run |
 |---|---|
-| pattern, 130 cycles | 72 minutes for the whole pattern at fs_hot; 6 to 18 minutes at the corners where it stopped |
-| read, three reads | 1.6 to 4.4 minutes |
-| workload, 16 accesses | about 21 minutes |
-| power-up | 11 to 13 minutes |
-| cellfail, one sample | 29 to 108 s; 430 samples in all |
-| model, one corner and supply | about 6 minutes (hand runs) |
-| boost, four codes | under a minute |
+| pattern, 130 cycles | 2 to 80 minutes, each stopping before its end; a whole pattern takes about 90 minutes |
+| read, three reads | 3.0 to 4.2 minutes |
+| workload, 16 accesses | 18.8 minutes |
+| power-up | 6.2 to 8.9 minutes |
+| cellfail, one sample | 30 to 62 s, 44 s on average; 430 samples in all |
+| standby | 3.8 minutes |
+| boost, four codes | 1.2 to 1.8 minutes in the whole run, about 0.5 minutes with the 1 ns step limit |
 | sequencer flow | about 2.5 minutes |
 
 ## Drawn core
 
-The core is the 16 x 16 array with its dummy row and its 17-cell replica column in one Magic cell, drawn by layout/core.tcl from the bitcell's sizes in xschem/bitcell.sch. Cells are mirrored about both axes, so wells, rails and contacts are shared and each cell's two halves see the same surroundings. signoff/array.toml holds it to DRC, LVS, extraction and its standby leakage a bit. The core has its layout key in signoff/sonboost.toml, so every macro bench simulates its extracted netlist, wiring included, and fails where the layout is missing. Only the dummy row's replica cell reads on DWL, as in the schematic. The cell-failure bench alone keeps one real row and a stand-in for the rest with the extracted wire loads, because it runs 430 mismatch samples.
+The core is the 16 x 16 array with its dummy row and its 17-cell replica column in one Magic cell, drawn by layout/core.tcl from the bitcell's sizes in xschem/bitcell.sch. Cells are mirrored about both axes, so wells, rails and contacts are shared and each cell's two halves see the same surroundings. signoff/array.toml holds it to DRC, LVS, extraction and its standby leakage a bit. The core has its layout key in signoff/sonboost.toml, so every macro bench simulates its extracted netlist, wiring included, and fails where the layout is missing. Only the dummy row's replica cell reads on DWL, as in the schematic. The dummy row's access devices end on diffusions of their own, so DWL draws no current from VDD through them. The cell-failure bench alone keeps one real row and a stand-in for the rest with the extracted wire loads, because it runs 430 mismatch samples.
 
 ![Drawn core](doc/core_layout.png)
 
