@@ -75,7 +75,7 @@ The figures below were made by one whole `make test` on a clean clone of commit 
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
 | drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, matched, 5736 um2, 1.55 nA a bit | 3 nA | extracted layout | whole run |
 
-The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level and boost_monotonic), WLE kept on after DONE (against logic_bench), SAE not gated by DONE (against sense_after_replica, -12.6 ns at tt and 0.55 V) and the missing bitline via in the core (against LVS). The SAE fault is now judged on sense_after_replica_typical, a copy of the row at tt alone, and the boost faults on the boost bench with its 1 ns step limit. A faults-only run on 814bc9f with that change caught all three before we ended it, so the whole run's fault phase of 17 minutes should shrink.
+The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level and boost_monotonic), WLE kept on after DONE (against logic_bench), SAE not gated by DONE (against sense_after_replica, -12.6 ns at tt and 0.55 V) and the missing bitline via in the core (against LVS). The SAE fault is now judged on sense_after_replica_typical, a copy of the row at tt alone, and the boost faults on the boost bench with its 1 ns step limit. A faults-only run of the tree of 53cd8c4 caught all three before we ended it, so the whole run's fault phase of 17 minutes should shrink.
 
 The extracted core carries 7.7 fF of wiring on a bitline, 18.6 fF on a wordline and 19.8 fF on the dummy wordline, since the cell's 0.15/2 um pull-up widened it. The boost bench and the cell-failure bench's stand-in take these figures as their wire loads, and the model reads them from the extracted netlist.
 
