@@ -60,6 +60,7 @@ The figures below were made by one whole `make test` on a clean clone of commit 
 | selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 22.6 mV | under 30 mV | schematic | boost run |
 | bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 128.5 mV | at least 100 mV | extracted core | whole run |
 | SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.67 ns | at least 0 | extracted core | whole run |
+| SAE after the replica trips, typical | sense_after_replica_typical (own) | tt, 0.75 V | 0.87 ns, from the same runs as sense_after_replica | at least 0 | extracted core | whole run |
 | cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in every sample that ran; 3 samples (fs_hot 91, sf_cold 100 and 187) stopped on a collapsed time step; read-disturb peak at most 55.4 mV at sf_cold | 0 | schematic row, extracted loads | whole run |
 | DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.46 (sf_cold at least 5.79); no value for the 3 stopped samples | at least 2 | schematic row, extracted loads | whole run |
 | DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 9.43 in 29 samples; sample 13 stopped | at least 2 | schematic row, extracted loads | whole run |
