@@ -345,7 +345,8 @@ def cellfail():
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
                   parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True)
 
-    write_edge, read_edge, end = rising_ns(0, 0), rising_ns(1, 0), bench.stop_ns - 2
+    write_edge, read_edge = rising_ns(0, bench.reset_cycles), rising_ns(1, bench.reset_cycles)
+    end = bench.stop_ns - 2
     wordline = "v(xdut.wl0)"
     q_of = [cell_node(0, column, "q", flat=False) for column in range(COLUMNS)]
     qb_of = [cell_node(0, column, "qb", flat=False) for column in range(COLUMNS)]
