@@ -260,6 +260,8 @@ Once the macro's benches took the core's extracted netlist, with its 5,160 coupl
 
 In the same run the read bench stopped the same way at tt, 0.75 V (909 ns) and at ss_cold, 0.55 V with VDDL at 1.32 V (353 ns), as did one cell-failure sample at fs_hot and one at sf_cold. The stops follow the same path as before (Pattern bench time): the last messages name a singular matrix at the internal gate node of a pull-up in the core, and then clk. pattern_typical is open again, with pattern_corners.
 
+In the whole run on a166576, at reltol 5e-4, every pattern run stopped the same way (at 0.33, 11.16, 22.0, 9.71 and 6.33 us at tt, ss_cold, ff_hot, sf_cold and fs_hot), and so did 4 of the 430 cell-failure samples (fs_hot 91, sf_cold 100 and 187, ff_hot 13). Sample 100 at sf_cold had also stopped in the run on 0f3eb03 at reltol 1e-4. No sample that ran had a failure, so the cell rows stay open only for those stops.
+
 Whole run over its time
 -----------------------
 
