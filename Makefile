@@ -7,7 +7,7 @@ MACRO_BENCHES := pattern read workload standby powerup cellfail
 .PHONY: all netlists sequencer benches unit test pending crossings
 
 all: netlists layout benches
-	signoff sim signoff/sonboost.toml pattern --corner tt
+	signoff sim signoff/sonboost.toml pattern --corner tt --at part=1
 
 netlists: $(NETLISTS) sequencer
 

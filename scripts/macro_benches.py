@@ -52,6 +52,7 @@ class Bench:
     core: str = ""  # a stand-in for the drawn core, by file; empty takes the core that signoff supplies
     parameters: list = field(default_factory=list)  # deck lines ahead of the pins
     pin_sources: dict = field(default_factory=dict)  # pin -> a source that replaces its wave
+    parts: list = field(default_factory=list)  # access lists that the deck parameter part picks, 1 first
     options: str = ""
     step_limit_ns: float = 2
 
@@ -145,12 +146,10 @@ def deck(bench):
         # With no reset cycle the pins hold the first access from the start, so reset ends ahead of its edge.
         release = PERIOD_NS / 4
     lines += [f"vrst rst_source 0 pwl(0 0 {release:g}n 0 {release + EDGE_NS:g}n {{vddl}})"]
-    for pin in PINS:
-        if pin in bench.pin_sources:
-            lines += [bench.pin_sources[pin]]
-            continue
-        levels = [access.pins()[pin] for access in bench.accesses]
-        lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits, bench.reset_cycles)}"]
+    if bench.parts:
+        lines += selected_by_part([pin_sources(bench, accesses) for accesses in bench.parts])
+    else:
+        lines += pin_sources(bench, bench.accesses)
     pin_nodes = [(pin, "rst_n" if pin == "rst" else pin) for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]]
     lines += [f"r{pin} {pin}_source {node} 1k" for pin, node in pin_nodes]
     # Each pin's route to the macro carries about 30 fF.
@@ -175,6 +174,25 @@ def deck(bench):
     lines += bench.measures
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+def pin_sources(bench, accesses):
+    lines = []
+    for pin in PINS:
+        if pin in bench.pin_sources:
+            lines += [bench.pin_sources[pin]]
+            continue
+        levels = [access.pins()[pin] for access in accesses]
+        lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits, bench.reset_cycles)}"]
+    return lines
+
+
+def selected_by_part(blocks):
+    """Deck lines of which ngspice keeps only the block of the deck parameter part, numbered from 1."""
+    lines = []
+    for number, block in enumerate(blocks, start=1):
+        lines += [f".if (part == {number})" if number == 1 else f".elseif (part == {number})"] + block
+    return lines + [".endif"]
 
 
 # CHECKS OF DOUT
@@ -205,24 +223,46 @@ def whole_array(bit_of):
 # BENCHES
 
 def pattern_addresses():
-    """32 addresses covering every row and every column twice."""
-    first = [(row, (row * 3) % COLUMNS) for row in range(ROWS)]
-    second = [(row, (row * 3 + 8) % COLUMNS) for row in range(ROWS)]
-    return first + second
+    """32 addresses covering every row and every column twice. A row's two lie on opposite colours of the
+    checkerboard, so the expected data alternates from one access to the next."""
+    return [(row, (row * 3 + offset) % COLUMNS) for row in range(ROWS) for offset in (0, 1)]
+
+
+PATTERN_PARTS = 4
+PATTERN_CHECKS = 16  # reads checked in each part
+
+
+def pattern_part(number):
+    """Rows 4k - 4 to 4k - 1 of part k: the checkerboard written at their 8 addresses and read back, then the
+    inverse written and read back."""
+    rows = range((number - 1) * ROWS // PATTERN_PARTS, number * ROWS // PATTERN_PARTS)
+    addresses = [(row, column) for row, column in pattern_addresses() if row in rows]
+    accesses = []
+    for inverse in (0, 1):
+        # The inverse runs through the addresses backwards, so its first read asks DOUT to change as well.
+        if inverse:
+            addresses.reverse()
+        accesses += [Access("write", row, column, checkerboard(row, column, inverse)) for row, column in addresses]
+        accesses += [Access("read", row, column, expect=checkerboard(row, column, inverse)) for row, column in addresses]
+    return accesses
 
 
 def pattern():
-    accesses = []
-    for inverse in (0, 1):
-        for row, column in pattern_addresses():
-            accesses.append(Access("write", row, column, checkerboard(row, column, inverse)))
-        for row, column in pattern_addresses():
-            accesses.append(Access("read", row, column, expect=checkerboard(row, column, inverse)))
+    parts = [pattern_part(number) for number in range(1, PATTERN_PARTS + 1)]
+    for number, accesses in enumerate(parts, start=1):
+        checks = sum(access.expect is not None for access in accesses)
+        if checks < PATTERN_CHECKS:
+            raise ValueError(f"pattern part {number} checks {checks} reads, fewer than {PATTERN_CHECKS}")
+        if len(accesses) != len(parts[0]):
+            raise ValueError("the pattern's parts must be equally long, since they share one stop time")
+    # Every part starts from the inverse checkerboard, so each of its writes flips its cell.
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
+    measures = selected_by_part([dout_checks(accesses) for accesses in parts])
+    measures += [".meas tran part_run param='part'"]
     # The 1 ns step limit keeps Newton from running away when the pins move: ngspice restarts a rejected step of
     # the kit's OSDI devices from the last iterate, so one iterate that overflowed stalls the step for good.
-    return Bench("sonboost pattern bench", accesses, preset, dout_checks(accesses), step_limit_ns=1,
-                 extra_cycles=0.5)
+    return Bench("sonboost pattern bench", parts[0], preset, measures, step_limit_ns=1, extra_cycles=0.5,
+                 parts=parts)
 
 
 def smoke():

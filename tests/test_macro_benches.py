@@ -55,8 +55,12 @@ def test_parameter_levels_are_scaled_to_the_logic_rail():
 
 # PATTERN
 
+def pattern_accesses():
+    return [access for part in benches.pattern().parts for access in part]
+
+
 def test_pattern_covers_every_row_and_column_with_both_data():
-    accesses = benches.pattern().accesses
+    accesses = pattern_accesses()
     writes = [access for access in accesses if access.operation == "write"]
     reads = [access for access in accesses if access.operation == "read"]
     assert len(accesses) == 128 and len(writes) == 64 and len(reads) == 64
@@ -69,12 +73,65 @@ def test_pattern_covers_every_row_and_column_with_both_data():
 
 
 def test_each_read_expects_the_last_data_written_there():
-    stored = {}
-    for access in benches.pattern().accesses:
-        if access.operation == "write":
-            stored[access.row, access.column] = access.data
-        else:
-            assert access.expect == stored[access.row, access.column]
+    for part in benches.pattern().parts:
+        stored = {}
+        for access in part:
+            if access.operation == "write":
+                stored[access.row, access.column] = access.data
+            else:
+                assert access.expect == stored[access.row, access.column]
+
+
+def test_each_part_checks_sixteen_reads_whose_data_alternates():
+    parts = benches.pattern().parts
+    assert len(parts) == 4
+    for number, part in enumerate(parts, start=1):
+        expected = [access.expect for access in part if access.expect is not None]
+        assert len(expected) == 16
+        assert all(first != second for first, second in zip(expected, expected[1:]))
+        assert {access.row for access in part} == set(range(4 * number - 4, 4 * number))
+
+
+def test_every_sense_group_moves_dout():
+    """Each group's reads ask for both data one after the other, so a late decision shows in every group."""
+    moved = set()
+    for part in benches.pattern().parts:
+        reads = [access for access in part if access.expect is not None]
+        for before, after in zip(reads, reads[1:]):
+            if before.column // 2 == after.column // 2 and before.expect != after.expect:
+                moved.add(after.column // 2)
+    assert moved == set(range(8))
+
+
+def test_each_write_flips_its_preset_cell():
+    bench = benches.pattern()
+    for part in bench.parts:
+        stored = dict(bench.preset)
+        for access in part:
+            if access.operation == "write":
+                assert stored[access.row, access.column] != access.data
+                stored[access.row, access.column] = access.data
+
+
+def test_pattern_refuses_a_part_with_too_few_checks(monkeypatch):
+    short = benches.pattern_part
+
+    def dropping_a_read(number):
+        accesses = short(number)
+        accesses[-1] = benches.Access("idle")
+        return accesses
+
+    monkeypatch.setattr(benches, "pattern_part", dropping_a_read)
+    with pytest.raises(ValueError, match="fewer than 16"):
+        benches.pattern()
+
+
+def test_pattern_deck_selects_sources_and_checks_by_part():
+    deck = benches.deck(benches.pattern())
+    assert deck.count(".if (part == 1)") == 2 and deck.count(".elseif (part == 4)") == 2
+    assert deck.count(".endif") == 2
+    assert deck.count("\nvrow0 ") == 4 and deck.count(".meas tran errors ") == 4
+    assert "\nvclk " in deck.split(".if (part == 1)")[0]
 
 
 def test_cellfail_column_pins_rebuild_the_column():
