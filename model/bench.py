@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -93,13 +92,6 @@ def main(argv):
     for line, farads in wires.items():
         print(f"wire {line}: {1e15 * farads:.3f} fF", file=sys.stderr)
 
-    # MACRO RUN
-    # The read deck runs beside the cell decks, so at most two ngspice run at once.
-    pool = ThreadPoolExecutor(max_workers=1)
-    if with_read:
-        read_job = pool.submit(simulate, folder, "read",
-                               benches.inline_deck(benches.ROOT / "benches/read.sp", header, netlist,
-                                                   benches.READ_STEPS))
     model = fit_model(folder, header, netlist, wires, vdd, vddl, temp,
                       lambda name, deck: simulate(folder, name, deck))
     print(params_summary(model.p), file=sys.stderr)
@@ -114,8 +106,11 @@ def main(argv):
     if vmin is None:
         raise RuntimeError("no supply from 0.40 to 0.75 V reads and writes")
     print(f"vmin_v = {vmin:.4g}")
+    # MACRO RUN
+    # The transistor read runs after the cell decks, so a worker holds one ngspice at a time.
     if with_read:
-        read_text = read_job.result()
+        read_text = simulate(folder, "read", benches.inline_deck(benches.ROOT / "benches/read.sp", header, netlist,
+                                                                 benches.READ_STEPS))
         measured = benches.read_figures(read_text, ["access_ns", "errors", "rise_start", "rise_end"])
         marks = benches.read_figures(read_text, ["step_wordline", "step_fire", "step_done", "step_sense"])
         for name, t in marks.items():
@@ -125,7 +120,6 @@ def main(argv):
             raise RuntimeError("the transistor read returned wrong data")
         print(f"transistor_access_ns = {measured['access_ns']:.4g}")
         print(f"access_error_pct = {100 * abs(access - measured['access_ns']) / measured['access_ns']:.4g}")
-    pool.shutdown()
     return 0
 
 
