@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the macro was reviewed before design work by reading and hand calculation. The table keeps each finding of that review, its fix and the test or run that covers it. A run named "to come" does not exist yet.
+The plan of the macro was reviewed before design work by reading and hand calculation, and again after each change of the architecture. The table keeps each finding, its fix and the test or run that covers it as it stands now. A test named "to come" does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,62 +16,62 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - The booster fired while the selected row was still high, because FIRE followed a replica wordline lighter than a row. At 0.55 V the boost landed between -67 and +30 mV.
      - fatal
      - A dummy wordline with a full row's gate and wire load, driven like a row. FIRE follows its far end through a detector and a short delay.
-     - boost bench, which prints the row's far-end voltage at FIRE (row_at_fire_mv) beside level_mv; rows boost_level and boost_hold (read bench to come)
+     - boost bench, which prints the row's far-end voltage at FIRE (row_at_fire_mv) beside level_mv; boost_level on the boost bench and boost_hold on the read bench
    * - R2
      - At ff_hot and 0.75 V the unselected drivers and the clamp conducted at VGS = +128 mV and the boost drooped about 11 mV/ns.
      - serious
      - Predriver sources on VBOOST, the clamp gate on VBOOST when off, least-leakage length on VBOOST, every access ends on DONE.
-     - boost bench (droop_mv); boost_hold on the read bench (to come)
+     - boost bench (droop_mv); boost_hold on the read bench
    * - R3
      - A write ran for 90 ns on a floating high bitline at fs_hot, 0.55 V.
      - serious
      - Each write driver holds the high bitline at VDD with a PMOS, and the wordline is released on DONE.
-     - cell_failures at fs_hot and sf_cold, pattern_corners (both to come)
+     - cell_failures at fs_hot and sf_cold; pattern_corners
    * - R4
      - The cell bench never half-selected a cell during a write, and had no real decoder or booster.
      - serious
      - cellfail drives one row through the real decoder and booster and writes one column at a time.
-     - cell_failures (to come)
+     - cell_failures
    * - R5
      - Level shifters sized at ss_cold never flip at sf, 0 C, VDD 0.55 V and VDDL 1.32 V.
      - serious
      - sf_cold runs at VDDL 1.32 V, fs_hot at 1.08 V, and the shifters get current-limited pull-ups.
-     - pattern_corners and the read bench at sf_cold; read_access at both ends of VDDL (to come)
+     - pattern_corners and the read bench at sf_cold; read_access at both ends of VDDL
    * - R6
      - Fifteen flops on the logic rail took 2.1 to 2.4 uW at tt, 0.6 V, 5 MHz.
      - serious
      - Address, data and code pass through VDD latches open while CLK is low. The sequencer keeps three flops.
-     - active_power on the workload bench (to come)
+     - active_power on the workload bench
    * - R7
      - With VDD up and VDDL down, active-high controls selected row 0, boosted it and wrote column 0.
      - serious
      - Every VDD-side control is active low at its down inverter's output.
-     - power-up bench in both rail orders (to come)
+     - powerup_errors on the power-up bench, which raises VDD with the array preset and then VDDL under reset; the other rail order (to come)
    * - R8
      - A longer access channel moves the model and the transistors together, so no check caught it.
      - serious
      - The planted fault wires BOOST[1] to one segment instead of two.
-     - faults check through boost_level and boost_monotonic (to come)
+     - the faults check through boost_level_typical and boost_monotonic_typical, copies of the boost rows at tt; a model figure that the fault moves (to come)
    * - R9
      - Long channels on the boost path raise leakage about ten times at ff_hot in this kit.
      - serious
      - Devices on VBOOST and wide standby-off devices keep L = 0.13 um and take speed from width.
-     - standby_leakage (to come), boost_hold (to come); the boost bench's droop_mv
+     - standby_leakage, boost_hold; the boost bench's droop_mv
    * - R10
      - 128 accesses of about 3,270 PSP devices cost 1 to 3 hours a run, past CI's time.
      - fatal
      - The typical corner sits at 0.55 V so pattern_typical shares the tt pattern run, power comes from a 16-access workload bench, the sequencer keeps three flops, and the pattern bench sets minutes = 60.
-     - the CI time and each pattern run's time, in the README (to come)
+     - the whole run's time and the CPU table in the README
    * - R11
      - The data-out leg of the access budget was 5 ns short at ss_cold.
      - serious
      - The address is decoded before the clock, and the budget gives output selection 3 ns and the DOUT shifter with its pin driver 9 ns, 50 ns in all.
-     - read_access at ss_cold, both ends of VDDL (to come)
+     - read_access at ss_cold, both ends of VDDL
    * - R12
      - Code 11 passes -150 mV above 0.59 V and code 01 at 0.55 V with bcs MIM gives -43 mV.
      - minor
      - The datasheet gives the safe codes against VDD from the model. cellfail runs once outside CI at sf, 0.75 V with code 11 and at fs_hot with code 00.
-     - the crossing record and the model's failure rates against code (to come)
+     - the crossing record (Crossings, cases sf cold at the high supply with code 11 and fs hot with code 00) and the model's failure rates against code (make sweeps)
    * - R13
      - The cell bench set its own write pulse, so a cell that needs 25 ns to flip at fs_hot passed there and would be lost in the macro, whose DONE ends the write sooner.
      - serious
@@ -111,7 +111,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - The bitcell's longer pull-up was not weaker at ss, against its comment.
      - serious
      - The pull-up is 0.15/2 um. At W = 0.15 um an lv PMOS drives more at L = 0.2 to 0.5 um than at 0.13 um at ss, so only a length of about 1 um or more weakens it at every corner: 140 nA at fs_hot and 77 nA at ss_cold against the access device's 2256 and 688 nA with its gate at -60 mV. The 0.15/0.5 um pull-up had lost 4 of 200 fs_hot writes in the whole run on 0f3eb03. The longer device widens the cell from 3.83 to 6.83 um and loads each wordline with 18.6 fF of wiring in place of 10.9 fF.
-     - cell_failures and write_pulse_margin at fs_hot, and the crossing run at fs cold (to come)
+     - cell_failures and write_pulse_margin at fs_hot; the crossing run at fs cold was made before the longer pull-up, and its rerun is to come
    * - R21
      - Decks named the kit's install path and the tt models.
      - minor
@@ -137,3 +137,68 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - fatal
      - The cell was resized from its read at sf_cold with the wordline at -124 mV, the deep end of the window: access 0.15/0.13 um, pull-down 0.5/0.15 um, with a smallest margin of 98 mV to the trip point in 30 samples. The pull-up later grew to 0.15/2 um for the write (R20), which lowered the trip point at sf_cold with the wordline at -124 mV from 290 to 278 mV while the read-disturb peak of ten sf_cold samples, which had ranged from 27.8 to 44.3 mV, fell to between 25.8 and 38.9 mV (hand runs). The cell-failure bench prints the read-disturb peak as its analog margin.
      - cell_failures at sf_cold and fs_hot, disturb_peak_mv
+   * - R28
+     - No pattern run reached its end on the extracted core. Each stopped with "timestep too small" once a Newton iterate overflowed inside the kit's OSDI models, at 0.331 us at tt, 6.33 us at fs_hot, 9.71 us at sf_cold and 11.16 us at ss_cold, so the first row of the specification had no figure.
+     - fatal
+     - The pattern runs in four parts, each a run of its own with a reset cycle and 32 accesses, so a stop costs one part. Every deck carries cshunt=1e-16, 0.1 fF from each node to ground, which stands for the wiring that the periphery's schematic nets lack and damps the iterates that overflowed (Design failures, section Shunt against the overflow).
+     - pattern_typical and pattern_corners with a figure in every part at every corner; the whole run's logs show each run at its stop time
+   * - R29
+     - With every transient complete, a whole run would need about 830 CPU minutes, 104 minutes on 8 cores before builds and faults, against CI's 120.
+     - serious
+     - The pattern in parts removes the 80-minute runs that set the wall time, the cell-failure bench runs a lean deck, and no corner, sample, access or tolerance is cut.
+     - the README's CPU table and whole-run time
+   * - R30
+     - The read at ss_cold took 73.9 ns against 60 ns, 56 ns of it before DONE_V, with the wordline falling in 16 ns and the sense amplifier's input pair loading each selected bitline with 6.1 fF.
+     - serious
+     - The time is to come from the wordline's fall, the bitline's load, DONE to SAE and SAE to DOUT before the replica, within the boost and leakage rules, aiming at 50 ns. The read bench is to print each step of the budget.
+     - read_access at both ends of VDDL, with bitline_differential and sense_after_replica at every corner
+   * - R31
+     - The macro idled at 3.39 nA a bit at ff_hot against 3 nA, with the periphery taking about 1.8 nA a bit against its 0.5.
+     - serious
+     - A split of VDD by block, then stacks, lengths and headers on the largest paths, aiming at 2.5 nA a bit.
+     - standby_leakage; the split table in the failure notes (to come)
+   * - R32
+     - Code 10 gave -60.8 mV at ff_hot and 0.55 V, under the 15 mV margin we keep, and the shortfall stood in no list.
+     - serious
+     - A row of our own, boost_margin, holds code 10 between -135 and -65 mV at every corner and supply, and the segments move the level deeper.
+     - boost_margin (to come)
+   * - R33
+     - The review table called runs that existed "to come".
+     - minor
+     - Each finding names its test as it stands, and only tests not yet built say "to come".
+     - reading this table
+   * - R34
+     - The pattern's 32 addresses all lay on one colour of the checkerboard, so DOUT had to change at only 2 of the 64 reads.
+     - serious
+     - The addresses are (r, 3r mod 16) and (r, 3r + 1 mod 16), which lie on opposite colours. Each part writes and reads a row's two addresses one after the other and runs the inverse backwards, so every one of its 16 reads asks DOUT to change and every sense group moves DOUT across the parts. The generator refuses a part with fewer than 16 checks.
+     - pattern_typical and pattern_corners; unit tests of the generator that count each part's checks and the alternation of their expected data
+   * - R35
+     - The plan's budget of 90 minutes was already over on its own figures, and booked the faults, which run one after another, as parallel work.
+     - serious
+     - A budget of 100 minutes with builds and faults as wall time of their own, each fault aimed at a row copied at tt alone (sense_after_replica_typical, boost_level_typical, boost_monotonic_typical), and the cell-failure line from a timed lean run.
+     - the README's CPU table and whole-run time
+   * - R36
+     - A lean cell-failure deck that dropped the idle row drivers, a segment or the clamp would make the boost deeper and drop its droop, and a short check would not see it.
+     - serious
+     - The lean deck keeps the whole decoder and booster, VBOOST's capacitor and wiring, the replica path to the row's release and every bitline load. It was checked against the full deck at sf_cold, fs_hot and ff_hot (Design failures, section Lean cell-failure deck).
+     - that comparison; cell_failures and write_pulse_margin
+   * - R37
+     - DONE comes from one replica cell, so the bitline differential at SAE carries a whole cell's mismatch, and no bench printed it under mismatch.
+     - serious
+     - cellfail is to print the differential at SAE of its read, with a 30-sample row of our own at ss_cold, and the row driver is to be sized before the boost segments.
+     - that row of our own, boost_margin and boost_hold (to come)
+   * - R38
+     - A header on the output latch or the DOUT level shifter would let DOUT forget between reads, and no bench checked DOUT then.
+     - serious
+     - No header on the output path. DOUT is to be checked at the end of the standby bench and after each write and idle cycle of the workload bench.
+     - standby_leakage and the workload bench's checks (to come)
+   * - R39
+     - powerup_errors summed the code 00 reads with the rest, so its listed miss at ss_cold would hide a regression at any corner.
+     - serious
+     - The code 00 reads move to a row of their own.
+     - powerup_errors and the code 00 row (to come)
+   * - R40
+     - The model bench ran its transistor read beside its cell decks, two ngspice in one worker.
+     - minor
+     - The model bench runs its decks one after the other.
+     - the whole run's time
