@@ -111,7 +111,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: builds the netlists, the sequencer and the core's layout, writes the macro benches and runs the 128-access pattern at typical on the extracted core |
+| `make` | the main job: builds the netlists, the sequencer and the core's layout, writes the macro benches and runs part 1 of the pattern (a reset cycle and 32 accesses) at typical on the extracted core |
 | `make test` | builds everything from source (netlists, sequencer, core layout, benches), runs the unit tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make datasheet` | writes the tables and plots of the datasheet from a sign-off run's values, for example `make datasheet VALUES=build/signoff/sonboost/spec/values.csv RUN="whole run on commit X"` |
