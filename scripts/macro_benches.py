@@ -55,6 +55,9 @@ class Bench:
     parts: list = field(default_factory=list)  # access lists that the deck parameter part picks, 1 first
     options: str = ""
     step_limit_ns: float = 2
+    dropped: list = field(default_factory=list)  # instances left out of the stand-in's copy of the macro
+    tied: dict = field(default_factory=dict)  # net -> rail in that copy, for the outputs of a dropped latch
+    dout_load: bool = True
 
     @property
     def stop_ns(self):
@@ -117,6 +120,7 @@ def deck(bench):
         if macro.count(" VDD VSS core\n") != 1:
             raise ValueError("spice/sonboost.sp must instantiate the core exactly once for the stand-in to replace it")
         macro = macro.replace(" VDD VSS core\n", f" VDD VSS {stand_in}\n")
+        macro = trimmed(macro, bench.dropped, bench.tied)
         lines += [f".include {bench.core}", "", "* THE MACRO ON THE STAND-IN", macro.rstrip()]
     lines += [".include ../build/sequencer/sequencer.spice"]
     if bench.parameters:
@@ -150,7 +154,8 @@ def deck(bench):
         lines += selected_by_part([pin_sources(bench, accesses) for accesses in bench.parts])
     else:
         lines += pin_sources(bench, bench.accesses)
-    pin_nodes = [(pin, "rst_n" if pin == "rst" else pin) for pin in ["clk", "rst"] + [pin.lower() for pin in PINS]]
+    pins = ["clk", "rst"] + [pin.lower() for pin in PINS if pin not in bench.pin_sources or bench.pin_sources[pin]]
+    pin_nodes = [(pin, "rst_n" if pin == "rst" else pin) for pin in pins]
     lines += [f"r{pin} {pin}_source {node} 1k" for pin, node in pin_nodes]
     # Each pin's route to the macro carries about 30 fF.
     lines += ["", "* PIN ROUTES"]
@@ -158,7 +163,8 @@ def deck(bench):
 
     lines += ["", "* MACRO AND ITS LOAD"]
     lines += ["xdut clk rst_n rd wr row0 row1 row2 row3 col0 col1 col2 col3 din boost0 boost1 dout vdd vddl 0 sonboost"]
-    lines += ["xload dout_load dout vddl 0 sg13g2_buf_1"]
+    if bench.dout_load:
+        lines += ["xload dout_load dout vddl 0 sg13g2_buf_1"]
 
     if bench.preset:
         lines += ["", "* PRESET CELLS"]
@@ -176,11 +182,32 @@ def deck(bench):
     return "\n".join(lines)
 
 
+def trimmed(macro, dropped, tied):
+    """The macro's text without the dropped instances, with the tied nets on their rails."""
+    lines = macro.splitlines()
+    for name in dropped:
+        if sum(line.split()[:1] == [name] for line in lines) != 1:
+            raise ValueError(f"the macro has no single instance {name} to drop")
+    lines = [line for line in lines if line.split()[:1] not in [[name] for name in dropped]]
+    for net, rail in tied.items():
+        uses = 0
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words and words[0].lower().startswith("x") and net in words[1:]:
+                lines[index] = " ".join([words[0]] + [rail if word == net else word for word in words[1:]])
+                uses += 1
+        if not uses:
+            raise ValueError(f"no instance of the macro uses the net {net}")
+    return "\n".join(lines) + "\n"
+
+
 def pin_sources(bench, accesses):
     lines = []
     for pin in PINS:
         if pin in bench.pin_sources:
-            lines += [bench.pin_sources[pin]]
+            # An empty source leaves a pin that nothing reads undriven.
+            if bench.pin_sources[pin]:
+                lines += [bench.pin_sources[pin]]
             continue
         levels = [access.pins()[pin] for access in accesses]
         lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits, bench.reset_cycles)}"]
@@ -382,8 +409,22 @@ def cellfail():
     pins["DIN"] = f"bdin din_source 0 v={{vddl}} * {written}"
     parameters = ["* CHOSEN COLUMN", "vpick pick 0 {floor(aunif(8, 8))}", "rpick pick 0 1meg"]
     accesses = [Access("write", 0, 0, 0), Access("read", 0, 0)]
+    # The row and code pins never change, so their latches go and the latches' outputs sit on the rails at the
+    # levels the latches would hold. DOUT's level shifter and buffers go too, and the read is checked on the
+    # output latch, since nothing after it loads the row.
+    held = accesses[0].pins()
+    tied = {}
+    for pin, net in [(f"ROW{i}", f"A{i}") for i in range(4)] + [("BOOST0", "B0"), ("BOOST1", "B1")]:
+        tied[net] = "VDD" if held[pin] else "VSS"
+        if net.startswith("A"):
+            tied[net + "B"] = "VSS" if held[pin] else "VDD"
+        if any(access.pins()[pin] != held[pin] for access in accesses):
+            raise ValueError(f"pin {pin} changes, so its latch must stay")
+        pins[pin] = ""
+    dropped = [f"xrow{i}" for i in range(4)] + ["xcode0", "xcode1", "xdout_shift", "xdout_driver"]
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
-                  parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True)
+                  parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True, dropped=dropped,
+                  tied=tied, dout_load=False)
 
     write_edge, read_edge = rising_ns(0, bench.reset_cycles), rising_ns(1, bench.reset_cycles)
     end = bench.stop_ns - 2
@@ -396,6 +437,10 @@ def cellfail():
     # The written cell's split, signed so that it rises through zero as the cell flips, as a probe of the bench.
     lines += ["bwritten_split written_split 0 v=(2 * " + written + " - 1) * ("]
     lines += ["+ " + term + (" +" if index < len(terms) - 1 else ")") for index, term in enumerate(terms)]
+    # A copy of the booster's FIRE 40 ns late, as in the boost bench, since a measure cannot take its time from
+    # another measure.
+    lines += ["efire fire_copy 0 xdut.xbooster.fire 0 2", "rfire_late fire_copy late_line 50",
+              "tfire_late late_line 0 fire_late 0 z0=50 td=40n", "rload_late fire_late 0 50"]
     measures = [
         ".meas tran column find v(pick) at=1n",
         # A compare, since the parity's arithmetic leaves a residue of 1e-16 that an equality would see.
@@ -406,6 +451,12 @@ def cellfail():
         ".meas tran flip_ns param='(flip - wordline_fall) * 1e9'",
         ".meas tran pulse_ns param='(wordline_rise - wordline_fall) * 1e9'",
         ".meas tran pulse_over_flip param='pulse_ns / flip_ns'",
+        f".meas tran boost_wordline find {wordline} when v(fire_late)='vdd/2' rise=1 td={write_edge:g}n",
+        f".meas tran release_wordline find {wordline} when v(xdut.done)='vddl/2' rise=1 td={write_edge:g}n",
+        f".meas tran deepest_wordline min {wordline} from={write_edge:g}n to={read_edge:g}n",
+        ".meas tran boost_wordline_mv param='boost_wordline * 1000'",
+        ".meas tran release_wordline_mv param='release_wordline * 1000'",
+        ".meas tran droop_mv param='(release_wordline - deepest_wordline) * 1000'",
     ]
     failures, peaks = [], []
     for column in range(COLUMNS):
@@ -419,8 +470,8 @@ def cellfail():
                      f"from={write_edge:g}n to={read_edge:g}n"]
         failures.append(f"fail{column}")
         peaks += [f"low{column}", f"half{column}"]
-    measures += [f".meas tran dout_read find v(dout) at={end:g}n"]
-    measures += [".meas tran read_miss param='(dout_read > vddl/2) == written ? 0 : 1'"]
+    measures += [f".meas tran dout_read find v(xdut.dout_v) at={end:g}n"]
+    measures += [".meas tran read_miss param='(dout_read > vdd/2) == written ? 0 : 1'"]
     measures += [f".meas tran failures param='{' + '.join(failures)} + read_miss'"]
     peak = peaks[0]
     for other in peaks[1:]:
