@@ -409,19 +409,17 @@ def cellfail():
     pins["DIN"] = f"bdin din_source 0 v={{vddl}} * {written}"
     parameters = ["* CHOSEN COLUMN", "vpick pick 0 {floor(aunif(8, 8))}", "rpick pick 0 1meg"]
     accesses = [Access("write", 0, 0, 0), Access("read", 0, 0)]
-    # The row and code pins never change, so their latches go and the latches' outputs sit on the rails at the
-    # levels the latches would hold. DOUT's level shifter and buffers go too, and the read is checked on the
-    # output latch, since nothing after it loads the row.
+    # The row pins never change, so their latches go and the predecoders' inputs sit on the rails at the levels
+    # the latches would hold. The code latches stay, since B0 and B1 gate the clamp stack on VBOOST. DOUT's level
+    # shifter and buffers go too, and the read is checked on the output latch, since nothing after it loads the row.
     held = accesses[0].pins()
     tied = {}
-    for pin, net in [(f"ROW{i}", f"A{i}") for i in range(4)] + [("BOOST0", "B0"), ("BOOST1", "B1")]:
-        tied[net] = "VDD" if held[pin] else "VSS"
-        if net.startswith("A"):
-            tied[net + "B"] = "VSS" if held[pin] else "VDD"
-        if any(access.pins()[pin] != held[pin] for access in accesses):
-            raise ValueError(f"pin {pin} changes, so its latch must stay")
-        pins[pin] = ""
-    dropped = [f"xrow{i}" for i in range(4)] + ["xcode0", "xcode1", "xdout_shift", "xdout_driver"]
+    for i in range(4):
+        if any(access.pins()[f"ROW{i}"] != held[f"ROW{i}"] for access in accesses):
+            raise ValueError(f"pin ROW{i} changes, so its latch must stay")
+        tied[f"A{i}"], tied[f"A{i}B"] = ("VDD", "VSS") if held[f"ROW{i}"] else ("VSS", "VDD")
+        pins[f"ROW{i}"] = ""
+    dropped = [f"xrow{i}" for i in range(4)] + ["xdout_shift", "xdout_driver"]
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
                   parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True, dropped=dropped,
                   tied=tied, dout_load=False)
@@ -437,10 +435,6 @@ def cellfail():
     # The written cell's split, signed so that it rises through zero as the cell flips, as a probe of the bench.
     lines += ["bwritten_split written_split 0 v=(2 * " + written + " - 1) * ("]
     lines += ["+ " + term + (" +" if index < len(terms) - 1 else ")") for index, term in enumerate(terms)]
-    # A copy of the booster's FIRE 40 ns late, as in the boost bench, since a measure cannot take its time from
-    # another measure.
-    lines += ["efire fire_copy 0 xdut.xbooster.fire 0 2", "rfire_late fire_copy late_line 50",
-              "tfire_late late_line 0 fire_late 0 z0=50 td=40n", "rload_late fire_late 0 50"]
     measures = [
         ".meas tran column find v(pick) at=1n",
         # A compare, since the parity's arithmetic leaves a residue of 1e-16 that an equality would see.
@@ -451,10 +445,10 @@ def cellfail():
         ".meas tran flip_ns param='(flip - wordline_fall) * 1e9'",
         ".meas tran pulse_ns param='(wordline_rise - wordline_fall) * 1e9'",
         ".meas tran pulse_over_flip param='pulse_ns / flip_ns'",
-        f".meas tran boost_wordline find {wordline} when v(fire_late)='vdd/2' rise=1 td={write_edge:g}n",
         f".meas tran release_wordline find {wordline} when v(xdut.done)='vddl/2' rise=1 td={write_edge:g}n",
-        f".meas tran deepest_wordline min {wordline} from={write_edge:g}n to={read_edge:g}n",
-        ".meas tran boost_wordline_mv param='boost_wordline * 1000'",
+        # The deepest level is taken while DONE is low, so that the dip of the release is left out.
+        f".meas tran deepest_wordline min par('{wordline} + u(v(xdut.done) - vddl / 2)') from={write_edge:g}n "
+        f"to={read_edge:g}n",
         ".meas tran release_wordline_mv param='release_wordline * 1000'",
         ".meas tran droop_mv param='(release_wordline - deepest_wordline) * 1000'",
     ]

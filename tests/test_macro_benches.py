@@ -211,18 +211,18 @@ def test_cellfail_written_data_is_exact(tmp_path, column, written):
 def test_cellfail_keeps_every_block_the_row_sees():
     deck = benches.deck(benches.cellfail())
     for instance in ["xsequencer", "xdecoder", "xvboost_wires", "xbooster", "xcore", "xreplica", "xdone_shift",
-                     "xwrite_hold", "xcolumns", "xcolumns_wires", "xdin"] + [f"xcol{i}" for i in range(4)]:
+                     "xwrite_hold", "xcolumns", "xcolumns_wires", "xdin", "xcode0", "xcode1"] + [f"xcol{i}" for i in range(4)]:
         assert f"\n{instance} " in deck
     assert "\nxdown_fire FIRE FIRE_N " in deck and "\nxopen OPEN_N OPEN_V " in deck
 
 
-def test_cellfail_ties_the_dropped_latches_to_row_zero_and_code_10():
+def test_cellfail_ties_the_dropped_latches_to_row_zero():
     deck = benches.deck(benches.cellfail())
-    for instance in [f"xrow{i}" for i in range(4)] + ["xcode0", "xcode1", "xdout_shift", "xdout_driver", "xload"]:
+    for instance in [f"xrow{i}" for i in range(4)] + ["xdout_shift", "xdout_driver", "xload"]:
         assert f"\n{instance} " not in deck
     assert "\nxdecoder VSS VDD VSS VDD VSS VDD VSS VDD WLE_N WL0 " in deck
-    assert "\nxbooster DWL FIRE_N VSS VDD VBOOST " in deck
-    assert "\nvrow0 " not in deck and "\nvboost1 " not in deck and "\nbcol0 " in deck
+    assert "\nxbooster DWL FIRE_N B0 B1 VBOOST " in deck
+    assert "\nvrow0 " not in deck and "\nvboost1 " in deck and "\nbcol0 " in deck
 
 
 def test_trimming_refuses_an_instance_that_is_not_there():
