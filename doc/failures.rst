@@ -326,3 +326,48 @@ The standby bench gave 3.92 nA a bit at ff_hot in the whole run on fc4fe0c, agai
 - Two tries to split VDD by block on a copy of the standby bench gave no figure. One took in levels that were being changed at the time, and the other stopped at 6.4 ns with "timestep too small".
 
 The sense amplifier tails, the write driver pull-downs, the column predecode gates and the input latch NMOS still leak about 180 nA in all by estimate from the device figures. Footers gated by PRE_N and WE are the next step.
+
+Lean cell-failure deck
+----------------------
+
+The cell-failure bench runs 430 mismatch samples in a whole run, about 290 CPU minutes with today's deck against the 150 that the plan books for it (Verification cost). The lean deck leaves out what neither the write nor the read of row 0 sees, and the generator writes it:
+
+- the four input latches of ROW0 to ROW3, whose pins hold row 0 for the whole run. The predecoders' inputs sit on the rails at the levels the latches hold, and the generator refuses the drop if an access of the bench moves a row pin.
+- DOUT's level shifter and buffer, and the bench's load buffer on DOUT. The read is checked on the output latch's DOUT_V instead, so it still passes through the sense amplifiers and the output latch.
+
+That is 86 MOS of about 1,700, and 55 of the deck's 927 nodes. Everything else stays real with mismatch: the sequencer and its down drivers, the column and data latches, the whole decoder with its 17 row drivers, the booster with its segments, clamp and capacitors, VBOOST's wiring, the dummy row, the replica column, detector, level shifter and write hold, and every precharge, write driver, mux and sense amplifier on the 16 bitline pairs. The code latches stay as well, since B0 and B1 gate the clamp stack, whose sources sit on VBOOST.
+
+The bench now also prints the wordline at release (where DONE rises, release_wordline_mv) and its droop from the deepest level while DONE is low (droop_mv). Taken over the whole cycle, the deepest level caught the dip of the release in some samples and not in others, depending on where the time steps fell. The wordline 40 ns after FIRE needs FIRE's time inside a measure, which ngspice cannot do. A delayed copy of FIRE on a transmission line, as in the boost bench, took one fs_hot sample from 30 to 52 s of CPU, so the hand runs below take that level from a control block instead.
+
+**Same mismatch in both decks.** ngspice draws each device's mismatch in the order it expands the netlist. Dropping an instance therefore hands every later device other draws, and seed N of the lean deck is another sample than seed N of today's deck. We compared the lean deck with today's deck in which the four row latches are moved to the end of the macro. That is the same circuit as today's, and its shared devices take the same draws as in the lean deck.
+
+**Comparison.** Hand runs of the cellfail deck generated on aa041ab (full, latches moved) and on 8431658 (lean), schematic row with extracted loads, at reltol 5e-4 with the 0.1 fF shunt, each pair side by side, with other runs on the machine (load average 5 to 8). Each cell gives full / lean. The seeds are 49, 73, 86 and 165 and the four that stopped in the whole run on a166576.
+
+=======  ====  ======  ===========  ===============  =====================  ===============  ===========  =================  ===========
+Corner   Seed  Column  Flip (ns)    Pulse over flip  40 ns after FIRE (mV)  At release (mV)  Droop (mV)   Disturb peak (mV)  CPU (s)
+=======  ====  ======  ===========  ===============  =====================  ===============  ===========  =================  ===========
+fs_hot   49    1       6.65 / 6.53  5.16 / 5.23      550.0 / 550.0          -78.1 / -78.1    1.19 / 1.25  8.86 / 8.83        34.1 / 28.1
+fs_hot   73    7       6.52 / 6.51  5.19 / 5.06      550.1 / 550.1          -78.9 / -78.9    1.10 / 1.06  9.11 / 9.07        33.7 / 28.5
+fs_hot   86    13      5.78 / 5.78  6.62 / 6.62      545.5 / 545.4          -78.5 / -78.5    1.32 / 1.32  8.64 / 8.58        24.6 / 25.2
+fs_hot   91    14      8.40 / 8.34  4.12 / 4.08      550.0 / 550.0          -78.7 / -78.8    1.22 / 1.16  9.42 / 9.42        36.8 / 28.5
+fs_hot   165   11      6.02 / 6.01  5.78 / 5.78      550.0 / 550.0          -78.4 / -78.4    1.27 / 1.27  11.27 / 11.12      32.3 / 26.5
+sf_cold  49    1       4.19 / 4.19  7.84 / 7.84      550.0 / 550.0          -69.6 / -69.6    0.36 / 0.40  23.34 / 23.69      35.1 / 34.0
+sf_cold  73    7       4.15 / 4.14  8.03 / 8.01      550.0 / 550.0          -73.5 / -73.4    0.27 / 0.15  24.66 / 24.79      41.6 / 33.7
+sf_cold  86    13      3.94 / 3.94  8.66 / 8.64      549.9 / 549.9          -76.3 / -76.3    0.48 / 0.46  20.27 / 20.28      35.7 / 32.4
+sf_cold  100   5       3.57 / 3.58  10.42 / 10.41    550.1 / 550.1          -78.1 / -78.1    0.48 / 0.48  22.04 / 22.20      36.5 / 33.4
+sf_cold  165   11      3.74 / 3.74  8.53 / 8.55      550.0 / 550.0          -75.6 / -75.6    0.37 / 0.37  31.51 / 31.69      33.8 / 36.6
+sf_cold  187   1       3.66 / 3.66  9.08 / 9.11      550.0 / 550.0          -78.4 / -78.4    0.16 / 0.24  29.69 / 29.37      29.3 / 24.9
+ff_hot   13    0       0.80 / 0.80  12.17 / 12.14    750.0 / 750.0          -89.8 / -89.8    0.89 / 0.93  33.38 / 33.20      31.1 / 29.5
+ff_hot   49    1       0.83 / 0.83  11.41 / 11.31    750.0 / 750.0          -89.3 / -89.5    0.77 / 0.78  31.46 / 31.10      30.5 / 32.3
+ff_hot   73    7       0.84 / 0.84  11.49 / 11.40    750.0 / 750.0          -90.2 / -90.1    0.77 / 0.79  32.15 / 32.13      30.0 / 27.1
+ff_hot   86    13      0.71 / 0.71  14.00 / 14.05    750.0 / 750.0          -89.7 / -90.0    0.86 / 0.83  31.13 / 31.11      30.7 / 30.5
+ff_hot   165   11      0.69 / 0.68  14.07 / 14.16    750.0 / 750.0          -90.6 / -90.7    0.82 / 0.81  33.81 / 33.98      34.4 / 32.0
+=======  ====  ======  ===========  ===============  =====================  ===============  ===========  =================  ===========
+
+The two decks agree within 0.12 ns on the flip, 2.5 % on pulse_over_flip, 0.3 mV on the wordline at release, 0.12 mV on the droop and 0.36 mV on the read-disturb peak. A change of time steps alone moves them by as much: the delayed copy of FIRE moved the pulse of fs_hot seed 49 by 1 %. Every sample wrote its cell and read it back with 0 failures in both decks. The wordline 40 ns after FIRE is back at VDD in every sample, because DONE releases the row 9 to 41 ns after it falls, so this level checks only that the release has ended and says nothing about the boost. The level at release does, and it agrees.
+
+**Stops.** No run stopped, in either deck. Today's deck of aa041ab, in its own order, also ran to its end at fs_hot 91, sf_cold 100 and 187 and ff_hot 13, the seeds that had stopped on a166576 before the shunt.
+
+**Cost.** In the same 16 pairs the lean deck took 483 s of CPU against 530 s, 30.2 against 33.1 s a sample, with 47,378 Newton iterations against 49,238. At fs_hot alone it took 27.4 against 32.3 s. Weighted by the rows' samples (200 at sf_cold, 200 at fs_hot, 30 at ff_hot), the 430 samples come to about 215 CPU minutes with the lean deck and 241 with today's at that load, and to 196 minutes if every sample cost what an fs_hot sample does. The lean deck therefore saves about a tenth and stays over the plan's 150 minutes. The time goes with the Newton iterations, which the write and the read set and the lean deck keeps. In the lean deck at fs_hot, seed 49, 566 of its 2,532 iterations fall before the write's CLK edge (the operating point and reset), 775 in the write up to 170 ns, 456 in the wait before the read and 735 in the read (hand runs of the same deck stopped at 99, 170 and 299 ns). The operating point alone takes 335 iterations, 13 % of the sample's CPU, because it starts on a singular matrix at a noise node of a write driver's PMOS and falls back on dynamic gmin stepping.
+
+The bench's time-out is now 2 minutes a sample, about twice the slowest sample of the whole run on a166576 (62 s) and three times the slowest of these hand runs (41.6 s, today's deck at sf_cold, seed 73).
