@@ -370,4 +370,4 @@ The two decks agree within 0.12 ns on the flip, 2.5 % on pulse_over_flip, 0.3 mV
 
 **Cost.** In the same 16 pairs the lean deck took 483 s of CPU against 530 s, 30.2 against 33.1 s a sample, with 47,378 Newton iterations against 49,238. At fs_hot alone it took 27.4 against 32.3 s. Weighted by the rows' samples (200 at sf_cold, 200 at fs_hot, 30 at ff_hot), the 430 samples come to about 215 CPU minutes with the lean deck and 241 with today's at that load, and to 196 minutes if every sample cost what an fs_hot sample does. The lean deck therefore saves about a tenth and stays over the plan's 150 minutes. The time goes with the Newton iterations, which the write and the read set and the lean deck keeps. In the lean deck at fs_hot, seed 49, 566 of its 2,532 iterations fall before the write's CLK edge (the operating point and reset), 775 in the write up to 170 ns, 456 in the wait before the read and 735 in the read (hand runs of the same deck stopped at 99, 170 and 299 ns). The operating point alone takes 335 iterations and about 4 s of the sample's 28 s. ngspice reports a singular matrix at a noise node of a write driver's PMOS there and completes it by dynamic gmin stepping.
 
-The bench's time-out is now 2 minutes a sample, about twice the slowest sample of the whole run on a166576 (62 s) and three times the slowest of these hand runs (41.6 s, today's deck at sf_cold, seed 73).
+The bench's time-out is now 4 minutes a sample, about twice the slowest sample seen in any whole run (108 s on 0f3eb03, at reltol 1e-4) and four times the slowest of these hand runs (41.6 s, today's deck at sf_cold, seed 73).
