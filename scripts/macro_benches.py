@@ -364,8 +364,10 @@ def powerup():
     accesses += [Access("read", row, column, expect=bit) for row, column, bit in cells]
     accesses += [Access("both", 0, 0, data=0), Access("read", 0, 0, expect=1)]
     accesses += [Access("read", 5, 6, code=0b00, expect=0), Access("read", 10, 11, code=0b00, expect=1)]
+    # With a 2 ns step limit this deck stopped with "timestep too small" at 0.559 us at ss_cold, 59 ns into its
+    # first read, and with 1 ns it runs to its end, as the pattern deck does.
     return Bench("sonboost power-up bench", accesses, preset, dout_checks(accesses), vddl_start_ns=PERIOD_NS * 2,
-                 extra_cycles=0.5)
+                 step_limit_ns=1, extra_cycles=0.5)
 
 
 def cellfail():
