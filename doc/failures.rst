@@ -326,3 +326,93 @@ The standby bench gave 3.92 nA a bit at ff_hot in the whole run on fc4fe0c, agai
 - Two tries to split VDD by block on a copy of the standby bench gave no figure. One took in levels that were being changed at the time, and the other stopped at 6.4 ns with "timestep too small".
 
 The sense amplifier tails, the write driver pull-downs, the column predecode gates and the input latch NMOS still leak about 180 nA in all by estimate from the device figures. Footers gated by PRE_N and WE are the next step.
+
+Shunt against the overflow
+--------------------------
+
+ngspice restarts a rejected step of the kit's OSDI MOS from the last Newton iterate, so one iterate that overflows stalls the step for good (Pattern bench time). The iterates that ran away sat mostly on nodes of about 1 fF in the sequencer's standard cells and DOUT's buffers. The periphery is still schematic, so those nets carry no wiring at all. Every deck therefore takes `.option cshunt=1e-16` in the [spice] options of signoff/sonboost.toml, which puts 0.1 fF from every node to ground (1,356 capacitors in the power-up deck). A small shunt is nearer the drawn circuit than none.
+
+The value comes from a review rerun of the decks of commit b4ea933. With 1e-16 the whole tt and fs_hot patterns ran to their ends with 0 errors, the sf_cold pattern went from 9.71 to 25.30 us of its 25.9 us before it stopped again, and two held-out decks that had stopped ran to their ends. With 1e-17 the tt pattern stopped again at 3.73 us. So 1e-16 is the smallest value tried that ended those runs, and we keep it.
+
+What the shunt moves
+~~~~~~~~~~~~~~~~~~~~
+
+We ran the read bench and the cell-failure bench (nominal, seed 1) at ss_cold and fs_hot on commit aa041ab with `signoff sim -j 1`, once as committed and once with a scratch copy of the configuration whose [spice] options lack the shunt. Every figure comes from the extracted core with the schematic periphery. The run folders are build/overflow/BENCH_CORNER and build/overflow/BENCH_CORNER_noshunt. The read bench prints no steps of its budget at this commit, so we took them from its measures (the replica's DONE_V and the column's SAE) for the read of a 1, which sets access_ns in every run here. VDD is 0.55 V and VDDL the corner's, 1.08 V at both corners.
+
+========================  ==========  ==========  ==========  ==========
+Figure                    ss_cold,    ss_cold,    fs_hot,     fs_hot,
+                          no shunt    0.1 fF      no shunt    0.1 fF
+========================  ==========  ==========  ==========  ==========
+access_ns                 73.88       75.02       22.31       22.37
+CLK to DONE_V, ns         56.03       57.10       16.28       16.52
+DONE_V to SAE, ns         5.42        5.35        1.79        1.85
+SAE to DOUT, ns           12.43       12.57       4.04        4.00
+bitline_differential_mv   128.5       128.0       166.4       164.3
+wordline_at_sense_mv      -88.4       -87.2       -80.9       -80.3
+flip_ns                   22.18       22.72       6.49        6.67
+pulse_ns                  95.17       106.97      35.69       35.92
+pulse_over_flip           4.29        4.71        5.50        5.38
+disturb_peak_mv           27.0        34.3        7.0         7.0
+Read CPU, s               179         179         144         143
+Cell-failure CPU, s       24.6        29.0        23.3        22.8
+========================  ==========  ==========  ==========  ==========
+
+- The read slows by 1.5 % at ss_cold and 0.3 % at fs_hot, nearly all of it before DONE_V. With VDDL at 1.32 V the read moved from 73.99 to 74.66 ns at ss_cold and from 21.59 to 22.23 ns at fs_hot, and at ss_cold and 0.75 V from 11.44 to 11.65 ns, with the bitline differential from 228.6 to 230.9 mV.
+- The write's wordline pulse at ss_cold grows by 11.8 ns (12 %), and the read disturb peak of the half-selected cells with it. The replica path moved by only 1.1 ns in the read, so we take most of it to come from the write hold's delay chain on VDD, whose 0.15/2 um stages drive nodes of well under 1 fF. We have not split it by node. The chain will move with its real wiring in the same way, so its delay is better set on drawn or estimated loads than on bare nets. At fs_hot, where the pulse over flip ratio matters, the pulse moves by 0.2 ns.
+- The shunt costs no CPU that we could see beside the spread between runs.
+
+Runs with the shunt
+~~~~~~~~~~~~~~~~~~~
+
+With the shunt we ran the read, power-up and workload benches at the corners below, and the boost bench at ff_hot and ss_cold, each with `signoff sim -j 1` on commit aa041ab, nominal, into build/overflow/BENCH_CORNER. A bench at a corner runs every supply that its rows ask for there, and each of those counts as one run.
+
+The power-up bench at ss_cold stopped at 0.559 us of its 2.099 us, 59 ns into its first read. Its operating point had needed source stepping after dynamic and true gmin stepping failed. Its last message was "Timestep too small; time = 5.59327e-07, timestep = 2.5e-21: trouble with node "clk"", with no singular matrix reported before it, after 252 s of CPU. We made three hand runs of its deck (build/overflow/hand/powerup_ss_cold_NAME):
+
+==========  ===========================================================  ======  ======  =======
+NAME        Change to the deck                                           Ended   errors  CPU, s
+==========  ===========================================================  ======  ======  =======
+shunt2e16   cshunt=2e-16 in place of 1e-16                               yes     1       431
+step1n      a 1 ns step limit in place of 2 ns                           yes     1       477
+wires       the flow's routed wire capacitance on the sequencer's nets,  yes     1       475
+            and estimates on DOUT's buffer nodes
+==========  ===========================================================  ======  ======  =======
+
+- The wire loads of the third run come from the extraction of the sequencer flow (scripts/sequencer_flow.py, run on one core on commit aa041ab). Each of the deck's sequencer nets took the wire capacitance of its namesake net in the flow's 6_final.spef, from 1.51 fF on access_held to 8.23 fF on CLK. The three nets that the flow's netlist names differently took the median of its 41 nets, 2.2 fF. DOUT_V, DOUT_VN and DOUT_L took 2 fF each as short routes, and the level shifter's two latch nodes and the buffer's inner node 0.5 fF each as wiring inside a cell. These are estimates, not an extraction of the periphery.
+- The one error is the same in all three runs: the read at code 00 of row 5, column 6, 1.7 us into the run, gives 1 for its stored 0. This is the unboosted read at ss_cold that the whole run on 0f3eb03 also failed (Pattern bench time), a fault of the design and not of the simulator.
+
+Each of the three ends the run, and the wire loads confirm that the bare nets are where the overflow starts. We kept the step limit, because it changes no circuit and moves no figure of the bench, where a larger shunt would move every deck's figures and the wire loads are estimates. The power-up deck now runs with a 1 ns step limit at every corner (commit d76c53c, decks regenerated with `python3 scripts/macro_benches.py benches`, unit tests passed), and the shunt stays at 1e-16.
+
+Every run with the shunt, on commit aa041ab unless named (folders build/overflow/BENCH_CORNER):
+
+=========  ========  =====  ===========================  ============  ==============================
+Bench      Corner    Runs   Ended                        errors        CPU a run, s
+=========  ========  =====  ===========================  ============  ==============================
+read       ss_cold   4      all                          0             169 to 179
+read       fs_hot    4      all                          0             131 to 189
+cellfail   ss_cold   1      yes                          0             29
+cellfail   fs_hot    1      yes                          0             23
+workload   tt        1      yes, 3.20 uW                 0             843
+workload   ss_cold   1      yes, 2.55 uW                 0             823
+power-up   ss_cold   1      stopped at 0.559 us          no figure     252 to the stop
+power-up   ss_cold   1      yes, 1 ns limit (hand run)   1 (code 00)   477
+power-up   sf_cold   1      yes, 1 ns limit              0             365
+boost      ff_hot    62     all                          not counted   16 to 58, 25 on average
+boost      ss_cold   62     all                          not counted   17 to 37, 26 on average
+=========  ========  =====  ===========================  ============  ==============================
+
+- The read's four runs at a corner are VDD 0.55 V at the corner's VDDL, at VDDL 1.08 V and at 1.32 V, and VDD 0.75 V. At both corners here the first two are the same deck, and they gave the same figures.
+- The boost runs are VDD 0.55 and 0.75 V, each nominal and with 30 mismatch samples. At ff_hot the default code gave -62.2 mV at 0.55 V and -82.2 mV at 0.75 V, and every boost row held. At ss_cold it gave -85.8 and -113.7 mV, and every boost row held but boost_sigma, whose sigma of 0.45 mV signoff would not take as mV (it reads a figure that small as one missing its prefix). That row asks for its samples at the typical corner.
+- The power-up run at sf_cold ran on commit d76c53c, with the 1 ns step limit.
+- We did not run the read bench at tt, ff_hot and sf_cold, the workload bench at ff_hot, sf_cold and fs_hot, the power-up bench at tt, ff_hot and fs_hot, or the standby bench at any corner. Nor did we run the pattern bench, which runs elsewhere.
+
+CPU a run, from these logs, with six to eight ngspice on the machine:
+
+==========================================  ======================
+Bench                                       CPU a run
+==========================================  ======================
+read, three reads                           2.2 to 3.2 minutes
+workload, 16 accesses                       13.7 to 14.1 minutes
+power-up, 1 ns step limit                   6.1 to 8.0 minutes
+cellfail, one nominal run                   23 to 29 s
+boost, four codes, one sample               16 to 58 s, 25 s on average
+==========================================  ======================
