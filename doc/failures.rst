@@ -380,7 +380,7 @@ wires       the flow's routed wire capacitance on the sequencer's nets,  yes    
 - The wire loads of the third run come from the extraction of the sequencer flow (scripts/sequencer_flow.py, run on one core on commit aa041ab). Each of the deck's sequencer nets took the wire capacitance of its namesake net in the flow's 6_final.spef, from 1.51 fF on access_held to 8.23 fF on CLK. The three nets that the flow's netlist names differently took the median of its 41 nets, 2.2 fF. DOUT_V, DOUT_VN and DOUT_L took 2 fF each as short routes, and the level shifter's two latch nodes and the buffer's inner node 0.5 fF each as wiring inside a cell. These are estimates, not an extraction of the periphery.
 - The one error is the same in all three runs: the read at code 00 of row 5, column 6, 1.7 us into the run, gives 1 for its stored 0. This is the unboosted read at ss_cold that the whole run on 0f3eb03 also failed (Pattern bench time), a fault of the design and not of the simulator.
 
-Each of the three ends the run, and the wire loads confirm that the bare nets are where the overflow starts. We kept the step limit, because it changes no circuit and moves no figure of the bench, where a larger shunt would move every deck's figures and the wire loads are estimates. The power-up deck now runs with a 1 ns step limit at every corner (commit d76c53c, decks regenerated with `python3 scripts/macro_benches.py benches`, unit tests passed), and the shunt stays at 1e-16.
+Each of the three ends the run. That the wire loads end it fits the runaway iterates sitting on bare nets, though any change to a deck can move a stop, so one run proves no cause. We kept the step limit, because it changes no circuit and moves no figure of the bench, where a larger shunt would move every deck's figures and the wire loads are estimates. The power-up deck now runs with a 1 ns step limit at every corner (commit d76c53c, decks regenerated with `python3 scripts/macro_benches.py benches`, unit tests passed), and the shunt stays at 1e-16.
 
 Every run with the shunt, on commit aa041ab unless named (folders build/overflow/BENCH_CORNER):
 
