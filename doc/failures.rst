@@ -375,9 +375,9 @@ The bench's time-out is now 4 minutes a sample, about twice the slowest sample s
 Shunt against the overflow
 --------------------------
 
-ngspice restarts a rejected step of the kit's OSDI MOS from the last Newton iterate, so one iterate that overflows stalls the step for good (Pattern bench time). The iterates that ran away sat mostly on nodes of about 1 fF in the sequencer's standard cells and DOUT's buffers. The periphery is still schematic, so those nets carry no wiring at all. Every deck therefore takes `.option cshunt=1e-16` in the [spice] options of signoff/sonboost.toml, which puts 0.1 fF from every node to ground (1,356 capacitors in the power-up deck). A small shunt is nearer the drawn circuit than none.
+ngspice restarts a rejected step of the kit's OSDI MOS from the last Newton iterate, so one iterate that overflows stalls the step for good (Pattern bench time). The iterates that ran away sat mostly on nodes of about 1 fF in the sequencer's standard cells and DOUT's buffers. The periphery is still schematic, so those nets carry no wiring at all. Every deck therefore takes `.option cshunt=2e-16` in the [spice] options of signoff/sonboost.toml, which puts 0.2 fF from every node to ground (1,356 capacitors in the power-up deck), and the sequencer's nets carry the wire capacitance of its routed layout. Both are nearer the drawn circuit than bare nets. The pattern parts below set the value.
 
-The value comes from a review rerun of the decks of commit b4ea933. With 1e-16 the whole tt and fs_hot patterns ran to their ends with 0 errors, the sf_cold pattern went from 9.71 to 25.30 us of its 25.9 us before it stopped again, and two held-out decks that had stopped ran to their ends. With 1e-17 the tt pattern stopped again at 3.73 us. So 1e-16 is the smallest value tried that ended those runs, and we keep it.
+The first value came from a review rerun of the decks of commit b4ea933. With 1e-16 the whole tt and fs_hot patterns ran to their ends with 0 errors, the sf_cold pattern went from 9.71 to 25.30 us of its 25.9 us before it stopped again, and two held-out decks that had stopped ran to their ends. With 1e-17 the tt pattern stopped again at 3.73 us. The figures below were taken at 1e-16, and the pattern parts then showed that 1e-16 still stops.
 
 What the shunt moves
 ~~~~~~~~~~~~~~~~~~~~
@@ -425,7 +425,7 @@ wires       the flow's routed wire capacitance on the sequencer's nets,  yes    
 - The wire loads of the third run come from the extraction of the sequencer flow (scripts/sequencer_flow.py, run on one core on commit aa041ab). Each of the deck's sequencer nets took the wire capacitance of its namesake net in the flow's 6_final.spef, from 1.51 fF on access_held to 8.23 fF on CLK. The three nets that the flow's netlist names differently took the median of its 41 nets, 2.2 fF. DOUT_V, DOUT_VN and DOUT_L took 2 fF each as short routes, and the level shifter's two latch nodes and the buffer's inner node 0.5 fF each as wiring inside a cell. These are estimates, not an extraction of the periphery.
 - The one error is the same in all three runs: the read at code 00 of row 5, column 6, 1.7 us into the run, gives 1 for its stored 0. This is the unboosted read at ss_cold that the whole run on 0f3eb03 also failed (Pattern bench time), a fault of the design and not of the simulator.
 
-Each of the three ends the run. That the wire loads end it fits the runaway iterates sitting on bare nets, though any change to a deck can move a stop, so one run proves no cause. We kept the step limit, because it changes no circuit and moves no figure of the bench, where a larger shunt would move every deck's figures and the wire loads are estimates. The power-up deck now runs with a 1 ns step limit at every corner (commit d76c53c, decks regenerated with `python3 scripts/macro_benches.py benches`, unit tests passed), and the shunt stays at 1e-16.
+Each of the three ends the run. That the wire loads end it fits the runaway iterates sitting on bare nets, though any change to a deck can move a stop, so one run proves no cause. We kept the step limit, because it changes no circuit and moves no figure of the bench, where a larger shunt would move every deck's figures and the wire loads are estimates. The power-up deck now runs with a 1 ns step limit at every corner (commit d76c53c, decks regenerated with `python3 scripts/macro_benches.py benches`, unit tests passed).
 
 Every run with the shunt, on commit aa041ab unless named (folders build/overflow/BENCH_CORNER):
 

@@ -13,6 +13,17 @@ PORTS = ["CLK", "RST_N", "RD", "WR", "DONE", "PRE", "WLE", "SAE", "WE", "FIRE", 
 RAILS = ["VDDL", "VSS"]
 KIT_RAILS = ["VDD", "VSS"]
 
+# Wire capacitance in fF of each net, from the SPEF of the sequencer's routed layout at tt (flow bench). A net
+# takes the routed net of the same name; the three nets that Yosys numbers take the routed net of the same
+# gate, since the flow renames them. Without them these nets carry only their gates, and the failure notes
+# found most runaway Newton iterates here (Design failures, section Shunt against the overflow).
+WIRES = {
+    "CLK": 8.2, "RST_N": 3.6, "RD": 4.2, "WR": 4.7, "DONE": 3.7,
+    "PRE": 3.6, "WLE": 1.9, "SAE": 5.1, "WE": 4.2, "FIRE": 2.2, "OPEN": 2.2,
+    "access_held": 1.5, "write_held": 3.6,
+    "1": 3.1, "2": 1.2, "3": 0.7,
+}
+
 
 def kit_subcircuits():
     pins = {}
@@ -59,6 +70,15 @@ write_spice {raw}
                    check=True, stdout=subprocess.DEVNULL)
 
 
+# WIRE LOADS
+def wires(lines):
+    nets = {net for line in lines if line.split() and line.split()[0].upper().startswith("X") for net in line.split()[1:-1]}
+    missing = sorted(set(WIRES) - nets - set(PORTS))
+    if missing:
+        sys.exit("wire loads name nets that the netlist lacks: %s" % ", ".join(missing))
+    return ["cwire_%s %s VSS %gf" % (net, net, farads) for net, farads in WIRES.items()]
+
+
 # RAIL REWRITE
 def attach_rails(raw, cells):
     lines = []
@@ -71,6 +91,7 @@ def attach_rails(raw, cells):
                 sys.exit("port order %s differs from %s" % (words[2:], PORTS))
             lines.append(" ".join([".subckt", words[1]] + PORTS + RAILS))
         elif words[0].upper() == ".ENDS":
+            lines += wires(lines)
             lines.append(".ends " + " ".join(words[1:]))
         elif words[0].upper().startswith("X"):
             cell, nets = words[-1], words[1:-1]
