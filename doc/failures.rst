@@ -461,3 +461,40 @@ power-up, 1 ns step limit                   6.1 to 8.0 minutes
 cellfail, one nominal run                   23 to 29 s
 boost, four codes, one sample               16 to 58 s, 25 s on average
 ==========================================  ======================
+
+Pattern parts
+~~~~~~~~~~~~~
+
+The pattern runs in four parts, each a reset cycle and 32 accesses with the 1 ns step limit that the pattern deck has always had. We ran the parts with `signoff sim -j 1` on commit 84376b3, nominal, on the extracted core with the schematic periphery, into build/lead/CORNERPART. With the 0.1 fF shunt:
+
+========  ====  ===================================================  =======
+Corner    Part  Result                                               CPU, s
+========  ====  ===================================================  =======
+tt        1     ended, 0 errors                                      1308
+tt        2     ended, 0 errors                                      1294
+tt        3     stopped at 2.915 us                                  656
+tt        4     ended, 0 errors                                      1336
+sf_cold   1     ended, 0 errors                                      1285
+sf_cold   2     ended, 0 errors                                      1309
+sf_cold   3     stopped at 2.101 us                                  431
+========  ====  ===================================================  =======
+
+Each stop falls either about 0.9 ns after a rising CLK edge, while every input pin swings to its opposite value at the hold limit and the input latches close, or 15 ns after it, as the selected row falls. The last message names an innocent node (clk, a pin, or the inner node of FIRE's AND gate).
+
+Hand runs of the generated decks of the stopped parts (build/lead/hand/NAME), each with one change:
+
+==============  ===========================================================  =========================  =======
+Part            Change                                                       Result                     CPU, s
+==============  ===========================================================  =========================  =======
+tt, 3           0.2 fF shunt                                                 ended, 0 errors            1157
+tt, 3           0.5 fF shunt                                                 ended, 0 errors            1106
+tt, 3           0.1 fF shunt, 0.5 ns step limit                              stopped at 1.501 us        321
+tt, 3           0.1 fF shunt, the sequencer's wire loads                     stopped at 2.715 us        533
+tt, 3           0.2 fF shunt, the sequencer's wire loads                     ended, 0 errors            1079
+sf_cold, 3      0.2 fF shunt                                                 stopped at 5.301 us        1029
+sf_cold, 3      0.5 fF shunt                                                 ended, 0 errors            1135
+sf_cold, 3      0.2 fF shunt, 0.5 ns step limit                              ended, 0 errors            1370
+sf_cold, 3      0.2 fF shunt, the sequencer's wire loads                     ended, 0 errors            1293
+==============  ===========================================================  =========================  =======
+
+The wire loads here are the routed wire capacitance of each sequencer net from the flow's SPEF at tt, 0.7 to 8.2 fF, which scripts/synthesize_sequencer.py now puts into the sequencer's netlist for every deck. We took the 0.2 fF shunt with the wire loads, since both stand for wiring that the drawn macro will carry, and the 0.5 fF shunt moves every figure further. At 0.2 fF without the wire loads (`signoff sim`, build/lead/read_ss_cold_s2 and build/lead/cf_CORNER_s2) the ss_cold read took 75.63 ns at VDDL 1.08 V and 75.97 ns at 1.32 V with a bitline differential of 127.4 mV, and the nominal write at ss_cold flipped its cell in 23.33 ns within a 114.1 ns pulse (4.89), against 22.69 ns in 106.99 ns (4.72) at 0.1 fF on the same commit. At fs_hot the flip took 6.82 ns and the pulse 37.34 ns (5.48), against 6.67 and 35.92 ns (5.38).
