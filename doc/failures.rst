@@ -491,6 +491,7 @@ tt, 3           0.5 fF shunt                                                 end
 tt, 3           0.1 fF shunt, 0.5 ns step limit                              stopped at 1.501 us        321
 tt, 3           0.1 fF shunt, the sequencer's wire loads                     stopped at 2.715 us        533
 tt, 3           0.2 fF shunt, the sequencer's wire loads                     ended, 0 errors            1079
+tt, 3           0.2 fF shunt, 0.5 ns step limit                              ended, 0 errors            1162
 sf_cold, 3      0.2 fF shunt                                                 stopped at 5.301 us        1029
 sf_cold, 3      0.5 fF shunt                                                 ended, 0 errors            1135
 sf_cold, 3      0.2 fF shunt, 0.5 ns step limit                              ended, 0 errors            1370
@@ -498,3 +499,16 @@ sf_cold, 3      0.2 fF shunt, the sequencer's wire loads                     end
 ==============  ===========================================================  =========================  =======
 
 The wire loads here are the routed wire capacitance of each sequencer net from the flow's SPEF at tt, 0.7 to 8.2 fF, which scripts/synthesize_sequencer.py now puts into the sequencer's netlist for every deck. We took the 0.2 fF shunt with the wire loads, since both stand for wiring that the drawn macro will carry, and the 0.5 fF shunt moves every figure further. At 0.2 fF without the wire loads (`signoff sim`, build/lead/read_ss_cold_s2 and build/lead/cf_CORNER_s2) the ss_cold read took 75.63 ns at VDDL 1.08 V and 75.97 ns at 1.32 V with a bitline differential of 127.4 mV, and the nominal write at ss_cold flipped its cell in 23.33 ns within a 114.1 ns pulse (4.89), against 22.69 ns in 106.99 ns (4.72) at 0.1 fF on the same commit. At fs_hot the flip took 6.82 ns and the pulse 37.34 ns (5.48), against 6.67 and 35.92 ns (5.38).
+
+With the 0.2 fF shunt and the wire loads on commit 77b6cc9 (`signoff sim -j 1`, nominal, build/lead/w_CORNERPART), all four parts at ss_cold, parts 1 to 3 at fs_hot and parts 1, 2 and 4 at ff_hot ran to their ends with 0 errors, in 928 to 1,105 s of CPU each with five to nine runs on the machine. Part 3 at ff_hot stopped at 3.501 us, 0.8 ns after a rising CLK edge, after 607 s. Three hand runs of its deck, each with one change:
+
+==============  ===========================================================  =========================  =======
+Part            Change                                                       Result                     CPU, s
+==============  ===========================================================  =========================  =======
+ff_hot, 3       0.5 fF shunt                                                 ended, 0 errors            1034
+ff_hot, 3       0.5 ns step limit                                            ended, 0 errors            1278
+ff_hot, 3       reltol 2e-4                                                  ended, 0 errors            1291
+==============  ===========================================================  =========================  =======
+
+Each change ends this part, but none is known to end every part. The 0.5 ns limit that ended tt part 3 at 0.2 fF had stopped it at 1.501 us at 0.1 fF, and the 0.2 fF shunt that ended tt part 3 carried sf_cold part 3 only from 2.10 to 5.30 us. A change to the deck moves where iterates run away rather than removing them, so a change that ends one stopped part can stop another that had ended. We keep the committed decks, and pattern_corners stays open at ff_hot, part 3, as a run that ngspice cannot finish. A restart of a rejected step from the last accepted point, as the built-in models have, would end it.
+
