@@ -335,7 +335,9 @@ def read_bench():
     ]
     saves = ["v(xdut.done_v)", "v(xdut.xbooster.fire)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.xcolumns.sae0)",
              "v(xdut.xcolumns.sae7)", "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl15)", "v(xdut.blb15)"]
-    return Bench("sonboost read bench", accesses, preset, measures, saves, extra_cycles=0.5)
+    # With a 2 ns step limit the read at ss_cold, 0.55 V and VDDL 1.08 V stopped with "timestep too small" at
+    # 0.759 us, in its third read, and with 1 ns it runs to its end.
+    return Bench("sonboost read bench", accesses, preset, measures, saves, step_limit_ns=1, extra_cycles=0.5)
 
 
 def workload():
