@@ -45,55 +45,58 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-The figures below were made by one whole `make test` on a clean clone of commit a166576 ("the whole run"). The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, except the cell-failure bench, which simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The boost rows come from `signoff sim signoff/sonboost.toml boost` on 814bc9f ("boost run"), after the boost bench took a 1 ns step limit. In the whole run the same bench, then at a 0.1 ns limit, met every boost row but lost one of the 30 mismatch samples of boost_sigma to a stop at its last time point.
+The figures below were made by one whole `make test` on a clean clone of commit 7f1b1f9 ("the whole run"), unless the row names another run. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout.
+
+In the whole run the read at ss_cold, 0.55 V and VDDL 1.08 V stopped with "timestep too small" at 0.759 us, and so did the model bench's transistor read at ss_cold, which runs the same deck. The read deck now has a 1 ns step limit (commit c272ec8), and `signoff sim signoff/sonboost.toml read --corner ss_cold` on that commit ("read run") ended every read at ss_cold. The ss_cold figures of the read rows come from that run. The whole run also failed its planted SAE fault, because the fault's copy of the read stopped the same way at tt (see below).
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| pattern errors | pattern_typical | tt | no figure: the transient stopped on a collapsed time step at 0.33 us (Design failures, section Pattern on the extracted core) | 0 | extracted core | whole run |
-| pattern errors | pattern_corners | every corner | no figure, stopped at 0.33, 11.16, 22.0, 9.71 and 6.33 us at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0 | extracted core | whole run |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 73.99 ns (missed), 73.88 ns with VDDL at 1.08 V | 60 ns | extracted core | whole run |
-| boost level, code 10 | boost_level | ff_hot, 0.55 V | -60.8 mV (deepest -114.3 mV) | -150 to -50 mV | schematic, extracted wordline loads | boost run |
-| wordline at SAE | boost_hold | ff_hot, 0.55 V | -71.2 mV (deepest -115.0 mV) | -150 to -50 mV | extracted core | whole run |
-| boost sigma, 30 samples | boost_sigma | tt | 0.65 mV | 15 mV | schematic | boost run |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 22.1 mV | at least 1 mV | schematic | boost run |
-| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.20 mV | within 10 mV of ground | schematic | boost run |
-| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 22.6 mV | under 30 mV | schematic | boost run |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 128.5 mV | at least 100 mV | extracted core | whole run |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.67 ns | at least 0 | extracted core | whole run |
-| SAE after the replica trips, typical | sense_after_replica_typical (own) | tt, 0.75 V | 0.87 ns, from the same runs as sense_after_replica | at least 0 | extracted core | whole run |
-| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in every sample that ran; 3 samples (fs_hot 91, sf_cold 100 and 187) stopped on a collapsed time step; read-disturb peak at most 55.4 mV at sf_cold | 0 | schematic row, extracted loads | whole run |
-| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.46 (sf_cold at least 5.79); no value for the 3 stopped samples | at least 2 | schematic row, extracted loads | whole run |
-| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 9.43 in 29 samples; sample 13 stopped | at least 2 | schematic row, extracted loads | whole run |
-| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 in 29 samples; sample 13 stopped | 0 | schematic row, extracted loads | whole run |
-| sense offset sigma, 30 samples | sense_offset_sigma | tt | 5.74 mV | 15 mV | schematic | whole run |
-| active power, 16 accesses at 0.6 V | active_power | tt | 3.16 uW, 1.47 uW of it on VDD | 5 uW | extracted core | whole run |
+| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run |
+| pattern errors | pattern_corners | every corner | 0 in 19 of the 20 parts; ff_hot part 3 stopped at 3.50 us (Design failures, section Pattern parts) | 0 | extracted core | whole run |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 75.21 ns (missed), 75.16 ns with VDDL at 1.08 V | 60 ns | extracted core | read run |
+| boost level, code 10 | boost_level | ff_hot, 0.55 V | -61.96 mV (deepest -112.53 mV) | -150 to -50 mV | schematic, extracted wordline loads | whole run |
+| wordline at SAE | boost_hold | ff_hot, 0.55 V | -69.54 mV (deepest -111.47 mV at ss_cold, 0.75 V; -85.53 mV at ss_cold, 0.55 V in the read run) | -150 to -50 mV | extracted core | whole run |
+| boost sigma, 30 samples | boost_sigma | tt | 0.61 mV | 15 mV | schematic | whole run |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 22.45 mV | at least 1 mV | schematic | whole run |
+| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.04 mV | within 10 mV of ground | schematic | whole run |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 20.68 mV | under 30 mV | schematic | whole run |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 127.57 mV | at least 100 mV | extracted core | read run |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.77 ns | at least 0 | extracted core | whole run |
+| SAE after the replica trips, typical | sense_after_replica_typical (own) | tt, 0.75 V | 0.97 ns | at least 0 | extracted core | whole run |
+| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in the 399 samples that ran; sample 160 at sf_cold stopped at 130 ns; read-disturb peak at most 44.7 mV at sf_cold | 0 | schematic row, extracted loads | whole run |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.57 (sf_cold at least 5.54); no value for sample 160 at sf_cold | at least 2 | schematic row, extracted loads | whole run |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 9.97 | at least 2 | schematic row, extracted loads | whole run |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic row, extracted loads | whole run |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt | 5.73 mV | 15 mV | schematic | whole run |
+| active power, 16 accesses at 0.6 V | active_power | tt | 3.41 uW | 5 uW | extracted core | whole run |
 | standby leakage a bit | standby_leakage | ff_hot | 3.39 nA (missed) | 3 nA | extracted core | whole run |
 | power-up, RD with WR, code 00 reads | powerup_errors (own) | ss_cold | 1 error, the code 00 read of a 0 (missed); 0 at the other corners | 0 | extracted core | whole run |
-| model access against the transistor read | model_agreement | ss_cold | 16.18 % (missed); 6.86 % at fs_hot to 13.59 % at sf_cold elsewhere | 15 % | model against the extracted core | whole run |
+| model access against the transistor read | model_agreement | sf_cold | 15.12 % (missed); no figure at ss_cold; 7.95 % at fs_hot to 14.24 % at tt elsewhere | 15 % | model against the extracted core | whole run |
 | minimum VDD for read and write | vmin (stretch) | tt | 0.545 V (missed) | 0.45 V | model | whole run |
-| energy per read at 0.6 V | read_energy (stretch) | tt | 260.2 fJ | 300 fJ | model | whole run |
+| energy per read at 0.6 V | read_energy (stretch) | tt | 264.7 fJ | 300 fJ | model | whole run |
 | sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run |
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
 | drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, matched, 5736 um2, 1.55 nA a bit | 3 nA | extracted layout | whole run |
 
-The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level and boost_monotonic), WLE kept on after DONE (against logic_bench), SAE not gated by DONE (against sense_after_replica, -12.6 ns at tt and 0.55 V) and the missing bitline via in the core (against LVS). The SAE fault is now judged on sense_after_replica_typical, a copy of the row at tt alone, and the boost faults on the boost bench with its 1 ns step limit. A faults-only run of the tree of 53cd8c4 caught all three before we ended it, so the whole run's fault phase of 17 minutes should shrink.
-
-The extracted core carries 7.7 fF of wiring on a bitline, 18.6 fF on a wordline and 19.8 fF on the dummy wordline, since the cell's 0.15/2 um pull-up widened it. The boost bench and the cell-failure bench's stand-in take these figures as their wire loads, and the model reads them from the extracted netlist.
+The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS). The SAE fault, SAE not gated by DONE, gave no verdict: its copy of the read at tt and 0.55 V stopped with "timestep too small" at 0.200 us, on the read deck's old 2 ns step limit.
 
 ## Run times
 
-On this 8-core machine, with one ngspice thread a run, the whole run on a166576 took 114 minutes: about 96 for the macro's rows, 17 for its planted faults, and the rest for the builds and the core's own configuration. The run before it, on 0f3eb03, took 149 minutes. Since the whole run, the boost bench takes a quarter of its Newton iterations and the SAE fault reruns two reads in place of ten, which we expect to bring the whole run near 100 minutes; this has not been timed in a whole run. Every deck runs at reltol 5e-4, except the workload deck at 1e-4 (Design failures, section Whole run over its time). CPU a run, from the whole run's logs, with the machine full:
+On this 8-core machine, with one ngspice thread a run, the whole run took 102 minutes from the start of `.ci/run` to its end, over the 100 we aim at and inside CI's 120. The macro's rows took 98.5 minutes of it and its planted faults 3.1 minutes, one after the other after the rows. The installs, the builds and the core's own configuration took the rest, under two minutes. CPU a run, from the whole run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with the machine full:
 
-| Bench | CPU a run |
-|---|---|
-| pattern, 130 cycles | 2 to 80 minutes, each stopping before its end; a whole pattern takes about 90 minutes |
-| read, three reads | 3.0 to 4.2 minutes |
-| workload, 16 accesses | 18.8 minutes |
-| power-up | 6.2 to 8.9 minutes |
-| cellfail, one sample | 30 to 62 s, 44 s on average; 430 samples in all |
-| standby | 3.8 minutes |
-| boost, four codes | 1.2 to 1.8 minutes in the whole run, about 0.5 minutes with the 1 ns step limit |
-| sequencer flow | about 2.5 minutes |
+| Bench | Runs | CPU a run, min | shortest to longest, min | CPU in all, min | stopped |
+|---|---|---|---|---|---|
+| pattern, a reset cycle and 32 accesses | 20 | 17.6 | 10.0 to 20.2 | 351.7 | 1 |
+| cellfail, one sample | 430 | 0.5 | 0.4 to 0.8 | 224.5 | 1 |
+| model, cell decks and one transistor read | 6 | 6.4 | 5.9 to 7.0 | 38.2 | 1 |
+| power-up | 5 | 6.3 | 5.5 to 7.6 | 31.7 | 0 |
+| read, three reads | 12 | 2.4 | 2.1 to 2.9 | 28.4 | 2 |
+| boost, four codes | 40 | 0.4 | 0.2 to 0.6 | 16.9 | 0 |
+| workload, 16 accesses | 1 | 13.1 | 13.1 | 13.1 | 0 |
+| standby | 1 | 2.2 | 2.2 | 2.2 | 0 |
+| all ngspice runs | 515 | | | 706.7 | 5 |
+
+The offset bench, the RTL bench and the sequencer flow leave no ngspice analysis time, and the table leaves them out. The 706.7 CPU minutes alone need 88 minutes on 8 cores. The largest items are the pattern, with half of the CPU, and the cell-failure bench, whose lean deck saves about a tenth of its cost (Design failures, section Lean cell-failure deck). The read deck's 1 ns step limit, taken after this run, adds about 40 % to each read and to the model's transistor read, about 15 CPU minutes.
 
 ## Drawn core
 
