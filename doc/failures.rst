@@ -513,4 +513,4 @@ ff_hot, 3       reltol 2e-4                                                  end
 Each change ends this part, but none is known to end every part. The 0.5 ns limit that ended tt part 3 at 0.2 fF had stopped it at 1.501 us at 0.1 fF, and the 0.2 fF shunt that ended tt part 3 carried sf_cold part 3 only from 2.10 to 5.30 us. A change to the deck moves where iterates run away rather than removing them, so a change that ends one stopped part can stop another that had ended. We keep the committed decks, and pattern_corners stays open at ff_hot, part 3, as a run that ngspice cannot finish. A restart of a rejected step from the last accepted point, as the built-in models have, would end it.
 
 
-The whole run on 7f1b1f9 took the 0.2 fF shunt and the wire loads. All four parts at tt and 19 of the 20 parts in all ran to their ends with 0 errors. Part 3 at ff_hot stopped at 3.501 us as in the hand run above, and one of the 430 cell-failure samples stopped (sf_cold, sample 160, at 130 ns). The read at ss_cold, 0.55 V and VDDL 1.08 V stopped at 0.759 us, 59 ns into its third read, and the model bench's transistor read at ss_cold, which runs the same deck, stopped at the same time. The planted SAE fault's copy of the read stopped at tt and 0.55 V at 0.200 us, so that fault gave no verdict. With a 1 ns step limit in place of 2 ns, hand runs of the stopped ss_cold deck ended with 0 errors (75.16 ns at 1 ns, 75.03 ns at 0.5 ns, in 200 and 231 s of CPU against 135 s to the stop). The read deck now has the 1 ns limit, as the pattern and power-up decks do, and `signoff sim` of the read bench at ss_cold on c272ec8 ended all four of its runs (build/lead/read_ss_cold_step1).
+The whole run on 7f1b1f9 took the 0.2 fF shunt and the wire loads. All four parts at tt and 19 of the 20 parts in all ran to their ends with 0 errors. Part 3 at ff_hot stopped at 3.501 us as in the hand run above, and one of the 430 cell-failure samples stopped (sf_cold, sample 160, at 130 ns). The read at ss_cold, 0.55 V and VDDL 1.08 V stopped at 0.759 us, 59 ns into its third read, and the model bench's transistor read at ss_cold, which runs the same deck, stopped at the same time. The planted SAE fault's copy of the read stopped at tt and 0.55 V at 0.200 us, so that fault gave no verdict. With a 1 ns step limit in place of 2 ns, hand runs of the stopped ss_cold deck ended with 0 errors (75.16 ns at 1 ns, 75.03 ns at 0.5 ns, in 200 and 231 s of CPU against 135 s to the stop). The read deck now has the 1 ns limit, as the pattern and power-up decks do, and `signoff sim` of the read bench at ss_cold on c272ec8 ended all four of its runs (build/lead/read_ss_cold_step1). A `signoff sim` of the read bench at tt on a copy of c272ec8 with the SAE fault's patch applied ended both of its runs, with sense_after_replica_typical at -13.07 ns at 0.55 V and -3.02 ns at 0.75 V.

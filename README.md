@@ -78,7 +78,7 @@ In the whole run the read at ss_cold, 0.55 V and VDDL 1.08 V stopped with "times
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
 | drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, matched, 5736 um2, 1.55 nA a bit | 3 nA | extracted layout | whole run |
 
-The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS). The SAE fault, SAE not gated by DONE, gave no verdict: its copy of the read at tt and 0.55 V stopped with "timestep too small" at 0.200 us, on the read deck's old 2 ns step limit.
+The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS). The SAE fault, SAE not gated by DONE, gave no verdict: its copy of the read at tt and 0.55 V stopped with "timestep too small" at 0.200 us, on the read deck's old 2 ns step limit. With the 1 ns limit, `signoff sim` of the read bench at tt on a copy of c272ec8 with the fault's patch applied ended both runs, and sense_after_replica_typical read -13.07 ns at 0.55 V and -3.02 ns at 0.75 V against its limit of 0, so the row now catches the fault. The fault has not yet been judged by a whole run on that commit.
 
 ## Run times
 
