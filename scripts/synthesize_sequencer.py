@@ -71,8 +71,7 @@ write_spice {raw}
 
 
 # WIRE LOADS
-def wires(lines):
-    nets = {net for line in lines if line.split() and line.split()[0].upper().startswith("X") for net in line.split()[1:-1]}
+def wires(nets):
     missing = sorted(set(WIRES) - nets - set(PORTS))
     if missing:
         sys.exit("wire loads name nets that the netlist lacks: %s" % ", ".join(missing))
@@ -81,7 +80,7 @@ def wires(lines):
 
 # RAIL REWRITE
 def attach_rails(raw, cells):
-    lines = []
+    lines, nets_seen = [], set()
     for line in raw.read_text().splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -91,10 +90,11 @@ def attach_rails(raw, cells):
                 sys.exit("port order %s differs from %s" % (words[2:], PORTS))
             lines.append(" ".join([".subckt", words[1]] + PORTS + RAILS))
         elif words[0].upper() == ".ENDS":
-            lines += wires(lines)
+            lines += wires(nets_seen)
             lines.append(".ends " + " ".join(words[1:]))
         elif words[0].upper().startswith("X"):
             cell, nets = words[-1], words[1:-1]
+            nets_seen.update(nets)
             if cell not in cells or len(nets) != len(cells[cell]):
                 sys.exit("instance %s does not match the kit's %s" % (words[0], cell))
             if cells[cell][-2:] != KIT_RAILS or not all(net.startswith("_NC") for net in nets[-2:]):
