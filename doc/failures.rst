@@ -514,3 +514,16 @@ Each change ends this part, but none is known to end every part. The 0.5 ns limi
 
 
 The whole run on 7f1b1f9 took the 0.2 fF shunt and the wire loads. All four parts at tt and 19 of the 20 parts in all ran to their ends with 0 errors. Part 3 at ff_hot stopped at 3.501 us as in the hand run above, and one of the 430 cell-failure samples stopped (sf_cold, sample 160, at 130 ns). The read at ss_cold, 0.55 V and VDDL 1.08 V stopped at 0.759 us, 59 ns into its third read, and the model bench's transistor read at ss_cold, which runs the same deck, stopped at the same time. The planted SAE fault's copy of the read stopped at tt and 0.55 V at 0.200 us, so that fault gave no verdict. With a 1 ns step limit in place of 2 ns, hand runs of the stopped ss_cold deck ended with 0 errors (75.16 ns at 1 ns, 75.03 ns at 0.5 ns, in 200 and 231 s of CPU against 135 s to the stop). The read deck now has the 1 ns limit, as the pattern and power-up decks do, and `signoff sim` of the read bench at ss_cold on c272ec8 ended all four of its runs (build/lead/read_ss_cold_step1). A `signoff sim` of the read bench at tt on a copy of c272ec8 with the SAE fault's patch applied ended both of its runs, with sense_after_replica_typical at -13.07 ns at 0.55 V and -3.02 ns at 0.75 V.
+
+The whole run on 21458db had the 1 ns read deck. Every read ended at every corner, the SAE fault's copy of the read ended at tt and was caught, and the model's transistor read at ss_cold ended. Part 3 at ff_hot stopped again at 3.501 us, and sample 160 at sf_cold again at 129.7 ns, both where they had stopped on 7f1b1f9. Three hand runs of that sample's generated deck (build/lead/hand160), each with one change, and the deck as generated:
+
+============  =================  ===========================================  ======
+Sample        Change             Result                                       CPU, s
+============  =================  ===========================================  ======
+sf_cold, 160  none               stopped at 129.7 ns                          28
+sf_cold, 160  0.5 fF shunt       ended, 0 failures, flip 3.97 ns, ratio 8.60  32
+sf_cold, 160  0.5 ns step limit  ended, 0 failures, flip 3.77 ns, ratio 8.44  44
+sf_cold, 160  reltol 2e-4        ended, 0 failures, flip 3.78 ns, ratio 8.47  43
+============  =================  ===========================================  ======
+
+As with the pattern part, each change ends the sample and none is known to end every sample, so cell_failures and write_pulse_margin stay open at sf_cold, sample 160, as a run that ngspice cannot finish.

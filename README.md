@@ -45,25 +45,23 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-The figures below were made by one whole `make test` on a clean clone of commit 7f1b1f9 ("the whole run"), unless the row names another run. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout.
-
-In the whole run the read at ss_cold, 0.55 V and VDDL 1.08 V stopped with "timestep too small" at 0.759 us, and so did the model bench's transistor read at ss_cold, which runs the same deck. The read deck now has a 1 ns step limit (commit c272ec8), and `signoff sim signoff/sonboost.toml read --corner ss_cold` on that commit ("read run") ended every read at ss_cold. The ss_cold figures of the read rows come from that run. The whole run also failed its planted SAE fault, because the fault's copy of the read stopped the same way at tt (see below).
+The figures below were made by one whole `make test` on a clean clone of commit 21458db ("the whole run"). The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run |
 | pattern errors | pattern_corners | every corner | 0 in 19 of the 20 parts; ff_hot part 3 stopped at 3.50 us (Design failures, section Pattern parts) | 0 | extracted core | whole run |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 75.21 ns (missed), 75.16 ns with VDDL at 1.08 V | 60 ns | extracted core | read run |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 75.21 ns (missed), 75.16 ns with VDDL at 1.08 V | 60 ns | extracted core | whole run |
 | boost level, code 10 | boost_level | ff_hot, 0.55 V | -61.96 mV (deepest -112.53 mV) | -150 to -50 mV | schematic, extracted wordline loads | whole run |
-| wordline at SAE | boost_hold | ff_hot, 0.55 V | -69.54 mV (deepest -111.47 mV at ss_cold, 0.75 V; -85.53 mV at ss_cold, 0.55 V in the read run) | -150 to -50 mV | extracted core | whole run |
+| wordline at SAE | boost_hold | ff_hot, 0.55 V | -69.35 mV (deepest -111.67 mV at ss_cold, 0.75 V) | -150 to -50 mV | extracted core | whole run |
 | boost sigma, 30 samples | boost_sigma | tt | 0.61 mV | 15 mV | schematic | whole run |
 | smallest code step | boost_monotonic | ff_hot, 0.55 V | 22.45 mV | at least 1 mV | schematic | whole run |
 | code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.04 mV | within 10 mV of ground | schematic | whole run |
 | selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 20.68 mV | under 30 mV | schematic | whole run |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 127.57 mV | at least 100 mV | extracted core | read run |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 127.57 mV | at least 100 mV | extracted core | whole run |
 | SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.77 ns | at least 0 | extracted core | whole run |
 | SAE after the replica trips, typical | sense_after_replica_typical (own) | tt, 0.75 V | 0.97 ns | at least 0 | extracted core | whole run |
-| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in the 399 samples that ran; sample 160 at sf_cold stopped at 130 ns; read-disturb peak at most 44.7 mV at sf_cold | 0 | schematic row, extracted loads | whole run |
+| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in the 399 samples that ran; sample 160 at sf_cold stopped at 130 ns (Design failures, section Pattern parts); read-disturb peak at most 44.7 mV at sf_cold | 0 | schematic row, extracted loads | whole run |
 | DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.57 (sf_cold at least 5.54); no value for sample 160 at sf_cold | at least 2 | schematic row, extracted loads | whole run |
 | DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 9.97 | at least 2 | schematic row, extracted loads | whole run |
 | cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic row, extracted loads | whole run |
@@ -71,18 +69,18 @@ In the whole run the read at ss_cold, 0.55 V and VDDL 1.08 V stopped with "times
 | active power, 16 accesses at 0.6 V | active_power | tt | 3.41 uW | 5 uW | extracted core | whole run |
 | standby leakage a bit | standby_leakage | ff_hot | 3.39 nA (missed) | 3 nA | extracted core | whole run |
 | power-up, RD with WR, code 00 reads | powerup_errors (own) | ss_cold | 1 error, the code 00 read of a 0 (missed); 0 at the other corners | 0 | extracted core | whole run |
-| model access against the transistor read | model_agreement | sf_cold | 15.12 % (missed); no figure at ss_cold; 7.95 % at fs_hot to 14.24 % at tt elsewhere | 15 % | model against the extracted core | whole run |
+| model access against the transistor read | model_agreement | ss_cold | 14.69 % (8.20 % at fs_hot, 13.88 to 14.66 % at the other corners) | 15 % | model against the extracted core | whole run |
 | minimum VDD for read and write | vmin (stretch) | tt | 0.545 V (missed) | 0.45 V | model | whole run |
 | energy per read at 0.6 V | read_energy (stretch) | tt | 264.7 fJ | 300 fJ | model | whole run |
 | sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run |
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
-| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, matched, 5736 um2, 1.55 nA a bit | 3 nA | extracted layout | whole run |
+| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1734 devices matched, 1063 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run |
 
-The missed rows stand in signoff/pending with these figures. The whole run caught the planted faults BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS). The SAE fault, SAE not gated by DONE, gave no verdict: its copy of the read at tt and 0.55 V stopped with "timestep too small" at 0.200 us, on the read deck's old 2 ns step limit. With the 1 ns limit, `signoff sim` of the read bench at tt on a copy of c272ec8 with the fault's patch applied ended both runs, and sense_after_replica_typical read -13.07 ns at 0.55 V and -3.02 ns at 0.75 V against its limit of 0, so the row now catches the fault. The fault has not yet been judged by a whole run on that commit.
+The missed rows stand in signoff/pending with these figures. The whole run caught all four planted faults: BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), SAE not gated by DONE (against sense_after_replica_typical, at -13.07 ns), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS).
 
 ## Run times
 
-On this 8-core machine, with one ngspice thread a run, the whole run took 102 minutes from the start of `.ci/run` to its end, over the 100 we aim at and inside CI's 120. The macro's rows took 98.5 minutes of it and its planted faults 3.1 minutes, one after the other after the rows. The installs, the builds and the core's own configuration took the rest, under two minutes. CPU a run, from the whole run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with the machine full:
+The CPU table below comes from the whole run on 7f1b1f9, the last whole run that had this 8-core machine to itself, with one ngspice thread a run. It took 102 minutes from the start of `.ci/run` to its end, over the 100 we aim at and inside CI's 120. The macro's rows took 98.5 minutes of it and its planted faults 3.1 minutes, one after the other after the rows. The installs, the builds and the core's own configuration took the rest, under two minutes. CPU a run, from that run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with the machine full:
 
 | Bench | Runs | CPU a run, min | shortest to longest, min | CPU in all, min | stopped |
 |---|---|---|---|---|---|
@@ -96,7 +94,9 @@ On this 8-core machine, with one ngspice thread a run, the whole run took 102 mi
 | standby | 1 | 2.2 | 2.2 | 2.2 | 0 |
 | all ngspice runs | 515 | | | 706.7 | 5 |
 
-The offset bench, the RTL bench and the sequencer flow leave no ngspice analysis time, and the table leaves them out. The 706.7 CPU minutes alone need 88 minutes on 8 cores. The largest items are the pattern, with half of the CPU, and the cell-failure bench, whose lean deck saves about a tenth of its cost (Design failures, section Lean cell-failure deck). The read deck's 1 ns step limit, taken after this run, adds about 40 % to each read and to the model's transistor read, about 15 CPU minutes.
+The offset bench, the RTL bench and the sequencer flow leave no ngspice analysis time, and the table leaves them out. The 706.7 CPU minutes alone need 88 minutes on 8 cores. The largest items are the pattern, with half of the CPU, and the cell-failure bench, whose lean deck saves about a tenth of its cost (Design failures, section Lean cell-failure deck). The read deck's 1 ns step limit, taken after this run, adds about 40 % to each read and to the model's transistor read, about 15 CPU minutes, so the current tree needs about 104 minutes.
+
+The whole run on 21458db, which gave the figures under Results, took 142 minutes, and its ngspice logs give 1,013.8 CPU minutes. Those times do not stand for the run alone. For its first 80 minutes, hand runs of other benches took about 2.4 of the 8 cores beside it, since the kernel's per-session scheduling groups gave the niced hand runs a share of their own. Its pattern parts took 27.3 CPU minutes each on average against 17.6 on 7f1b1f9, with the same decks apart from the read's step limit.
 
 ## Drawn core
 
