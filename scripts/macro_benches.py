@@ -224,11 +224,11 @@ def selected_by_part(blocks):
 
 # CHECKS OF DOUT
 
-def dout_checks(accesses, name="errors"):
-    """A miss for each read whose DOUT, just before the next rising edge, is not the data it must give."""
+def dout_checks(accesses, name="errors", counted=lambda access: True):
+    """A miss for each counted read whose DOUT, just before the next rising edge, is not the data it must give."""
     lines, misses = [], []
     for cycle, access in enumerate(accesses):
-        if access.expect is None:
+        if access.expect is None or not counted(access):
             continue
         at = rising_ns(cycle + 1) - 5
         lines += [f".meas tran dout{cycle} find v(dout) at={at:g}n"]
@@ -385,7 +385,8 @@ def standby():
 
 def powerup():
     """VDD alone holds a preset pattern, then VDDL comes up under reset. The preset cells are read back, an RD with
-    WR cycle must write nothing, and a read at code 00 must still work."""
+    WR cycle must write nothing, and a read at code 00 must still work. The code 00 reads are counted apart, in
+    code00_errors, so that a miss of the unboosted read can't hide a power-up fault in errors."""
     cells = [(0, 0, 1), (5, 6, 0), (10, 11, 1), (15, 15, 0)]
     preset = whole_array(lambda row, column: checkerboard(row, column, 0))
     preset |= {(row, column): bit for row, column, bit in cells}
@@ -395,7 +396,10 @@ def powerup():
     accesses += [Access("read", 5, 6, code=0b00, expect=0), Access("read", 10, 11, code=0b00, expect=1)]
     # With a 2 ns step limit this deck stopped with "timestep too small" at 0.559 us at ss_cold, 59 ns into its
     # first read, and with 1 ns it runs to its end, as the pattern deck does.
-    return Bench("sonboost power-up bench", accesses, preset, dout_checks(accesses), vddl_start_ns=PERIOD_NS * 2,
+    unboosted = lambda access: access.code == 0b00
+    measures = dout_checks(accesses, "errors", lambda access: not unboosted(access))
+    measures += dout_checks(accesses, "code00_errors", unboosted)
+    return Bench("sonboost power-up bench", accesses, preset, measures, vddl_start_ns=PERIOD_NS * 2,
                  step_limit_ns=1, extra_cycles=0.5)
 
 

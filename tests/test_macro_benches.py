@@ -198,6 +198,25 @@ def test_dout_check_fails_without_dout(tmp_path):
     assert "errors" not in dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)) or result.returncode != 0
 
 
+def test_powerup_counts_code_00_reads_apart(tmp_path):
+    bench = benches.powerup()
+    # DOUT gives every read its data except the code 00 reads, which all give the opposite.
+    points, level = [(0, 0)], 0
+    for cycle, access in enumerate(bench.accesses):
+        if access.expect is None:
+            continue
+        wanted = access.expect ^ (access.code == 0b00)
+        at = benches.rising_ns(cycle) + 50
+        points += [(at, level), (at + 1, wanted)]
+        level = wanted
+    dout = "vdout dout 0 " + benches.pwl([(time, "{vddl}" if value else "0") for time, value in points])
+    lines = [dout, "rdout dout 0 1meg", f".tran 1n {bench.stop_ns:g}n"] + bench.measures
+    figures = run_ngspice(tmp_path, lines)
+    assert figures["errors"] == 0
+    assert figures["code00_errors"] == sum(access.code == 0b00 for access in bench.accesses if access.expect is not None)
+    assert figures["code00_errors"] > 0
+
+
 @pytest.mark.parametrize("column, written", [(3, 0), (4, 1), (15, 0), (0, 1)])
 def test_cellfail_written_data_is_exact(tmp_path, column, written):
     lines = [line for line in benches.cellfail().measures if " column " in line or " written " in line]
