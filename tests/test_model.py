@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -115,6 +117,13 @@ cwl0 WL0 VSS 0.012p
 cbl0 BL0 VSS 99f
 .ends
 """
+
+
+def test_capacitance_deck_segment_is_the_booster_unit():
+    schematic = (benches.ROOT / "xschem/booster.sch").read_text()
+    size = re.search(r"name=C0 model=cap_cmim (w=\S+ l=\S+)", schematic).group(1)
+    deck = benches.capacitance_deck("header.sp", "netlist.sp", 0.55)
+    assert f"xsegment plate 0 cap_cmim {size}\n" in deck
 
 
 def test_wire_capacitance_of_named_subcircuit():
