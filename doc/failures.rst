@@ -514,3 +514,35 @@ Each change ends this part, but none is known to end every part. The 0.5 ns limi
 
 
 The whole run on 7f1b1f9 took the 0.2 fF shunt and the wire loads. All four parts at tt and 19 of the 20 parts in all ran to their ends with 0 errors. Part 3 at ff_hot stopped at 3.501 us as in the hand run above, and one of the 430 cell-failure samples stopped (sf_cold, sample 160, at 130 ns). The read at ss_cold, 0.55 V and VDDL 1.08 V stopped at 0.759 us, 59 ns into its third read, and the model bench's transistor read at ss_cold, which runs the same deck, stopped at the same time. The planted SAE fault's copy of the read stopped at tt and 0.55 V at 0.200 us, so that fault gave no verdict. With a 1 ns step limit in place of 2 ns, hand runs of the stopped ss_cold deck ended with 0 errors (75.16 ns at 1 ns, 75.03 ns at 0.5 ns, in 200 and 231 s of CPU against 135 s to the stop). The read deck now has the 1 ns limit, as the pattern and power-up decks do, and `signoff sim` of the read bench at ss_cold on c272ec8 ended all four of its runs (build/lead/read_ss_cold_step1). A `signoff sim` of the read bench at tt on a copy of c272ec8 with the SAE fault's patch applied ended both of its runs, with sense_after_replica_typical at -13.07 ns at 0.55 V and -3.02 ns at 0.75 V.
+
+Boost centred
+-------------
+
+Code 10 gave -62.0 mV on the boost bench at ff_hot and 0.55 V, 12.0 mV inside the -50 mV limit, and -112.5 mV at ss_cold and 0.75 V, 37.5 mV from -150 mV. The plan keeps 15 mV from either end at every corner and supply up to sense enable. The rows boost_margin (boost bench) and boost_margin_at_sense (read bench, at SAE) hold code 10 between -135 and -65 mV. A larger unit segment deepens the level more at 0.75 V than at 0.55 V, so we sized the three units alike until the shallowest level (ff_hot, 0.55 V) sat as far inside -65 mV as the deepest (ss_cold, 0.75 V) inside -135 mV.
+
+Code 10 on the boost bench, in mV, from `signoff sim -j 1 --samples 0` at the corner's own VDDL, nominal, on the schematic (the boost bench holds no drawn block). The folders are build/boost/FOLDER_CORNER. The 4.7 um runs used 21458db with only the segments changed, and the 4.67 um runs the netlist that 31ec875 commits.
+
+========  =======  =======  =======  =======  =======  =======  ======================
+Unit      ff_hot   ff_hot   ss_cold  ss_cold  tt       tt       Commit, FOLDER
+(square)  0.55 V   0.75 V   0.55 V   0.75 V   0.55 V   0.75 V
+========  =======  =======  =======  =======  =======  =======  ======================
+4.3 um    -62.0    -81.1    -84.8    -112.5   -78.6    -102.6   21458db, before
+4.7 um    -73.1    -96.0    -97.2    -129.2                     21458db edited, s47
+4.67 um   -72.3    -94.1    -96.3    -127.9   -89.6    -117.3   31ec875, s467
+========  =======  =======  =======  =======  =======  =======  ======================
+
+With 4.67 um units (about 33 fF each, against 28 fF at 4.3 um) the margins are 7.3 mV at ff_hot, 0.55 V and 7.1 mV at ss_cold, 0.75 V. The same runs gave -84.4 and -116.2 mV at sf_cold and -88.0 and -112.1 mV at fs_hot (0.55 and 0.75 V). Codes 01 and 11 kept their order, with a smallest step of 27.7 mV (ff_hot, 0.55 V), code 00 stayed within 0.05 mV of ground, and the row stood at 1.98 to 21.6 mV when FIRE switched. The level moves by -3.10 mV for each um2 added to a unit at ff_hot, 0.55 V and by -4.63 mV at ss_cold, 0.75 V (-3.32 and -4.42 mV at tt). The 4.7 um runs give the same slopes within 0.02 mV, so the level is linear in the area over this range. Junction added on VBOOST makes the level shallower, so the units are sized again after any change of the row drivers.
+
+The read bench (extracted core, schematic periphery, `signoff sim -j 1 --samples 0` at the corner's VDDL) takes the level at SAE, where wordline_at_sense_mv is the shallower of its two reads. The 4.67 um runs are in build/boost/read_CORNER on 31ec875. The 4.3 um figure at ff_hot is from build/boost/before_read_ff_hot on 21458db, and those at ss_cold from the read on c272ec8 in build/lead/read_ss_cold_step1, whose netlists equal 21458db's. We did not run the 4.3 um read at ff_hot and 0.75 V.
+
+==================  ============  ============  ============  ============
+Figure              ff_hot        ff_hot        ss_cold       ss_cold
+                    0.55 V        0.75 V        0.55 V        0.75 V
+==================  ============  ============  ============  ============
+at SAE, 4.3 um      -69.4                       -85.5         -111.7
+at SAE, 4.67 um     -79.6         -102.8        -97.3         -127.2
+deepest, 4.67 um    -82.7         -106.9        -109.7        -139.7
+access_ns, 4.67 um  9.55          5.15          74.05         12.05
+==================  ============  ============  ============  ============
+
+The deepest row is the read's minimum over the cycle, which includes the dip when DONE releases the row after SAE. At ss_cold and 0.75 V it reaches -139.7 mV, below -135 mV but 10 mV clear of -150 mV. The deeper boost also speeds the read at ss_cold and 0.55 V with VDDL at 1.08 V, from 75.16 to 74.05 ns, and widens the bitline differential at SAE from 127.6 to 134.6 mV. We did not rerun the cell-failure bench, whose read disturb at sf_cold grows with a deeper boost.
