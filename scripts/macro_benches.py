@@ -302,6 +302,35 @@ def smoke():
                   "v(xdut.blb10)", "v(xdut.dout_v)", f"{cell_node(3, 5, 'q')}", f"{cell_node(12, 10, 'q')}"])
 
 
+WORDLINE_DOWN = 0.1  # the fraction of VDD at which the read bench takes the selected row as down
+# The read bench's budget steps, each from the event before it: (figure, event), where the event is a measure of
+# each read, named event_one and event_zero, and start and end stand for the CLK edge and DOUT.
+READ_STEPS = [
+    ("clk_to_wle_ns", "enable"),
+    ("wordline_fall_ns", "wordline_down"),
+    ("wordline_to_fire_ns", "fire"),
+    ("fire_to_done_v_ns", "replica"),
+    ("done_v_to_done_ns", "done"),
+    ("done_to_sae_ns", "sense"),
+    ("sae_to_decision_ns", "decision"),
+    ("decision_to_dout_v_ns", "output"),
+    ("dout_v_to_dout_ns", "end"),
+]
+
+
+def budget_steps():
+    """The steps of the slower of the two timed reads, which is the one that sets access_ns."""
+    events = {"one": {"start": "rise_start", "end": "rise_end"}, "zero": {"start": "fall_start", "end": "fall_end"}}
+    lines = [".meas tran timed_one param='rise_end - rise_start >= fall_end - fall_start ? 1 : 0'"]
+    before = "start"
+    for figure, event in READ_STEPS:
+        step = {label: f"{names.get(event, event + '_' + label)} - {names.get(before, before + '_' + label)}"
+                for label, names in events.items()}
+        lines += [f".meas tran {figure} param='(timed_one * ({step['one']}) + (1 - timed_one) * ({step['zero']})) * 1e9'"]
+        before = event
+    return lines
+
+
 def read_bench():
     """Each read cell has the opposite data in the 15 other cells of its column, whose access devices leak against it."""
     zero, one = (0, 0), (15, 15)
@@ -320,7 +349,15 @@ def read_bench():
     for label, cycle, group, (row, column) in (("one", 1, 7, one), ("zero", 2, 0, zero)):
         after = f"td={rising_ns(cycle):g}n"
         sense = f"when v(xdut.xcolumns.sae{group})='vdd/2' rise=1 {after}"
+        # A read of 1 sets the output latch through SET_N and a read of 0 resets it through RESET_N.
+        decision, edge = ("set_n", "rise") if label == "one" else ("reset_n", "fall")
         measures += [
+            f".meas tran enable_{label} when v(xdut.wle_n)='vdd/2' fall=1 {after}",
+            f".meas tran wordline_down_{label} when v(xdut.wl{row})='{WORDLINE_DOWN}*vdd' fall=1 {after}",
+            f".meas tran fire_{label} when v(xdut.xbooster.fire)='vdd/2' rise=1 {after}",
+            f".meas tran done_{label} when v(xdut.done)='vddl/2' rise=1 {after}",
+            f".meas tran decision_{label} when v(xdut.xcolumns.{decision}{group})='vdd/2' fall=1 {after}",
+            f".meas tran output_{label} when v(xdut.dout_v)='vdd/2' {edge}=1 {after}",
             f".meas tran sense_{label} {sense}",
             f".meas tran replica_{label} when v(xdut.done_v)='vdd/2' rise=1 {after}",
             f".meas tran split_{label} find par('abs(v(xdut.bl{column}) - v(xdut.blb{column}))') {sense}",
@@ -333,6 +370,7 @@ def read_bench():
         ".meas tran sense_after_replica_ns param='min(sense_one - replica_one, sense_zero - replica_zero) * 1e9'",
         ".meas tran droop_mv param='max(wordline_one - deepest_one, wordline_zero - deepest_zero) * 1000'",
     ]
+    measures += budget_steps()
     saves = ["v(xdut.done_v)", "v(xdut.xbooster.fire)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.xcolumns.sae0)",
              "v(xdut.xcolumns.sae7)", "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl15)", "v(xdut.blb15)"]
     # With a 2 ns step limit the read at ss_cold, 0.55 V and VDDL 1.08 V stopped with "timestep too small" at

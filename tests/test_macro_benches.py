@@ -230,3 +230,71 @@ def test_trimming_refuses_an_instance_that_is_not_there():
         benches.trimmed("xrow0 ROW0 A0 VDD VSS input_latch\n", ["xnothing"], {})
     with pytest.raises(ValueError, match="A7"):
         benches.trimmed("xrow0 ROW0 A0 VDD VSS input_latch\n", [], {"A7": "VSS"})
+
+
+# READ BUDGET STEPS
+
+READ_EVENTS = ["enable", "wordline_down", "fire", "replica", "done", "sense", "decision", "output", "dout"]
+
+
+def crossing_wave(node, level, crossings, vdd):
+    """A source on node that starts at its first crossing's far side and crosses level at each (time, direction)."""
+    low, high = 0, vdd
+    first = crossings[0][1]
+    points = [(0, low if first == "rise" else high)]
+    for time, direction in crossings:
+        start, stop = (low, high) if direction == "rise" else (high, low)
+        begin = time - (level - start) / (stop - start)
+        points += [(begin, start), (begin + 1, stop)]
+    wave = " ".join(f"{time:g}n {value:g}" for time, value in points)
+    name = node.replace(".", "_")
+    return [f"v{name} {node} 0 pwl({wave})", f"r{name} {node} 0 1meg"]
+
+
+@pytest.mark.parametrize("slower", ["one", "zero"])
+def test_budget_steps_follow_the_slower_read(tmp_path, slower):
+    vdd, vddl = 0.55, 1.2
+    # Each read's events in ns after its CLK edge, unequal between the reads, and the slower read's larger.
+    fast = [2.0, 9.0, 12.0, 30.0, 32.0, 36.0, 42.0, 44.0, 47.0]
+    slow = [3.0, 13.0, 17.0, 40.0, 43.0, 48.0, 55.0, 58.0, 63.0]
+    times = {"one": slow if slower == "one" else fast, "zero": slow if slower == "zero" else fast}
+    edge = {"one": benches.rising_ns(1), "zero": benches.rising_ns(2)}
+    at = {label: dict(zip(READ_EVENTS, (edge[label] + t for t in times[label]))) for label in edge}
+    # Nodes of both reads, and the nodes of each read's own row and sense group.
+    both = [("xdut.wle_n", vdd / 2, "enable", "fall"), ("xdut.xbooster.fire", vdd / 2, "fire", "rise"),
+            ("xdut.done_v", vdd / 2, "replica", "rise"), ("xdut.done", vddl / 2, "done", "rise")]
+    lines = []
+    for node, level, event, direction in both:
+        back = "rise" if direction == "fall" else "fall"
+        crossings = [(at["one"][event], direction), (at["one"][event] + 70, back), (at["zero"][event], direction)]
+        lines += crossing_wave(node, level, crossings, vddl if node == "xdut.done" else vdd)
+    lines += crossing_wave("xdut.dout_v", vdd / 2, [(at["one"]["output"], "rise"), (at["zero"]["output"], "fall")], vdd)
+    lines += crossing_wave("dout", vddl / 2, [(at["one"]["dout"], "rise"), (at["zero"]["dout"], "fall")], vddl)
+    own = {"one": ("xdut.wl15", "xdut.xcolumns.sae7", "xdut.xcolumns.set_n7"),
+           "zero": ("xdut.wl0", "xdut.xcolumns.sae0", "xdut.xcolumns.reset_n0")}
+    for label, (row, sense, decision) in own.items():
+        lines += crossing_wave(row, 0.1 * vdd, [(at[label]["wordline_down"], "fall")], vdd)
+        lines += crossing_wave(sense, vdd / 2, [(at[label]["sense"], "rise")], vdd)
+        lines += crossing_wave(decision, vdd / 2, [(at[label]["decision"], "fall")], vdd)
+    names = ("rise_", "fall_", "access_ns", "timed_one", "enable_", "wordline_down_", "fire_", "replica_", "done_",
+             "sense_one", "sense_zero", "decision_", "output_") + tuple(figure for figure, _ in benches.READ_STEPS)
+    measures = [line for line in benches.read_bench().measures if line.split()[2].startswith(names)]
+    stop = benches.rising_ns(3)
+    figures = run_ngspice(tmp_path, clock_source() + lines + [f".tran 0.05n {stop:g}n 0 0.05n"] + measures)
+    assert figures["access_ns"] == pytest.approx(slow[-1], abs=0.1)
+    expected = [later - earlier for earlier, later in zip([0.0] + slow, slow)]
+    steps = [figures[figure] for figure, _ in benches.READ_STEPS]
+    assert steps == pytest.approx(expected, abs=0.1)
+    assert sum(steps) == pytest.approx(figures["access_ns"], abs=0.01)
+
+
+def test_budget_steps_fail_without_their_nodes(tmp_path):
+    """DOUT never moves and no node of the macro is there, so the first step has no number."""
+    names = ("rise_", "fall_", "enable_", "timed_one", "clk_to_wle_ns")
+    measures = [line for line in benches.read_bench().measures if line.split()[2].startswith(names)]
+    deck = tmp_path / "deck.sp"
+    lines = ["measurement test", ".param vdd=0.55 vddl=1.2"] + clock_source() + ["vdout dout 0 0", ".tran 1n 800n"]
+    deck.write_text("\n".join(lines + measures + [".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
+    assert result.returncode != 0 or not re.fullmatch(r"[-+0-9.eE]+", printed.get("clk_to_wle_ns", "failed"))
