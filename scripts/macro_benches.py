@@ -506,6 +506,16 @@ def cellfail():
                      f"from={write_edge:g}n to={read_edge:g}n"]
         failures.append(f"fail{column}")
         peaks += [f"low{column}", f"half{column}"]
+    # READ SPLIT
+    # Only the chosen column's sense group raises its SAE in the read, so the sum of the eight marks SAE. The
+    # chosen pair's differential is signed so that it is positive when the bitlines split towards the written data.
+    groups = COLUMNS // 2
+    lines += ["bsense_any sense_any 0 v=" + " + ".join(f"v(xdut.xcolumns.sae{group})" for group in range(groups))]
+    splits = [f"{chosen.format(column=column)} * (v(xdut.bl{column}) - v(xdut.blb{column}))" for column in range(COLUMNS)]
+    lines += ["bread_split read_split 0 v=(2 * " + written + " - 1) * ("]
+    lines += ["+ " + term + (" +" if index < len(splits) - 1 else ")") for index, term in enumerate(splits)]
+    measures += [f".meas tran read_split find v(read_split) when v(sense_any)='vdd/2' rise=1 td={read_edge:g}n",
+                 ".meas tran read_split_mv param='read_split * 1000'"]
     measures += [f".meas tran dout_read find v(xdut.dout_v) at={end:g}n"]
     measures += [".meas tran read_miss param='(dout_read > vdd/2) == written ? 0 : 1'"]
     measures += [f".meas tran failures param='{' + '.join(failures)} + read_miss'"]

@@ -298,3 +298,30 @@ def test_budget_steps_fail_without_their_nodes(tmp_path):
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
     printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
     assert result.returncode != 0 or not re.fullmatch(r"[-+0-9.eE]+", printed.get("clk_to_wle_ns", "failed"))
+
+
+@pytest.mark.parametrize("column, bl, blb, expected_mv", [(4, 0.55, 0.42, 130), (5, 0.55, 0.42, -130),
+                                                          (11, 0.40, 0.55, 150), (0, 0.45, 0.55, -100)])
+def test_cellfail_read_split_is_the_chosen_pair_at_its_sense_enable(tmp_path, column, bl, blb, expected_mv):
+    """Column 4 is written with 1 and column 11 with 0, so a split towards the written data is positive. Every
+    other pair splits the wrong way by 300 mV, and another group's SAE rises first, which the measure must ignore."""
+    bench = benches.cellfail()
+    read_edge = benches.rising_ns(1, bench.reset_cycles)
+    sense_at = read_edge + 50
+    lines = [f"vpick pick 0 {column}", "rpick pick 0 1k"]
+    for other in range(benches.COLUMNS):
+        high, low = (bl, blb) if other == column else (0.25, 0.55) if other % 2 else (0.55, 0.25)
+        lines += [f"vbl{other} xdut.bl{other} 0 {high}", f"vblb{other} xdut.blb{other} 0 {low}"]
+    group = column // 2
+    for other in range(benches.COLUMNS // 2):
+        rise = sense_at if other == group else read_edge - 60
+        fall = rise + 20 if other != group else rise + 40
+        lines += [f"vsae{other} xdut.xcolumns.sae{other} 0 pwl(0 0 {rise - 0.5:g}n 0 {rise + 0.5:g}n 0.55 "
+                  f"{fall:g}n 0.55 {fall + 1:g}n 0)"]
+    names = (" column ", " written ", " read_split ", " read_split_mv ")
+    measures = [line for line in bench.measures if line.startswith(".meas") and any(name in line for name in names)]
+    sources = [line for line in bench.measures if line.startswith(("bsense_any", "bread_split"))]
+    continued = bench.measures[bench.measures.index(sources[1]) + 1:]
+    sources[2:] = [line for line in continued if line.startswith("+")][:benches.COLUMNS]
+    figures = run_ngspice(tmp_path, lines + sources + [f".tran 0.5n {read_edge + 100:g}n"] + measures)
+    assert figures["read_split_mv"] == pytest.approx(expected_mv, abs=0.5)
