@@ -9,7 +9,11 @@ xhigh1 A2B A3 HIGH1 VDD VSS nor2
 xhigh2 A2 A3B HIGH2 VDD VSS nor2
 xhigh3 A2B A3B HIGH3 VDD VSS nor2
 * WORDLINE ENABLE
+* Three drivers side by side carry WLE to the 17 row gates. With one, WLE rose 3.5 ns after WLE_N at ss_cold
+* and its slope slowed every row gate, and the third driver still took 1 ns off the wordline.
 xenable WLE_N WLE VDD VSS driver
+xenable_second WLE_N WLE VDD VSS driver
+xenable_third WLE_N WLE VDD VSS driver
 * ROW GATES AND DRIVERS
 xgate0 WLE LOW0 HIGH0 SEL_N0 VDD VSS nand3
 xdriver0 SEL_N0 WL0 VBOOST VDD VSS row_driver

@@ -6,7 +6,7 @@ S {}
 E {}
 T {ENABLE: DWL swings below ground with the boost but reaches gates only here, so nothing in the detector leaks into VBOOST} -400 -400 0 0 0.2 0.2 {}
 T {ENABLE: the comparator draws current only while DWL is low, so it costs nothing in standby} -400 -380 0 0 0.2 0.2 {}
-T {COMPARE: NMOS pair at minimum length with the RBL device four times wider, so the output rises 120 to 175 mV below the precharge level, clear of the floor of a PMOS-access bitline} -400 -360 0 0 0.2 0.2 {}
+T {COMPARE: NMOS pair at minimum length with the RBL device twice as wide. With four times, DONE came 7 ns later at ss_cold for only 10 mV more bitline differential, and RBL still stands about 130 mV below the precharge level at DONE, clear of the floor of a PMOS-access bitline} -400 -360 0 0 0.2 0.2 {}
 T {RESET: MNR holds the comparator output low while the pair is off, so a floating mirror cannot raise DONE, and the header MPH cuts the mirror from VDD then, because MN1 and MN2 would otherwise carry a static current from the mirror into MNR} -400 -340 0 0 0.2 0.2 {}
 T {LATCH: NAND pair set by the comparator and cleared by PRE_N, so DONE stays up after the wordline is released until precharge restores RBL} -400 -320 0 0 0.2 0.2 {}
 T {LATCH: L = 0.3 um NMOS for speed at ss_cold, widths sized for the 2/0.3 um input pair of the DONE level shifter} -400 -300 0 0 0.2 0.2 {}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=EN_N}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 320 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=OUT}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=RBL}
 C {lab_pin.sym} 420 30 0 1 {name=l19 lab=TAIL}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tail as two 3/0.3 um NMOS in series, since L = 0.3 um gives about four times the current of minimum length at ss_cold and the stack halves the standby leakage of a single long tail} -400 -400 0 0 0.2 0.2 {}
-T {input pair 4 x 0.5 um for the offset, since 2 x 0.5 um gave a sigma of 12 mV, longer than minimum for more current with the inputs near VDD at ss_cold} -400 -380 0 0 0.2 0.2 {}
+T {input pair 2 x 0.5 um, longer than minimum for more current with the inputs near VDD at ss_cold. At 4 x 0.5 um its gates were 6.1 fF of a selected bitline's load, and the smaller pair decides 1 ns sooner at ss_cold} -400 -380 0 0 0.2 0.2 {}
 T {cross-coupled NMOS 1/0.3 um, long for current at ss_cold} -400 -360 0 0 0.2 0.2 {}
 T {cross-coupled PMOS 0.6 um, so the winning side falls with less fight and the losing side is still restored to VDD} -400 -340 0 0 0.2 0.2 {}
 T {SET_N and RESET_N are the latch nodes themselves. An inverter behind them waited for the node to reach ground before its PMOS conducted, which cost 4 ns at ss_cold} -400 -320 0 0 0.2 0.2 {}
@@ -20,12 +20,12 @@ C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=TAIL_LOW}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=SAE}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MINP l=0.5u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MINP l=0.5u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=X}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=SBL}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MINN l=0.5u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MINN l=0.5u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=Y}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=SBLB}
 C {lab_pin.sym} 320 30 0 1 {name=l15 lab=TAIL}
