@@ -514,3 +514,85 @@ Each change ends this part, but none is known to end every part. The 0.5 ns limi
 
 
 The whole run on 7f1b1f9 took the 0.2 fF shunt and the wire loads. All four parts at tt and 19 of the 20 parts in all ran to their ends with 0 errors. Part 3 at ff_hot stopped at 3.501 us as in the hand run above, and one of the 430 cell-failure samples stopped (sf_cold, sample 160, at 130 ns). The read at ss_cold, 0.55 V and VDDL 1.08 V stopped at 0.759 us, 59 ns into its third read, and the model bench's transistor read at ss_cold, which runs the same deck, stopped at the same time. The planted SAE fault's copy of the read stopped at tt and 0.55 V at 0.200 us, so that fault gave no verdict. With a 1 ns step limit in place of 2 ns, hand runs of the stopped ss_cold deck ended with 0 errors (75.16 ns at 1 ns, 75.03 ns at 0.5 ns, in 200 and 231 s of CPU against 135 s to the stop). The read deck now has the 1 ns limit, as the pattern and power-up decks do, and `signoff sim` of the read bench at ss_cold on c272ec8 ended all four of its runs (build/lead/read_ss_cold_step1). A `signoff sim` of the read bench at tt on a copy of c272ec8 with the SAE fault's patch applied ended both of its runs, with sense_after_replica_typical at -13.07 ns at 0.55 V and -3.02 ns at 0.75 V.
+
+Read access
+-----------
+
+The read at ss, 0 C and 0.55 V took 75.16 ns with VDDL at 1.08 V and 75.21 ns at 1.32 V on the extracted core, against the specification's 60 ns and the plan's aim of 50 ns. The read bench now prints the steps of the budget for the slower of its two timed reads, each from the event before it:
+
+=======================  ============================================================
+Figure                   From, to
+=======================  ============================================================
+clk_to_wle_ns            CLK at VDDL/2 to WLE_N at VDD/2, after the down inverter
+wordline_fall_ns         WLE_N to the selected row at 10 % of VDD
+wordline_to_fire_ns      the row at 10 % of VDD to FIRE at VDD/2
+fire_to_done_v_ns        FIRE to DONE_V at VDD/2
+done_v_to_done_ns        DONE_V to DONE at VDDL/2, level shifter and write hold
+done_to_sae_ns           DONE to the column's SAE at VDD/2
+sae_to_decision_ns       SAE to SET_N or RESET_N at VDD/2
+decision_to_dout_v_ns    the decision to DOUT_V at VDD/2, output latch
+dout_v_to_dout_ns        DOUT_V to DOUT at VDDL/2, level shifter and pin driver
+=======================  ============================================================
+
+The steps add up to access_ns. Every figure below is from the extracted core with the schematic periphery, nominal, at ss_cold and VDD 0.55 V unless named. The first column is `signoff sim` of the read bench on df30c88 (build/read/base_ss_cold). Attempts 1 and 2 are hand runs of those decks with the changed cells and row decoder put in their place (build/read/hand/att1_VDDL and att2_VDDL), and attempt 3 is a hand run of the same kind (build/read/hand/r3_VDDL) of what c9222a4 commits. Each cell gives VDDL 1.08 V / 1.32 V.
+
+=========================  ===============  ===============  ===============  ===============
+Figure                     before           attempt 1        attempt 2        attempt 3
+=========================  ===============  ===============  ===============  ===============
+access_ns                  75.16 / 75.21    67.15 / 67.37    65.66 / 65.80    58.57 / 57.92
+clk_to_wle_ns              0.72 / 0.43      0.74 / 0.44      0.73 / 0.45      0.74 / 0.44
+wordline_fall_ns           20.07 / 20.05    12.41 / 12.42    12.43 / 12.42    12.42 / 12.40
+wordline_to_fire_ns        7.10 / 7.07      7.01 / 7.01      7.05 / 7.01      7.05 / 6.90
+fire_to_done_v_ns          29.63 / 29.59    29.29 / 29.29    29.30 / 29.29    21.65 / 21.70
+done_v_to_done_ns          2.99 / 3.37      2.95 / 3.46      2.92 / 3.46      3.14 / 3.23
+done_to_sae_ns             2.35 / 2.14      2.51 / 2.19      2.35 / 2.17      2.50 / 1.95
+sae_to_decision_ns         6.15 / 6.21      6.20 / 6.21      5.16 / 5.20      5.27 / 5.30
+decision_to_dout_v_ns      4.24 / 4.23      4.23 / 4.23      3.88 / 3.86      3.90 / 3.90
+dout_v_to_dout_ns          1.92 / 2.12      1.81 / 2.11      1.83 / 1.93      1.90 / 2.09
+bitline_differential_mv    127.6 / 127.5    127.8 / 127.6    132.0 / 131.9    121.8 / 120.9
+sense_after_replica_ns     5.34 / 5.51      5.46 / 5.65      5.27 / 5.63      5.61 / 5.19
+wordline_at_sense_mv       -85.5 / -85.5    -87.0 / -86.8    -87.0 / -86.8    -87.0 / -86.8
+=========================  ===============  ===============  ===============  ===============
+
+Attempt 1, the row driver
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The selected row took 20 ns from WLE_N to 10 % of VDD against the plan's 6 ns. A hand copy of the boost bench at ss_cold and 0.55 V, whose decoder drives the same row and VBOOST as the macro, split it into WLE 3.5 ns after WLE_N, SEL_N 3.6 ns later, GATE and TOP 3.3 ns later and the row 9.7 ns after those. VBOOST rose by only 20 mV as the row fell, so the clamp was not what held it. Each variant took about 20 s of CPU there, and the level is code 10 at 0.55 V, 40 ns after FIRE:
+
+=============================================================  ===============  ============  ==========
+Row driver (W/L in um) and WLE drivers                         Row at 10 %, ns  FIRE, ns      Level, mV
+=============================================================  ===============  ============  ==========
+as before (MPP 0.45/0.13, MPT 0.6/0.13, MPD 0.6/0.13,          41.10            47.59         -84.8
+MNDA 3/0.3, MNDB 2/0.13, one WLE driver)
+MNDB 6, MNDA 6, MPP 1.2, MPT 1.2                               37.24            43.56         -64.5
+MNDB 4                                                         40.65            47.14         -77.3
+MPP 0.9                                                        39.40            45.75         -83.7
+MPP 0.9, MPD 0.3                                               39.26            45.61         -85.3
+MPP 0.9, MPD 0.3, MPT 0.6/0.3                                  38.73            45.17         -85.3
+MPP 1.35, MPD 0.3, MPT 0.6/0.3                                 38.45            44.87         -84.2
+the same with two WLE drivers                                  35.40            41.92         -84.2
+the same with three WLE drivers                                34.37            40.93         -84.2
+three drivers, MNDA 2                                          33.95            40.42         -86.5
+three drivers, MNDA 1.5                                        33.84            40.26         -87.8
+three drivers, MNDA 1.5, MNDB 2.5                              33.00            39.55         -85.7
+three drivers, MNDA 1.5, MNDB 3                                32.57            39.00         -83.7
+three drivers, MNDA 1.5, MNDB 2.5, MPP 0.9 (taken)             33.50            39.92         -86.9
+=============================================================  ===============  ============  ==========
+
+- The lower pull-down device MNDB limits the fall, but its gate follows VBOOST in the 15 rows that are not selected, so each um of it in all 17 drivers cost about 4 mV of boost, and without a stronger GATE it gained nothing. We kept it at 2.5 um.
+- The upper device MNDA was oversized. At 1.5 um its gate loads TOP less and its drain loads the row less, and the row fell sooner and boosted deeper than at 3 um.
+- MPD restores the row after DONE only. Its gate also follows VBOOST in the unselected rows, and halving it won back 1.6 mV of boost.
+- MPP at 0.9 um was 0.5 ns slower than at 1.35 um and leaks less into VBOOST, since it is off in the 15 unselected rows.
+- MPT has no path into VBOOST, so it takes L = 0.3 um. The three WLE drivers stand side by side in the row decoder, because WLE's rise across the 17 row gates set SEL_N's slope.
+
+At ff_hot (`signoff sim` of the boost bench on c9222a4, build/read/boost_ff_att3, against build/read/boost_ff_base on df30c88) code 10 came to -63.4 mV at 0.55 V and -83.4 mV at 0.75 V, against -62.0 and -81.1 mV before. The droop rate rose from 0.155 to 0.217 mV/ns at 0.55 V and from 0.179 to 0.255 mV/ns at 0.75 V, from the wider pull-up. The level at 0.55 V stays outside the -135 to -65 mV window that boost_margin asks for, as it was before, and the limits of -150 and -50 mV hold.
+
+Attempt 2, the sense amplifier's input pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The StrongARM's 4/0.5 um input pair put 6.1 fF on a selected bitline. At 2/0.5 um the bitline differential rose by 4.3 mV and the decision came 1 ns sooner. On a hand copy of the offset bench at ss_cold with 100 mV at its input, the decision took 4.48 ns at 4/0.5 um, 4.03 ns at 2/0.5 um, 3.96 ns at 2/0.3 um and 3.92 ns at 1.5/0.5 um. Wider tail or cross-coupled devices gained under 0.1 ns or lost time. We kept L = 0.5 um for the offset.
+
+Attempt 3, the replica comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes of the replica column in the read of a 1 (attempt 2, VDDL 1.08 V) showed RBL 20 mV down 3.8 ns before FIRE, the comparator's output at VDD/2 17 ns after FIRE, SET_N 7.4 ns after that and DONE_V 4.7 ns after SET_N, with RBL 139 mV below precharge at DONE_V. The comparator's output rises slowly through the inverter that follows it. A stronger inverter and latch pull-up (MNS 0.6/0.3, MPLA 0.6/0.3, build/read/hand/r1_1.08) loaded that output and moved nothing (65.80 ns). A narrower RBL device raises the comparator's overdrive for the same fall of RBL. At 0.45 um (r2_1.08) the read took 61.92 ns with 127.0 mV, and at 0.3 um, twice MN2, 58.57 ns with 121.8 mV. RBL still stood about 130 mV below precharge at DONE_V. The differential gave back only 10 mV for those 7 ns, in the read of a 0 (which sets it) and the read of a 1 alike.
