@@ -596,3 +596,15 @@ Attempt 3, the replica comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Probes of the replica column in the read of a 1 (attempt 2, VDDL 1.08 V) showed RBL 20 mV down 3.8 ns before FIRE, the comparator's output at VDD/2 17 ns after FIRE, SET_N 7.4 ns after that and DONE_V 4.7 ns after SET_N, with RBL 139 mV below precharge at DONE_V. The comparator's output rises slowly through the inverter that follows it. A stronger inverter and latch pull-up (MNS 0.6/0.3, MPLA 0.6/0.3, build/read/hand/r1_1.08) loaded that output and moved nothing (65.80 ns). A narrower RBL device raises the comparator's overdrive for the same fall of RBL. At 0.45 um (r2_1.08) the read took 61.92 ns with 127.0 mV, and at 0.3 um, twice MN2, 58.57 ns with 121.8 mV. RBL still stood about 130 mV below precharge at DONE_V. The differential gave back only 10 mV for those 7 ns, in the read of a 0 (which sets it) and the read of a 1 alike.
+
+Where the read stands
+~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 3 meets the specification's 60 ns at both ends of VDDL in these hand runs, 1.4 and 2.1 ns inside it, and misses the plan's aim of 50 ns. What is left, in the order we would take it:
+
+- FIRE comes 7 ns after the selected row reaches 10 % of VDD, in the booster's dummy wordline detector. A faster detector would bring the boost, and so the split of both bitlines, forward with no cost in differential.
+- MNDB and MPP trade speed against boost depth and droop at every size we tried, so the row driver has little more to give within the length rule.
+- The sense decision, output latch and DOUT path take 11 ns, inside their 18 ns budget.
+- Every ns taken between the wordline's fall and SAE costs bitline differential, which is 121 mV at ss_cold in the read of a 0.
+
+The cell-failure bench now prints read_split_mv, the chosen pair's differential where its group's SAE rises in the read, signed positive towards the written data, and the row read_split_under_mismatch holds it at 100 mV or more in 30 samples at ss_cold and 0.55 V. On the state of attempt 2 (row driver and input pair as committed, the comparator's RBL device still 0.6 um), `signoff sim` of the bench at ss_cold with three samples (build/read/cf_ss_att2) gave 169.8, 152.3 and 148.2 mV at 0.55 V, and 296.9, 284.6 and 277.5 mV at 0.75 V, with no failure. Hand runs of samples 1 and 3 with BL and BLB measured at the column's SAE (build/read/hand/chk_s1 and chk_s3) gave the same split within 0.13 mV. We have not run the 30 samples of the row, nor any sample with the comparator of attempt 3.
