@@ -607,4 +607,19 @@ Attempt 3 meets the specification's 60 ns at both ends of VDDL in these hand run
 - The sense decision, output latch and DOUT path take 11 ns, inside their 18 ns budget.
 - Every ns taken between the wordline's fall and SAE costs bitline differential, which is 121 mV at ss_cold in the read of a 0.
 
-The cell-failure bench now prints read_split_mv, the chosen pair's differential where its group's SAE rises in the read, signed positive towards the written data, and the row read_split_under_mismatch holds it at 100 mV or more in 30 samples at ss_cold and 0.55 V. On the state of attempt 2 (row driver and input pair as committed, the comparator's RBL device still 0.6 um), `signoff sim` of the bench at ss_cold with three samples (build/read/cf_ss_att2) gave 169.8, 152.3 and 148.2 mV at 0.55 V, and 296.9, 284.6 and 277.5 mV at 0.75 V, with no failure. Hand runs of samples 1 and 3 with BL and BLB measured at the column's SAE (build/read/hand/chk_s1 and chk_s3) gave the same split within 0.13 mV. We have not run the 30 samples of the row, nor any sample with the comparator of attempt 3.
+The cell-failure bench now prints read_split_mv, the chosen pair's differential where its group's SAE rises in the read, signed positive towards the written data, and the row read_split_under_mismatch holds it at 100 mV or more in 30 samples at ss_cold and 0.55 V. On the state of attempt 2 (row driver and input pair as committed, the comparator's RBL device still 0.6 um), `signoff sim` of the bench at ss_cold with three samples (build/read/cf_ss_att2) gave 169.8, 152.3 and 148.2 mV at 0.55 V, and 296.9, 284.6 and 277.5 mV at 0.75 V, with no failure. Hand runs of samples 1 and 3 with BL and BLB measured at the column's SAE (build/read/hand/chk_s1 and chk_s3) gave the same split within 0.13 mV. The same three samples on c9222a4, with the comparator of attempt 3 (build/read/cf_ss_att3), gave 160.3, 142.7 and 138.8 mV at 0.55 V, about 9.5 mV less each, with no failure. We have not run the 30 samples of the row.
+
+Other corners and benches on c9222a4, each nominal at VDD 0.55 V and the corner's VDDL unless named:
+
+=========================================  ==========  ============  ==============  ==============  =====================================
+Run                                        access_ns   differential  sense after     wordline at     Folder
+                                                       (mV)          replica (ns)    sense (mV)
+=========================================  ==========  ============  ==============  ==============  =====================================
+read, fs_hot                               19.09       158.8         1.63            -81.5           build/read/hand/fs055_att3
+read, ff_hot at 0.55 V, VDDL 1.32 V        8.83        193.7         1.14            -71.8           build/read/hand/ff055_att3
+=========================================  ==========  ============  ==============  ==============  =====================================
+
+- The fs_hot run is `signoff sim`'s own deck of c9222a4, rerun by hand after signoff's 20-minute limit stopped it on a full machine. The ff_hot run is the ss_cold deck with the corner's models, temperature and supplies put in its header.
+- The standby bench at ff_hot (`signoff sim`, build/read/standby_ff_att3) gave 3.39 nA a bit, as before the changes, against the specification's 3 nA.
+- We have not run the offset bench since the input pair changed, so sense_offset_sigma has no figure for the 2/0.5 um pair. The first sense amplifier's 2/0.5 um pair gave 12 mV, and the pair at 4/0.5 um gave 5.74 mV with today's output stage.
+- We have not run `signoff sim` of the read bench at ss_cold on c9222a4, nor the read at tt, at VDD 0.75 V at any corner but ss_cold before the changes, or the boost bench's 30 mismatch samples.
