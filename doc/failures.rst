@@ -617,9 +617,11 @@ Run                                        access_ns   differential  sense after
 =========================================  ==========  ============  ==============  ==============  =====================================
 read, fs_hot                               19.09       158.8         1.63            -81.5           build/read/hand/fs055_att3
 read, ff_hot at 0.55 V, VDDL 1.32 V        8.83        193.7         1.14            -71.8           build/read/hand/ff055_att3
+read, ff_hot at 0.75 V                     4.92        305.6         0.77            -90.6           build/read/hand/ff075_att3
+read, sf_cold                              20.30       175.1         1.80            -79.8           build/read/hand/sf055_att3
 =========================================  ==========  ============  ==============  ==============  =====================================
 
-- The fs_hot run is `signoff sim`'s own deck of c9222a4, rerun by hand after signoff's 20-minute limit stopped it on a full machine. The ff_hot run is the ss_cold deck with the corner's models, temperature and supplies put in its header.
+- The fs_hot run is `signoff sim`'s own deck of c9222a4, rerun by hand after signoff's 20-minute limit stopped it on a full machine. The ff_hot and sf_cold runs are the ss_cold deck with the corner's models, temperature and supplies put in its header.
 - The standby bench at ff_hot (`signoff sim`, build/read/standby_ff_att3) gave 3.39 nA a bit, as before the changes, against the specification's 3 nA.
-- We have not run the offset bench since the input pair changed, so sense_offset_sigma has no figure for the 2/0.5 um pair. The first sense amplifier's 2/0.5 um pair gave 12 mV, and the pair at 4/0.5 um gave 5.74 mV with today's output stage.
-- We have not run `signoff sim` of the read bench at ss_cold on c9222a4, nor the read at tt, at VDD 0.75 V at any corner but ss_cold before the changes, or the boost bench's 30 mismatch samples.
+- The offset bench at tt with 5 mismatch samples (`signoff sim`, build/read/offset_tt_att3) gave a sigma of 3.75 mV, offsets from -3.31 to 5.49 mV, against 15 mV. The row asks for 30 samples, which we have not run, and we have not run the offset bench at ss_cold with mismatch.
+- We have not run `signoff sim` of the read bench at ss_cold on c9222a4, nor the read at tt, the read at VDD 0.75 V at ss_cold, sf_cold and fs_hot, or the boost bench's 30 mismatch samples.
