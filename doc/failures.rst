@@ -559,3 +559,114 @@ access_ns, 4.67 um  9.55          5.15          74.05         12.05
 ==================  ============  ============  ============  ============
 
 At tt (build/boost/read_tt, same commit) the read gave -90.5 mV at 0.55 V and -116.8 mV at 0.75 V at SAE. Hand runs of that commit's sf_cold deck, with only the corner's header, VDD and VDDL changed (build/boost/hand/read_CORNER_VDD), gave -87.1 mV at sf_cold and 0.55 V, and -89.9 and -116.7 mV at fs_hot and 0.55 and 0.75 V. The `signoff sim` run at sf_cold and 0.55 V ended without figures after the bench's 20 minutes with the machine full, we stopped the one at 0.75 V, and sf_cold at 0.75 V has no read figure. In every read here, the deeper of the two reads sat within 1.7 mV of the shallower at SAE. The deepest row is the read's minimum over the cycle, which includes the dip when DONE releases the row after SAE. At ss_cold and 0.75 V it reaches -139.7 mV, below -135 mV but 10 mV clear of -150 mV. The deeper boost also speeds the read at ss_cold and 0.55 V with VDDL at 1.08 V, from 75.16 to 74.05 ns, and widens the bitline differential at SAE from 127.6 to 134.6 mV. We did not rerun the cell-failure bench, whose read disturb at sf_cold grows with a deeper boost.
+
+Read access
+-----------
+
+The read at ss, 0 C and 0.55 V took 75.16 ns with VDDL at 1.08 V and 75.21 ns at 1.32 V on the extracted core, against the specification's 60 ns and the plan's aim of 50 ns. The read bench now prints the steps of the budget for the slower of its two timed reads, each from the event before it:
+
+=======================  ============================================================
+Figure                   From, to
+=======================  ============================================================
+clk_to_wle_ns            CLK at VDDL/2 to WLE_N at VDD/2, after the down inverter
+wordline_fall_ns         WLE_N to the selected row at 10 % of VDD
+wordline_to_fire_ns      the row at 10 % of VDD to FIRE at VDD/2
+fire_to_done_v_ns        FIRE to DONE_V at VDD/2
+done_v_to_done_ns        DONE_V to DONE at VDDL/2, level shifter and write hold
+done_to_sae_ns           DONE to the column's SAE at VDD/2
+sae_to_decision_ns       SAE to SET_N or RESET_N at VDD/2
+decision_to_dout_v_ns    the decision to DOUT_V at VDD/2, output latch
+dout_v_to_dout_ns        DOUT_V to DOUT at VDDL/2, level shifter and pin driver
+=======================  ============================================================
+
+The steps add up to access_ns. Every figure below is from the extracted core with the schematic periphery, nominal, at ss_cold and VDD 0.55 V unless named. The first column is `signoff sim` of the read bench on df30c88 (build/read/base_ss_cold). Attempts 1 and 2 are hand runs of those decks with the changed cells and row decoder put in their place (build/read/hand/att1_VDDL and att2_VDDL), and attempt 3 is a hand run of the same kind (build/read/hand/r3_VDDL) of what c9222a4 commits. Each cell gives VDDL 1.08 V / 1.32 V.
+
+=========================  ===============  ===============  ===============  ===============
+Figure                     before           attempt 1        attempt 2        attempt 3
+=========================  ===============  ===============  ===============  ===============
+access_ns                  75.16 / 75.21    67.15 / 67.37    65.66 / 65.80    58.57 / 57.92
+clk_to_wle_ns              0.72 / 0.43      0.74 / 0.44      0.73 / 0.45      0.74 / 0.44
+wordline_fall_ns           20.07 / 20.05    12.41 / 12.42    12.43 / 12.42    12.42 / 12.40
+wordline_to_fire_ns        7.10 / 7.07      7.01 / 7.01      7.05 / 7.01      7.05 / 6.90
+fire_to_done_v_ns          29.63 / 29.59    29.29 / 29.29    29.30 / 29.29    21.65 / 21.70
+done_v_to_done_ns          2.99 / 3.37      2.95 / 3.46      2.92 / 3.46      3.14 / 3.23
+done_to_sae_ns             2.35 / 2.14      2.51 / 2.19      2.35 / 2.17      2.50 / 1.95
+sae_to_decision_ns         6.15 / 6.21      6.20 / 6.21      5.16 / 5.20      5.27 / 5.30
+decision_to_dout_v_ns      4.24 / 4.23      4.23 / 4.23      3.88 / 3.86      3.90 / 3.90
+dout_v_to_dout_ns          1.92 / 2.12      1.81 / 2.11      1.83 / 1.93      1.90 / 2.09
+bitline_differential_mv    127.6 / 127.5    127.8 / 127.6    132.0 / 131.9    121.8 / 120.9
+sense_after_replica_ns     5.34 / 5.51      5.46 / 5.65      5.27 / 5.63      5.61 / 5.19
+wordline_at_sense_mv       -85.5 / -85.5    -87.0 / -86.8    -87.0 / -86.8    -87.0 / -86.8
+=========================  ===============  ===============  ===============  ===============
+
+Attempt 1, the row driver
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The selected row took 20 ns from WLE_N to 10 % of VDD against the plan's 6 ns. A hand copy of the boost bench at ss_cold and 0.55 V, whose decoder drives the same row and VBOOST as the macro, split it into WLE 3.5 ns after WLE_N, SEL_N 3.6 ns later, GATE and TOP 3.3 ns later and the row 9.7 ns after those. VBOOST rose by only 20 mV as the row fell, so the clamp was not what held it. Each variant took about 20 s of CPU there, and the level is code 10 at 0.55 V, 40 ns after FIRE:
+
+=============================================================  ===============  ============  ==========
+Row driver (W/L in um) and WLE drivers                         Row at 10 %, ns  FIRE, ns      Level, mV
+=============================================================  ===============  ============  ==========
+as before (MPP 0.45/0.13, MPT 0.6/0.13, MPD 0.6/0.13,          41.10            47.59         -84.8
+MNDA 3/0.3, MNDB 2/0.13, one WLE driver)
+MNDB 6, MNDA 6, MPP 1.2, MPT 1.2                               37.24            43.56         -64.5
+MNDB 4                                                         40.65            47.14         -77.3
+MPP 0.9                                                        39.40            45.75         -83.7
+MPP 0.9, MPD 0.3                                               39.26            45.61         -85.3
+MPP 0.9, MPD 0.3, MPT 0.6/0.3                                  38.73            45.17         -85.3
+MPP 1.35, MPD 0.3, MPT 0.6/0.3                                 38.45            44.87         -84.2
+the same with two WLE drivers                                  35.40            41.92         -84.2
+the same with three WLE drivers                                34.37            40.93         -84.2
+three drivers, MNDA 2                                          33.95            40.42         -86.5
+three drivers, MNDA 1.5                                        33.84            40.26         -87.8
+three drivers, MNDA 1.5, MNDB 2.5                              33.00            39.55         -85.7
+three drivers, MNDA 1.5, MNDB 3                                32.57            39.00         -83.7
+three drivers, MNDA 1.5, MNDB 2.5, MPP 0.9 (taken)             33.50            39.92         -86.9
+=============================================================  ===============  ============  ==========
+
+- The lower pull-down device MNDB limits the fall, but its gate follows VBOOST in the 15 rows that are not selected, so each um of it in all 17 drivers cost about 4 mV of boost, and without a stronger GATE it gained nothing. We kept it at 2.5 um.
+- The upper device MNDA was oversized. At 1.5 um its gate loads TOP less and its drain loads the row less, and the row fell sooner and boosted deeper than at 3 um.
+- MPD restores the row after DONE only. Its gate also follows VBOOST in the unselected rows, and halving it won back 1.6 mV of boost.
+- MPP at 0.9 um was 0.5 ns slower than at 1.35 um and leaks less into VBOOST, since it is off in the 15 unselected rows.
+- MPT has no path into VBOOST, so it takes L = 0.3 um. The three WLE drivers stand side by side in the row decoder, because WLE's rise across the 17 row gates set SEL_N's slope.
+
+At ff_hot (`signoff sim` of the boost bench on c9222a4, build/read/boost_ff_att3, against build/read/boost_ff_base on df30c88) code 10 came to -63.4 mV at 0.55 V and -83.4 mV at 0.75 V, against -62.0 and -81.1 mV before. The droop rate rose from 0.155 to 0.217 mV/ns at 0.55 V and from 0.179 to 0.255 mV/ns at 0.75 V, from the wider pull-up. The level at 0.55 V stays outside the -135 to -65 mV window that boost_margin asks for, as it was before, and the limits of -150 and -50 mV hold.
+
+Attempt 2, the sense amplifier's input pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The StrongARM's 4/0.5 um input pair put 6.1 fF on a selected bitline. At 2/0.5 um the bitline differential rose by 4.3 mV and the decision came 1 ns sooner. On a hand copy of the offset bench at ss_cold with 100 mV at its input, the decision took 4.48 ns at 4/0.5 um, 4.03 ns at 2/0.5 um, 3.96 ns at 2/0.3 um and 3.92 ns at 1.5/0.5 um. Wider tail or cross-coupled devices gained under 0.1 ns or lost time. We kept L = 0.5 um for the offset.
+
+Attempt 3, the replica comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes of the replica column in the read of a 1 (attempt 2, VDDL 1.08 V) showed RBL 20 mV down 3.8 ns before FIRE, the comparator's output at VDD/2 17 ns after FIRE, SET_N 7.4 ns after that and DONE_V 4.7 ns after SET_N, with RBL 139 mV below precharge at DONE_V. The comparator's output rises slowly through the inverter that follows it. A stronger inverter and latch pull-up (MNS 0.6/0.3, MPLA 0.6/0.3, build/read/hand/r1_1.08) loaded that output and moved nothing (65.80 ns). A narrower RBL device raises the comparator's overdrive for the same fall of RBL. At 0.45 um (r2_1.08) the read took 61.92 ns with 127.0 mV, and at 0.3 um, twice MN2, 58.57 ns with 121.8 mV. RBL still stood about 130 mV below precharge at DONE_V. The differential gave back only 10 mV for those 7 ns, in the read of a 0 (which sets it) and the read of a 1 alike.
+
+Where the read stands
+~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 3 meets the specification's 60 ns at both ends of VDDL in these hand runs, 1.4 and 2.1 ns inside it, and misses the plan's aim of 50 ns. What is left, in the order we would take it:
+
+- FIRE comes 7 ns after the selected row reaches 10 % of VDD, in the booster's dummy wordline detector. A faster detector would bring the boost, and so the split of both bitlines, forward with no cost in differential.
+- MNDB and MPP trade speed against boost depth and droop at every size we tried, so the row driver has little more to give within the length rule.
+- The sense decision, output latch and DOUT path take 11 ns, inside their 18 ns budget.
+- Every ns taken between the wordline's fall and SAE costs bitline differential, which is 121 mV at ss_cold in the read of a 0.
+
+The cell-failure bench now prints read_split_mv, the chosen pair's differential where its group's SAE rises in the read, signed positive towards the written data, and the row read_split_under_mismatch holds it at 100 mV or more in 30 samples at ss_cold and 0.55 V. On the state of attempt 2 (row driver and input pair as committed, the comparator's RBL device still 0.6 um), `signoff sim` of the bench at ss_cold with three samples (build/read/cf_ss_att2) gave 169.8, 152.3 and 148.2 mV at 0.55 V, and 296.9, 284.6 and 277.5 mV at 0.75 V, with no failure. Hand runs of samples 1 and 3 with BL and BLB measured at the column's SAE (build/read/hand/chk_s1 and chk_s3) gave the same split within 0.13 mV. The same three samples on c9222a4, with the comparator of attempt 3 (build/read/cf_ss_att3), gave 160.3, 142.7 and 138.8 mV at 0.55 V, about 9.5 mV less each, with no failure. We have not run the 30 samples of the row.
+
+Other corners and benches on c9222a4, each nominal at VDD 0.55 V and the corner's VDDL unless named:
+
+=========================================  ==========  ============  ==============  ==============  =====================================
+Run                                        access_ns   differential  sense after     wordline at     Folder
+                                                       (mV)          replica (ns)    sense (mV)
+=========================================  ==========  ============  ==============  ==============  =====================================
+read, fs_hot                               19.09       158.8         1.63            -81.5           build/read/hand/fs055_att3
+read, ff_hot at 0.55 V, VDDL 1.32 V        8.83        193.7         1.14            -71.8           build/read/hand/ff055_att3
+read, ff_hot at 0.75 V                     4.92        305.6         0.77            -90.6           build/read/hand/ff075_att3
+read, sf_cold                              20.30       175.1         1.80            -79.8           build/read/hand/sf055_att3
+=========================================  ==========  ============  ==============  ==============  =====================================
+
+- The fs_hot run is `signoff sim`'s own deck of c9222a4, rerun by hand after signoff's 20-minute limit stopped it on a full machine. The ff_hot and sf_cold runs are the ss_cold deck with the corner's models, temperature and supplies put in its header.
+- The standby bench at ff_hot (`signoff sim`, build/read/standby_ff_att3) gave 3.39 nA a bit, as before the changes, against the specification's 3 nA.
+- The offset bench at tt with 5 mismatch samples (`signoff sim`, build/read/offset_tt_att3) gave a sigma of 3.75 mV, offsets from -3.31 to 5.49 mV, against 15 mV. The row asks for 30 samples, which we have not run, and we have not run the offset bench at ss_cold with mismatch.
+- We have not run `signoff sim` of the read bench at ss_cold on c9222a4, nor the read at tt, the read at VDD 0.75 V at ss_cold, sf_cold and fs_hot, or the boost bench's 30 mismatch samples.
