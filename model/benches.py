@@ -183,8 +183,8 @@ xfire_gate{i} strobe{i} vddl clk{i} vddl 0 sg13g2_and2_1
 xwle_gate{i} wle{i} 0 strobe{i} vddl 0 sg13g2_nor2b_1
 xwe_gate{i} we{i} 0 strobe{i} vddl 0 sg13g2_and2_1
 xpre_gate{i} pre{i} strobe{i} 0 wle{i} 0 vddl 0 sg13g2_nor4_1
-xdown_fire{i} strobe{i} fire_n{i} vdd{i} 0 driver
-xdown_wle{i} wle{i} wle_n{i} vdd{i} 0 driver
+xdown_fire{i} strobe{i} fire_n{i} vdd{i} 0 down_driver
+xdown_wle{i} wle{i} wle_n{i} vdd{i} 0 down_driver
 xenable{i} wle_n{i} wle_v{i} vdd{i} 0 driver
 xselect{i} wle_v{i} vdd{i} vdd{i} sel_n{i} vdd{i} 0 nand3
 xdummy_gate{i} wle_v{i} vdd{i} vdd{i} dsel_n{i} vdd{i} 0 nand3
@@ -202,7 +202,7 @@ xsense_gate{i} sense_n{i} done{i} vddl vddl vddl 0 sg13g2_nand3_1
 xwle_load{i} wle_load{i} done{i} vddl vddl 0 sg13g2_nor2b_1
 xsae_gate{i} sae{i} 0 sense_n{i} vddl 0 sg13g2_nor2_1
 xpre_load{i} pre_load{i} 0 0 0 sae{i} vddl 0 sg13g2_nor4_1
-xdown_sae{i} sae{i} sae_n{i} vdd{i} 0 driver
+xdown_sae{i} sae{i} sae_n{i} vdd{i} 0 down_driver
 csae_n{i} sae_n{i} 0 {sense_wire:.4e}
 xgroup{i}_0 sae_n{i} 0 sae{i}_0 vdd{i} 0 sense_enable
 """ + repeat("xgroup{i}_{j} sae_n{i} vdd{i} sae{i}_{j} vdd{i} 0 sense_enable", range(1, 8)) + """\
@@ -233,7 +233,7 @@ vbl bl 0 dc {vdd} ac 1
 {cells}
 xprecharge bl blb_0 vdd vdd precharge
 xmux bl blb_0 vdd vdd vdd vdd sbl sblb vdd column_mux
-xwrite bl blb_0 0 vdd 0 vdd 0 write_driver
+xwrite bl blb_0 0 vdd 0 0 vdd 0 write_driver
 vwl wl 0 dc 0 ac 1
 {row}
 xdriver 0 wl 0 vdd 0 row_driver

@@ -1,4 +1,4 @@
-.subckt column_periphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N WE_N SAE_N C0 C0B C1 C1B C2 C2B C3 C3B D DB DOUT_V DOUT_VN VDD VSS
+.subckt column_periphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N WE WE_N SAE_N C0 C0B C1 C1B C2 C2B C3 C3B D DB DOUT_V DOUT_VN VDD VSS
 
 * PRECHARGE
 xprecharge0 BL0 BLB0 PRE_N VDD precharge
@@ -83,22 +83,25 @@ xwrite_select14 WE_N COLUMN_N14 WSEL14 VDD VSS nor2
 xwrite_select15 WE_N COLUMN_N15 WSEL15 VDD VSS nor2
 
 * WRITE DRIVERS
-xwrite0 BL0 BLB0 WSEL0 D DB VDD VSS write_driver
-xwrite1 BL1 BLB1 WSEL1 D DB VDD VSS write_driver
-xwrite2 BL2 BLB2 WSEL2 D DB VDD VSS write_driver
-xwrite3 BL3 BLB3 WSEL3 D DB VDD VSS write_driver
-xwrite4 BL4 BLB4 WSEL4 D DB VDD VSS write_driver
-xwrite5 BL5 BLB5 WSEL5 D DB VDD VSS write_driver
-xwrite6 BL6 BLB6 WSEL6 D DB VDD VSS write_driver
-xwrite7 BL7 BLB7 WSEL7 D DB VDD VSS write_driver
-xwrite8 BL8 BLB8 WSEL8 D DB VDD VSS write_driver
-xwrite9 BL9 BLB9 WSEL9 D DB VDD VSS write_driver
-xwrite10 BL10 BLB10 WSEL10 D DB VDD VSS write_driver
-xwrite11 BL11 BLB11 WSEL11 D DB VDD VSS write_driver
-xwrite12 BL12 BLB12 WSEL12 D DB VDD VSS write_driver
-xwrite13 BL13 BLB13 WSEL13 D DB VDD VSS write_driver
-xwrite14 BL14 BLB14 WSEL14 D DB VDD VSS write_driver
-xwrite15 BL15 BLB15 WSEL15 D DB VDD VSS write_driver
+* WE on VDDL turns the shared footer on a stage before WSEL rises, and holds it off in standby.
+xfoot WRITE_FOOT WE VSS write_footer
+xfoot_wires WRITE_FOOT VSS write_footer_wires
+xwrite0 BL0 BLB0 WSEL0 D DB WRITE_FOOT VDD VSS write_driver
+xwrite1 BL1 BLB1 WSEL1 D DB WRITE_FOOT VDD VSS write_driver
+xwrite2 BL2 BLB2 WSEL2 D DB WRITE_FOOT VDD VSS write_driver
+xwrite3 BL3 BLB3 WSEL3 D DB WRITE_FOOT VDD VSS write_driver
+xwrite4 BL4 BLB4 WSEL4 D DB WRITE_FOOT VDD VSS write_driver
+xwrite5 BL5 BLB5 WSEL5 D DB WRITE_FOOT VDD VSS write_driver
+xwrite6 BL6 BLB6 WSEL6 D DB WRITE_FOOT VDD VSS write_driver
+xwrite7 BL7 BLB7 WSEL7 D DB WRITE_FOOT VDD VSS write_driver
+xwrite8 BL8 BLB8 WSEL8 D DB WRITE_FOOT VDD VSS write_driver
+xwrite9 BL9 BLB9 WSEL9 D DB WRITE_FOOT VDD VSS write_driver
+xwrite10 BL10 BLB10 WSEL10 D DB WRITE_FOOT VDD VSS write_driver
+xwrite11 BL11 BLB11 WSEL11 D DB WRITE_FOOT VDD VSS write_driver
+xwrite12 BL12 BLB12 WSEL12 D DB WRITE_FOOT VDD VSS write_driver
+xwrite13 BL13 BLB13 WSEL13 D DB WRITE_FOOT VDD VSS write_driver
+xwrite14 BL14 BLB14 WSEL14 D DB WRITE_FOOT VDD VSS write_driver
+xwrite15 BL15 BLB15 WSEL15 D DB WRITE_FOOT VDD VSS write_driver
 
 * READ MUX AND SENSE
 xmux0 BL0 BLB0 BL1 BLB1 C0 C0B SBL0 SBLB0 VDD column_mux
@@ -153,12 +156,18 @@ csae7 SAE7 VSS 2f
 .ends
 
 * Control and address lines run about 80 um across the eight groups.
-.subckt column_periphery_wires PRE_N WE_N SAE_N C0 C0B D DB VSS
+.subckt column_periphery_wires PRE_N WE WE_N SAE_N C0 C0B D DB VSS
 cpre_n PRE_N VSS 12f
+cwe WE VSS 12f
 cwe_n WE_N VSS 12f
 csae_n SAE_N VSS 12f
 cc0 C0 VSS 12f
 cc0b C0B VSS 12f
 cd D VSS 12f
 cdb DB VSS 12f
+.ends
+
+* The footer's line runs along the 16 write drivers, about 80 um.
+.subckt write_footer_wires WRITE_FOOT VSS
+cwrite_foot WRITE_FOOT VSS 12f
 .ends

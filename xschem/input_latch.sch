@@ -7,7 +7,8 @@ E {}
 T {the pin drives a VDD gate directly, since a VDDL level holds the PMOS off and stays within the thin oxide's rating} -400 -400 0 0 0.2 0.2 {}
 T {the first delay stage of stacked 0.5 um devices and the second at L = 0.3 um keep the required hold below zero, because their delay tracks the L = 0.3 um clock drivers over the corners} -400 -380 0 0 0.2 0.2 {}
 T {the transmission gate, the storage inverter and the feedback inverter stay at minimum size, so eleven latches load EN and EN_N lightly and the loop closes on an unloaded node} -400 -360 0 0 0.2 0.2 {}
-T {Q and QB are buffered outside the loop with 0.8/0.2 um NMOS and 1/0.2 um PMOS, because the decoders and column gates they drive would otherwise hold the loop open past the closing edge at ss_cold. One device of each buffer is off in standby, and L = 0.2 um leaks half of 0.3 um for the NMOS and a third of 0.13 um for the PMOS} -400 -340 0 0 0.2 0.2 {}
+T {Q and QB are buffered outside the loop with 0.4/0.2 um NMOS and 1/0.2 um PMOS, because the decoders and column gates they drive would otherwise hold the loop open past the closing edge at ss_cold. One device of each buffer is off in standby, and L = 0.2 um leaks half of 0.3 um for the NMOS and a third of 0.13 um for the PMOS} -400 -340 0 0 0.2 0.2 {}
+T {the buffer NMOS is 0.4 um wide, since at 0.8 um it leaked 3.05 nA at ff_hot in every latch while its fall outran the PMOS rise nearly three times at ss_cold. At 0.4 um it still drives 3.5 uA against the PMOS's 2.5 uA there, so the rise still sets the address's settling} -400 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNDELAY1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=DELAY}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PIN}
@@ -78,7 +79,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l53 lab=HOLD_PS}
 C {lab_pin.sym} 1280 0 0 0 {name=l54 lab=EN}
 C {lab_pin.sym} 1320 30 0 1 {name=l55 lab=STORE}
 C {lab_pin.sym} 1320 0 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNQB l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNQB l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l57 lab=QB}
 C {lab_pin.sym} 1380 0 0 0 {name=l58 lab=STORE}
 C {lab_pin.sym} 1420 30 0 1 {name=l59 lab=VSS}
@@ -88,7 +89,7 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l62 lab=STORE}
 C {lab_pin.sym} 1520 30 0 1 {name=l63 lab=QB}
 C {lab_pin.sym} 1520 0 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNQ l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNQ l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l65 lab=Q}
 C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=STORED}
 C {lab_pin.sym} 1620 30 0 1 {name=l67 lab=VSS}

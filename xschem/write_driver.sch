@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {pull-down stacks are off in standby with a bitline at VDD on the drain, so they keep L = 0.13 um and take speed from width, WSEL next to the bitline as the later input} -400 -400 0 0 0.2 0.2 {}
+T {the data devices end on FOOT, the shared write footer that WE turns on, because in standby one of D and DB is high and its stack would otherwise hold a single off device, 1.9 nA a column at ff_hot} -400 -340 0 0 0.2 0.2 {}
 T {hold-up PMOS keep the high bitline at VDD, because it drives most of a PMOS-access write through the access device} -400 -380 0 0 0.2 0.2 {}
 T {select NAND gates at minimum size, they only drive the hold-up gates} -400 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNBLT l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -15,7 +16,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNBLB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=BL_LOW}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=DB}
-C {lab_pin.sym} 120 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 120 30 0 1 {name=l7 lab=FOOT}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNBLBT l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=BLB}
@@ -25,7 +26,7 @@ C {lab_pin.sym} 220 0 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNBLBB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=BLB_LOW}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=D}
-C {lab_pin.sym} 320 30 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 320 30 0 1 {name=l15 lab=FOOT}
 C {lab_pin.sym} 320 0 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPBL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=VDD}
@@ -82,5 +83,6 @@ C {iopin.sym} -500 -280 0 0 {name=p1 lab=BLB}
 C {iopin.sym} -500 -260 0 0 {name=p2 lab=WSEL}
 C {iopin.sym} -500 -240 0 0 {name=p3 lab=D}
 C {iopin.sym} -500 -220 0 0 {name=p4 lab=DB}
-C {iopin.sym} -500 -200 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -500 -180 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -500 -200 0 0 {name=p5 lab=FOOT}
+C {iopin.sym} -500 -180 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -500 -160 0 0 {name=p7 lab=VSS}

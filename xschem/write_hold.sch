@@ -10,12 +10,14 @@ T {each stage clears through a short device, so DELAYED is low again long before
 T {SHIFT: the DONE level shifter's sizes, 2/0.3 um inputs against 0.15/1 um pull-ups, so WAIT flips at sf_cold with VDDL at 1.32 V too} -400 -340 0 0 0.2 0.2 {}
 T {GATE: on VDDL, where a gate costs tens of ps against the ns of a VDD stage, so the read's DONE passes one NAND and one inverter and is not slowed} -400 -320 0 0 0.2 0.2 {}
 T {BLOCK_N is low only while WE is high and WAIT has not fallen, so a write's DONE waits for the delay and a read's DONE never does} -400 -300 0 0 0.2 0.2 {}
+T {SHIFT: MNLB, the input that is off in standby with VDDL on its drain, ends on a 1/0.13 um footer that WE turns on, so the shifter leaks through two off devices. A read leaves the shifter as it is, and MNLA, which has no footer, sets LEVEL_N low again at every precharge, so each write starts from the waiting state} -400 -280 0 0 0.2 0.2 {}
+T {DELAY: the first and last PMOS are off in standby with VDD across them, so they take L = 0.2 um, which leaks a third of 0.13 um at ff_hot and drives a fifth more at ss_cold} -400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=STAGE1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=DONE_VN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPS1 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=DONE_VN}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=STAGE1}
@@ -55,7 +57,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=DELAYED}
 C {lab_pin.sym} 780 0 0 0 {name=l34 lab=DELAYED_N}
 C {lab_pin.sym} 820 30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPS5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPS5 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l38 lab=DELAYED_N}
 C {lab_pin.sym} 920 30 0 1 {name=l39 lab=DELAYED}
@@ -68,7 +70,7 @@ C {lab_pin.sym} 1020 0 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MNLB l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l45 lab=LEVEL}
 C {lab_pin.sym} 1080 0 0 0 {name=l46 lab=DELAYED}
-C {lab_pin.sym} 1120 30 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1120 30 0 1 {name=l47 lab=LEVEL_FOOT}
 C {lab_pin.sym} 1120 0 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPLA l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l49 lab=VDDL}
@@ -140,6 +142,11 @@ C {lab_pin.sym} 520 220 0 1 {name=l101 lab=VDDL}
 C {lab_pin.sym} 480 250 0 0 {name=l102 lab=DONE_GATE_N}
 C {lab_pin.sym} 520 280 0 1 {name=l103 lab=DONE}
 C {lab_pin.sym} 520 250 0 1 {name=l104 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MNLF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 170 0 1 {name=l105 lab=LEVEL_FOOT}
+C {lab_pin.sym} 1080 200 0 0 {name=l106 lab=WE}
+C {lab_pin.sym} 1120 230 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1120 200 0 1 {name=l108 lab=VSS}
 C {iopin.sym} -500 -300 0 0 {name=p0 lab=DONE_VN}
 C {iopin.sym} -500 -280 0 0 {name=p1 lab=WE}
 C {iopin.sym} -500 -260 0 0 {name=p2 lab=DONE_SHIFTED}
