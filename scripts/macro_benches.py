@@ -24,7 +24,7 @@ class Access:
     column: int = 0
     data: int = 0
     code: int = 0b10
-    expect: int = None  # the DOUT that a read must give
+    expect: int = None  # the DOUT that the access must leave: a read's data, or the last read's after it
 
     def pins(self):
         """Each pin's level, 0 or 1, or an expression of deck parameters where the data is one."""
@@ -342,14 +342,16 @@ def read_bench():
 
 def workload():
     """16 mixed accesses, one every cycle, with single input changes as a synchronous user makes them."""
-    accesses = []
+    accesses, last_read = [], None
     for step in range(16):
         row, column = (step * 7) % ROWS, (step * 11 + 3) % COLUMNS
         if step % 2 == 0:
-            accesses.append(Access("write", row, column, step // 2 % 2))
+            # DOUT holds the last read through a write, so each write after the first read is checked as well.
+            accesses.append(Access("write", row, column, step // 2 % 2, expect=last_read))
         else:
             previous = accesses[-1]
             accesses.append(Access("read", previous.row, previous.column, expect=previous.data))
+            last_read = previous.data
     start, stop = rising_ns(0), rising_ns(len(accesses))
     preset = whole_array(lambda row, column: checkerboard(row, column, 0))
     measures = dout_checks(accesses)
@@ -365,21 +367,41 @@ def workload():
                  options="reltol=1e-4")
 
 
+STANDBY_WINDOW_NS = 200
+STANDBY_AGREEMENT_PCT = 1  # the two windows' currents may differ by this much on each rail
+STANDBY_FAILED_NA = 1000  # the figure printed when DOUT is lost or the windows disagree
+
+
 def standby():
     """The macro idle with the clock stopped low after a write and a read, the array holding a checkerboard. The read
     settles the sense amplifiers and the output latch, which a transient started from the operating point can leave
-    balanced."""
+    balanced. DOUT must hold the read's 1 to the end, and the idle current counts only where the last two windows
+    agree, since a rail cut by a header would read low until the blocks behind it have sagged."""
     preset = whole_array(lambda row, column: checkerboard(row, column, 0))
-    accesses = [Access("write", 5, 9, 1), Access("read", 5, 9, expect=1)] + [Access("idle")] * 4
+    accesses = [Access("write", 5, 9, 1), Access("read", 5, 9, expect=1)] + [Access("idle", expect=1)] * 4
     bench = Bench("sonboost standby bench", accesses, preset, saves=["i(vvdd)", "i(vvddl)"], both_limits=False,
                   clock_cycles=RESET_CYCLES + 2)
-    start, stop = bench.stop_ns - 200, bench.stop_ns
-    bench.measures = dout_checks(accesses[:2], "errors") + [
-        f".meas tran current_vdd avg i(vvdd) from={start:g}n to={stop:g}n",
-        f".meas tran current_vddl avg i(vvddl) from={start:g}n to={stop:g}n",
-        f".meas tran leakage_na_per_bit param='-current_vdd / {ROWS * COLUMNS} * 1e9'",
+    stop = bench.stop_ns
+    middle, start = stop - STANDBY_WINDOW_NS, stop - 2 * STANDBY_WINDOW_NS
+    measures = dout_checks(accesses, "read_errors")
+    measures += [
+        f".meas tran dout_end find v(dout) at={stop - 1:g}n",
+        ".meas tran errors param='read_errors + (dout_end < vddl/2 ? 1 : 0)'",
+    ]
+    for rail in ("vdd", "vddl"):
+        measures += [
+            f".meas tran current_{rail}_before avg i(v{rail}) from={start:g}n to={middle:g}n",
+            f".meas tran current_{rail} avg i(v{rail}) from={middle:g}n to={stop:g}n",
+            f".meas tran {rail}_window_change_pct param='abs(current_{rail} - current_{rail}_before) / "
+            f"abs(current_{rail}) * 100'",
+        ]
+    measures += [
+        f".meas tran settled param='max(vdd_window_change_pct, vddl_window_change_pct) < {STANDBY_AGREEMENT_PCT} ? 1 : 0'",
+        f".meas tran measured_na_per_bit param='-current_vdd / {ROWS * COLUMNS} * 1e9'",
+        f".meas tran leakage_na_per_bit param='errors + 1 - settled > 0.5 ? {STANDBY_FAILED_NA} : measured_na_per_bit'",
         ".meas tran vddl_standby_na param='-current_vddl * 1e9'",
     ]
+    bench.measures = measures
     return bench
 
 

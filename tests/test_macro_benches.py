@@ -206,6 +206,53 @@ def test_cellfail_written_data_is_exact(tmp_path, column, written):
     assert figures["written"] == written
 
 
+
+# DOUT BETWEEN READS AND THE STANDBY WINDOWS
+
+def test_workload_checks_dout_after_each_write_that_follows_a_read():
+    accesses = benches.workload().accesses
+    last_read = None
+    for access in accesses:
+        if access.operation == "write":
+            assert access.expect == last_read
+        else:
+            last_read = access.expect
+    assert sum(access.expect is not None for access in accesses) == 15
+
+
+def test_standby_checks_dout_in_every_idle_cycle_and_at_its_end():
+    bench = benches.standby()
+    assert all(access.expect == 1 for access in bench.accesses[1:])
+    assert f".meas tran dout_end find v(dout) at={bench.stop_ns - 1:g}n" in bench.measures
+
+
+def standby_figures(tmp_path, vdd_load, dout):
+    bench = benches.standby()
+    lines = ["vvdd vdd 0 {vdd}", f"ivdd vdd 0 {vdd_load}", "vvddl vddl 0 {vddl}", "ivddl vddl 0 dc 100n",
+             f"vdout dout 0 {dout}", "rdout dout 0 1meg", f".tran 1n {bench.stop_ns:g}n"]
+    return run_ngspice(tmp_path, lines + bench.measures)
+
+
+def test_standby_takes_the_leakage_where_both_windows_agree(tmp_path):
+    figures = standby_figures(tmp_path, "dc 512n", "{vddl}")
+    assert figures["errors"] == 0 and figures["settled"] == 1
+    assert figures["leakage_na_per_bit"] == pytest.approx(2, rel=1e-3)
+
+
+def test_standby_fails_its_figure_while_the_current_still_moves(tmp_path):
+    stop = benches.standby().stop_ns
+    figures = standby_figures(tmp_path, f"pwl(0 400n {stop:g}n 512n)", "{vddl}")
+    assert figures["settled"] == 0
+    assert figures["leakage_na_per_bit"] == benches.STANDBY_FAILED_NA
+
+
+def test_standby_fails_its_figure_when_dout_is_lost(tmp_path):
+    stop = benches.standby().stop_ns
+    figures = standby_figures(tmp_path, "dc 512n", f"pwl(0 {{vddl}} {stop - 20:g}n {{vddl}} {stop - 19:g}n 0)")
+    assert figures["errors"] == 1
+    assert figures["leakage_na_per_bit"] == benches.STANDBY_FAILED_NA
+
+
 # LEAN CELL-FAILURE DECK
 
 def test_cellfail_keeps_every_block_the_row_sees():
