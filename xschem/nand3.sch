@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {series NMOS 0.9/0.2 um, because A carries WLE on the wordline path: at ss_cold it drives as much as the 0.6/0.3 um it replaced, and off at ff_hot it leaks 3.4 against 4.3 nA, since an lv NMOS leaks more as its channel grows} -400 -400 0 0 0.2 0.2 {}
+T {series NMOS at L = 0.3 um, the length with the most current at ss_cold, because A carries WLE on the wordline path} -400 -400 0 0 0.2 0.2 {}
 T {A is the device next to Y, so the late WLE edge finds the stack below it already discharged} -400 -380 0 0 0.2 0.2 {}
 T {PMOS at minimum length, where the lv PMOS is strongest, and only as wide as the predriver it drives needs} -400 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA l=0.2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=Y}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=X1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNB l=0.2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNB l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=X1}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=X2}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNC l=0.2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNC l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=X2}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=C}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=VSS}
