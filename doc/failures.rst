@@ -514,3 +514,112 @@ Each change ends this part, but none is known to end every part. The 0.5 ns limi
 
 
 The whole run on 7f1b1f9 took the 0.2 fF shunt and the wire loads. All four parts at tt and 19 of the 20 parts in all ran to their ends with 0 errors. Part 3 at ff_hot stopped at 3.501 us as in the hand run above, and one of the 430 cell-failure samples stopped (sf_cold, sample 160, at 130 ns). The read at ss_cold, 0.55 V and VDDL 1.08 V stopped at 0.759 us, 59 ns into its third read, and the model bench's transistor read at ss_cold, which runs the same deck, stopped at the same time. The planted SAE fault's copy of the read stopped at tt and 0.55 V at 0.200 us, so that fault gave no verdict. With a 1 ns step limit in place of 2 ns, hand runs of the stopped ss_cold deck ended with 0 errors (75.16 ns at 1 ns, 75.03 ns at 0.5 ns, in 200 and 231 s of CPU against 135 s to the stop). The read deck now has the 1 ns limit, as the pattern and power-up decks do, and `signoff sim` of the read bench at ss_cold on c272ec8 ended all four of its runs (build/lead/read_ss_cold_step1). A `signoff sim` of the read bench at tt on a copy of c272ec8 with the SAE fault's patch applied ended both of its runs, with sense_after_replica_typical at -13.07 ns at 0.55 V and -3.02 ns at 0.75 V.
+
+Standby leakage
+---------------
+
+The standby bench gave 3.39 nA a bit at ff_hot in the whole run on 7f1b1f9, against the limit of 3 nA and the plan's aim of 2.5 nA. A `signoff sim` of the bench at ff_hot on 21458db gave the same 3.389 nA a bit, with 168.5 nA on VDDL (build/standby/base).
+
+**Split by block.** We copied that run's deck and gave each block of the macro a VDD or VDDL source of its own, and read each source over the bench's window, 1399 to 1599 ns. The deck is the extracted core with the schematic periphery at ff_hot, VDD 0.75 V and VDDL 1.32 V, with the run's options, run by hand with ngspice (build/standby/hand/split_base). Its blocks sum to 867.2 nA on VDD against the bench's 867.5 nA. The second column is the same split of the bench's deck on 1af3ac2, in which each block's source is a 0 V source in series with the bench's own supply, so that one run gives both the split and the bench's figures (build/standby/hand/split_try3).
+
+==========================================  ==========  ==========
+VDD, nA                                     21458db     1af3ac2
+==========================================  ==========  ==========
+Core, drawn and extracted                   267.8       267.8
+Precharge (the bitlines' leakage)           162.1       122.7
+Replica precharge                           8.0         8.0
+Row drivers                                 76.8        76.8
+Input latches                               75.8        59.9
+Sense amplifiers                            61.8        61.8
+Output latch                                36.4        36.4
+Booster                                     29.1        29.1
+Column predecode                            27.6        14.2
+Row gates (NAND3)                           25.8        25.8
+Down drivers                                21.2        6.0
+Write selects (NOR2)                        17.9        6.9
+Row predecode (NOR2)                        14.5        6.2
+Write hold                                  11.8        9.9
+Replica detector                            11.4        11.4
+Write drivers                               8.1         8.1
+Sense enables                               7.9         7.9
+Row enable driver                           3.2         3.2
+Column mux                                  0.0         0.0
+Total                                       867.2       762.1
+==========================================  ==========  ==========
+
+==========================================  ==========  ==========
+VDDL, nA                                    21458db     1af3ac2
+==========================================  ==========  ==========
+Sequencer (kit cells)                       82.2        80.7
+Write hold                                  26.9        5.5
+DONE level shifter                          24.6        24.6
+DOUT level shifter                          22.4        22.4
+DOUT buffer (kit cell)                      7.3         7.3
+The bench's load on DOUT                    5.1         5.1
+Total                                       168.5       145.6
+==========================================  ==========  ==========
+
+- Precharge carries the bitlines' leakage into the cells' access devices and, before the footer, into the write drivers' pull-downs. With the core and the replica's precharge the array takes 398.5 nA, 1.56 nA a bit, which agrees with the drawn core's 1.55 nA a bit. The periphery took 469 nA and now takes 364 nA.
+- Most of the periphery's current went through devices that are off with VDD across them. These were the 0.13 um PMOS of the gates, the single off NMOS over a bitline in each write driver, and long NMOS where the critical path chose L = 0.3 um.
+- On VDDL the write hold's shifter leaked about 20 nA through its input NMOS that is off in standby, and each level shifter leaks as much through the same device. The sequencer's kit cells take half of VDDL.
+
+**Device figures.** One 1 um device from DC hand runs with the kit's models (build/standby/hand/device), off current at ff, 85 C with 0.75 V across it, on current at ss, 0 C with 0.55 V on gate and drain, and the NMOS with a VDDL level of 1.08 V on its gate:
+
+=========  ==========  ==========  ==========  ==========  ==============
+L, um      NMOS off,   PMOS off,   NMOS on,    PMOS on,    NMOS on, gate
+           nA          nA          uA          uA          1.08 V, uA
+=========  ==========  ==========  ==========  ==========  ==============
+0.13       1.27        2.76        3.17        2.03        206
+0.15       1.85        1.66        4.75        2.29        209
+0.2        3.82        0.88        8.72        2.50        209
+0.3        7.20        0.51        12.61       2.33        190
+0.5        9.87        0.32        13.03       1.81
+=========  ==========  ==========  ==========  ==========  ==============
+
+- An lv NMOS leaks more as its channel grows, and at ss_cold its current grows about as fast, so its leakage for a given drive hardly moves with length (0.40 nA per uA at 0.13 um, 0.44 at 0.2 um, 0.57 at 0.3 um). Only stacks and width cut it. Two 0.13 um NMOS in series leak 0.35 nA/um, two 0.2 um 1.09 and two 0.3 um 2.21.
+- An lv PMOS at L = 0.2 um leaks a third of 0.13 um and drives a fifth more at ss_cold, but a fifth less at fs_hot (5.68 against 7.22 uA/um).
+- With a VDDL level on its gate an NMOS at 0.13 um drives as much as one at 0.3 um, for a sixth of the leakage.
+
+**Changes.**
+
+- The two data devices of each write driver end on a shared node, WRITE_FOOT, which one 1/0.13 um NMOS (write_footer) connects to VSS while WE is high. WE comes from the sequencer on VDDL, turns the footer on a stage before WSEL rises, and holds it off in standby and whenever VDDL is absent. Each pull-down stack then holds two off devices against its bitline, and the bitlines' current fell by 39 nA. The write driver gained the pin FOOT, so the model's capacitance deck passes it too.
+- The write hold's shifter input that is off in standby (MNLB) ends on a 1/0.13 um footer gated by WE. A read leaves the shifter as it is, and MNLA, which has no footer, sets LEVEL_N low again at each precharge, so each write starts from the waiting state. The delay chain's first and last PMOS moved to L = 0.2 um.
+- The PMOS of NOR2 and NAND2 moved to L = 0.2 um with their widths kept (1 and 0.6 um). They decode the address during the setup time and gate WE into WSEL, and none lies between CLK and DOUT.
+- The down drivers have a cell of their own, down_driver, with a 0.6/0.13 um NMOS, since their inputs are VDDL controls. The control-line driver keeps its 0.6/0.3 um NMOS for its VDD inputs (OPEN_N and WLE_N).
+- The input latches' buffer NMOS went from 0.8/0.2 to 0.4/0.2 um. At 0.8 um its fall outran the buffer's PMOS rise nearly three times at ss_cold, and at 0.4 um it still drives 3.5 against 2.5 uA, so the rise still sets when the address settles.
+
+Attempts on the standby bench at ff_hot:
+
+=======  ===============================================  ==============  ==========  ==============================
+Attempt  Change                                           VDD, nA a bit   VDDL, nA    Run
+=======  ===============================================  ==============  ==========  ==============================
+0        none, 21458db                                    3.389           168.5       build/standby/base
+1        footers, NOR2, NAND2, write hold, down drivers   3.039           145.6       build/standby/try1
+2        and the latch buffers, NAND3 NMOS 0.9/0.2 um     2.946           145.6       build/standby/try2
+3        NAND3 back to 0.6/0.3 um (1af3ac2)               2.977           145.6       build/standby/hand/split_try3
+=======  ===============================================  ==============  ==========  ==============================
+
+Attempt 1 ran on the tree of a963d1a before its latch and NAND3 changes, and attempt 2 on a963d1a. The third run's `signoff sim` stopped at the bench's 20-minute limit with the machine full, so its figures come from the hand run of the same deck with the split's 0 V sources.
+
+**Read at ss_cold.** The read bench at ss_cold, VDD 0.55 V and VDDL 1.08 V (`signoff sim`), gave access_ns of 75.16 ns on 21458db (build/standby/read_base), 76.90 ns on a963d1a (build/standby/read_try2) and 75.39 ns on 1af3ac2 (build/standby/read_try3), with a bitline differential of 127.6, 127.1 and 127.1 mV. Hand runs of the first read of these decks with a measure on each step (build/standby/hand/diag_NAME) showed that the 0.9/0.2 um NAND3 slowed WLE and SEL_N and put the wordline 1.48 ns later, which is why it went back. On 1af3ac2 each step up to DONE_V came as early as before or earlier (DONE_V 0.15 ns earlier), and the 0.22 ns came from DONE to SAE, inside the sequencer's kit cells, which we did not change. With a 0.2 ns step limit in place of 1 ns the two decks put DOUT 74.58 ns (21458db) and 74.46 ns (1af3ac2) after CLK, so that 0.22 ns belongs to the step limit and not to the circuit.
+
+**Proposals for the cells of the read path.** We measured the sizes below in a block deck at ff_hot that holds each cell twice in its standby state, once as drawn and once as proposed, each on a supply of its own (build/standby/hand/blocks, a hand run of a copy of the cells of 1af3ac2's standby run). As drawn, the deck gives each block's share of the macro's split within 0.2 nA. We did not time these sizes, and they are the read path's to check.
+
+=====================  ================================================  ===========  ===========  ==========
+Cell                   Proposed change                                   As drawn,    Proposed,    Saving,
+                                                                         nA           nA           nA
+=====================  ================================================  ===========  ===========  ==========
+row_driver, 17         MPP 0.45/0.2 um and MPT 0.6/0.2 um                76.8         38.5         38.3 VDD
+output_latch           gather and direct PMOS at L = 0.3 um, MNCS and    36.3         26.0         10.3 VDD
+                       MNCR 2.9/0.2 um
+sense_amp, 8           tail as two 4.4/0.2 um NMOS                       61.7         53.2         8.5 VDD
+booster                MNS0A to MNS2A 1.45/0.2 um, MNE1 0.45/0.2 um,     29.1         23.2         5.9 VDD
+                       MPE2 1/0.2 um
+level_up, DONE         MNA and MNB 2.9/0.2 um, MPO 0.6/0.2 um            24.6         20.2         4.3 VDDL
+level_up, DOUT         the same                                          22.2         20.1         2.1 VDDL
+=====================  ================================================  ===========  ===========  ==========
+
+- The row drivers' two PMOS are off in all 17 drivers in standby with VDD across them, and leak about 3.3 of each driver's 4.5 nA at L = 0.13 um. Their leakage also reaches VBOOST through the on predriver NMOS during a boost, and at L = 0.2 um it falls to a third, while they drive a fifth more at ss_cold and a fifth less at fs_hot. This is the largest path left, and with it the macro would idle at about 2.83 nA a bit.
+- With all four VDD changes the macro would idle at about 2.73 nA a bit. The rest of the way to 2.5 nA lies in the NMOS that are off in standby (the input latches' 60 nA, the NAND3 row gates, the sense amplifier tails), which at a given drive leak the same at any length and need stacks, or headers where R38 allows them.
+
+**Benches.** The standby bench now checks DOUT before the edge after the read and each idle cycle and 1 ns before its end, and takes the leakage from its last 200 ns only where that current is within 1 % of the 200 ns before it on both rails. Otherwise, or when DOUT has lost the read's 1, leakage_na_per_bit reads 1000 nA, which fails the row, and measured_na_per_bit keeps the figure. On 1af3ac2 the two windows differed by 0.19 % on VDD and 0.08 % on VDDL. The workload bench checks DOUT before the edge after each write that follows a read, 15 checks where it had 8. We did not run the workload bench.
