@@ -601,7 +601,7 @@ Attempt  Change                                           VDD, nA a bit   VDDL, 
 
 Attempt 1 ran on the tree of a963d1a before its latch and NAND3 changes, and attempt 2 on a963d1a. The third run's `signoff sim` stopped at the bench's 20-minute limit with the machine full, so its figures come from the hand run of the same deck with the split's 0 V sources.
 
-**Read at ss_cold.** The read bench at ss_cold, VDD 0.55 V and VDDL 1.08 V (`signoff sim`), gave access_ns of 75.16 ns on 21458db (build/standby/read_base), 76.90 ns on a963d1a (build/standby/read_try2) and 75.39 ns on 1af3ac2 (build/standby/read_try3), with a bitline differential of 127.6, 127.1 and 127.1 mV. Hand runs of the first read of these decks with a measure on each step (build/standby/hand/diag_NAME) showed that the 0.9/0.2 um NAND3 slowed WLE and SEL_N and put the wordline 1.48 ns later, which is why it went back. On 1af3ac2 each step up to DONE_V came as early as before or earlier (DONE_V 0.15 ns earlier), and the 0.22 ns came from DONE to SAE, inside the sequencer's kit cells, which we did not change. With a 0.2 ns step limit in place of 1 ns the two decks put DOUT 74.58 ns (21458db) and 74.46 ns (1af3ac2) after CLK, so that 0.22 ns belongs to the step limit and not to the circuit.
+**Read at ss_cold.** The read bench at ss_cold, VDD 0.55 V and VDDL 1.08 V (`signoff sim`), gave access_ns of 75.16 ns on 21458db (build/standby/read_base), 76.90 ns on a963d1a (build/standby/read_try2) and 75.39 ns on 1af3ac2 (build/standby/read_try3), with a bitline differential of 127.6, 127.1 and 127.1 mV. Hand runs of the first read of these decks with a measure on each step (build/standby/hand/diag_NAME) showed that the 0.9/0.2 um NAND3 slowed WLE and SEL_N and put the wordline 1.48 ns later, which is why it went back. On 1af3ac2 each step up to DONE_V came as early as before or earlier (DONE_V 0.15 ns earlier), and the 0.22 ns came from DONE to SAE, inside the sequencer's kit cells, which we did not change. With a 0.2 ns step limit in place of 1 ns the two decks put DOUT 74.58 ns (21458db) and 74.46 ns (1af3ac2) after CLK, so that 0.22 ns belongs to the step limit and not to the circuit. With VDDL at 1.32 V the read bench gave 75.12 ns on 1af3ac2 (build/standby/read_try3_132), against 75.21 ns on c272ec8 (build/lead/read_ss_cold_step1). We did not run it on 21458db.
 
 **Writes at fs_hot.** The cell-failure bench at fs_hot, 0.55 V, on 1af3ac2 with mismatch seeds 1 to 3 wrote and read back every cell (failures 0 in each), with flip_ns of 7.45, 9.58 and 6.73 ns in pulses of 35.92, 37.41 and 36.39 ns, so pulse_over_flip was 4.82, 3.91 and 5.41. The decks are those of `signoff sim` (build/standby/cf_fs_hot), whose 4-minute limit a sample overran with the machine full, so we ran them by hand (build/standby/hand/cf). The footers add devices, so these seeds draw other mismatch than the same seeds before, and we did not rerun them on 21458db.
 
