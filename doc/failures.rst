@@ -624,4 +624,4 @@ level_up, DOUT         the same                                          22.2   
 - The row drivers' two PMOS are off in all 17 drivers in standby with VDD across them, and leak about 3.3 of each driver's 4.5 nA at L = 0.13 um. Their leakage also reaches VBOOST through the on predriver NMOS during a boost, and at L = 0.2 um it falls to a third, while they drive a fifth more at ss_cold and a fifth less at fs_hot. This is the largest path left, and with it the macro would idle at about 2.83 nA a bit.
 - With all four VDD changes the macro would idle at about 2.73 nA a bit. The rest of the way to 2.5 nA lies in the NMOS that are off in standby (the input latches' 60 nA, the NAND3 row gates, the sense amplifier tails), which at a given drive leak the same at any length and need stacks, or headers where R38 allows them.
 
-**Benches.** The standby bench now checks DOUT before the edge after the read and each idle cycle and 1 ns before its end, and takes the leakage from its last 200 ns only where that current is within 1 % of the 200 ns before it on both rails. Otherwise, or when DOUT has lost the read's 1, leakage_na_per_bit reads 1000 nA, which fails the row, and measured_na_per_bit keeps the figure. On 1af3ac2 the two windows differed by 0.19 % on VDD and 0.08 % on VDDL. The workload bench checks DOUT before the edge after each write that follows a read, 15 checks where it had 8. We did not run the workload bench.
+**Benches.** The standby bench now checks DOUT before the edge after the read and each idle cycle and 1 ns before its end, and takes the leakage from its last 200 ns only where that current is within 1 % of the 200 ns before it on both rails. Otherwise, or when DOUT has lost the read's 1, leakage_na_per_bit reads 1000 nA, which fails the row, and measured_na_per_bit keeps the figure. On 1af3ac2 the two windows differed by 0.19 % on VDD and 0.08 % on VDDL. The workload bench checks DOUT before the edge after each write that follows a read, 15 checks where it had 8. A `signoff sim` of the workload bench at tt, 0.6 V on 1af3ac2 passed all 15 with 0 errors and gave 3.33 uW, 1.48 uW on VDD and 1.85 uW on VDDL (build/standby/workload_tt). The footers' gates and the WE wire add to VDDL's load in each write, and we did not run the workload bench on 21458db to part that from the other changes since the last figures in this file.
