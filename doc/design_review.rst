@@ -150,18 +150,18 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R30
      - The read at ss_cold took 73.9 ns against 60 ns, 56 ns of it before DONE_V, with the wordline falling in 16 ns and the sense amplifier's input pair loading each selected bitline with 6.1 fF.
      - serious
-     - The time is to come from the wordline's fall, the bitline's load, DONE to SAE and SAE to DOUT before the replica, within the boost and leakage rules, aiming at 50 ns. The read bench is to print each step of the budget.
-     - read_access at both ends of VDDL, with bitline_differential and sense_after_replica at every corner
+     - The row driver's pull-down and predriver are sized for the fall, three drivers carry WLE, the sense amplifier's input pair is 2/0.5 um and the replica detector's input is narrower (Design failures, section Read access). The read bench prints each step of the budget beside access_ns.
+     - read_access at both ends of VDDL, with bitline_differential and sense_after_replica at every corner; the budget's steps on the read bench
    * - R31
      - The macro idled at 3.39 nA a bit at ff_hot against 3 nA, with the periphery taking about 1.8 nA a bit against its 0.5.
      - serious
-     - A split of VDD by block, then stacks, lengths and headers on the largest paths, aiming at 2.5 nA a bit.
-     - standby_leakage; the split table in the failure notes (to come)
+     - A split of VDD and VDDL by block, then a footer on the write drivers and on the write hold's shifter, longer PMOS in the idle gates and shorter NMOS in the VDDL-driven down drivers (Design failures, section Standby leakage).
+     - standby_leakage; the split tables in the failure notes
    * - R32
      - Code 10 gave -60.8 mV at ff_hot and 0.55 V, under the 15 mV margin we keep, and the shortfall stood in no list.
      - serious
-     - A row of our own, boost_margin, holds code 10 between -135 and -65 mV at every corner and supply, and the segments move the level deeper.
-     - boost_margin (to come)
+     - A row of our own, boost_margin, holds code 10 between -135 and -65 mV at every corner and supply, and boost_margin_at_sense does the same at SAE on the read bench. The segments grew from 4.3 to 4.67 um square (Design failures, section Boost centred).
+     - boost_margin and boost_margin_at_sense
    * - R33
      - The review table called runs that existed "to come".
      - minor
@@ -185,18 +185,18 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R37
      - DONE comes from one replica cell, so the bitline differential at SAE carries a whole cell's mismatch, and no bench printed it under mismatch.
      - serious
-     - cellfail is to print the differential at SAE of its read, with a 30-sample row of our own at ss_cold, and the row driver is to be sized before the boost segments.
-     - that row of our own, boost_margin and boost_hold (to come)
+     - cellfail prints the differential at SAE of its read (read_split_mv), held at 100 mV or more over 30 samples at ss_cold by a row of our own. The row driver's boost cost was measured with each size, and the segments are centred on the final driver.
+     - read_split_under_mismatch, boost_margin, boost_margin_at_sense and boost_hold
    * - R38
      - A header on the output latch or the DOUT level shifter would let DOUT forget between reads, and no bench checked DOUT then.
      - serious
-     - No header on the output path. DOUT is to be checked at the end of the standby bench and after each write and idle cycle of the workload bench.
-     - standby_leakage and the workload bench's checks (to come)
+     - No header on the output path. The standby bench checks DOUT after each idle cycle and at its end, and takes the leakage only where its last two windows agree within 1 %. The workload bench checks DOUT after each write that follows a read.
+     - standby_leakage and the workload bench's checks
    * - R39
      - powerup_errors summed the code 00 reads with the rest, so its listed miss at ss_cold would hide a regression at any corner.
      - serious
-     - The code 00 reads move to a row of their own.
-     - powerup_errors and the code 00 row (to come)
+     - The code 00 reads move to a figure and a row of their own.
+     - powerup_errors and powerup_code_00
    * - R40
      - The model bench ran its transistor read beside its cell decks, two ngspice in one worker.
      - minor
