@@ -243,7 +243,7 @@ vrblb rblb 0 {vdd}
 xrprecharge rbl rblb vdd vdd precharge
 xdetector rbl rblb vdd vdd done done_n vdd 0 replica_detector
 vplate plate 0 dc 0 ac 1
-xsegment plate 0 cap_cmim w=4.67e-6 l=4.67e-6
+xsegment plate 0 cap_cmim w=4.59e-6 l=4.59e-6
 .control
 ac lin 1 1e6 1e6
 let bitline = abs(imag(i(vbl))) / (2 * pi * 1e6)

@@ -11,7 +11,7 @@ T {CLAMP: 4 um, so that the charge of the two falling rows has left VBOOST befor
 T {its gate is a NAND of FIRE and (B0 or B1) whose pull-down sits on VBOOST, so code 00 keeps the clamp on and an open clamp is held at VGS = 0} -400 -320 0 0 0.2 0.2 {}
 T {the clamp gate's PMOS are 0.3 um at L = 0.13 um because they are off during the boost and leak into VBOOST through the on pull-down} -400 -300 0 0 0.2 0.2 {}
 T {SEGMENTS: plates fall two inverters after the clamp opens, so no charge escapes through the clamp} -400 -280 0 0 0.2 0.2 {}
-T {4.67 x 4.67 um cap_cmim is about 33 fF, sized so that code 10 on the boost bench sits as far from -50 mV at ff_hot, 0.55 V as from -150 mV at ss_cold, 0.75 V (-72 and -128 mV)} -400 -260 0 0 0.2 0.2 {}
+T {4.59 x 4.59 um cap_cmim is about 32 fF, sized with the final row driver so that code 10 on the boost bench sits as far from -50 mV at ff_hot, 0.55 V as from -150 mV at ss_cold, 0.75 V (-72 and -128 mV)} -400 -260 0 0 0.2 0.2 {}
 T {a unit 1 um2 larger deepens code 10 by about 3.1 mV at ff_hot, 0.55 V and 4.6 mV at ss_cold, 0.75 V, so resize after any change of the junction on VBOOST} -400 -240 0 0 0.2 0.2 {}
 T {HOLD: 7.4 x 7.4 um cap_cmim to VSS, about 82 fF, slows the droop that leakage into VBOOST causes at ff_hot} -400 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNDET l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -169,13 +169,13 @@ C {lab_pin.sym} 1020 220 0 1 {name=l121 lab=S2}
 C {lab_pin.sym} 980 250 0 0 {name=l122 lab=B1}
 C {lab_pin.sym} 1020 280 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1020 250 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=C0 model=cap_cmim w=4.67e-6 l=4.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=C0 model=cap_cmim w=4.59e-6 l=4.59e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 220 0 1 {name=l125 lab=VBOOST}
 C {lab_pin.sym} 1100 280 0 1 {name=l126 lab=PLATE0}
-C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C1 model=cap_cmim w=4.67e-6 l=4.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C1 model=cap_cmim w=4.59e-6 l=4.59e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 1 {name=l127 lab=VBOOST}
 C {lab_pin.sym} 1200 280 0 1 {name=l128 lab=PLATE1}
-C {sg13g2_pr/cap_cmim.sym} 1300 250 0 0 {name=C2 model=cap_cmim w=4.67e-6 l=4.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 250 0 0 {name=C2 model=cap_cmim w=4.59e-6 l=4.59e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 220 0 1 {name=l129 lab=VBOOST}
 C {lab_pin.sym} 1300 280 0 1 {name=l130 lab=PLATE2}
 C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=CHOLD model=cap_cmim w=7.4e-6 l=7.4e-6 m=1 spiceprefix=X}
