@@ -560,6 +560,8 @@ access_ns, 4.67 um  9.55          5.15          74.05         12.05
 
 At tt (build/boost/read_tt, same commit) the read gave -90.5 mV at 0.55 V and -116.8 mV at 0.75 V at SAE. Hand runs of that commit's sf_cold deck, with only the corner's header, VDD and VDDL changed (build/boost/hand/read_CORNER_VDD), gave -87.1 mV at sf_cold and 0.55 V, and -89.9 and -116.7 mV at fs_hot and 0.55 and 0.75 V. The `signoff sim` run at sf_cold and 0.55 V ended without figures after the bench's 20 minutes with the machine full, we stopped the one at 0.75 V, and sf_cold at 0.75 V has no read figure. In every read here, the deeper of the two reads sat within 1.7 mV of the shallower at SAE. The deepest row is the read's minimum over the cycle, which includes the dip when DONE releases the row after SAE. At ss_cold and 0.75 V it reaches -139.7 mV, below -135 mV but 10 mV clear of -150 mV. The deeper boost also speeds the read at ss_cold and 0.55 V with VDDL at 1.08 V, from 75.16 to 74.05 ns, and widens the bitline differential at SAE from 127.6 to 134.6 mV. We did not rerun the cell-failure bench, whose read disturb at sf_cold grows with a deeper boost.
 
+The faster row driver (section Read access) moved code 10 to -73.9 mV at ff_hot and 0.55 V and -131.8 mV at ss_cold and 0.75 V with 4.67 um units (`signoff sim -j 1 --samples 0` of the boost bench on the merged tree, build/lead/m1), 3.2 mV inside -135 mV. From the slopes above, units of 4.59 um square (about 32 fF) share the margin evenly. The boost bench on that size (build/lead/m2) gave -71.7 mV at ff_hot and 0.55 V and -128.4 mV at ss_cold and 0.75 V, 6.7 mV inside each end of -135 to -65 mV. These are schematic figures with the extracted wordline loads.
+
 Read access
 -----------
 

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {series NMOS 1.5 times wider to match the inverter's fall, minimum length for the least leakage} -400 -400 0 0 0.2 0.2 {}
-T {PMOS 0.6/0.2 um: both are off with VDD across them in a selected gate in standby, and at ff_hot an lv PMOS at L = 0.2 um leaks 0.88 nA/um against 2.76 at 0.13 um, and at ss_cold it drives 2.50 against 2.03 uA/um} -400 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=Y}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
@@ -16,12 +15,12 @@ C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=X}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 120 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPA l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=Y}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=B}
 C {lab_pin.sym} 320 30 0 1 {name=l15 lab=Y}

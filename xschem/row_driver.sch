@@ -7,14 +7,14 @@ E {}
 T {every device with a path into VBOOST, directly or through an on device, keeps L = 0.13 um and takes speed from width} -400 -400 0 0 0.2 0.2 {}
 T {PREDRIVER: sources on VBOOST, so an unselected driver's gate follows the boost and its VGS stays at zero} -400 -380 0 0 0.2 0.2 {}
 T {the pull-down is a stack of two because in the selected row its gate sits at ground while VBOOST is below it} -400 -360 0 0 0.2 0.2 {}
-T {the 0.9 um pull-up is off in the 15 unselected rows and leaks into VBOOST through their on pull-downs. At 1.35 um it was only 0.5 ns faster at ss_cold and drooped the boost faster at ff_hot} -400 -340 0 0 0.2 0.2 {}
+T {the 0.9/0.2 um pull-up is off in the 15 unselected rows and leaks into VBOOST through their on pull-downs. At 1.35 um it was only 0.5 ns faster at ss_cold and drooped the boost faster at ff_hot. L = 0.2 um leaks a third as much in standby and drives more at ss_cold} -400 -340 0 0 0.2 0.2 {}
 T {DRIVER: a 2.5 um NMOS on GATE under a 1.5 um NMOS on TOP. In an unselected row TOP is at ground, so the upper device holds the lower one at a small VDS} -400 -320 0 0 0.2 0.2 {}
 T {the upper device takes L = 0.3 um for current at ss_cold, because its leakage reaches VBOOST only through the lower device, which is off whenever it is} -400 -300 0 0 0.2 0.2 {}
 T {TOP is a gate on VDD and VSS with no path into VBOOST, so its pull-up takes L = 0.3 um for current at ss_cold} -400 -280 0 0 0.2 0.2 {}
 T {TOP falls only once the row is back above the threshold of MNTW, because a row left floating while TOP falls is pulled about 90 mV below the boost} -400 -260 0 0 0.2 0.2 {}
 T {the 0.3 um PMOS only restores the row after DONE, and it is off in the selected row with its drain on VBOOST. Its gate follows VBOOST in the unselected rows, and at 0.6 um it cost 1.6 mV of boost at ss_cold} -400 -240 0 0 0.2 0.2 {}
 T {the lower device sets the fall, but each um of it puts gate and junction on VBOOST in all 17 drivers and cost about 4 mV of boost at ss_cold, so it stops at 2.5 um. The upper one fell sooner and boosted deeper at 1.5 um than at 3 um, since its gate loads TOP and its drain the row} -400 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPP l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPP l=0.2u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SEL_N}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=GATE}
