@@ -783,3 +783,17 @@ level_up, DOUT         the same                                          22.2   
 - With all four VDD changes the macro would idle at about 2.73 nA a bit. The rest of the way to 2.5 nA lies in the NMOS that are off in standby (the input latches' 60 nA, the NAND3 row gates, the sense amplifier tails), which at a given drive leak the same at any length and need stacks, or headers where R38 allows them.
 
 **Benches.** The standby bench now checks DOUT before the edge after the read and each idle cycle and 1 ns before its end, and takes the leakage from its last 200 ns only where that current is within 1 % of the 200 ns before it on both rails. Otherwise, or when DOUT has lost the read's 1, leakage_na_per_bit reads 1000 nA, which fails the row, and measured_na_per_bit keeps the figure. On 1af3ac2 the two windows differed by 0.19 % on VDD and 0.08 % on VDDL. The workload bench checks DOUT before the edge after each write that follows a read, 15 checks where it had 8. A `signoff sim` of the workload bench at tt, 0.6 V on 1af3ac2 passed all 15 with 0 errors and gave 3.33 uW, 1.48 uW on VDD and 1.85 uW on VDDL (build/standby/workload_tt). The footers' gates and the WE wire add to VDDL's load in each write, and we did not run the workload bench on 21458db to part that from the other changes since the last figures in this file.
+
+**Operating point after the merge.** With the read path's cells and these cuts together (the merged tree of 3bec6c7, whose standby bench gave 2.979 nA a bit at ff_hot in build/lead/m1), the read at ss_cold, 0.55 V and VDDL 1.32 V stopped before its first step: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed (build/lead/m1/read_ss_cold). The same read at VDDL 1.08 V found its operating point only by source stepping and gave 58.33 ns. On the read path's own branch dynamic gmin stepping succeeded, and on this branch it had already failed at ss_cold, where source stepping rescued it. Hand runs of the failing deck, each with one block put back (build/lead/op):
+
+===================================================  =====================================================
+Change to the failing deck                           Operating point
+===================================================  =====================================================
+write hold's shifter footer removed                  every method failed
+write footer shorted                                 dynamic gmin stepping failed (run stopped there)
+VDDL down drivers' NMOS at 0.6/0.3 um                dynamic gmin stepping failed (run stopped there)
+input latch buffer NMOS at 0.8 um                    dynamic gmin stepping failed (run stopped there)
+NOR2 and NAND2 pull-ups at L = 0.13 um               dynamic gmin stepping succeeded, 57.94 ns, 0 errors
+===================================================  =====================================================
+
+The NOR2 and NAND2 pull-ups therefore went back to L = 0.13 um. We have not found why the longer pull-ups make the operating point so hard to find. At L = 0.13 um the standby bench at ff_hot gave 3.109 nA a bit (build/lead/op/standby_gates), over the limit again. The row drivers' proposal above then went in for MPP alone, at 0.9/0.2 um, since the read path had widened it to 0.9 um and already lengthened MPT to 0.3 um. In hand runs of the same decks it gave 2.993 nA a bit at ff_hot with 145.6 nA on VDDL (build/lead/op/mpp_standby), and 57.26 ns at ss_cold, 0.55 V and VDDL 1.32 V with 128.6 mV at SAE, its operating point found by dynamic gmin stepping (build/lead/op/mpp_read). That is 0.1 nA a bit inside the limit, so the next cuts are the output latch, the sense amplifier tails and the booster's switches from the table above.
