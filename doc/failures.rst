@@ -797,3 +797,14 @@ NOR2 and NAND2 pull-ups at L = 0.13 um               dynamic gmin stepping succe
 ===================================================  =====================================================
 
 The NOR2 and NAND2 pull-ups therefore went back to L = 0.13 um. We have not found why the longer pull-ups make the operating point so hard to find. At L = 0.13 um the standby bench at ff_hot gave 3.109 nA a bit (build/lead/op/standby_gates), over the limit again. The row drivers' proposal above then went in for MPP alone, at 0.9/0.2 um, since the read path had widened it to 0.9 um and already lengthened MPT to 0.3 um. In hand runs of the same decks it gave 2.993 nA a bit at ff_hot with 145.6 nA on VDDL (build/lead/op/mpp_standby), and 57.26 ns at ss_cold, 0.55 V and VDDL 1.32 V with 128.6 mV at SAE, its operating point found by dynamic gmin stepping (build/lead/op/mpp_read). That is 0.1 nA a bit inside the limit, so the next cuts are the output latch, the sense amplifier tails and the booster's switches from the table above.
+
+Operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On 8af07ad, with the NOR2 and NAND2 pull-ups back at L = 0.13 um, `signoff sim` of the cell-failure bench at ss_cold ran 30 samples at each VDD (build/lead/m3/cellfail_ss_cold). All 30 at 0.55 V found their operating point by dynamic gmin stepping and wrote and read every cell, with read_split_mv at least 119.68 mV. At 0.75 V, which no cell-failure row judges:
+
+- Samples 10 and 20 could not find an operating point by any method.
+- Sample 7 stopped at 113.8 ns with "timestep too small".
+- Sample 11 found its operating point only by the transient method. Its wordline pulse was 18.0 ns, the written cell never flipped, and 6 cells were wrong.
+
+The whole run on 21458db found every operating point, so the cause lies in the changes since. We have not yet found whether sample 11's write fails in the circuit or only from the state that the transient method left. The next runs are sample 11 from a known state, and the split of these changes on samples 10, 11 and 20.

@@ -76,7 +76,30 @@ The figures below were made by one whole `make test` on a clean clone of commit 
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run |
 | drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1734 devices matched, 1063 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run |
 
-The missed rows stand in signoff/pending with these figures. The whole run caught all four planted faults: BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), SAE not gated by DONE (against sense_after_replica_typical, at -13.07 ns), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS).
+The rows missed in the whole run stand in signoff/pending where they are still missed. The whole run caught all four planted faults: BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), SAE not gated by DONE (against sense_after_replica_typical, at -13.07 ns), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS).
+
+### Since the whole run
+
+After the whole run on 21458db the row driver, the sense amplifier's input pair, the replica detector, the boost segments and the periphery's standby paths changed (Design failures, sections Boost centred, Read access and Standby leakage). No whole run has judged that tree yet. `signoff sim` of single benches on commit 8af07ad, nominal unless a sample count is named, on the extracted core with the schematic periphery (build/lead/m3), gave:
+
+| Figure | Row | Corner | Value | Limit |
+|---|---|---|---|---|
+| read access | read_access | ss_cold, 0.55 V | 56.86 ns at VDDL 1.08 V, 57.40 ns at 1.32 V | 60 ns |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 127.22 mV (163.58 to 195.46 mV at the other corners) | at least 100 mV |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.70 ns (0.81 to 1.47 ns at the other corners) | at least 0 |
+| boost level, code 10 | boost_margin (own) | ff_hot, 0.55 V and ss_cold, 0.75 V | -73.82 and -128.33 mV | -135 to -65 mV |
+| wordline at SAE | boost_margin_at_sense (own) | ff_hot, 0.55 V and ss_cold, 0.75 V | -80.74 and -124.76 mV | -135 to -65 mV |
+| standby leakage a bit | standby_leakage | ff_hot | 2.993 nA, with 145.6 nA on VDDL | 3 nA |
+| power-up, RD with WR | powerup_errors (own) | ss_cold | 0 | 0 |
+| code 00 reads after power-up | powerup_code_00 (own) | ss_cold | 0 | 0 |
+| pattern errors, part 1 | pattern_typical, pattern_corners | tt, ss_cold | 0, 0 | 0 |
+| cell failures, 8 samples | cell_failures | sf_cold, fs_hot | 0; read-disturb peak at most 36.1 mV | 0 |
+| DONE pulse over flip time, 8 samples | write_pulse_margin (own) | fs_hot | 5.19 (sf_cold at least 8.46) | at least 2 |
+| model access against the transistor read | model_agreement | sf_cold | 11.23 % (6.66 % at ss_cold) | 15 % |
+| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | at least 119.68 mV | at least 100 mV |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt | 6.73 mV, on 3bec6c7 (build/lead/m1) | 15 mV |
+
+The model ran at ss_cold and sf_cold only. The offset at ss_cold, the power-up at the other corners, the pattern's other parts, the workload and the faults were not run on that tree. At ss_cold and 0.75 V, which no cell-failure row judges, `signoff sim` also ran 30 cell-failure samples: two could not find their operating point, one stopped with "timestep too small", and one found its operating point only by the transient method and then failed to write (Design failures, section Operating point at ss_cold). That stands in signoff/pending.
 
 ## Run times
 
