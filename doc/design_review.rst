@@ -155,7 +155,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R31
      - The macro idled at 3.39 nA a bit at ff_hot against 3 nA, with the periphery taking about 1.8 nA a bit against its 0.5.
      - serious
-     - A split of VDD and VDDL by block, then a footer on the write drivers and on the write hold's shifter, longer PMOS in the idle gates and shorter NMOS in the VDDL-driven down drivers (Design failures, section Standby leakage).
+     - A split of VDD and VDDL by block, then a footer on the write drivers and on the write hold's shifter, the row predriver's pull-up at L = 0.2 um, narrower latch buffers and minimum-length NMOS in the VDDL-driven down drivers (Design failures, section Standby leakage).
      - standby_leakage; the split tables in the failure notes
    * - R32
      - Code 10 gave -60.8 mV at ff_hot and 0.55 V, under the 15 mV margin we keep, and the shortfall stood in no list.
