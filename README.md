@@ -99,7 +99,7 @@ After the whole run on 21458db the row driver, the sense amplifier's input pair,
 | bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | at least 119.68 mV | at least 100 mV |
 | sense offset sigma, 30 samples | sense_offset_sigma | tt | 6.73 mV, on 3bec6c7 (build/lead/m1) | 15 mV |
 
-The model ran at ss_cold and sf_cold only. The offset at ss_cold, the power-up at the other corners, the pattern's other parts, the workload and the faults were not run on that tree. At ss_cold and 0.75 V, which no cell-failure row judges, `signoff sim` also ran 30 cell-failure samples: two could not find their operating point, one stopped with "timestep too small", and one found its operating point only by the transient method and then failed to write (Design failures, section Operating point at ss_cold). That stands in signoff/pending.
+The model ran at ss_cold and sf_cold only. The offset at ss_cold, the power-up at the other corners, the pattern's other parts, the workload and the faults were not run on that tree. At ss_cold and 0.75 V, which no cell-failure row judges, `signoff sim` also ran 30 cell-failure samples: two could not find their operating point, one stopped with "timestep too small", and one found its operating point only by the transient method, which lost a cell's preset (Design failures, section Operating point at ss_cold). That stands in signoff/pending.
 
 ## Run times
 
