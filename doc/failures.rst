@@ -807,4 +807,4 @@ On 8af07ad, with the NOR2 and NAND2 pull-ups back at L = 0.13 um, `signoff sim` 
 - Sample 7 stopped at 113.8 ns with "timestep too small".
 - Sample 11 found its operating point only by the transient method. Its wordline pulse was 18.0 ns, the written cell never flipped, and 6 cells were wrong.
 
-The whole run on 21458db found every operating point, so the cause lies in the changes since. Hand runs of samples 10 and 11 at reltol 2e-4 (build/lead/op11) again found their operating points only by the transient method. Sample 11 then wrote its cell in 2.77 ns within an 18.2 ns pulse (6.58), read it back, and had one cell wrong, the half-selected cell of column 6. That cell held the opposite of its preset from 100 ns on, with its low node never above 15.5 mV, so it started wrong rather than flipped. A half-selected cell that a write disturbs rises well above that first. We therefore read the failures as presets lost in an operating point that only the transient method found, not as the circuit failing to write. The fault to find is why the operating point is this hard at ss_cold since 21458db, with the split of the changes on samples 10, 11 and 20.
+The whole run on 21458db found every operating point, so the cause lies in the changes since. Hand runs of samples 10 and 11 at reltol 2e-4 (build/lead/op11) again found their operating points only by the transient method. Sample 11 then wrote its cell in 2.77 ns within an 18.2 ns pulse (6.58), read it back, and had one cell wrong, the half-selected cell of column 6. That cell held the opposite of its preset from 100 ns on, with its low node never above 15.5 mV, so it started wrong rather than flipped. A cell that flipped after 100 ns would have shown its low node near half of VDD in that measure, and before 100 ns no access had begun. We therefore read the failures as presets lost in an operating point that only the transient method found, not as the circuit failing to write. The fault to find is why the operating point is this hard at ss_cold since 21458db, with the split of the changes on samples 10, 11 and 20.
