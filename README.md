@@ -96,10 +96,11 @@ After the whole run on 21458db the row driver, the sense amplifier's input pair,
 | cell failures, 8 samples | cell_failures | sf_cold, fs_hot | 0; read-disturb peak at most 36.1 mV | 0 |
 | DONE pulse over flip time, 8 samples | write_pulse_margin (own) | fs_hot | 5.19 (sf_cold at least 8.46) | at least 2 |
 | model access against the transistor read | model_agreement | sf_cold | 11.23 % (6.66 % at ss_cold) | 15 % |
+| active power, 16 accesses at 0.6 V, 15 DOUT checks | active_power | tt | 3.32 uW, 0 errors (build/lead/m4) | 5 uW |
 | bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | at least 119.68 mV | at least 100 mV |
 | sense offset sigma, 30 samples | sense_offset_sigma | tt | 6.73 mV, on 3bec6c7 (build/lead/m1) | 15 mV |
 
-The model ran at ss_cold and sf_cold only. The offset at ss_cold, the power-up at the other corners, the pattern's other parts, the workload and the faults were not run on that tree. At ss_cold and 0.75 V, which no cell-failure row judges, `signoff sim` also ran 30 cell-failure samples: two could not find their operating point, one stopped with "timestep too small", and one found its operating point only by the transient method, which lost a cell's preset (Design failures, section Operating point at ss_cold). That stands in signoff/pending.
+The model ran at ss_cold and sf_cold only. Power-up at ff_hot gave 0 and 0 (build/lead/m4). The offset at ss_cold, the power-up at tt, sf_cold and fs_hot, the pattern's other parts and the faults were not run on that tree. At ss_cold and 0.75 V, which no cell-failure row judges, `signoff sim` also ran 30 cell-failure samples: two could not find their operating point, one stopped with "timestep too small", and one found its operating point only by the transient method, which lost a cell's preset (Design failures, section Operating point at ss_cold). That stands in signoff/pending.
 
 ## Run times
 
