@@ -288,8 +288,10 @@ def pattern():
     measures += [".meas tran part_run param='part'"]
     # The 1 ns step limit keeps Newton from running away when the pins move: ngspice restarts a rejected step of
     # the kit's OSDI devices from the last iterate, so one iterate that overflowed stalls the step for good.
+    # The pattern only checks DOUT just ahead of each edge, so its charge tolerance is ten times the default. That
+    # takes 40 % of its Newton iterations away and moves DONE and DOUT by about 1 ns in a 200 ns cycle.
     return Bench("sonboost pattern bench", parts[0], preset, measures, step_limit_ns=1, extra_cycles=0.5,
-                 parts=parts)
+                 parts=parts, options="chgtol=1e-13")
 
 
 def smoke():
@@ -488,9 +490,11 @@ def cellfail():
         tied[f"A{i}"], tied[f"A{i}B"] = ("VDD", "VSS") if held[f"ROW{i}"] else ("VSS", "VDD")
         pins[f"ROW{i}"] = ""
     dropped = [f"xrow{i}" for i in range(4)] + ["xdout_shift", "xdout_driver"]
+    # A charge tolerance of three times the default takes a fifth of the iterations away and moves the flip time,
+    # the pulse over flip and the read split by under 3 % (Design failures, section Whole run within its time).
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
                   parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True, dropped=dropped,
-                  tied=tied, dout_load=False)
+                  tied=tied, dout_load=False, options="chgtol=3e-14")
 
     write_edge, read_edge = rising_ns(0, bench.reset_cycles), rising_ns(1, bench.reset_cycles)
     end = bench.stop_ns - 2
