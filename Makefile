@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MACRO_BENCHES := pattern read workload standby powerup cellfail
+MACRO_BENCHES := pattern read workload standby powerup cellfail waveforms
 
 .PHONY: all netlists sequencer benches unit test pending crossings
 
@@ -54,6 +54,12 @@ RUN ?= the last run in build/signoff
 .PHONY: datasheet
 datasheet:
 	python3 scripts/datasheet.py --values $(VALUES) --run "$(RUN)"
+
+# Not part of CI. The datasheet's read and write timing diagrams from the waveform bench at tt and ss_cold.
+WAVEFORM_RUN ?= signoff sim on commit $(shell git rev-parse --short HEAD)
+.PHONY: waveforms
+waveforms: benches
+	python3 scripts/waveforms.py --run "$(WAVEFORM_RUN)"
 
 # Access and failure rates against VDD and boost code at each corner, from the model bench's run folders.
 .PHONY: sweeps shmoo

@@ -145,7 +145,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R29
      - With every transient complete, a whole run would need about 830 CPU minutes, 104 minutes on 8 cores before builds and faults, against CI's 120.
      - serious
-     - The pattern in parts removes the 80-minute runs that set the wall time, the cell-failure bench runs a lean deck, and no corner, sample, access or tolerance is cut.
+     - The pattern in parts removes the 80-minute runs that set the wall time, and the cell-failure bench runs a lean deck. No corner, sample or access is cut, and every deck keeps reltol 5e-4. When the read path and standby changes took the whole run past CI's 120 minutes, the pattern deck took ten times ngspice's default charge tolerance with half its step limit, which ended every part tried (Design failures, section Whole run within its time).
      - the README's CPU table and whole-run time
    * - R30
      - The read at ss_cold took 73.9 ns against 60 ns, 56 ns of it before DONE_V, with the wordline falling in 16 ns and the sense amplifier's input pair loading each selected bitline with 6.1 fF.
@@ -160,7 +160,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R32
      - Code 10 gave -60.8 mV at ff_hot and 0.55 V, under the 15 mV margin we keep, and the shortfall stood in no list.
      - serious
-     - A row of our own, boost_margin, holds code 10 between -135 and -65 mV at every corner and supply, and boost_margin_at_sense does the same at SAE on the read bench. The segments grew from 4.3 to 4.67 um square (Design failures, section Boost centred).
+     - A row of our own, boost_margin, holds code 10 between -135 and -65 mV at every corner and supply, and boost_margin_at_sense does the same at SAE on the read bench. The segments grew from 4.3 to 4.59 um square, sized again after the row driver's last change (Design failures, section Boost centred).
      - boost_margin and boost_margin_at_sense
    * - R33
      - The review table called runs that existed "to come".

@@ -438,66 +438,6 @@ def plot_access(model, runs, path):
     save(plt, fig, path)
 
 
-def plot_read_timing(model, path, corner="tt"):
-    plt, fig, axis = figure()
-    t = {name: model[(corner, 0.55, "10", f"{name}_ns")] for name in
-         ("step_wordline", "step_fire", "step_done", "step_sense", "rise_end")}
-    end = 200
-
-    def rise(at, low=0, high=1):
-        return [(at - 0.5, low), (at + 0.5, high)]
-
-    # The row is drawn straight from high to ground at FIRE, through its measured half-swing time.
-    release = t["step_done"] + 2
-    traces = [
-        ("CLK", [(-3, 0)] + rise(0) + [(end, 1)]),
-        ("WL (selected)", [(-3, 1), (2 * t["step_wordline"] - t["step_fire"], 1), (t["step_fire"], 0),
-                           (t["step_fire"] + 1.5, -0.25), (release, -0.25), (release + 4, 1), (end, 1)]),
-        ("FIRE", [(-3, 0)] + rise(t["step_fire"]) + [(end, 1)]),
-        ("DONE_V", [(-3, 0)] + rise(t["step_done"]) + [(end, 1)]),
-        ("SAE", [(-3, 0)] + rise(t["step_sense"]) + [(end, 1)]),
-        ("DOUT", [(-3, 0), (t["rise_end"] - 1, 0), (t["rise_end"] + 1, 1), (end, 1)]),
-    ]
-    for i, (name, points) in enumerate(traces):
-        x, y = zip(*points)
-        base = (len(traces) - 1 - i) * 1.6
-        axis.plot(x, [base + 0.8 * v for v in y], color="C0")
-        axis.text(-4, base + 0.3, name, ha="right", fontsize=8)
-    for i, name in enumerate(("step_wordline", "step_fire", "step_done", "step_sense", "rise_end")):
-        axis.axvline(t[name], color="0.8", linewidth=0.6, zorder=0)
-        axis.text(t[name], -0.6 - 0.5 * (i % 2), f"{t[name]:.1f}", ha="center", fontsize=7)
-    axis.set_xlim(-15, 1.6 * t["rise_end"] + 2)
-    axis.set_ylim(-1.3, len(traces) * 1.6)
-    axis.set_yticks([])
-    axis.set_xlabel("time after the rising CLK edge (ns)")
-    save(plt, fig, path)
-
-
-def plot_write_timing(path):
-    plt, fig, axis = figure()
-    traces = [
-        ("CLK", [(-10, 0), (0, 0), (1, 1), (100, 1), (101, 0), (130, 0)]),
-        ("WE", [(-10, 0), (4, 0), (5, 1), (100, 1), (101, 0), (130, 0)]),
-        ("WL (selected)", [(-10, 1), (6, 1), (14, 0.05), (20, 0), (22, -0.25), (52, -0.25), (56, 1), (130, 1)]),
-        ("FIRE", [(-10, 0), (20, 0), (21, 1), (100, 1), (101, 0), (130, 0)]),
-        ("BL (written 0)", [(-10, 1), (5, 1), (12, 0), (100, 0), (104, 1), (130, 1)]),
-        ("Q (written cell)", [(-10, 1), (22, 1), (30, 0), (130, 0)]),
-        ("DONE_V", [(-10, 0), (48, 0), (49, 1), (104, 1), (106, 0), (130, 0)]),
-        ("PRE_N", [(-10, 0), (0, 0), (2, 1), (101, 1), (103, 0), (130, 0)]),
-    ]
-    for i, (name, points) in enumerate(traces):
-        x, y = zip(*points)
-        base = (len(traces) - 1 - i) * 1.6
-        axis.plot(x, [base + 0.8 * v for v in y], color="C2")
-        axis.text(-12, base + 0.3, name, ha="right", fontsize=8)
-    axis.set_xlim(-45, 130)
-    axis.set_ylim(-0.5, len(traces) * 1.6)
-    axis.set_yticks([])
-    axis.set_xticks([0, 100])
-    axis.set_xticklabels(["rising CLK", "falling CLK"])
-    save(plt, fig, path)
-
-
 # DOCUMENT
 def replace_section(text, name, body):
     begin = f".. BEGIN GENERATED {name}"
@@ -540,9 +480,6 @@ def main(argv=None):
 
     plot_boost(entries, doc / "datasheet_boost.png")
     plot_access(model, runs, doc / "datasheet_access.png")
-    if "tt" in runs:
-        plot_read_timing(model, doc / "datasheet_read.png")
-    plot_write_timing(doc / "datasheet_write.png")
     return 0
 
 

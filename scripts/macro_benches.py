@@ -286,11 +286,12 @@ def pattern():
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
     measures = selected_by_part([dout_checks(accesses) for accesses in parts])
     measures += [".meas tran part_run param='part'"]
-    # The 1 ns step limit keeps Newton from running away when the pins move: ngspice restarts a rejected step of
-    # the kit's OSDI devices from the last iterate, so one iterate that overflowed stalls the step for good.
-    # The pattern only checks DOUT just ahead of each edge, so its charge tolerance is ten times the default. That
-    # takes 40 % of its Newton iterations away and moves DONE and DOUT by about 1 ns in a 200 ns cycle.
-    return Bench("sonboost pattern bench", parts[0], preset, measures, step_limit_ns=1, extra_cycles=0.5,
+    # The step limit keeps Newton from running away when the pins move: ngspice restarts a rejected step of the
+    # kit's OSDI devices from the last iterate, so one iterate that overflowed stalls the step for good. The pattern
+    # checks DOUT only ahead of each edge, so it takes ten times the default charge tolerance, which alone stopped
+    # more parts, with half the step limit, which ended every part tried (Design failures, section Whole run
+    # within its time).
+    return Bench("sonboost pattern bench", parts[0], preset, measures, step_limit_ns=0.5, extra_cycles=0.5,
                  parts=parts, options="chgtol=1e-13")
 
 
@@ -490,11 +491,9 @@ def cellfail():
         tied[f"A{i}"], tied[f"A{i}B"] = ("VDD", "VSS") if held[f"ROW{i}"] else ("VSS", "VDD")
         pins[f"ROW{i}"] = ""
     dropped = [f"xrow{i}" for i in range(4)] + ["xdout_shift", "xdout_driver"]
-    # A charge tolerance of three times the default takes a fifth of the iterations away and moves the flip time,
-    # the pulse over flip and the read split by under 3 % (Design failures, section Whole run within its time).
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
                   parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True, dropped=dropped,
-                  tied=tied, dout_load=False, options="chgtol=3e-14")
+                  tied=tied, dout_load=False)
 
     write_edge, read_edge = rising_ns(0, bench.reset_cycles), rising_ns(1, bench.reset_cycles)
     end = bench.stop_ns - 2
@@ -559,8 +558,37 @@ def cellfail():
     return bench
 
 
+WAVEFORM_NODES = {
+    "CLK": "v(clk)", "WLE_N": "v(xdut.wle_n)", "WE": "v(xdut.we)", "WL0": "v(xdut.wl0)", "VBOOST": "v(xdut.vboost)",
+    "FIRE": "v(xdut.xbooster.fire)", "DONE_V": "v(xdut.done_v)", "DONE": "v(xdut.done)",
+    "SAE0": "v(xdut.xcolumns.sae0)", "BL0": "v(xdut.bl0)", "BLB0": "v(xdut.blb0)",
+    "Q": cell_node(0, 0, "q"), "QB": cell_node(0, 0, "qb"), "DOUT": "v(dout)",
+}
+WAVEFORM_FILE = "waveforms.txt"
+
+
+def waveforms():
+    """A read of 0 from another column, a write of 1 over the 0 in row 0, column 0, and a read of that cell, with
+    the timing diagrams' nodes written to a text file in the run's folder."""
+    written, other = (0, 0), (15, 15)
+    preset = whole_array(lambda row, column: checkerboard(row, column, 0)) | {written: 0, other: 0}
+    accesses = [Access("read", *other, expect=0), Access("write", *written, data=1),
+                Access("read", *written, expect=1)]
+    measures = dout_checks(accesses)
+    measures += [
+        f".meas tran read_end when v(dout)='vddl/2' rise=1 td={rising_ns(2):g}n",
+        f".meas tran read_ns param='(read_end - {rising_ns(2):g}n) * 1e9'",
+    ]
+    # signoff runs ngspice in batch without a raw file, so a control block runs the transient and writes the nodes.
+    # In batch ngspice runs the deck's analysis again after the block, which quit prevents.
+    measures += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+                 f"wrdata {WAVEFORM_FILE} " + " ".join(WAVEFORM_NODES.values()), "quit", ".endc"]
+    saves = [node for node in WAVEFORM_NODES.values() if node not in ("v(clk)", "v(dout)")]
+    return Bench("sonboost waveform bench", accesses, preset, measures, saves, step_limit_ns=0.5, extra_cycles=0.5)
+
+
 BENCHES = {"pattern": pattern, "read": read_bench, "workload": workload, "standby": standby, "powerup": powerup,
-           "cellfail": cellfail}
+           "cellfail": cellfail, "waveforms": waveforms}
 
 
 def main():
