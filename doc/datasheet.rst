@@ -112,18 +112,20 @@ fills the low half of the cycle.
 .. figure:: datasheet_read.png
    :width: 600px
 
-   Read of a 1 at tt, 0.55 V, code 10. The edge times (ns after CLK, printed under the traces) are
-   the 0.55 V crossings of the committed read bench on the schematic, run inside the model bench
-   (``signoff sim model/model.toml model --corner tt --samples 0``, commit d739138). The traces are
-   a sketch through those times. The read bench leaves no waveform, because signoff runs ngspice in
-   batch without a raw file. The wordline's fall and release are drawn from the plan's order of
-   events, not measured, and the controls' release at the falling edge (100 ns) lies off the plot.
+   Read of a 1 from row 0, column 0 at tt (blue) and ss_cold (red), VDD 0.55 V, code 10, on the
+   extracted core with the schematic periphery. The traces come from the waveform bench
+   (``make waveforms``, ``signoff sim`` of commit bec9f5c). WL0 is solid and VBOOST dashed, BL0
+   solid and BLB0 dashed. At tt FIRE rises 7.0 ns after CLK, DONE_V 11.6 ns, SAE 13.4 ns and DOUT
+   17.8 ns. At ss_cold with VDDL at 1.08 V they rise at 19.5, 40.5, 45.9 and 56.4 ns, and the
+   wordline reaches -110.7 mV.
 
 .. figure:: datasheet_write.png
    :width: 600px
 
-   Write of a 0, sketched from the plan's order of events. Nothing in this figure is measured and
-   its time axis is not to scale.
+   Write of a 1 over a stored 0 in row 0, column 0, from the same runs. Q is solid and QB dashed.
+   The cell flips 10.2 ns after CLK at tt and 32.1 ns at ss_cold. DONE, which the write hold
+   delays in a write, reaches VDDL at 30.3 and 78.3 ns. The wordline is back above half of VDD at
+   37.8 and 99.3 ns, so at ss_cold its release ends at the falling CLK edge.
 
 Electrical figures
 ------------------

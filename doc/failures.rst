@@ -812,13 +812,13 @@ The whole run on 21458db found every operating point, so the cause lies in the c
 Whole run within its time
 -------------------------
 
-The whole run on a160d13 did not finish within CI's 120 minutes. Its rows had all been judged, and the planted faults were still running when CI stopped it. By our estimate from the runs below, its rows needed about 950 CPU minutes, against 706.7 on 7f1b1f9. The read's 1 ns step limit, the 30 cell-failure samples of read_split_under_mismatch and heavier runs of every macro deck since the read path and standby changes make up the difference. The pattern took about 45 % of it and the cell-failure bench about 30 %.
+The whole run on a160d13 did not finish within CI's 120 minutes. Its rows had all been judged, and the planted faults were still running when CI stopped it. By our estimate from single runs its rows needed about 950 CPU minutes, against 706.7 on 7f1b1f9. The read's 1 ns step limit, the 30 cell-failure samples of read_split_under_mismatch and heavier runs of every macro deck since the read path and standby changes make up the difference. The pattern took about 45 % of it and the cell-failure bench about 30 %.
 
 ngspice's accounting of the pattern at tt, part 1, to 2.2 us (hand runs of the generated deck on a160d13, whose folders we did not keep) gave 18,721 Newton iterations over 4,187 time points, 664 of them rejected, and 91 % of the time in loading the matrix. Each change below was made alone:
 
-==================================  ==========  ===========  ========  ====================================
+==================================  ==========  ===========  ========  ====================
 Change                              Iterations  Time points  Rejected  Result
-==================================  ==========  ===========  ========  ====================================
+==================================  ==========  ===========  ========  ====================
 none                                18,721      4,187        664       reached 2.2 us
 2 ns step limit                     --          --           --        stopped at 1.127 us
 5 ns step limit                     --          --           --        stopped at 0.926 us
@@ -828,35 +828,39 @@ trapezoidal integration             14,956      3,283        326       reached 2
 trtol 20                            13,457      3,103        238       reached 2.2 us
 chgtol 5e-14                        12,449      2,834        110       reached 2.2 us
 chgtol 1e-13                        11,286      2,664        43        reached 2.2 us
-==================================  ==========  ===========  ========  ====================================
+==================================  ==========  ===========  ========  ====================
 
-The charge tolerance is the floor under which ngspice's truncation-error test ignores a charge error. At the default of 1e-14 C the test keeps rejecting steps, and at 1e-13 C the step limit sets most time points. Against the default, chgtol 1e-13 moved WLE's nine rising edges by 0.13 to 0.22 ns, DONE's by up to 0.60 ns and DOUT's first edge by 1.14 ns, where the pattern checks DOUT 80 ns later. With chgtol 1e-13 and the 2 ns step limit part 1 stopped at 1.129 us again, so the 1 ns limit stays.
+The charge tolerance is the floor under which ngspice's truncation-error test ignores a charge error. At the default of 1e-14 C the test keeps rejecting steps, and at 1e-13 C the step limit sets most time points. Against the default, chgtol 1e-13 moved WLE's nine rising edges by 0.13 to 0.22 ns, DONE's by up to 0.60 ns and DOUT's first edge by 1.14 ns, where the pattern checks DOUT 80 ns later. With chgtol 1e-13 and a 2 ns step limit part 1 stopped at 1.129 us again.
 
-The pattern deck now takes chgtol 1e-13. Part 1 at tt ran to its end with 0 errors in 869 s of CPU, against 1,356 s for the committed deck (both with five to seven runs on the machine). Part 3 at ff_hot, which stopped at 3.501 us in the whole runs on 7f1b1f9 and 21458db, stopped at 5.602 us with it. As in Pattern parts, the change moves where an iterate runs away, and pattern_corners stays a tool row.
+**Stops.** A looser truncation test lets the step grow through the moments where iterates overflow, and the stops came back:
 
-The cell-failure deck is judged on its figures, so we tried smaller steps of the charge tolerance on the lowest-ratio and lowest-split samples of the last `signoff sim` runs (hand runs of the generated decks on 8af07ad, which has a160d13's circuit, extracted core, folders not kept):
+- The whole run on be23959 gave the pattern chgtol 1e-13 with its 1 ns step limit. All four parts at tt ran to their ends with 0 errors in 906 to 951 s of CPU each, and so did all of fs_hot and three parts each of sf_cold and ss_cold. All four parts at ff_hot stopped (at 0.303, 4.282, 5.602 and 1.716 us), and so did sf_cold part 3 (0.931 us) and ss_cold part 4 (0.824 us). We stopped that run after its pattern.
+- Hand runs of eight of its decks with chgtol 3e-14 stopped ff_hot parts 1 and 3 and sf_cold parts 1 and 3 (at 2.884, 2.400, 1.530 and 3.314 us). sf_cold part 1 had ended at 1e-13 and at the default.
+- The cell-failure deck at chgtol 3e-14 moved the flip time, the pulse over flip and the read split by under 3 % (table below), but `signoff sim` of 43 samples at sf_cold stopped three of them (samples 9 and 21 at 129.9 and 129.1 ns, sample 30 at 312.6 ns), where the whole runs at the default stopped one sample in 200.
 
-==============  ========  ==========  ========  ===============  ==========  ==========
-Sample          chgtol    Iterations  Flip, ns  Pulse over flip  Split, mV   Disturb, mV
-==============  ========  ==========  ========  ===============  ==========  ==========
-sf_cold, 6      1e-15     5,060       3.29      9.85             212.6       33.0
-sf_cold, 6      default   3,221       3.28      10.07            213.2       30.5
-sf_cold, 6      3e-14     2,430       3.28      10.07            212.7       28.9
-sf_cold, 6      5e-14     2,405       3.29      10.54            212.6       27.5
-sf_cold, 6      1e-13     2,034       3.60      9.14             200.8       22.1
-fs_hot, 3       default   2,797       7.62      5.19             200.5       9.07
-fs_hot, 3       3e-14     2,265       7.83      5.15             194.4       8.50
-ss_cold, 17     default   2,902       23.87     3.58             128.8       11.85
-ss_cold, 17     3e-14     2,359       23.70     3.60             127.2       11.28
-ss_cold, 19     default   3,228       25.41     3.68             119.7       8.95
-ss_cold, 19     3e-14     2,470       25.38     3.67             118.0       8.24
-==============  ========  ==========  ========  ===============  ==========  ==========
+The pattern deck therefore takes chgtol 1e-13 with a 0.5 ns step limit in place of 1 ns. Hand runs of the stopped decks of be23959 so changed ended all four ff_hot parts, sf_cold parts 1 and 3 and tt part 1 with 0 errors, in 1,167 to 1,315 s of CPU each with ten runs on the eight cores. ss_cold part 4 was stopped by hand before its end to free the machine for the whole run. The committed 1 ns deck had taken 1,356 s for tt part 1 with five to seven runs beside it. The cell-failure deck keeps the default tolerance.
 
-At 3e-14 the flip time, the pulse over flip and the read split moved by under 3 %, the split always downwards, and the iterations fell by a fifth. At 1e-13 the flip moved by 10 %, so the cell-failure deck takes 3e-14. The read-disturb peak falls by 5 to 8 % at 3e-14, while the default already reads it 8 % under chgtol 1e-15, so the peak is a figure of the step as much as of the cell. No row judges it. Sample 160 at sf_cold, which stopped at 129.7 ns in the whole runs on 7f1b1f9 and 21458db, ran to its end at 3e-14 with 0 failures and a pulse over flip of 10.02.
+Hand runs of the cell-failure deck on the lowest-ratio and lowest-split samples of the last `signoff sim` runs (generated decks on 8af07ad, which has a160d13's circuit, extracted core, folders not kept):
+
+==============  ========  ==========  ========  ===============  =========  ===========
+Sample          chgtol    Iterations  Flip, ns  Pulse over flip  Split, mV  Disturb, mV
+==============  ========  ==========  ========  ===============  =========  ===========
+sf_cold, 6      1e-15     5,060       3.29      9.85             212.6      33.0
+sf_cold, 6      default   3,221       3.28      10.07            213.2      30.5
+sf_cold, 6      3e-14     2,430       3.28      10.07            212.7      28.9
+sf_cold, 6      5e-14     2,405       3.29      10.54            212.6      27.5
+sf_cold, 6      1e-13     2,034       3.60      9.14             200.8      22.1
+fs_hot, 3       default   2,797       7.62      5.19             200.5      9.07
+fs_hot, 3       3e-14     2,265       7.83      5.15             194.4      8.50
+ss_cold, 17     default   2,902       23.87     3.58             128.8      11.85
+ss_cold, 17     3e-14     2,359       23.70     3.60             127.2      11.28
+ss_cold, 19     default   3,228       25.41     3.68             119.7      8.95
+ss_cold, 19     3e-14     2,470       25.38     3.67             118.0      8.24
+==============  ========  ==========  ========  ===============  =========  ===========
+
+The read-disturb peak at the default already reads 8 % under its value at chgtol 1e-15, so the peak is a figure of the time step as much as of the cell. No row judges it.
 
 Two other changes to the cell-failure deck saved nothing worth taking:
 
 - A 100 ns cycle in place of 200 ns, with the read 100 ns earlier, took 2,602 iterations against 2,695 for the transient of sample 6. The falling CLK edge and the pins' moves cost the iterations, not the idle time.
 - The operating point took 526 iterations, 100 of them in direct Newton, which also failed with 500. Dynamic gmin stepping found it. Skipping direct Newton saved those 100, while spice3 gmin stepping, source stepping alone and the transient operating point all failed. We kept ngspice's default order.
-
-The read, boost, model, power-up, standby and workload decks keep the default charge tolerance, since their figures are timings, levels and currents that the rows judge closely or their runs are few.
