@@ -286,12 +286,12 @@ def pattern():
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
     measures = selected_by_part([dout_checks(accesses) for accesses in parts])
     measures += [".meas tran part_run param='part'"]
-    # The step limit keeps Newton from running away when the pins move: ngspice restarts a rejected step of the
-    # kit's OSDI devices from the last iterate, so one iterate that overflowed stalls the step for good. The pattern
-    # checks DOUT only ahead of each edge, so it takes ten times the default charge tolerance, which alone stopped
-    # more parts, with half the step limit, which ended every part tried (Design failures, section Whole run
-    # within its time).
-    return Bench("sonboost pattern bench", parts[0], preset, measures, step_limit_ns=0.5, extra_cycles=0.5,
+    # The 1 ns step limit keeps Newton from running away when the pins move: ngspice restarts a rejected step of
+    # the kit's OSDI devices from the last iterate, so one iterate that overflowed stalls the step for good.
+    # The pattern checks DOUT only ahead of each edge, so it takes ten times the default charge tolerance to fit
+    # the whole run into CI's time. That stops more parts at the other corners, and every part at tt ends
+    # (Design failures, section Whole run within its time).
+    return Bench("sonboost pattern bench", parts[0], preset, measures, step_limit_ns=1, extra_cycles=0.5,
                  parts=parts, options="chgtol=1e-13")
 
 
