@@ -838,7 +838,9 @@ The charge tolerance is the floor under which ngspice's truncation-error test ig
 - Hand runs of eight of its decks with chgtol 3e-14 stopped ff_hot parts 1 and 3 and sf_cold parts 1 and 3 (at 2.884, 2.400, 1.530 and 3.314 us). sf_cold part 1 had ended at 1e-13 and at the default.
 - The cell-failure deck at chgtol 3e-14 moved the flip time, the pulse over flip and the read split by under 3 % (table below), but `signoff sim` of 43 samples at sf_cold stopped three of them (samples 9 and 21 at 129.9 and 129.1 ns, sample 30 at 312.6 ns), where the whole runs at the default stopped one sample in 200.
 
-The pattern deck therefore takes chgtol 1e-13 with a 0.5 ns step limit in place of 1 ns. Hand runs of the stopped decks of be23959 so changed ended all four ff_hot parts, sf_cold parts 1 and 3 and tt part 1 with 0 errors, in 1,167 to 1,315 s of CPU each with ten runs on the eight cores. ss_cold part 4 was stopped by hand before its end to free the machine for the whole run. The committed 1 ns deck had taken 1,356 s for tt part 1 with five to seven runs beside it. The cell-failure deck keeps the default tolerance.
+Hand runs of the stopped decks of be23959 with a 0.5 ns step limit in place of 1 ns ended all four ff_hot parts, sf_cold parts 1 and 3 and tt part 1 with 0 errors, in 1,167 to 1,315 s of CPU each with ten runs on the eight cores. ss_cold part 4 was stopped by hand before its end to free the machine. The whole run on bec9f5c took that deck, and its tt part 3 stopped at 5.112 us after 962 s, where the 1 ns deck had ended it at both tolerances. We stopped that run as well.
+
+Every change of the step control thus moves the stops, and a tighter one costs the time that the tolerance saved. The pattern deck takes chgtol 1e-13 with the 1 ns step limit, as on be23959, since only that deck has both fitted the time and ended all four parts at tt, which the row pattern_typical judges without a pending row. Its six stopped parts at ff_hot, sf_cold and ss_cold stay in the tool row of pattern_corners. Ending them needs the cause of the overflow found, not another step setting. The cell-failure deck keeps the default tolerance.
 
 Hand runs of the cell-failure deck on the lowest-ratio and lowest-split samples of the last `signoff sim` runs (generated decks on 8af07ad, which has a160d13's circuit, extracted core, folders not kept):
 
