@@ -104,6 +104,22 @@ The model ran at ss_cold and sf_cold only. Power-up at ff_hot gave 0 and 0 (buil
 
 ## Run times
 
+The whole run on 84a15f1 on a clean clone took 108 minutes from the start of `.ci/run` to its end, over the 100 we aim at and inside CI's 120, with nothing else on the machine. The macro's rows took about 100 minutes and its four planted faults 221 s. It ended SIGNOFF FAIL, because sample 3 of the 30 cell-failure samples at ff_hot and 0.75 V stopped with "timestep too small" and its two rows had no pending row. signoff/pending now lists them beside the other stops of that run (Design failures, section Whole run within its time). The pattern ran at ten times ngspice's default charge tolerance, which stopped 6 of its 20 parts and saved about 170 CPU minutes against the default. CPU a run, from that run's ngspice logs:
+
+| Bench | Runs | CPU a run, min | shortest to longest, min | CPU in all, min | stopped |
+|---|---|---|---|---|---|
+| cellfail, one sample | 460 | 0.7 | 0.4 to 0.9 | 307.9 | 12 |
+| pattern, a reset cycle and 32 accesses | 20 | 12.6 | 2.2 to 16.6 | 251.1 | 6 |
+| model, cell decks and one transistor read | 6 | 8.9 | 8.6 to 9.2 | 53.7 | 0 |
+| power-up | 5 | 8.5 | 8.1 to 9.1 | 42.5 | 0 |
+| read, three reads | 12 | 3.3 | 3.0 to 4.0 | 39.1 | 0 |
+| boost, four codes | 40 | 0.5 | 0.3 to 0.8 | 21.6 | 0 |
+| workload, 16 accesses | 1 | 18.1 | 18.1 | 18.1 | 0 |
+| standby | 1 | 2.7 | 2.7 | 2.7 | 0 |
+| all ngspice runs | 577 | | | 736.8 | 18 |
+
+The earlier tables below describe older trees.
+
 The CPU table below comes from the whole run on 7f1b1f9, the last whole run that had this 8-core machine to itself, with one ngspice thread a run. It took 102 minutes from the start of `.ci/run` to its end, over the 100 we aim at and inside CI's 120. The macro's rows took 98.5 minutes of it and its planted faults 3.1 minutes, one after the other after the rows. The installs, the builds and the core's own configuration took the rest, under two minutes. CPU a run, from that run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with the machine full:
 
 | Bench | Runs | CPU a run, min | shortest to longest, min | CPU in all, min | stopped |
