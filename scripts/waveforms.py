@@ -1,6 +1,7 @@
 """Runs the waveform bench at tt and ss_cold and draws the datasheet's read and write timing diagrams from it."""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -42,6 +43,10 @@ def corner_file(out, corner):
     found = sorted((Path(out) / "spec/waveforms").glob(f"{corner}_vdd_{VDD}*/{WAVEFORM_FILE}"))
     if len(found) != 1:
         raise SystemExit(f"expected one {WAVEFORM_FILE} for {corner} under {out}, found {len(found)}")
+    # A run whose reads came back wrong would draw a diagram of a failure.
+    log = (found[0].parent / "run.log").read_text(errors="replace")
+    if not re.search(r"^errors\s*=\s*0(\.0+)?(e\+?0+)?\s*$", log, re.M):
+        raise SystemExit(f"the waveform bench at {corner} did not read its data back; see {found[0].parent}/run.log")
     return found[0]
 
 
