@@ -866,3 +866,5 @@ Two other changes to the cell-failure deck saved nothing worth taking:
 
 - A 100 ns cycle in place of 200 ns, with the read 100 ns earlier, took 2,602 iterations against 2,695 for the transient of sample 6. The falling CLK edge and the pins' moves cost the iterations, not the idle time.
 - The operating point took 526 iterations, 100 of them in direct Newton, which also failed with 500. Dynamic gmin stepping found it. Skipping direct Newton saved those 100, while spice3 gmin stepping, source stepping alone and the transient operating point all failed. We kept ngspice's default order.
+
+**Cell-failure stops after the read path and standby changes.** The whole run on 84a15f1 ran the cell-failure deck unchanged since a160d13 at the default tolerance. Ten samples at sf_cold, one at fs_hot and one at ff_hot and 0.75 V stopped with "timestep too small", most near 129 ns in the write's release and the ff_hot one at 100.9 ns at the write's rising CLK edge. The whole run on 21458db, before those changes, stopped one sample in 430. Every sample that ran had 0 failures. The stopped samples stand in signoff/pending as tool rows, and no attempt on them is recorded yet.

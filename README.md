@@ -78,7 +78,22 @@ The figures below were made by one whole `make test` on a clean clone of commit 
 
 The rows missed in the whole run stand in signoff/pending where they are still missed. The whole run caught all four planted faults: BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), SAE not gated by DONE (against sense_after_replica_typical, at -13.07 ns), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS).
 
-### Since the whole run
+### Whole run on 84a15f1
+
+The last whole run, on a clean clone of commit 84a15f1, ended SIGNOFF FAIL for the macro, only because two of its own cell-failure rows at ff_hot had a stopped sample and no pending row (Run times). The tables above and below were not rewritten from it. Its figures for the rows that the read path and standby changes moved:
+
+| Figure | Row | Worst corner | Value | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 57.40 ns, 56.86 ns at VDDL 1.08 V | 60 ns | extracted core, schematic periphery | whole run on 84a15f1 |
+| pattern errors | pattern_typical, pattern_corners | every corner | 0 in the 14 parts that ended, all four at tt among them; 6 parts stopped (signoff/pending) | 0 | extracted core, schematic periphery | whole run on 84a15f1 |
+| cell failures | cell_failures, cell_failures_fast | sf_cold, fs_hot, ff_hot | 0 in every sample that ran; 12 of 460 stopped (signoff/pending) | 0 | schematic row, extracted loads | whole run on 84a15f1 |
+| DONE pulse over flip time | write_pulse_margin (own) | fs_hot | 3.47 (sf_cold at least 6.36, ff_hot at 0.75 V at least 11.06) | at least 2 | schematic row, extracted loads | whole run on 84a15f1 |
+| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | at least 119.68 mV | at least 100 mV | schematic row, extracted loads | whole run on 84a15f1 |
+| model access against the transistor read | model_agreement | ff_hot | 13.23 % | 15 % | model against the extracted core | whole run on 84a15f1 |
+| active power at 0.6 V | active_power | tt | 3.32 uW | 5 uW | extracted core, schematic periphery | whole run on 84a15f1 |
+| power-up and code 00 reads | powerup_errors, powerup_code_00 (own) | every corner | 0 and 0 | 0 | extracted core, schematic periphery | whole run on 84a15f1 |
+
+### Since the whole run on 21458db
 
 After the whole run on 21458db the row driver, the sense amplifier's input pair, the replica detector, the boost segments and the periphery's standby paths changed (Design failures, sections Boost centred, Read access and Standby leakage). No whole run has judged that tree yet. `signoff sim` of single benches on commit 8af07ad, nominal unless a sample count is named, on the extracted core with the schematic periphery (build/lead/m3), gave:
 
