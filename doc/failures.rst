@@ -868,3 +868,29 @@ Two other changes to the cell-failure deck saved nothing worth taking:
 - The operating point took 526 iterations, 100 of them in direct Newton, which also failed with 500. Dynamic gmin stepping found it. Skipping direct Newton saved those 100, while spice3 gmin stepping, source stepping alone and the transient operating point all failed. We kept ngspice's default order.
 
 **Cell-failure stops after the read path and standby changes.** The whole run on 84a15f1 ran the cell-failure deck unchanged since a160d13 at the default tolerance. Ten samples at sf_cold, one at fs_hot and one at ff_hot and 0.75 V stopped with "timestep too small", most near 129 ns in the write's release and the ff_hot one at 100.9 ns at the write's rising CLK edge. The whole run on 21458db, before those changes, stopped one sample in 430. Every sample that ran had 0 failures. The stopped samples stand in signoff/pending as tool rows, and no attempt on them is recorded yet.
+
+**The write hold's release in one step.** `signoff sim` of the cell-failure bench at sf_cold with 80 samples (commit c66f1e7, extracted core) stopped samples 38, 48, 58, 67, 70 and 76 at 0.55 V between 128.5 and 131.2 ns, as in the whole run, and samples 45, 61 and 71 at 0.75 V near 108.8 ns. A hand run of sample 38 stopped again at 128.811 ns, and its saved nodes show what led there. From 120.8 ns the write hold's delay chain switched slowly through its 0.15/2 um devices, so the truncation test let the step grow to the deck's 2 ns limit. The last accepted point, at 128.811 ns, caught DELAYED at 0.25 V with LEVEL_N pushed to -46 mV, at the start of the DONE shifter's regenerative flip. The next 2 ns step had to take the whole flip of the shifter, WAIT, BLOCK_N and DONE, and its Newton iterates overflowed. The node that ngspice names at the stop (boost0, clk or col1, all pins) only marks where the poisoned solution was first seen.
+
+We ran each stopped deck again by hand with a 1 ns step limit in place of 2 ns, the limit that the read, power-up and pattern decks already take. Each ran to its end with no failure:
+
+==============  ======  ===================  ========  ===============  =========
+Corner          Sample  Stop at 2 ns         Flip, ns  Pulse over flip  Split, mV
+==============  ======  ===================  ========  ===============  =========
+sf_cold, 0.55   38      128.811 ns           4.00      8.41             211.1
+sf_cold, 0.55   48      130.335 ns           3.91      8.64             223.7
+sf_cold, 0.55   58      128.454 ns           3.62      9.33             193.0
+sf_cold, 0.55   67      129.978 ns           3.38      10.16            219.7
+sf_cold, 0.55   70      131.196 ns           3.60      10.21            231.8
+sf_cold, 0.55   76      128.640 ns           4.67      6.92             170.2
+sf_cold, 0.55   155     128.204 ns           4.34      7.54             194.5
+sf_cold, 0.55   158     129.576 ns           3.23      10.80            205.7
+sf_cold, 0.55   170     132.101 ns           3.25      10.93            204.7
+sf_cold, 0.55   176     128.660 ns           3.31      10.31            211.3
+sf_cold, 0.75   45      108.834 ns           0.79      14.56            345.9
+sf_cold, 0.75   61      108.611 ns           0.89      12.76            296.2
+sf_cold, 0.75   71      109.178 ns           1.04      10.95            307.4
+fs_hot, 0.55    130     131.729 ns           6.91      5.40             193.9
+ff_hot, 0.75    3       100.888 ns           0.94      11.08            376.5
+==============  ======  ===================  ========  ===============  =========
+
+The samples past 80 and the fs_hot and ff_hot decks were made from the sf_cold deck of that run with the seed, the corner's model sections, temperature and supplies changed, and each stopped at 2 ns where the whole run on 84a15f1 had stopped it, so they are the same samples. On samples 1 and 2 at sf_cold, run side by side, the 1 ns limit took 36.7 and 37.3 s of CPU against 35.6 and 35.9 s, about 3 % more. It moved the flip time from 3.53 to 3.63 ns and from 3.63 to 3.66 ns, and the pulse over flip from 9.45 to 9.12 and from 8.83 to 8.76. The cell-failure deck now takes the 1 ns limit (scripts/macro_benches.py). Whether any other sample stops with it is known only from a whole run.

@@ -491,9 +491,11 @@ def cellfail():
         tied[f"A{i}"], tied[f"A{i}B"] = ("VDD", "VSS") if held[f"ROW{i}"] else ("VSS", "VDD")
         pins[f"ROW{i}"] = ""
     dropped = [f"xrow{i}" for i in range(4)] + ["xdout_shift", "xdout_driver"]
+    # With a 2 ns step limit 12 of 460 samples stopped with "timestep too small", most after the step had grown to
+    # 2 ns on the write hold's slow delay chain and met the DONE shifter's flip. A 1 ns limit ended each of them.
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
                   parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True, dropped=dropped,
-                  tied=tied, dout_load=False)
+                  tied=tied, dout_load=False, step_limit_ns=1)
 
     write_edge, read_edge = rising_ns(0, bench.reset_cycles), rising_ns(1, bench.reset_cycles)
     end = bench.stop_ns - 2
