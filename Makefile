@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MACRO_BENCHES := pattern read workload standby powerup cellfail waveforms
+MACRO_BENCHES := pattern read workload standby powerup cellfail waveforms record
 
 .PHONY: all netlists sequencer benches unit test pending crossings
 
@@ -60,6 +60,14 @@ WAVEFORM_RUN ?= signoff sim on commit $(shell git rev-parse --short HEAD)
 .PHONY: waveforms
 waveforms: benches
 	python3 scripts/waveforms.py --run "$(WAVEFORM_RUN)"
+
+# Not part of CI. The 256-bit record: the transistor macro's 32 parts at tt and the model at every corner from the
+# model bench's folders of a sign-off run, for example make record MODEL_RUNS=build/signoff/sonboost
+MODEL_RUNS ?= build/signoff/sonboost
+RECORD_RUN ?= make record on commit $(shell git rev-parse --short HEAD)
+.PHONY: record
+record: netlists layout benches
+	python3 scripts/record.py --runs $(MODEL_RUNS) --run "$(RECORD_RUN)"
 
 # Access and failure rates against VDD and boost code at each corner, from the model bench's run folders.
 .PHONY: sweeps shmoo

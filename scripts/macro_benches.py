@@ -263,7 +263,12 @@ def pattern_part(number):
     """Rows 4k - 4 to 4k - 1 of part k: the checkerboard written at their 8 addresses and read back, then the
     inverse written and read back."""
     rows = range((number - 1) * ROWS // PATTERN_PARTS, number * ROWS // PATTERN_PARTS)
-    addresses = [(row, column) for row, column in pattern_addresses() if row in rows]
+    return checkerboard_accesses([(row, column) for row, column in pattern_addresses() if row in rows])
+
+
+def checkerboard_accesses(addresses):
+    """The checkerboard written at the addresses and read back, then the inverse written and read back."""
+    addresses = list(addresses)
     accesses = []
     for inverse in (0, 1):
         # The inverse runs through the addresses backwards, so its first read asks DOUT to change as well.
@@ -274,24 +279,49 @@ def pattern_part(number):
     return accesses
 
 
-def pattern():
-    parts = [pattern_part(number) for number in range(1, PATTERN_PARTS + 1)]
+def checked_parts(parts, name):
     for number, accesses in enumerate(parts, start=1):
         checks = sum(access.expect is not None for access in accesses)
         if checks < PATTERN_CHECKS:
-            raise ValueError(f"pattern part {number} checks {checks} reads, fewer than {PATTERN_CHECKS}")
+            raise ValueError(f"{name} part {number} checks {checks} reads, fewer than {PATTERN_CHECKS}")
         if len(accesses) != len(parts[0]):
-            raise ValueError("the pattern's parts must be equally long, since they share one stop time")
+            raise ValueError(f"the {name}'s parts must be equally long, since they share one stop time")
+    return parts
+
+
+def parts_measures(parts):
+    measures = selected_by_part([dout_checks(accesses) for accesses in parts])
+    return measures + [".meas tran part_run param='part'"]
+
+
+def pattern():
+    parts = checked_parts([pattern_part(number) for number in range(1, PATTERN_PARTS + 1)], "pattern")
     # Every part starts from the inverse checkerboard, so each of its writes flips its cell.
     preset = whole_array(lambda row, column: checkerboard(row, column, 1))
-    measures = selected_by_part([dout_checks(accesses) for accesses in parts])
-    measures += [".meas tran part_run param='part'"]
+    measures = parts_measures(parts)
     # The 1 ns step limit keeps Newton from running away when the pins move: ngspice restarts a rejected step of
     # the kit's OSDI devices from the last iterate, so one iterate that overflowed stalls the step for good.
     # The pattern checks DOUT only ahead of each edge, so it takes ten times the default charge tolerance to fit
     # the whole run into CI's time. That stops more parts at the other corners, and every part at tt ends
     # (Design failures, section Whole run within its time).
     return Bench("sonboost pattern bench", parts[0], preset, measures, step_limit_ns=1, extra_cycles=0.5,
+                 parts=parts, options="chgtol=1e-13")
+
+
+RECORD_PARTS = ROWS * COLUMNS // 8
+
+
+def record_part(number):
+    """Addresses 8k - 8 to 8k - 1 of part k in row order, with the checkerboard and its inverse."""
+    first = (number - 1) * 8
+    return checkerboard_accesses(divmod(index, COLUMNS) for index in range(first, first + 8))
+
+
+def record():
+    """All 256 addresses with both data, in parts of 32 accesses that run like the pattern's."""
+    parts = checked_parts([record_part(number) for number in range(1, RECORD_PARTS + 1)], "record")
+    preset = whole_array(lambda row, column: checkerboard(row, column, 1))
+    return Bench("sonboost record bench", parts[0], preset, parts_measures(parts), step_limit_ns=1, extra_cycles=0.5,
                  parts=parts, options="chgtol=1e-13")
 
 
@@ -590,7 +620,7 @@ def waveforms():
 
 
 BENCHES = {"pattern": pattern, "read": read_bench, "workload": workload, "standby": standby, "powerup": powerup,
-           "cellfail": cellfail, "waveforms": waveforms}
+           "cellfail": cellfail, "waveforms": waveforms, "record": record}
 
 
 def main():

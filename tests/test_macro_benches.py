@@ -391,3 +391,34 @@ def test_cellfail_read_split_is_the_chosen_pair_at_its_sense_enable(tmp_path, co
     sources[2:] = [line for line in continued if line.startswith("+")][:benches.COLUMNS]
     figures = run_ngspice(tmp_path, lines + sources + [f".tran 0.5n {read_edge + 100:g}n"] + measures)
     assert figures["read_split_mv"] == pytest.approx(expected_mv, abs=0.5)
+
+
+# RECORD
+
+def test_record_writes_and_reads_every_address_with_both_data():
+    parts = benches.record().parts
+    assert len(parts) == 32
+    reads = [(access.row, access.column, access.expect) for part in parts for access in part if access.expect is not None]
+    assert len(reads) == 512
+    assert set(reads) == {(row, column, data) for row in range(16) for column in range(16) for data in (0, 1)}
+
+
+def test_record_parts_check_sixteen_alternating_reads_of_their_last_writes():
+    bench = benches.record()
+    for part in bench.parts:
+        stored = dict(bench.preset)
+        expected = []
+        for access in part:
+            if access.operation == "write":
+                assert stored[access.row, access.column] != access.data
+                stored[access.row, access.column] = access.data
+            else:
+                assert access.expect == stored[access.row, access.column]
+                expected.append(access.expect)
+        assert len(expected) == 16
+        assert all(first != second for first, second in zip(expected, expected[1:]))
+
+
+def test_record_deck_has_a_block_for_each_part():
+    deck = benches.deck(benches.record())
+    assert deck.count(".elseif (part == 32)") == 2 and deck.count(".meas tran errors ") == 32

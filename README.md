@@ -175,6 +175,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 | `make datasheet` | writes the tables and plots of the datasheet from a sign-off run's values, for example `make datasheet VALUES=build/signoff/sonboost/spec/values.csv RUN="whole run on commit X"` |
 | `make sweeps` | outside CI: the model's access time and failure rates against VDD and boost code at each corner with a model run, into runs/sweeps/ |
 | `make waveforms` | outside CI: runs the waveform bench (a write and a read of row 0, column 0) at tt and ss_cold on the extracted core into runs/waveforms/, which stays out of the repository, and draws the datasheet's read and write timing diagrams |
+| `make record` | outside CI: the 256-bit record. It runs the record bench's 32 parts at tt on the extracted core, each part 8 addresses written and read with both data like a pattern part, and takes the model's pass and access time at every address and corner from a sign-off run's model folders (`MODEL_RUNS=`). It writes runs/record/, whose signoff/ folder stays out of the repository |
 | `make shmoo` | outside CI: pass and fail over VDD and boost code, from a sign-off run's values where they exist and from the model elsewhere, into runs/shmoo/ and doc/datasheet_shmoo.png |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, about 30 minutes on two cores, written to doc/crossings.rst |
 
