@@ -140,7 +140,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R28
      - No pattern run reached its end on the extracted core. Each stopped with "timestep too small" once a Newton iterate overflowed inside the kit's OSDI models, at 0.331 us at tt, 6.33 us at fs_hot, 9.71 us at sf_cold and 11.16 us at ss_cold, so the first row of the specification had no figure.
      - fatal
-     - The pattern runs in four parts, each a run of its own with a reset cycle and 32 accesses, so a stop costs one part. Every deck carries cshunt=2e-16, 0.2 fF from each node to ground, and the sequencer's nets carry the wire capacitance of its routed layout. Both stand for wiring that the periphery's schematic nets lack, and together they ended every stopped part that we reran (Design failures, section Shunt against the overflow). A part that still stops is a run that ngspice cannot finish, and it stays open with its stop time.
+     - The pattern runs in four parts, each a run of its own with a reset cycle and 32 accesses, so a stop costs one part. Every deck carries cshunt=2e-16, 0.2 fF from each node to ground, and the sequencer's nets carry the wire capacitance of its routed layout. Both stand for wiring that the periphery's schematic nets lack, and together they ended every stopped part that we reran (Design failures, section Shunt against the overflow). A part that still stops is a run that ngspice cannot finish, and it stays open with its stop time. The cell-failure deck takes a 1 ns step limit, since at 2 ns one step took the whole flip of the write hold's DONE shifter and 12 samples stopped there (Design failures, section Whole run within its time).
      - pattern_typical and pattern_corners with a figure in every part at every corner; the whole run's logs show each run at its stop time
    * - R29
      - With every transient complete, a whole run would need about 830 CPU minutes, 104 minutes on 8 cores before builds and faults, against CI's 120.
