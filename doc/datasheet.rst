@@ -130,16 +130,19 @@ fills the low half of the cycle.
 Electrical figures
 ------------------
 
-Each figure below comes from the run named in its table. The schematic figures carry estimated
-wire loads, and the drawn core's leakage comes from its extracted layout. The specification binds
-read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
+Each figure below comes from the run named in its table. The macro's benches simulate the drawn
+core's extracted netlist with the schematic periphery, whose nets carry 0.2 fF each and, in the
+sequencer, the wire loads of its routed layout. The cell-failure bench keeps one real row with the
+extracted wire loads. The boost and offset benches simulate schematics, and the drawn core's
+leakage comes from its extracted layout. The specification binds read access at ss_cold alone. At
+tt and 0.55 V the same run's read took 18.7 ns.
 
 .. BEGIN GENERATED summary
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Worst figure of each row, whole run on a166576, with the boost rows from the boost run on 814bc9f
+.. list-table:: Worst figure of each row, whole run on 24031ce
    :header-rows: 1
 
    * - Figure
@@ -151,123 +154,137 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
      - Source
    * - pattern errors, tt
      - ``pattern_typical``
-     - no figure
-     -  
+     - 0
+     - tt part=1 vdd=0.55
      - at most 0
-     - open: no figure at tt: the transient stopped with "timestep too small" at 0.33 us of 26 us (whole run on a166576, extracted core), when a Newton iterate overflowed inside the kit's OSDI models (Design failures, sections Pattern bench time, Pattern on the extracted core and Whole run over its time); it ran to its end with 0 errors on fc4fe0c
-     -  
+     - met
+     - extracted core, schematic periphery
    * - pattern errors, every corner
      - ``pattern_corners``
      - no figure
      -  
      - at most 0
-     - open: no figure at any corner: the transient stopped with "timestep too small" at 0.33 us at tt, 11.16 us at ss_cold, 22.0 us at ff_hot, 9.71 us at sf_cold and 6.33 us at fs_hot (whole run on a166576, extracted core), the same collapse as at tt
+     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate, so one iterate that overflows stops a run with "timestep too small" for good (Design failures, sections Pattern bench time and Shunt against the overflow); the pattern runs at ten times the default charge tolerance so that the whole run fits CI's time, and at it ff_hot parts 1 to 4 (at 0.303, 4.282, 5.602 and 1.716 us), sf_cold part 3 (0.931 us) and ss_cold part 4 (0.824 us) stopped while the other 14 parts, all four at tt among them, ended with 0 errors (whole runs on 84a15f1 and 24031ce, extracted core, the same parts at the same times); at the default tolerance 19 of 20 parts ended but the run did not fit, and a 0.5 ns step limit stopped tt part 3 (Design failures, section Whole run within its time)
      -  
    * - read access, CLK to DOUT
      - ``read_access``
-     - 74.0 ns
+     - 57.4 ns
      - ss_cold vdd=0.55 vddl=1.32
      - at most 60 ns
-     - missed
-     - schematic
+     - met
+     - extracted core, schematic periphery
    * - bitline differential at SAE
      - ``bitline_differential``
-     - 128.5 mV
+     - 127.2 mV
      - ss_cold vdd=0.55
      - at least 100 mV
      - met
-     - schematic
+     - extracted core, schematic periphery
    * - SAE after the replica trips
      - ``sense_after_replica``
-     - 0.672 ns
+     - 0.698 ns
      - ff_hot vdd=0.75
      - at least 0 ns
      - met
-     - schematic
+     - extracted core, schematic periphery
    * - sense offset sigma, 30 samples
      - ``sense_offset_sigma``
-     - 5.74 mV
+     - 6.73 mV
      - tt, sigma of 30 samples
      - at most 15 mV
      - met
      - schematic
    * - boost level, code 10
      - ``boost_level``
-     - -60.8 mV
-     - ff_hot vdd=0.55
+     - -128.3 mV
+     - ss_cold vdd=0.75
      - -150 to -50 mV
      - met
      - schematic
    * - selected wordline at SAE, code 10
      - ``boost_hold``
-     - -71.2 mV
-     - ff_hot vdd=0.55
+     - -124.8 mV
+     - ss_cold vdd=0.75
      - -150 to -50 mV
      - met
+     - extracted core, schematic periphery
+   * - boost level, code 10, 15 mV inside the window
+     - ``boost_margin``
+     - -128.3 mV
+     - ss_cold vdd=0.75
+     - -135 to -65 mV
+     - met
      - schematic
+   * - selected wordline at SAE, 15 mV inside the window
+     - ``boost_margin_at_sense``
+     - -124.8 mV
+     - ss_cold vdd=0.75
+     - -135 to -65 mV
+     - met
+     - extracted core, schematic periphery
    * - boost sigma, 30 samples
      - ``boost_sigma``
-     - 0.653 mV
+     - 0.695 mV
      - tt, sigma of 30 samples
      - at most 15 mV
      - met
      - schematic
    * - smallest code step
      - ``boost_monotonic``
-     - 22.1 mV
+     - 29.4 mV
      - ff_hot vdd=0.55
      - at least 1 mV
      - met
      - schematic
    * - selected wordline at code 00
      - ``boost_code_00``
-     - 0.199 mV
+     - 0.033 mV
      - ff_hot vdd=0.55
      - -10 to 10 mV
      - met
      - schematic
    * - selected wordline at FIRE
      - ``boost_row_at_fire``
-     - 22.6 mV
+     - 16.1 mV
      - ff_hot vdd=0.75
      - -30 to 30 mV
      - met
      - schematic
    * - cells wrong, 200 samples
      - ``cell_failures``
-     - no figure
-     -  
+     - 0
+     - sf_cold vdd=0.55 sample 1
      - at most 0
-     - open: no failure in any sample that ran (fs_hot 199, sf_cold 198, whole run on a166576), but sample 91 at fs_hot and samples 100 and 187 at sf_cold stopped with "timestep too small" and gave no figure; the read-disturb peak was at most 55.4 mV at sf_cold
-     -  
+     - met
+     - schematic row, extracted loads
    * - DONE pulse over flip time, 200 samples
      - ``write_pulse_margin``
-     - no figure
-     -  
+     - 3.47
+     - fs_hot vdd=0.55 sample 154
      - at least 2
-     - open: at least 3.46 at fs_hot and 5.79 at sf_cold in every sample that ran (whole run on a166576), but the same three samples that stopped gave no value
-     -  
+     - met
+     - schematic row, extracted loads
    * - DONE pulse over flip time, 30 samples
      - ``write_pulse_margin_fast``
-     - no figure
-     -  
+     - 11.1
+     - ff_hot vdd=0.75 sample 20
      - at least 2
-     - open: at least 9.43 in 29 of 30 ff_hot samples at 0.75 V (whole run on a166576); sample 13 stopped with "timestep too small" at 107 ns and gave no value
-     -  
+     - met
+     - schematic row, extracted loads
    * - cells wrong, 30 samples
      - ``cell_failures_fast``
-     - no figure
-     -  
+     - 0
+     - ff_hot vdd=0.75 sample 1
      - at most 0
-     - open: no failure in 29 of 30 ff_hot samples at 0.75 V (whole run on a166576); sample 13 stopped with "timestep too small" at 107 ns and gave no value
-     -  
+     - met
+     - schematic row, extracted loads
    * - standby leakage a bit, VDD
      - ``standby_leakage``
-     - 3.39 nA
+     - 2.99 nA
      - ff_hot
      - at most 3 nA
-     - missed
-     - schematic
+     - met
+     - extracted core, schematic periphery
    * - drawn core leakage a bit, extracted
      - ``array_leakage``
      - 1.55 nA
@@ -277,18 +294,25 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
      - extracted layout
    * - active power, both rails, 5 MHz
      - ``active_power``
-     - 3.16 uW
+     - 3.32 uW
      - tt vdd=0.6
      - at most 5 uW
      - met
-     - schematic
+     - extracted core, schematic periphery
    * - power-up errors
      - ``powerup_errors``
-     - 1
-     - ss_cold
+     - 0
+     - tt
      - at most 0
-     - missed
-     - schematic
+     - met
+     - extracted core, schematic periphery
+   * - power-up reads at code 00, errors
+     - ``powerup_code_00``
+     - 0
+     - tt
+     - at most 0
+     - met
+     - extracted core, schematic periphery
    * - sequencer testbench failures
      - ``logic_bench``
      - 0
@@ -327,25 +351,24 @@ read access at ss_cold alone. At tt and 0.55 V the same run's read took 19.6 ns.
 
 .. END GENERATED summary
 
-The missed and empty rows stand in ``signoff/pending``. In plain words, for the whole run on commit
-a166576:
+The empty row stands in ``signoff/pending``. In plain words, for the whole run on commit 24031ce:
 
-- Read access at ss_cold and 0.55 V is 74.0 ns against the 60 ns limit, with every read right.
-- Standby leakage at ff_hot is 3.39 nA a bit against 3 nA. The cells take 1.40 nA of it.
-- No sample of the 200 at sf_cold or at fs_hot, or of the 30 at ff_hot and 0.75 V, had a wrong cell.
-  Three of the 400 and one of the 30 stopped on a collapsed time step and gave no figure, so the
-  cell rows stay open. The DONE pulse was at least 3.46 times the flip time at fs_hot.
-- The 128-access pattern gave no figure at any corner, where its transient stopped on a collapsed
-  time step. The power-up bench read every preset cell back at four corners, and misread one code
-  00 read at ss_cold, where the unboosted access is too weak.
-- The model lies within 15 % of the transistor read at four corners, and 16.2 % at ss_cold.
+- Read access at ss_cold and 0.55 V is 57.40 ns with VDDL at 1.32 V and 56.86 ns at 1.08 V, with
+  every read right.
+- Standby leakage at ff_hot is 2.99 nA a bit against 3 nA. The drawn core alone takes 1.55 nA.
+- No sample of the 200 at sf_cold or at fs_hot, or of the 30 at ff_hot and 0.75 V, had a wrong cell,
+  and every sample ran to its end. The DONE pulse was at least 3.47 times the flip time at fs_hot.
+- The 128-access pattern ran all four parts at tt with 0 errors, and 14 of its 20 parts in all.
+  Four parts at ff_hot, one at sf_cold and one at ss_cold stopped on a collapsed time step and gave
+  no figure. The power-up bench read every preset cell back at every corner, at code 10 and code 00.
+- The model lies within 13.3 % of the transistor read at every corner.
 
 .. BEGIN GENERATED corners
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Figures at each corner, whole run on a166576, with the boost rows from the boost run on 814bc9f
+.. list-table:: Figures at each corner, whole run on 24031ce
    :header-rows: 1
 
    * - Figure
@@ -359,158 +382,158 @@ a166576:
    * - read access, CLK to DOUT (ns)
      - 0.55
      -  
-     - 74.0 (missed)
+     - 57.4
      -  
      -  
      -  
      - at most 60 ns
    * - bitline differential at SAE (mV)
      - 0.55
-     - 156.5
-     - 128.5
-     - 192.3
-     - 172.3
-     - 166.4
+     - 156.8
+     - 127.2
+     - 195.5
+     - 178.5
+     - 163.6
      - at least 100 mV
    * - bitline differential at SAE (mV)
      - 0.75
-     - 264.5
-     - 228.6
-     - 300.6
-     - 264.6
-     - 268.0
+     - 266.5
+     - 233.6
+     - 305.4
+     - 275.1
+     - 273.9
      - at least 100 mV
    * - SAE after the replica trips (ns)
      - 0.55
-     - 1.78
-     - 5.39
-     - 1.02
-     - 1.73
-     - 1.79
+     - 1.80
+     - 5.19
+     - 1.03
+     - 1.68
+     - 2.01
      - at least 0 ns
    * - SAE after the replica trips (ns)
      - 0.75
-     - 0.873
-     - 1.20
-     - 0.672
-     - 0.708
-     - 1.06
+     - 0.974
+     - 1.47
+     - 0.698
+     - 0.808
+     - 1.12
      - at least 0 ns
    * - boost level, code 10 (mV)
      - 0.55
-     - -79.8
-     - -86.8
-     - -60.8
-     - -74.1
-     - -78.0
+     - -89.6
+     - -96.0
+     - -73.8
+     - -86.1
+     - -87.7
      - -150 to -50 mV
    * - boost level, code 10, margin to the window (mV)
      - 0.55
-     - 29.8
-     - 36.8
-     - 10.8
-     - 24.1
-     - 28.0
+     - 39.6
+     - 46.0
+     - 23.8
+     - 36.1
+     - 37.7
      - at least 15 mV (plan)
    * - boost level, code 10 (mV)
      - 0.75
-     - -103.8
-     - -114.3
-     - -83.0
-     - -102.8
-     - -98.8
+     - -119.4
+     - -128.3
+     - -97.9
+     - -117.9
+     - -112.8
      - -150 to -50 mV
    * - boost level, code 10, margin to the window (mV)
      - 0.75
-     - 46.2
-     - 35.7
-     - 33.0
-     - 47.2
-     - 48.8
+     - 30.6
+     - 21.7
+     - 47.9
+     - 32.1
+     - 37.2
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.55
-     - -81.5
-     - -88.4
-     - -71.2
-     - -78.1
-     - -80.9
+     - -91.0
+     - -96.4
+     - -80.7
+     - -88.6
+     - -90.1
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.55
-     - 31.5
-     - 38.4
-     - 21.2
-     - 28.1
-     - 30.9
+     - 41.0
+     - 46.4
+     - 30.7
+     - 38.6
+     - 40.1
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.75
-     - -105.6
-     - -115.0
-     - -91.2
-     - -105.1
-     - -102.4
+     - -115.1
+     - -124.8
+     - -101.1
+     - -116.1
+     - -114.7
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.75
-     - 44.4
-     - 35.0
-     - 41.2
-     - 44.9
-     - 47.6
+     - 34.9
+     - 25.2
+     - 48.9
+     - 33.9
+     - 35.3
      - at least 15 mV (plan)
    * - selected wordline at FIRE (mV)
      - 0.55
-     - 5.77
-     - 2.13
-     - 17.4
-     - 22.4
-     - 3.47
+     - 4.28
+     - 1.50
+     - 12.1
+     - 11.7
+     - 1.99
      - -30 to 30 mV
    * - selected wordline at FIRE (mV)
      - 0.75
-     - 12.3
-     - 5.29
-     - 22.6
-     - 14.7
-     - 10.1
+     - 7.87
+     - 3.30
+     - 16.1
+     - 10.8
+     - 6.36
      - -30 to 30 mV
    * - selected wordline at code 00 (mV)
      - 0.55
-     - 0.0036
-     - 0.0016
-     - 0.199
-     - 0.0083
-     - 0.010
+     - -0.00052
+     - -0.0006
+     - 0.033
+     - 0.00097
+     - 0.0097
      - -10 to 10 mV
    * - selected wordline at code 00 (mV)
      - 0.75
-     - 0.0018
-     - 7.8e-05
-     - 0.019
-     - 0.00023
-     - 0.0038
+     - 7.3e-06
+     - -0.00076
+     - 0.015
+     - 0.00015
+     - 0.0042
      - -10 to 10 mV
    * - smallest code step (mV)
      - 0.55
-     - 36.2
-     - 40.5
-     - 22.1
-     - 30.5
-     - 34.8
+     - 41.1
+     - 45.1
+     - 29.4
+     - 37.7
+     - 39.9
      - at least 1 mV
    * - smallest code step (mV)
      - 0.75
-     - 44.7
-     - 52.3
-     - 29.0
-     - 43.9
-     - 40.5
+     - 53.8
+     - 59.5
+     - 37.9
+     - 52.4
+     - 48.4
      - at least 1 mV
    * - sense offset sigma, 30 samples (mV)
      -  
-     - 5.74
+     - 6.73
      -  
      -  
      -  
@@ -518,17 +541,41 @@ a166576:
      - at most 15 mV
    * - boost sigma, 30 samples (mV)
      -  
-     - 0.653
+     - 0.695
      -  
      -  
      -  
      -  
      - at most 15 mV
+   * - cells wrong, 200 samples
+     - 0.55
+     -  
+     -  
+     -  
+     - 0 (worst of 200)
+     - 0 (worst of 200)
+     - at most 0
+   * - cells wrong, 30 samples
+     - 0.75
+     -  
+     -  
+     - 0 (worst of 30)
+     -  
+     -  
+     - at most 0
+   * - DONE pulse over flip time, 30 samples
+     - 0.75
+     -  
+     -  
+     - 11.1 (worst of 30)
+     -  
+     -  
+     - at least 2
    * - standby leakage a bit, VDD (nA)
      -  
      -  
      -  
-     - 3.39 (missed)
+     - 2.99
      -  
      -  
      - at most 3 nA
@@ -542,7 +589,7 @@ a166576:
      - at most 3 nA
    * - active power, both rails, 5 MHz (uW)
      - 0.60
-     - 3.16
+     - 3.32
      -  
      -  
      -  
@@ -550,19 +597,19 @@ a166576:
      - at most 5 uW
    * - read access, model (ns)
      - 0.55
-     - 18.4
-     - 61.9
-     - 8.21
-     - 18.9
-     - 20.8
+     - 17.0
+     - 53.1
+     - 7.94
+     - 18.1
+     - 17.0
      - none (model)
    * - VDD energy a read, model (fJ)
      - 0.60
-     - 260.6
-     - 270.3
-     - 268.0
-     - 249.1
-     - 279.6
+     - 262.0
+     - 272.4
+     - 270.0
+     - 250.7
+     - 281.1
      - at most 300 fJ (stretch)
 
 .. END GENERATED corners
@@ -590,21 +637,21 @@ the selected row at ground.
 We call a code safe at a supply when the model puts its level inside -150 to -50 mV (code 00
 excepted), keeps both its read-disturb and its write-failure rates under 1e-6 a bit, and finishes
 the access within the 100 ns half cycle. The model's margins are static, its sensitivities to each
-threshold are unit ones not yet checked against a mismatch run, and it has been fitted at tt,
-ss_cold and ff_hot only. The table is therefore a guide for choosing a code, not a guarantee, and the
-transistor runs above take precedence where they disagree. At 0.55 V the model finds no safe code
-at tt or ss_cold, because it puts code 10's read-disturb rate above 1e-6 a bit, while 200 mismatch
-samples of the cell-failure bench at sf_cold showed no read flip. The model is pessimistic there
-until its sensitivities are checked. Code 01 stays above -50 mV at ff_hot over the whole supply
-range, as the design review found with bcs MIM. sf_cold and fs_hot, where read disturb and write
-are hardest, have no model run yet.
+threshold are unit ones not yet checked against a mismatch run. The table is therefore a guide for
+choosing a code, not a guarantee, and the transistor runs above take precedence where they
+disagree. At 0.55 V the model finds no safe code at tt, ss_cold or sf_cold, because it puts code
+10's read-disturb rate above 1e-6 a bit, while 200 mismatch samples of the cell-failure bench at
+sf_cold showed no read flip. The model is pessimistic there until its sensitivities are checked.
+Code 01 stays above -50 mV at ff_hot over the whole supply range, as the design review found with
+bcs MIM. The model marks code 00 unsafe wherever its static write margin fails, but the power-up
+bench read every preset cell back at code 00 at every corner, ss_cold and 0.55 V included.
 
 .. BEGIN GENERATED safe codes
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Safe boost codes against VDD, model, whole run on a166576
+.. list-table:: Safe boost codes against VDD, model, whole run on 24031ce
    :header-rows: 1
 
    * - VDD (V)
@@ -624,101 +671,101 @@ are hardest, have no model run yet.
      - levels of 01, 10, 11 at fs_hot (mV)
      - code 10 failure rate a bit at fs_hot
    * - 0.55
-     - 10
-     - -34.4, -77.9, -120.2
-     - 2.6e-07
      - none
-     - -40.5, -86.8, -131.5
-     - 2.4e-04
+     - -40.7, -89.1, -136.0
+     - 3.2e-06
+     - none
+     - -45.1, -96.0, -145.3
+     - 1.1e-03
      - 00, 10, 11
-     - -18.7, -58.3, -95.9
-     - 3.8e-20
+     - -27.7, -71.8, -112.4
+     - 2.1e-18
      - none
-     - -30.8, -74.4, -116.5
-     - 7.7e-01
+     - -37.7, -86.1, -133.0
+     - 9.0e-01
      - 11
-     - -33.5, -76.8, -118.7
-     - 1.2e-04
+     - -39.9, -87.7, -133.8
+     - 8.0e-06
    * - 0.60
-     - 10, 11
-     - -37.5, -85.0, -131.2
-     - 1.5e-13
      - 10
-     - -44.2, -94.7, -143.4
-     - 6.1e-07
-     - 00, 10, 11
-     - -20.4, -63.6, -104.6
-     - 7.9e-24
+     - -44.4, -97.2, -148.3
+     - 8.3e-12
      - none
-     - -33.6, -81.1, -127.0
-     - 2.0e-01
-     - 11
-     - -36.6, -83.8, -129.5
-     - 1.5e-06
+     - -49.2, -104.8, -158.5
+     - 5.5e-06
+     - 00, 10, 11
+     - -30.3, -78.3, -122.7
+     - 1.2e-27
+     - none
+     - -41.1, -93.9, -145.1
+     - 4.0e-01
+     - 10, 11
+     - -43.5, -95.7, -145.9
+     - 5.5e-08
    * - 0.65
-     - 10, 11
-     - -40.7, -92.1, -142.1
-     - 5.1e-18
      - 10
-     - -47.9, -102.6, -155.4
-     - 2.8e-10
+     - -48.1, -105.3, -160.7
+     - 4.8e-21
+     - 10
+     - -53.3, -113.5, -171.7
+     - 5.5e-11
      - 00, 10, 11
-     - -22.1, -68.9, -113.4
-     - 4.8e-28
+     - -32.8, -84.8, -132.9
+     - 1.5e-32
      - 00
-     - -36.4, -87.9, -137.6
-     - 1.0e-03
-     - 10, 11
-     - -39.6, -90.7, -140.3
-     - 8.6e-09
+     - -44.5, -101.7, -157.2
+     - 7.1e-03
+     - 10
+     - -47.1, -103.7, -158.1
+     - 6.9e-11
    * - 0.70
-     - 10
-     - -43.8, -99.2, -153.0
-     - 3.1e-22
-     - 10
-     - -51.6, -110.5, -167.3
-     - 5.5e-14
-     - 00, 10, 11
-     - -23.8, -74.2, -122.1
-     - 1.6e-32
-     - 00, 10
-     - -39.2, -94.6, -148.2
-     - 2.8e-10
-     - 10
-     - -42.7, -97.7, -151.1
-     - 1.9e-11
-   * - 0.75
-     - 10
-     - -46.9, -106.3, -164.0
-     - 5.8e-27
      - 01, 10
-     - -55.3, -118.4, -179.3
-     - 5.1e-18
-     - 00, 10, 11
-     - -25.5, -79.5, -130.8
-     - 1.2e-37
-     - 00, 10
-     - -42.0, -101.4, -158.8
-     - 3.3e-25
+     - -51.8, -113.4, -173.1
+     - 8.0e-26
      - 10
-     - -45.7, -104.7, -161.9
-     - 2.1e-14
+     - -57.4, -122.2, -185.0
+     - 3.0e-16
+     - 00, 10, 11
+     - -35.3, -91.4, -143.1
+     - 8.7e-38
+     - 00, 10
+     - -47.9, -109.5, -169.2
+     - 1.8e-08
+     - 10
+     - -50.7, -111.6, -170.2
+     - 4.8e-14
+   * - 0.75
+     - 01, 10
+     - -55.5, -121.5, -185.4
+     - 4.5e-31
+     - 01, 10
+     - -61.5, -131.0, -198.2
+     - 7.3e-21
+     - 00, 10
+     - -37.8, -97.9, -153.3
+     - 2.3e-43
+     - 00, 01, 10
+     - -51.4, -117.4, -181.3
+     - 5.2e-22
+     - 01, 10
+     - -54.3, -119.6, -182.4
+     - 1.4e-17
 
 .. END GENERATED safe codes
 
 Access time against VDD
 -----------------------
 
-The model's access is the sum of the plan's steps. Against the transistors it is 17 % fast at
-ss_cold and 0.55 V, mostly from clock to wordline, from the dummy wordline to FIRE and from DONE to
-SAE, so its figures at ss_cold read short.
+The model's access is the sum of the plan's steps. Against the transistor read of the same run it
+is fast at every corner, by 6.7 % at ss_cold, 9.2 % at tt, 10.0 % at fs_hot, 11.2 % at sf_cold and
+13.2 % at ff_hot, so its figures read short.
 
 .. BEGIN GENERATED access
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Read access at code 10 against VDD in ns, model, whole run on a166576
+.. list-table:: Read access at code 10 against VDD in ns, model, whole run on 24031ce
    :header-rows: 1
 
    * - VDD (V)
@@ -728,79 +775,90 @@ SAE, so its figures at ss_cold read short.
      - sf_cold
      - fs_hot
    * - 0.55
-     - 18.4
-     - 61.9
-     - 8.21
-     - 18.9
-     - 20.8
-   * - 0.60
-     - 12.6
-     - 30.2
-     - 6.69
-     - 12.0
-     - 14.4
-   * - 0.65
-     - 9.36
+     - 17.0
+     - 53.1
+     - 7.94
      - 18.1
-     - 5.64
-     - 8.63
-     - 10.8
+     - 17.0
+   * - 0.60
+     - 11.7
+     - 26.7
+     - 6.48
+     - 11.7
+     - 12.3
+   * - 0.65
+     - 8.82
+     - 16.5
+     - 5.47
+     - 8.47
+     - 9.55
    * - 0.70
-     - 7.41
-     - 12.6
-     - 4.89
-     - 6.65
-     - 8.62
+     - 7.06
+     - 11.6
+     - 4.75
+     - 6.58
+     - 7.81
    * - 0.75
-     - 6.16
-     - 9.58
-     - 4.34
-     - 5.46
-     - 7.20
+     - 5.90
+     - 8.90
+     - 4.20
+     - 5.40
+     - 6.62
    * - 0.55, transistors at tt
-     - 21.3
+     - 18.7
+     -  
+     -  
+     -  
+     -  
+   * - 0.60, transistors at tt
+     - 13.0
      -  
      -  
      -  
      -  
    * - 0.55, transistors at ss_cold
      -  
-     - 73.9
+     - 56.9
      -  
      -  
      -  
    * - 0.75, transistors at ff_hot
      -  
      -  
-     - 4.90
+     - 4.84
      -  
      -  
    * - 0.55, transistors at sf_cold
      -  
      -  
      -  
-     - 21.9
+     - 20.4
      -  
    * - 0.55, transistors at fs_hot
      -  
      -  
      -  
      -  
-     - 22.3
+     - 18.9
 
 .. END GENERATED access
 
 .. figure:: datasheet_access.png
    :width: 600px
 
-   Read access at code 10 against VDD from the model at tt, ss_cold and ff_hot (lines), with the
-   transistor read of the schematic at each run's own VDD (squares), from the same model bench runs
-   named in ``doc/datasheet_model.csv``. Codes 01 and 11 differ from each other by under 4 % of it.
+   Read access at code 10 against VDD from the model at each corner (lines), with the transistor
+   read on the extracted core at each run's own VDD (squares), from the model bench runs of the
+   whole run on 24031ce named in ``doc/datasheet_model.csv``.
 
 Shmoo
 -----
 
-The shmoo plot is not made yet, because ``make shmoo`` does not exist.
+.. figure:: datasheet_shmoo.png
+   :width: 500px
+
+   Pass and fail at tt over VDD and boost code, from ``make shmoo`` on the whole run on 24031ce.
+   The two squares are the points at which the run's boost and read rows judged the transistors at
+   tt, 0.55 and 0.75 V, and the dots come from the model fitted in the same run.
 
 Regenerating
 ------------

@@ -22,8 +22,11 @@ CURVE_SUPPLIES = [round(0.45 + 0.01 * i, 2) for i in range(31)]
 
 # ROWS
 class Row:
-    def __init__(self, name, figure, unit="", low=None, high=None, samples=False, configuration="sonboost"):
+    def __init__(self, name, figure, unit="", low=None, high=None, samples=False, configuration="sonboost",
+                 source=None):
         self.name = name
+        # signoff labels a run with the extracted core and the schematic periphery as schematic.
+        self.source = source
         self.configuration = configuration
         self.figure = figure
         self.unit = unit
@@ -49,30 +52,33 @@ class Row:
         return min(ends)
 
 
+MACRO = "extracted core, schematic periphery"
+CELL_ROW = "schematic row, extracted loads"
 ROWS = [
-    Row("pattern_typical", "pattern errors, tt", high=0),
-    Row("pattern_corners", "pattern errors, every corner", high=0),
-    Row("read_access", "read access, CLK to DOUT", "ns", high=60),
-    Row("bitline_differential", "bitline differential at SAE", "mV", low=100),
-    Row("sense_after_replica", "SAE after the replica trips", "ns", low=0),
+    Row("pattern_typical", "pattern errors, tt", high=0, source=MACRO),
+    Row("pattern_corners", "pattern errors, every corner", high=0, source=MACRO),
+    Row("read_access", "read access, CLK to DOUT", "ns", high=60, source=MACRO),
+    Row("bitline_differential", "bitline differential at SAE", "mV", low=100, source=MACRO),
+    Row("sense_after_replica", "SAE after the replica trips", "ns", low=0, source=MACRO),
     Row("sense_offset_sigma", "sense offset sigma, 30 samples", "mV", high=15),
     Row("boost_level", "boost level, code 10", "mV", low=-150, high=-50),
-    Row("boost_hold", "selected wordline at SAE, code 10", "mV", low=-150, high=-50),
+    Row("boost_hold", "selected wordline at SAE, code 10", "mV", low=-150, high=-50, source=MACRO),
     Row("boost_margin", "boost level, code 10, 15 mV inside the window", "mV", low=-135, high=-65),
-    Row("boost_margin_at_sense", "selected wordline at SAE, 15 mV inside the window", "mV", low=-135, high=-65),
+    Row("boost_margin_at_sense", "selected wordline at SAE, 15 mV inside the window", "mV", low=-135, high=-65,
+        source=MACRO),
     Row("boost_sigma", "boost sigma, 30 samples", "mV", high=15),
     Row("boost_monotonic", "smallest code step", "mV", low=1),
     Row("boost_code_00", "selected wordline at code 00", "mV", low=-10, high=10),
     Row("boost_row_at_fire", "selected wordline at FIRE", "mV", low=-30, high=30),
-    Row("cell_failures", "cells wrong, 200 samples", high=0, samples=True),
-    Row("write_pulse_margin", "DONE pulse over flip time, 200 samples", low=2, samples=True),
-    Row("write_pulse_margin_fast", "DONE pulse over flip time, 30 samples", low=2, samples=True),
-    Row("cell_failures_fast", "cells wrong, 30 samples", high=0, samples=True),
-    Row("standby_leakage", "standby leakage a bit, VDD", "nA", high=3),
+    Row("cell_failures", "cells wrong, 200 samples", high=0, samples=True, source=CELL_ROW),
+    Row("write_pulse_margin", "DONE pulse over flip time, 200 samples", low=2, samples=True, source=CELL_ROW),
+    Row("write_pulse_margin_fast", "DONE pulse over flip time, 30 samples", low=2, samples=True, source=CELL_ROW),
+    Row("cell_failures_fast", "cells wrong, 30 samples", high=0, samples=True, source=CELL_ROW),
+    Row("standby_leakage", "standby leakage a bit, VDD", "nA", high=3, source=MACRO),
     Row("array_leakage", "drawn core leakage a bit, extracted", "nA", high=3, configuration="array"),
-    Row("active_power", "active power, both rails, 5 MHz", "uW", high=5),
-    Row("powerup_errors", "power-up errors", high=0),
-    Row("powerup_code_00", "power-up reads at code 00, errors", high=0),
+    Row("active_power", "active power, both rails, 5 MHz", "uW", high=5, source=MACRO),
+    Row("powerup_errors", "power-up errors", high=0, source=MACRO),
+    Row("powerup_code_00", "power-up reads at code 00, errors", high=0, source=MACRO),
     Row("logic_bench", "sequencer testbench failures", high=0),
     Row("logic_reset", "unknown outputs after reset", high=0),
     Row("flow_setup_slack", "setup slack, routed sequencer", "ns", low=0),
@@ -215,7 +221,7 @@ def summary_table(entries, run, pending):
             if failing:
                 result = f"missed in {failing} of {len(there)} samples at {entry['corner']}"
         body.append([row.figure, f"``{row.name}``", f"{value}{unit}", entry["where"], row.limit(), result,
-                     SOURCES.get(entry["netlist"], entry["netlist"])])
+                     row.source or SOURCES.get(entry["netlist"], entry["netlist"])])
     return list_table(f"Worst figure of each row, {run}",
                       ["Figure", "Row", "Worst", "Where", "Limit", "Status", "Source"], body)
 

@@ -32,7 +32,7 @@ def run_parts(out, parts, cores):
 
 def part_folder(out, part):
     found = [path for path in (Path(out) / "spec" / "record").glob("tt_part_*")
-             if re.fullmatch(rf"tt_part_{part}(_vdd_[0-9.]+)?", path.name)]
+             if re.fullmatch(rf"tt_part_{part}(\.0)?(_vdd_[0-9.]+)?", path.name)]
     if len(found) != 1:
         raise SystemExit(f"expected one run folder of record part {part} under {out}, found {len(found)}")
     return found[0]

@@ -12,7 +12,8 @@ CASES = ROOT / "tests/cases/record"
 
 
 def part_log(tmp_path, name):
-    folder = tmp_path / "spec/record/tt_part_2_vdd_0.55"
+    # signoff sim names a folder after the parameter as --at wrote it.
+    folder = tmp_path / "spec/record/tt_part_2.0"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text((CASES / name).read_text())
     return record.part_folder(tmp_path, 2)
