@@ -67,6 +67,12 @@ def fit_model(folder, header, netlist, wires, vdd, vddl, temp, run):
     return model
 
 
+def boost_level_mv(boost_text, vdd, code="10"):
+    """The model's wordline level of a code at VDD, from the boost deck's log."""
+    boost = benches.read_figures(boost_text, [f"wl{c}" for c in sram.CODES])
+    return 1000 * sram.boost_per_volt(boost, vdd)[code] * vdd
+
+
 def fit_folder(folder, vdd, vddl, temp):
     """The model fitted again from the logs and the netlist that a model bench run left in its folder."""
     folder = Path(folder)
@@ -88,6 +94,11 @@ def main(argv):
     vddl = float(os.environ["SIGNOFF_VDDL"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     with_read = "--cells-only" not in argv
+    if "--boost-only" in argv:
+        # The model's boost law alone, for the row that judges the planted one-segment fault in half a minute.
+        boost_text = simulate(folder, "boost", benches.inline_deck(benches.ROOT / "benches/boost.sp", header, netlist))
+        print(f"level_mv = {boost_level_mv(boost_text, vdd):.4g}")
+        return 0
     wires = core_wires(netlist)
     for line, farads in wires.items():
         print(f"wire {line}: {1e15 * farads:.3f} fF", file=sys.stderr)

@@ -42,6 +42,11 @@ def line_capacitances(nodes, wires):
     }
 
 
+def boost_per_volt(boost, vdd):
+    """Each code's wordline level over VDD, from the boost deck's levels at the run's VDD."""
+    return {code: boost[f"wl{code}"] / vdd for code in CODES}
+
+
 def fit_parameters(levels, devices, delays, nodes, boost, read_table, write_table, wires, ut, vdd, temp):
     volts = np.array(levels)
     count = len(levels)
@@ -74,7 +79,7 @@ def fit_parameters(levels, devices, delays, nodes, boost, read_table, write_tabl
     params["write_flip"] = np.array(write_flip)
 
     # BOOST AND NODES
-    params["boost_per_volt"] = {code: boost[f"wl{code}"] / vdd for code in CODES}
+    params["boost_per_volt"] = boost_per_volt(boost, vdd)
     params.update(line_capacitances(nodes, wires))
     params["segment_f"] = nodes["segment"]
     params["detector_v"] = benches.detector_offset(temp)

@@ -392,3 +392,14 @@ def test_gates_deck_times_each_path_at_each_supply():
     assert deck.count(" nand3\n") == 2 * 17
     assert "cwl1 wl1 0 1.1000e-14\ncdwl1 dwl1 0 1.1700e-14\n" in deck
     assert deck.count(" bitcell\n") == 2 * 32
+
+
+def test_boost_level_is_code_ten_at_the_runs_supply():
+    log = "wl00 = -1.0e-04\nwl01 = -4.0e-02\nwl10 = -8.9e-02\nwl11 = -1.36e-01\n"
+    assert bench.boost_level_mv(log, 0.55) == pytest.approx(-89.0)
+    assert bench.boost_level_mv(log, 0.55, "01") == pytest.approx(-40.0)
+
+
+def test_boost_level_refuses_a_log_without_every_code():
+    with pytest.raises(ValueError, match="wl11"):
+        bench.boost_level_mv("wl00 = 0\nwl01 = -0.04\nwl10 = -0.089\n", 0.55)
