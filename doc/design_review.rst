@@ -51,7 +51,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - A longer access channel moves the model and the transistors together, so no check caught it.
      - serious
      - The planted fault wires BOOST[1] to one segment instead of two.
-     - the faults check through boost_level_typical and boost_monotonic_typical, copies of the boost rows at tt; a model figure that the fault moves (to come)
+     - the faults check through boost_level_typical and boost_monotonic_typical, copies of the boost rows at tt, and through model_boost_level_typical, the model's boosted level at tt
    * - R9
      - Long channels on the boost path raise leakage about ten times at ff_hot in this kit.
      - serious
@@ -90,7 +90,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R16
      - No run checked the array layout or put its extraction into the rows.
      - serious
-     - signoff/array.toml of kind analog holds the drawn core to DRC, LVS and extraction, with the missing bitline via planted for LVS. The core has its layout key in signoff/sonboost.toml, so every macro bench simulates its extracted netlist and a missing layout fails the run. Only the cell-failure bench keeps one real row and a stand-in for the rest, with the extracted wire loads, since it runs 430 samples.
+     - signoff/array.toml of kind analog holds the drawn core to DRC, LVS and extraction, with the missing bitline via planted for LVS. The core has its layout key in signoff/sonboost.toml, so every macro bench simulates its extracted netlist and a missing layout fails the run. Only the cell-failure bench keeps one real row and a stand-in for the rest, with the extracted wire loads, since it runs 460 samples.
      - drc, lvs, pex and array_leakage in signoff/array.toml; pattern, read, standby, workload and powerup on the extracted core in signoff/sonboost.toml
    * - R17, R22, R23
      - Code 10 sat 4 mV inside -50 mV at ff_hot and 0.55 V, and leakage into VBOOST, the selected predrivers' included, drooped the boost.
@@ -145,7 +145,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R29
      - With every transient complete, a whole run would need about 830 CPU minutes, 104 minutes on 8 cores before builds and faults, against CI's 120.
      - serious
-     - The pattern in parts removes the 80-minute runs that set the wall time, and the cell-failure bench runs a lean deck. No corner, sample or access is cut, and every deck keeps reltol 5e-4. When the read path and standby changes took the whole run past CI's 120 minutes, the pattern deck took ten times ngspice's default charge tolerance. Every part at tt still ends, and more parts stop at the other corners (Design failures, section Whole run within its time).
+     - The pattern in parts removes the 80-minute runs that set the wall time, and the cell-failure bench runs a lean deck. No corner, sample or access is cut, and every deck keeps reltol 5e-4. When the read path and standby changes took the whole run past CI's 120 minutes, the pattern deck took ten times ngspice's default charge tolerance. Every part at tt still ends, and more parts stop at the other corners (Design failures, section Whole run within its time). The whole run on 24031ce took 93 minutes.
      - the README's CPU table and whole-run time
    * - R30
      - The read at ss_cold took 73.9 ns against 60 ns, 56 ns of it before DONE_V, with the wordline falling in 16 ns and the sense amplifier's input pair loading each selected bitline with 6.1 fF.

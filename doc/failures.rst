@@ -894,3 +894,18 @@ ff_hot, 0.75    3       100.888 ns           0.94      11.08            376.5
 ==============  ======  ===================  ========  ===============  =========
 
 The samples past 80 and the fs_hot and ff_hot decks were made from the sf_cold deck of that run with the seed, the corner's model sections, temperature and supplies changed, and each stopped at 2 ns where the whole run on 84a15f1 had stopped it, so they are the same samples. On samples 1 and 2 at sf_cold, run side by side, the 1 ns limit took 36.7 and 37.3 s of CPU against 35.6 and 35.9 s, about 3 % more. It moved the flip time from 3.53 to 3.63 ns and from 3.63 to 3.66 ns, and the pulse over flip from 9.45 to 9.12 and from 8.83 to 8.76. The cell-failure deck now takes the 1 ns limit (scripts/macro_benches.py). Whether any other sample stops with it is known only from a whole run.
+
+The whole run on 24031ce ran the cell-failure deck with the 1 ns limit, and all 460 of its samples ended. Samples 38, 48, 76 and 170 at sf_cold, 130 at fs_hot and 3 at ff_hot gave the same figures as the hand runs above, to the printed digit.
+
+Write release at ss_cold
+------------------------
+
+The whole run on 24031ce printed a read-disturb peak of 288.8 mV in cell-failure sample 16 at ss_cold and 0.55 V, one of the 30 samples of read_split_under_mismatch, against at most 59.7 mV in the 200 samples at sf_cold. The peak fell at 211 ns, in the precharge after the write, in the half-selected cell of column 3. The cell held, and all 16 cells were right at the end of the run. Samples 22 and 28 of the same row peaked at 104 and 72 mV, the other 27 at most at 18 mV.
+
+We ran that sample's deck from the whole run again by hand with every node saved:
+
+- The write's DONE reached VDDL/2 only at 199.2 ns, 99.7 ns after the rising CLK edge and 0.3 ns ahead of the falling one, so the release came with the falling edge.
+- WLE_N rose from 199.3 ns and precharge restarted at 201.5 ns, in the order that the plan gives. The wordline itself held -95 mV until about 211 ns and crossed ground only at about 223 ns, since the released row driver and VBOOST recover slowly at ss_cold and 0.55 V.
+- For about 20 ns the bitlines of every half-selected column were therefore back at VDD while the boosted wordline was still fully on. In column 3 the low node rose to 289 mV, about half of VDD, and then fell back.
+
+In a read DONE comes about 40 ns after the edge at ss_cold, and the wordline is off long before precharge. Only the write, whose DONE the write hold delays, meets precharge with its wordline on. The plan starts precharge after the released controls and not after the wordline. A fix would hold precharge until the dummy wordline, which has a row driver of its own of the same size on the same VBOOST, is back above ground. That changes the sequencer's release path and needs a whole run, so it is not done yet. No row judges the half-selected cells at ss_cold, and the finding stands in signoff/pending.
