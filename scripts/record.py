@@ -14,7 +14,7 @@ import macro_benches  # noqa: E402
 from model import sram  # noqa: E402
 from sweeps import CORNERS, find_run, fitted  # noqa: E402
 
-CODE = 0b10
+CODE = "10"
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 MODEL_FIELDS = ["corner", "vdd", "vddl", "row", "column", "data", "access_ns", "read_failure_rate",

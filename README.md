@@ -85,7 +85,19 @@ A fifth planted fault came after it. The same BOOST[1] patch is judged through a
 
 ### The 256-bit record
 
-RECORD
+`make record` on commit 24031ce ran the record bench's 32 parts at tt and 0.55 V on the extracted core with the schematic periphery. Each part writes 8 addresses of one row with the checkerboard, reads them back, then writes the inverse and reads it back, so the record reads each of the 256 addresses with both data. All 32 parts ran to their ends, and all 512 reads gave the right DOUT (runs/record/macro_tt.csv). The parts took 567.3 CPU minutes in all, 12.9 to 23.4 a part, and 80 minutes on the 8 cores, with other runs beside them for part of that time.
+
+The model has no term for the address, so it gives each address and data its corner's figures at the corner's own VDD, code 10 (runs/record/model.csv, fitted from the model bench's folders of the whole run on 5496791, whose circuit is that of 24031ce):
+
+| Corner | VDD | Access, ns | Read failures a bit | Write failures a bit | Addresses that pass |
+|---|---|---|---|---|---|
+| tt | 0.55 V | 16.95 | 3.6e-06 | 1.2e-12 | 0 of 256 |
+| ss_cold | 0.55 V | 53.07 | 1.1e-03 | 1.9e-05 | 0 of 256 |
+| ff_hot | 0.75 V | 4.20 | 3.2e-46 | 2.3e-43 | 256 of 256 |
+| sf_cold | 0.55 V | 18.07 | 9.0e-01 | 2.2e-24 | 0 of 256 |
+| fs_hot | 0.55 V | 16.98 | 7.3e-38 | 8.0e-06 | 0 of 256 |
+
+A model pass needs the access within the 100 ns half cycle and both failure rates together under 1e-6 a bit. At 0.55 V the model's static margins fail every address, while the transistor record and the 400 cell-failure samples at sf_cold and fs_hot found no failure. The model's margins take unit sensitivities that no mismatch run has checked yet (Python model, section Limits of the first cut), and their pessimism at 0.55 V is also why vmin reads 0.56 V.
 
 ### Notes on the whole run
 
