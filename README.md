@@ -81,7 +81,7 @@ The figures below were made by one whole `make test` on a clean clone of commit 
 
 The whole run caught all four planted faults it held: BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), SAE not gated by DONE (against sense_after_replica_typical), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS).
 
-A fifth planted fault came after it. The same BOOST[1] patch is judged through a figure of the model, the boosted level of code 10 that the model's boost law takes at the run's VDD (model_boost_level_typical, tt, -150 to -50 mV). `signoff sim` of that bench at tt on commit 205bf89 gave -89.64 mV. `signoff run --only faults` on the same commit applied each of the five patches to a copy, and each copy failed its row, the model's level reading -41.78 mV with the patch. We stopped that run in its clean rerun of the pattern, so it printed no verdict of its own.
+A fifth planted fault came after it. The same BOOST[1] patch is judged through a figure of the model, the boosted level of code 10 that the model's boost law takes at the run's VDD (model_boost_level_typical, tt, -150 to -50 mV). `signoff sim` of that bench at tt on commit 205bf89 gave -89.64 mV. `signoff run --only faults` on the same commit applied each of the five patches to a copy, and each copy failed its row, the model's level reading -41.78 mV with the patch. We stopped that run in its clean rerun of the pattern, so it printed no verdict of its own. A second whole run on a clean clone of 5496791, which holds that row and fault, ended SIGNOFF OPEN for the macro with pattern_corners its only open row, caught all five planted faults in 350 s, ended all 460 cell-failure samples, stopped the same six pattern parts and gave -89.64 mV for the model's level. For its first 45 minutes the record's 32 parts (next section) ran beside it, so its 102 minutes are not a time of the run alone.
 
 ### The 256-bit record
 
