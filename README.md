@@ -47,37 +47,37 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 The figures below were made by one whole `make test` on a clean clone of commit 24031ce ("the whole run"). The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF OPEN for the macro, with pattern_corners its only open row, and SIGNOFF PASS for the drawn core. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
 
-| Figure | Row | Worst corner | Value | Limit | Source |
-|---|---|---|---|---|---|
-| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core |
-| pattern errors | pattern_corners | every corner | 0 in the 14 parts that ended; ff_hot parts 1 to 4, sf_cold part 3 and ss_cold part 4 stopped (signoff/pending) | 0 | extracted core |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 57.40 ns, 56.86 ns with VDDL at 1.08 V | 60 ns | extracted core |
-| boost level, code 10 | boost_level | ss_cold, 0.75 V | -128.33 mV (shallowest -73.82 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads |
-| boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -128.33 mV (shallowest -73.82 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads |
-| wordline at SAE | boost_hold | ss_cold, 0.75 V | -124.76 mV (shallowest -80.74 mV) | -150 to -50 mV | extracted core |
-| wordline at SAE | boost_margin_at_sense (own) | ss_cold, 0.75 V | -124.76 mV (shallowest -80.74 mV) | -135 to -65 mV | extracted core |
-| boost sigma, 30 samples | boost_sigma | tt | 0.70 mV | 15 mV | schematic |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 29.37 mV | at least 1 mV | schematic |
-| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.03 mV | within 10 mV of ground | schematic |
-| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 16.15 mV | under 30 mV | schematic |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 127.22 mV | at least 100 mV | extracted core |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.70 ns | at least 0 | extracted core |
-| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in all 400 samples, every one ended; read-disturb peak at most 59.7 mV at sf_cold | 0 | schematic row, extracted loads |
-| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.47 (sf_cold at least 6.17) | at least 2 | schematic row, extracted loads |
-| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 11.07 | at least 2 | schematic row, extracted loads |
-| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic row, extracted loads |
-| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | 119.07 mV | at least 100 mV | schematic row, extracted loads |
-| sense offset sigma, 30 samples | sense_offset_sigma | tt | 6.73 mV | 15 mV | schematic |
-| active power, 16 accesses at 0.6 V | active_power | tt | 3.32 uW | 5 uW | extracted core |
-| standby leakage a bit | standby_leakage | ff_hot | 2.993 nA | 3 nA | extracted core |
-| power-up, RD with WR | powerup_errors (own) | every corner | 0 | 0 | extracted core |
-| code 00 reads after power-up | powerup_code_00 (own) | every corner | 0 | 0 | extracted core |
-| model access against the transistor read | model_agreement | ff_hot | 13.23 % (6.66 % at ss_cold) | 15 % | model against the extracted core |
-| minimum VDD for read and write | vmin (stretch) | tt | 0.56 V (missed) | 0.45 V | model |
-| energy per read at 0.6 V | read_energy (stretch) | tt | 262 fJ | 300 fJ | model |
-| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus |
-| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA |
-| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1063 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout |
+| Figure | Row | Worst corner | Value | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run on 24031ce |
+| pattern errors | pattern_corners | every corner | 0 in the 14 parts that ended; ff_hot parts 1 to 4, sf_cold part 3 and ss_cold part 4 stopped (signoff/pending) | 0 | extracted core | whole run on 24031ce |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 57.40 ns, 56.86 ns with VDDL at 1.08 V | 60 ns | extracted core | whole run on 24031ce |
+| boost level, code 10 | boost_level | ss_cold, 0.75 V | -128.33 mV (shallowest -73.82 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run on 24031ce |
+| boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -128.33 mV (shallowest -73.82 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads | whole run on 24031ce |
+| wordline at SAE | boost_hold | ss_cold, 0.75 V | -124.76 mV (shallowest -80.74 mV) | -150 to -50 mV | extracted core | whole run on 24031ce |
+| wordline at SAE | boost_margin_at_sense (own) | ss_cold, 0.75 V | -124.76 mV (shallowest -80.74 mV) | -135 to -65 mV | extracted core | whole run on 24031ce |
+| boost sigma, 30 samples | boost_sigma | tt | 0.70 mV | 15 mV | schematic | whole run on 24031ce |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 29.37 mV | at least 1 mV | schematic | whole run on 24031ce |
+| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.03 mV | within 10 mV of ground | schematic | whole run on 24031ce |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 16.15 mV | under 30 mV | schematic | whole run on 24031ce |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 127.22 mV | at least 100 mV | extracted core | whole run on 24031ce |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.70 ns | at least 0 | extracted core | whole run on 24031ce |
+| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in all 400 samples, every one ended; read-disturb peak at most 59.7 mV at sf_cold | 0 | schematic row, extracted loads | whole run on 24031ce |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.47 (sf_cold at least 6.17) | at least 2 | schematic row, extracted loads | whole run on 24031ce |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 11.07 | at least 2 | schematic row, extracted loads | whole run on 24031ce |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic row, extracted loads | whole run on 24031ce |
+| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | 119.07 mV | at least 100 mV | schematic row, extracted loads | whole run on 24031ce |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt | 6.73 mV | 15 mV | schematic | whole run on 24031ce |
+| active power, 16 accesses at 0.6 V | active_power | tt | 3.32 uW | 5 uW | extracted core | whole run on 24031ce |
+| standby leakage a bit | standby_leakage | ff_hot | 2.993 nA | 3 nA | extracted core | whole run on 24031ce |
+| power-up, RD with WR | powerup_errors (own) | every corner | 0 | 0 | extracted core | whole run on 24031ce |
+| code 00 reads after power-up | powerup_code_00 (own) | every corner | 0 | 0 | extracted core | whole run on 24031ce |
+| model access against the transistor read | model_agreement | ff_hot | 13.23 % (6.66 % at ss_cold) | 15 % | model against the extracted core | whole run on 24031ce |
+| minimum VDD for read and write | vmin (stretch) | tt | 0.56 V (missed) | 0.45 V | model | whole run on 24031ce |
+| energy per read at 0.6 V | read_energy (stretch) | tt | 262 fJ | 300 fJ | model | whole run on 24031ce |
+| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run on 24031ce |
+| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run on 24031ce |
+| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1063 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run on 24031ce |
 
 The whole run caught all four planted faults it held: BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), SAE not gated by DONE (against sense_after_replica_typical), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS).
 
