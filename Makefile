@@ -1,8 +1,11 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# Huge pages for ngspice's heap cut a macro run's time by up to a fifth with the same printed figures (Design
+# failures, section Whole run over CI's time again).
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MACRO_BENCHES := pattern read workload standby powerup cellfail waveforms record
+MACRO_BENCHES := pattern read read_mismatch workload standby standby_clock_high standby_pins_high powerup cellfail waveforms record
 
 .PHONY: all netlists sequencer benches unit test pending crossings
 
@@ -30,8 +33,16 @@ layout:
 # The macro decks are committed; this writes them again from their generator.
 benches: $(MACRO_BENCHES:%=benches/%.sp)
 
-$(MACRO_BENCHES:%=benches/%.sp): scripts/macro_benches.py spice/sonboost.sp
+$(MACRO_BENCHES:%=benches/%.sp): scripts/macro_benches.py spice/sonboost.sp $(wildcard benches/nodesets/*.sp)
 	python3 scripts/macro_benches.py benches
+
+# Not part of CI. The operating point guesses of the macro decks, from run folders of a sign-off run or signoff sim,
+# for example make nodesets RUNS="build/signoff/sonboost/spec/read/tt_vdd_0.55 build/signoff/sonboost/spec/read/ss_cold_vdd_0.55"
+# Then make benches writes them into the decks.
+RUNS ?=
+.PHONY: nodesets
+nodesets:
+	python3 scripts/nodesets.py $(RUNS)
 
 # Not part of CI. Each block's shortest bench at the crossings, about an hour on two cores.
 crossings: netlists

@@ -84,9 +84,9 @@ xreplica_row9 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row10 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row11 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row12 RBL RBLB VDD VDD VSS replica_cell
-xreplica_row13 RBL RBLB VDD VDD VSS replica_cell
-xreplica_row14 RBL RBLB VDD VDD VSS replica_cell
-xreplica_row15 RBL RBLB VDD VDD VSS replica_cell
+xreplica_row13 RBL RBLB DWL VDD VSS replica_cell
+xreplica_row14 RBL RBLB DWL VDD VSS replica_cell
+xreplica_row15 RBL RBLB DWL VDD VSS replica_cell
 xreplica_dummy RBL RBLB DWL VDD VSS replica_cell
 * WIRES
 * Wiring loads as extracted from the drawn core.
@@ -138,7 +138,7 @@ cwl12 WL12 VSS 18.6f
 cwl13 WL13 VSS 18.6f
 cwl14 WL14 VSS 18.6f
 cwl15 WL15 VSS 18.6f
-cdwl DWL VSS 19.8f
+cdwl DWL VSS 24.0f
 crbl RBL VSS 7.8f
-crblb RBLB VSS 5.4f
+crblb RBLB VSS 5.5f
 .ends

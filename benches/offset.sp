@@ -5,8 +5,12 @@ sonboost sense offset bench
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
-vsae sae_source 0 pwl(0 {vdd} 12n {vdd} 13n 0)
-rsae sae_source sae_n 1k
+vddl vddl 0 {vddl}
+vsae sae_source 0 pwl(0 0 12n 0 13n {vddl})
+rsae sae_source sae_vddl 1k
+xdown sae_vddl sae_n vdd 0 down_driver
+* FIRE holds the sense footer on through the whole access.
+xfoot foot vddl 0 sense_footer
 rcolumn 0 c0 1k
 rcolumn_bar vdd c0b 1k
 
@@ -27,7 +31,8 @@ cblb_idle blb1 0 20f
 * MUX, SENSE AMPLIFIER AND ITS LOAD
 xmux bl0 blb0 bl1 blb1 c0 c0b sbl sblb vdd column_mux
 xenable sae_n 0 sae vdd 0 sense_enable
-xsense sbl sblb sae set_n reset_n vdd 0 sense_amp
+xsense sbl sblb sae set_n reset_n foot vdd 0 sense_amp
+cfoot foot 0 12f
 cset_n set_n 0 6f
 creset_n reset_n 0 6f
 xoutput set_n vdd vdd vdd vdd vdd vdd vdd reset_n vdd vdd vdd vdd vdd vdd vdd dout_v dout_vn vdd 0 output_latch

@@ -74,7 +74,7 @@ Pins
      -
      - array rail, logic rail, ground
 
-.. list-table:: Input timing against the rising CLK edge
+.. list-table:: Input timing against the rising CLK edge, nominal devices
    :header-rows: 1
 
    * - Inputs
@@ -86,9 +86,10 @@ Pins
 
 The pattern and read benches drive every input at exactly these limits, with the opposite values
 outside the window. Each input passes two delay stages before its latch, so the latch closes before
-a change 0.3 ns after the edge can reach it. Hand runs of the read bench at ss_cold, tt and ff_hot
-took every input right with these limits. A user who launches the inputs from flops on the same CLK
-meets the hold time with a few tenths of a nanosecond of clock-to-output delay.
+a change 0.3 ns after the edge can reach it. The 20 ns setup was met with nominal devices. At
+ss_cold and 0.55 V under mismatch it failed for a falling address input, so inputs are meant to come
+from flops on the rising CLK edge, a whole cycle ahead. A user who launches the inputs from such
+flops meets the hold time with a few tenths of a nanosecond of clock-to-output delay.
 
 Operation
 ---------
@@ -100,7 +101,7 @@ fills the low half of the cycle.
   the selected row and the dummy wordline fall together.
 - Once the dummy wordline is near ground, FIRE switches the cap_cmim segments that BOOST selects.
   VBOOST, the selected row and the dummy wordline go below ground.
-- The replica cell on the dummy wordline discharges the replica bitline, and its detector raises
+- Four replica cells on the dummy wordline discharge the replica bitline, and its detector raises
   DONE_V on VDD, which the level shifter carries to VDDL as DONE.
 - DONE releases the wordline for reads and writes alike. For a read it enables the one sense
   amplifier that COL[3:1] selects, and the output latch takes its result onto DOUT.
@@ -142,7 +143,7 @@ tt and 0.55 V the same run's read took 18.7 ns.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Worst figure of each row, whole run on 24031ce
+.. list-table:: Worst figure of each row, whole run on f2d3a3d
    :header-rows: 1
 
    * - Figure
@@ -164,74 +165,88 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - no figure
      -  
      - at most 0
-     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate, so one iterate that overflows stops a run with "timestep too small" for good (Design failures, sections Pattern bench time and Shunt against the overflow); the pattern runs at ten times the default charge tolerance so that the whole run fits CI's time, and at it ff_hot parts 1 to 4 (at 0.303, 4.282, 5.602 and 1.716 us), sf_cold part 3 (0.931 us) and ss_cold part 4 (0.824 us) stopped while the other 14 parts, all four at tt among them, ended with 0 errors (whole runs on 84a15f1 and 24031ce, extracted core, the same parts at the same times); at the default tolerance 19 of 20 parts ended but the run did not fit, and a 0.5 ns step limit stopped tt part 3 (Design failures, section Whole run within its time)
+     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate, so one iterate that overflows stops a run with "timestep too small" for good (Design failures, sections Pattern bench time and Shunt against the overflow); the pattern runs at ten times the default charge tolerance so that the whole run fits CI's time, and at it sf_cold parts 1 and 2 (at 4.533 and 3.315 us) and ss_cold part 3 (6.140 us) stopped while the other 17 parts, all four at tt, ff_hot and fs_hot among them, ended with 0 errors (whole run on f2d3a3d, extracted core, the same parts and times as a whole run of the decks of 5ff6e15); at the default tolerance 19 of 20 parts ended but the run did not fit, and a 0.5 ns step limit stopped tt part 3 (Design failures, section Whole run within its time)
      -  
    * - read access, CLK to DOUT
      - ``read_access``
-     - 57.4 ns
-     - ss_cold vdd=0.55 vddl=1.32
+     - 51.6 ns
+     - ss_cold vdd=0.55 vddl=1.08
+     - at most 60 ns
+     - met
+     - extracted core, schematic periphery
+   * - read access, CLK to DOUT, 10 samples
+     - ``read_access_under_mismatch``
+     - 55.2 ns
+     - ss_cold vdd=0.55 vddl=1.08 sample 6
      - at most 60 ns
      - met
      - extracted core, schematic periphery
    * - bitline differential at SAE
      - ``bitline_differential``
-     - 127.2 mV
+     - 116.8 mV
      - ss_cold vdd=0.55
      - at least 100 mV
      - met
      - extracted core, schematic periphery
    * - SAE after the replica trips
      - ``sense_after_replica``
-     - 0.698 ns
+     - 0.766 ns
      - ff_hot vdd=0.75
      - at least 0 ns
      - met
      - extracted core, schematic periphery
+   * - bitline differential at SAE, 30 samples
+     - ``read_split_under_mismatch``
+     - 116.3 mV
+     - ss_cold vdd=0.55 sample 19
+     - at least 100 mV
+     - met
+     - schematic row, extracted loads
    * - sense offset sigma, 30 samples
      - ``sense_offset_sigma``
-     - 6.73 mV
-     - tt, sigma of 30 samples
+     - 6.95 mV
+     - tt, sigma of 30 samples, the only corner run
      - at most 15 mV
      - met
      - schematic
    * - boost level, code 10
      - ``boost_level``
-     - -128.3 mV
-     - ss_cold vdd=0.75
+     - -73.0 mV
+     - ff_hot vdd=0.55
      - -150 to -50 mV
      - met
      - schematic
    * - selected wordline at SAE, code 10
      - ``boost_hold``
-     - -124.8 mV
+     - -121.5 mV
      - ss_cold vdd=0.75
      - -150 to -50 mV
      - met
      - extracted core, schematic periphery
    * - boost level, code 10, 15 mV inside the window
      - ``boost_margin``
-     - -128.3 mV
-     - ss_cold vdd=0.75
+     - -73.0 mV
+     - ff_hot vdd=0.55
      - -135 to -65 mV
      - met
      - schematic
    * - selected wordline at SAE, 15 mV inside the window
      - ``boost_margin_at_sense``
-     - -124.8 mV
+     - -121.5 mV
      - ss_cold vdd=0.75
      - -135 to -65 mV
      - met
      - extracted core, schematic periphery
    * - boost sigma, 30 samples
      - ``boost_sigma``
-     - 0.695 mV
+     - 0.629 mV
      - tt, sigma of 30 samples
      - at most 15 mV
      - met
      - schematic
    * - smallest code step
      - ``boost_monotonic``
-     - 29.4 mV
+     - 29.1 mV
      - ff_hot vdd=0.55
      - at least 1 mV
      - met
@@ -245,42 +260,63 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - schematic
    * - selected wordline at FIRE
      - ``boost_row_at_fire``
-     - 16.1 mV
+     - 14.4 mV
      - ff_hot vdd=0.75
      - -30 to 30 mV
      - met
      - schematic
    * - cells wrong, 200 samples
      - ``cell_failures``
-     - 0
-     - sf_cold vdd=0.55 sample 1
+     - no figure
+     -  
      - at most 0
-     - met
-     - schematic row, extracted loads
+     - open: tool: ngspice stopped cell-failure samples 19, 38 and 155 at sf_cold and 0.55 V with "timestep too small" at 108.2, 316.1 and 132.2 ns, naming the bench's CLK pin node or a sequencer node, as OSDI MOS runs stop in the pattern (row pattern_corners); the other 397 samples at sf_cold and fs_hot ended with 0 failures and a DONE pulse of at least 3.46 times the flip time (whole run on f2d3a3d, schematic row with extracted loads); we did not run the samples again
+     -  
    * - DONE pulse over flip time, 200 samples
      - ``write_pulse_margin``
-     - 3.47
-     - fs_hot vdd=0.55 sample 154
+     - no figure
+     -  
      - at least 2
-     - met
-     - schematic row, extracted loads
+     - open: tool: ngspice stopped cell-failure samples 19, 38 and 155 at sf_cold and 0.55 V with "timestep too small" at 108.2, 316.1 and 132.2 ns, naming the bench's CLK pin node or a sequencer node, as OSDI MOS runs stop in the pattern (row pattern_corners); the other 397 samples at sf_cold and fs_hot ended with 0 failures and a DONE pulse of at least 3.46 times the flip time (whole run on f2d3a3d, schematic row with extracted loads); we did not run the samples again
+     -  
    * - DONE pulse over flip time, 30 samples
      - ``write_pulse_margin_fast``
-     - 11.1
-     - ff_hot vdd=0.75 sample 20
+     - no figure
+     -  
      - at least 2
-     - met
-     - schematic row, extracted loads
+     - open: tool: ngspice stopped cell-failure sample 22 at ff_hot and 0.75 V with "timestep too small" at 100.8 ns, naming the bench's CLK pin node, as OSDI MOS runs stop in the pattern (row pattern_corners); the other 29 samples ended with 0 failures and a DONE pulse of at least 11.57 times the flip time (whole run on f2d3a3d, schematic row with extracted loads); we did not run the sample again
+     -  
    * - cells wrong, 30 samples
      - ``cell_failures_fast``
-     - 0
-     - ff_hot vdd=0.75 sample 1
+     - no figure
+     -  
      - at most 0
-     - met
-     - schematic row, extracted loads
+     - open: tool: ngspice stopped cell-failure sample 22 at ff_hot and 0.75 V with "timestep too small" at 100.8 ns, naming the bench's CLK pin node, as OSDI MOS runs stop in the pattern (row pattern_corners); the other 29 samples ended with 0 failures and a DONE pulse of at least 11.57 times the flip time (whole run on f2d3a3d, schematic row with extracted loads); we did not run the sample again
+     -  
    * - standby leakage a bit, VDD
      - ``standby_leakage``
-     - 2.99 nA
+     - 2.71 nA
+     - ff_hot, VDD's current alone, with CLK stopped low, the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it.
+     - at most 3 nA
+     - met
+     - extracted core, schematic periphery
+   * - standby leakage a bit, VDD, 3 samples
+     - ``standby_under_mismatch``
+     - 2.84 nA
+     - ff_hot sample 3
+     - at most 3 nA
+     - met
+     - extracted core, schematic periphery
+   * - standby leakage a bit, VDD, clock stopped high
+     - ``standby_clock_high``
+     - 2.73 nA
+     - ff_hot
+     - at most 3 nA
+     - met
+     - extracted core, schematic periphery
+   * - standby leakage a bit, VDD, address and data high
+     - ``standby_pins_high``
+     - 2.73 nA
      - ff_hot
      - at most 3 nA
      - met
@@ -294,7 +330,7 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - extracted layout
    * - active power, both rails, 5 MHz
      - ``active_power``
-     - 3.32 uW
+     - 4.02 uW
      - tt vdd=0.6
      - at most 5 uW
      - met
@@ -351,24 +387,31 @@ tt and 0.55 V the same run's read took 18.7 ns.
 
 .. END GENERATED summary
 
-The empty row stands in ``signoff/pending``. In plain words, for the whole run on commit 24031ce:
+The empty rows stand in ``signoff/pending``. In plain words, for the whole run on f2d3a3d:
 
-- Read access at ss_cold and 0.55 V is 57.40 ns with VDDL at 1.32 V and 56.86 ns at 1.08 V, with
-  every read right.
-- Standby leakage at ff_hot is 2.99 nA a bit against 3 nA. The drawn core alone takes 1.55 nA.
-- No sample of the 200 at sf_cold or at fs_hot, or of the 30 at ff_hot and 0.75 V, had a wrong cell,
-  and every sample ran to its end. The DONE pulse was at least 3.47 times the flip time at fs_hot.
-- The 128-access pattern ran all four parts at tt with 0 errors, and 14 of its 20 parts in all.
-  Four parts at ff_hot, one at sf_cold and one at ss_cold stopped on a collapsed time step and gave
-  no figure. The power-up bench read every preset cell back at every corner, at code 10 and code 00.
-- The model lies within 13.3 % of the transistor read at every corner.
+- Read access at ss_cold and 0.55 V is 51.64 ns with VDDL at 1.08 V and 50.92 ns at 1.32 V, with
+  every read right. Under mismatch, with the inputs launched a cycle ahead, the slowest of 10 samples
+  read in 55.22 ns.
+- Standby leakage at ff_hot is 2.71 nA a bit against 3 nA, VDD's current alone, with CLK stopped low,
+  the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it. The
+  drawn core alone takes 1.55 nA a bit.
+- No sample that ran to its end had a wrong cell: 197 of 200 at sf_cold, 200 at fs_hot and 29 of 30
+  at ff_hot and 0.75 V. Samples 19, 38 and 155 at sf_cold and sample 22 at ff_hot stopped on a
+  collapsed time step. The DONE pulse was at least 3.46 times the flip time at fs_hot.
+- The 128-access pattern ran all four parts at tt, ff_hot and fs_hot with 0 errors, and 17 of its 20
+  parts in all. Parts 1 and 2 at sf_cold and part 3 at ss_cold stopped on a collapsed time step and
+  gave no figure. The power-up bench read every preset cell back at every corner, at code 10 and
+  code 00.
+- The model lies within 12.6 % of the transistor read at each corner's own VDD (0.75 V at ff_hot,
+  0.55 V elsewhere). At 0.75 V at ss_cold and fs_hot the access table below, from the whole run on
+  24031ce, reads short of the transistor read by more than 15 %.
 
 .. BEGIN GENERATED corners
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Figures at each corner, whole run on 24031ce
+.. list-table:: Figures at each corner, whole run on f2d3a3d
    :header-rows: 1
 
    * - Figure
@@ -382,134 +425,134 @@ The empty row stands in ``signoff/pending``. In plain words, for the whole run o
    * - read access, CLK to DOUT (ns)
      - 0.55
      -  
-     - 57.4
+     - 51.6
      -  
      -  
      -  
      - at most 60 ns
    * - bitline differential at SAE (mV)
      - 0.55
-     - 156.8
-     - 127.2
-     - 195.5
-     - 178.5
-     - 163.6
+     - 167.6
+     - 116.8
+     - 226.9
+     - 197.5
+     - 164.8
      - at least 100 mV
    * - bitline differential at SAE (mV)
      - 0.75
-     - 266.5
-     - 233.6
-     - 305.4
-     - 275.1
-     - 273.9
+     - 293.3
+     - 247.4
+     - 350.2
+     - 317.7
+     - 293.6
      - at least 100 mV
    * - SAE after the replica trips (ns)
      - 0.55
-     - 1.80
-     - 5.19
-     - 1.03
-     - 1.68
-     - 2.01
+     - 2.07
+     - 3.98
+     - 1.08
+     - 1.98
+     - 1.83
      - at least 0 ns
    * - SAE after the replica trips (ns)
      - 0.75
-     - 0.974
-     - 1.47
-     - 0.698
-     - 0.808
-     - 1.12
+     - 1.09
+     - 1.70
+     - 0.766
+     - 1.00
+     - 1.23
      - at least 0 ns
    * - boost level, code 10 (mV)
      - 0.55
-     - -89.6
-     - -96.0
-     - -73.8
-     - -86.1
-     - -87.7
+     - -88.9
+     - -95.0
+     - -73.0
+     - -84.6
+     - -86.7
      - -150 to -50 mV
    * - boost level, code 10, margin to the window (mV)
      - 0.55
-     - 39.6
-     - 46.0
-     - 23.8
-     - 36.1
-     - 37.7
+     - 38.9
+     - 45.0
+     - 23.0
+     - 34.6
+     - 36.7
      - at least 15 mV (plan)
    * - boost level, code 10 (mV)
      - 0.75
-     - -119.4
-     - -128.3
-     - -97.9
-     - -117.9
-     - -112.8
+     - -117.6
+     - -126.8
+     - -96.6
+     - -116.5
+     - -111.6
      - -150 to -50 mV
    * - boost level, code 10, margin to the window (mV)
      - 0.75
-     - 30.6
-     - 21.7
-     - 47.9
-     - 32.1
-     - 37.2
+     - 32.4
+     - 23.2
+     - 46.6
+     - 33.5
+     - 38.4
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.55
-     - -91.0
-     - -96.4
-     - -80.7
-     - -88.6
-     - -90.1
+     - -88.4
+     - -94.7
+     - -79.1
+     - -86.5
+     - -88.7
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.55
-     - 41.0
-     - 46.4
-     - 30.7
-     - 38.6
-     - 40.1
+     - 38.4
+     - 44.7
+     - 29.1
+     - 36.5
+     - 38.7
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.75
-     - -115.1
-     - -124.8
-     - -101.1
-     - -116.1
-     - -114.7
+     - -112.5
+     - -121.5
+     - -99.4
+     - -111.6
+     - -116.3
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.75
-     - 34.9
-     - 25.2
-     - 48.9
-     - 33.9
-     - 35.3
+     - 37.5
+     - 28.5
+     - 49.4
+     - 38.4
+     - 33.7
      - at least 15 mV (plan)
    * - selected wordline at FIRE (mV)
      - 0.55
-     - 4.28
-     - 1.50
-     - 12.1
-     - 11.7
-     - 1.99
+     - 3.49
+     - 1.44
+     - 11.3
+     - 10.6
+     - 2.07
      - -30 to 30 mV
    * - selected wordline at FIRE (mV)
      - 0.75
-     - 7.87
+     - 8.20
      - 3.30
-     - 16.1
-     - 10.8
-     - 6.36
+     - 14.4
+     - 10.1
+     - 6.57
      - -30 to 30 mV
    * - selected wordline at code 00 (mV)
      - 0.55
-     - -0.00052
+     - -0.00053
      - -0.0006
      - 0.033
-     - 0.00097
+     - 0.00095
      - 0.0097
      - -10 to 10 mV
    * - selected wordline at code 00 (mV)
      - 0.75
-     - 7.3e-06
+     - 0.00017
      - -0.00076
      - 0.015
      - 0.00015
@@ -517,23 +560,23 @@ The empty row stands in ``signoff/pending``. In plain words, for the whole run o
      - -10 to 10 mV
    * - smallest code step (mV)
      - 0.55
-     - 41.1
-     - 45.1
-     - 29.4
-     - 37.7
-     - 39.9
+     - 40.9
+     - 44.6
+     - 29.1
+     - 36.8
+     - 39.3
      - at least 1 mV
    * - smallest code step (mV)
      - 0.75
-     - 53.8
-     - 59.5
-     - 37.9
-     - 52.4
-     - 48.4
+     - 52.7
+     - 58.8
+     - 37.2
+     - 51.8
+     - 47.9
      - at least 1 mV
    * - sense offset sigma, 30 samples (mV)
      -  
-     - 6.73
+     - 6.95
      -  
      -  
      -  
@@ -541,41 +584,17 @@ The empty row stands in ``signoff/pending``. In plain words, for the whole run o
      - at most 15 mV
    * - boost sigma, 30 samples (mV)
      -  
-     - 0.695
+     - 0.629
      -  
      -  
      -  
      -  
      - at most 15 mV
-   * - cells wrong, 200 samples
-     - 0.55
-     -  
-     -  
-     -  
-     - 0 (worst of 200)
-     - 0 (worst of 200)
-     - at most 0
-   * - cells wrong, 30 samples
-     - 0.75
-     -  
-     -  
-     - 0 (worst of 30)
-     -  
-     -  
-     - at most 0
-   * - DONE pulse over flip time, 30 samples
-     - 0.75
-     -  
-     -  
-     - 11.1 (worst of 30)
-     -  
-     -  
-     - at least 2
    * - standby leakage a bit, VDD (nA)
      -  
      -  
      -  
-     - 2.99
+     - 2.71
      -  
      -  
      - at most 3 nA
@@ -589,7 +608,7 @@ The empty row stands in ``signoff/pending``. In plain words, for the whole run o
      - at most 3 nA
    * - active power, both rails, 5 MHz (uW)
      - 0.60
-     - 3.32
+     - 4.02
      -  
      -  
      -  
@@ -758,7 +777,9 @@ Access time against VDD
 
 The model's access is the sum of the plan's steps. Against the transistor read of the same run it
 is fast at every corner, by 6.7 % at ss_cold, 9.2 % at tt, 10.0 % at fs_hot, 11.2 % at sf_cold and
-13.2 % at ff_hot, so its figures read short.
+13.2 % at ff_hot, so its figures read short. These agree within 13.3 % at each corner's own VDD (0.75 V
+at ff_hot, 0.55 V elsewhere). At 0.75 V at ss_cold and fs_hot the table reads short of the transistor
+read by more than 15 %.
 
 .. BEGIN GENERATED access
 

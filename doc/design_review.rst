@@ -202,3 +202,13 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - minor
      - The model bench runs its decks one after the other.
      - the whole run's time
+   * - Read under mismatch
+     - At ss_cold one replica cell left RBL near its floor when the minimum-size comparator tripped, so mismatch moved the read from 53.9 to 80.1 ns.
+     - serious
+     - Four replica cells on DWL and a comparator eight times wider.
+     - read_access_under_mismatch
+   * - Standby under mismatch
+     - At ff_hot the kit's mismatch raised standby to 3.06 nA a bit, and the sense amplifiers' long tails alone took 61 nA.
+     - serious
+     - One shared sense footer under the eight tails, driven on VDDL from FIRE.
+     - standby_under_mismatch, standby_clock_high, standby_pins_high

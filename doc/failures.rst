@@ -909,3 +909,124 @@ We ran that sample's deck from the whole run again by hand with every node saved
 - For about 20 ns the bitlines of every half-selected column were therefore back at VDD while the boosted wordline was still fully on. In column 3 the low node rose to 289 mV, about half of VDD, and then fell back.
 
 In a read DONE comes about 40 ns after the edge at ss_cold, and the wordline is off long before precharge. Only the write, whose DONE the write hold delays, meets precharge with its wordline on. The plan starts precharge after the released controls and not after the wordline. A fix would hold precharge until the dummy wordline, which has a row driver of its own of the same size on the same VBOOST, is back above ground. That changes the sequencer's release path and needs a whole run, so it is not done yet. No row judges the half-selected cells at ss_cold, and the finding stands in signoff/pending.
+
+Read access under mismatch
+--------------------------
+
+The read bench holds the access with nominal devices only. Its reads run again with the kit's mismatch in the bench read_mismatch, with each input launched just after the rising edge of the cycle before. On 600367d at ss_cold, 0.55 V and VDDL 1.08 V (`signoff sim`, extracted core), samples 1 and 2 read in 60.38 and 80.11 ns and the other eight in 53.90 to 58.98 ns. FIRE to DONE_V ran from 17.1 to 43.3 ns, while no other step of the budget moved by more than about 2 ns.
+
+**Cause.** Two things set DONE's spread:
+
+- With one replica cell, RBL stood about 135 mV below precharge when DONE_V rose, near the floor of a PMOS-access bitline (the access device's threshold above its boosted gate, about 190 mV below precharge at ss_cold). RBL falls at only about 3 mV/ns there, so a weak replica cell or a few mV of offset move DONE by several ns.
+- The comparator's pair (0.3 and 0.15 um at 0.13 um) and mirror (0.3/0.13 um) carry 11 to 28 mV of threshold mismatch each. A 20 mV shift of one of the pair's or the mirror's devices moved DONE by 1.6 to 7.1 ns in nominal hand runs, the mirror's output device the most.
+
+**Block deck.** We timed DONE in a hand deck of one access: the extracted core of 600367d, the row decoder, the booster, the replica column, the columns' precharge and each sense group's mux and sense amplifier as the bitlines' load, driven from VDDL sources through 1 kohm and the down drivers. At ss_cold it gives FIRE to DONE_V within 1 ns and the bitline differential 5.2 ns after DONE_V within 0.5 mV of the read bench's nominal figures. Each row below is 30 mismatch samples (seeds 1 to 30) with DONE_V timed from the access's start; the split is the read cell's bitline differential 5.2 ns after DONE_V. The folders were not kept.
+
+=====================================================  ===========  ===========  ==========  ===========  ============
+Detector and replica                                   Nominal, ns  Mean, ns     Sigma, ns   Latest, ns   Split, mV
+                                                                                                          nominal
+=====================================================  ===========  ===========  ==========  ===========  ============
+600367d, one replica cell                              38.59        41.93        6.74        57.31        127.6
+the same, comparator without mismatch                               38.70        1.80        43.41
+the same, comparator and replica cell without                       38.74        0.73        40.03
+mismatch
+comparator eight times wider, one cell                 38.13        39.12        3.83        50.60        126.2
+comparator sixteen times wider, one cell               40.40        41.08        5.61        61.65        129.5
+comparator eight times wider, two cells                36.19        36.70        2.28        42.13        122.1
+comparator eight times wider, four cells               35.52        35.76        2.09        39.58        120.5
+the same, comparator without mismatch                               35.61        0.58        37.24
+taken: the same with the standby lengths (af84f8a)     35.29        35.80        1.84        39.88        120.3
+=====================================================  ===========  ===========  ==========  ===========  ============
+
+- A wider comparator alone did not help, since its gate load slowed RBL and kept the trip near the floor.
+- With four cells RBL is past the trip before the comparator's tail and header are fully on, so the rise of EN sets DONE at ss_cold. A 10 mV shift of MPE or MNEB then moved DONE by 1.8 and 1.4 ns, and of any other device by at most 1.1 ns. Wider or longer enable devices brought DONE so early that the nominal split fell to 111.9 to 115.9 mV, so they stay at 0.6/0.13 um. We did not run their spread.
+- The comparator's PMOS that are off in standby take L = 0.3 um, which leaks a fifth of 0.13 um at ff_hot, and the standby bench at ff_hot fell from 2.993 to 2.984 nA a bit.
+
+**Macro.** `signoff sim` of read_mismatch at ss_cold on the taken circuit gave 52.66 to 57.69 ns with VDDL 1.08 V and 52.22 to 57.04 ns with 1.32 V over samples 1 to 10 with the 1 ns step limit, and 52.29 to 57.16 ns and 51.57 to 56.82 ns with 0.5 ns, each with every read right. The read bench gave 53.52 ns at ss_cold and at least 117.6 mV at SAE at every corner, and the cell-failure bench's read split at ss_cold was at least 115.8 mV over 30 samples (119.1 mV in the whole run on 24031ce). The earlier DONE costs about 7 mV of bitline differential at ss_cold, and under mismatch in read_mismatch sample 5 the bitline differential at SAE fell to 96.2 to 97.0 mV, which no row judges. At 1 ns the read deck at ss_cold and 0.75 V stopped with "timestep too small" at 0.683 us, and the read and read_mismatch decks take a 0.5 ns step limit since.
+
+With the sense path after SAE resized as well (7c1e16d), the read bench gave 51.58 ns at ss_cold and VDDL 1.08 V and 50.65 ns at 1.32 V, with 116.9 mV at SAE, and read_mismatch gave 50.11 to 55.12 ns and 49.02 to 54.31 ns over samples 1 to 10 (`signoff sim`, 0.5 ns step limit). Its lowest bitline differential at SAE was 95.6 mV. The standby bench at ff_hot gave 2.926 nA a bit.
+
+Standby under mismatch
+----------------------
+
+The standby bench holds one idle state, CLK stopped low with the strobes, address and data low, with nominal devices. On 5418248 at ff_hot it gave 2.926 nA a bit, and 2.998 to 3.058 nA on mismatch samples 1 to 3, against the limit of 3 nA (`signoff sim`, extracted core). With the clock stopped high it gave 2.947 nA and with the address and data pins high 2.946 nA. The rows standby_under_mismatch, standby_clock_high and standby_pins_high now hold the limit in those runs.
+
+**Split by block.** We took the node voltages at the end of that nominal run and used them as the starting point of an operating point of the same deck in which each block's supply runs through a 0 V source of its own (a hand run of a copy of the `signoff sim` deck, folder not kept). It gives 753.4 nA on VDD against the bench's 748.9 nA, and 153.0 nA on VDDL against 145.6 nA.
+
+==========================================  ==========
+VDD, nA                                     5418248
+==========================================  ==========
+Core, drawn and extracted                   267.8
+Precharge (the bitlines' leakage)           121.1
+Sense amplifiers                            61.4
+Input latches                               60.0
+Row drivers                                 41.7
+Column predecode and write selects (NOR2)   32.1
+Booster                                     29.2
+Row gates (NAND3)                           25.9
+Output latch                                22.0
+Group and column selects (NAND2)            15.1
+Row predecode (NOR2)                        14.5
+Sense enables                               10.3
+Write hold                                  9.9
+WLE drivers                                 9.5
+Replica detector                            8.9
+Write drivers                               8.1
+Replica precharge                           8.0
+OPEN driver                                 4.5
+Down drivers                                3.4
+Total                                       753.4
+==========================================  ==========
+
+The largest share of the periphery was the sense amplifiers' tails. In standby each tail's two 3/0.3 um NMOS hold the whole of VDD between the precharged input pair and ground, and at L = 0.3 um an lv NMOS leaks about six times as much as at 0.13 um.
+
+**Attempts.** Each change ran the standby bench at ff_hot with nominal devices and samples 1 to 3, the read bench at ss_cold and 0.55 V (`signoff sim`, extracted core), and the offset bench with 30 samples. Standby is in nA a bit, the read in ns and the offset sigma in mV. An empty cell was not run.
+
+========================================================================  =========  ===============  ================  ========  ========
+Change                                                                    Standby,   Standby,         Read, VDDL        Offset,   Offset,
+                                                                          nominal    samples 1 to 3   1.08 and 1.32 V   tt        ff_hot
+========================================================================  =========  ===============  ================  ========  ========
+none, 5418248                                                             2.926      2.998 to 3.058   51.58, 50.65
+1. one 3/0.3 um tail on a shared footer gated by SAE on VDDL              2.696      2.749 to 2.819   51.20, 49.93      7.28      15.60
+2. the same with a 1.5/0.3 um tail                                                                    51.44, 50.25                16.11
+3. both tail devices kept, on the shared footer gated by SAE              2.703      2.757 to 2.847   51.79, 50.95                10.11
+4. the footer gated by FIRE                                                                           51.76, 50.99
+5. the footer 4/0.13 um, driven from FIRE by a buffer of its own (taken)  2.706      2.757 to 2.843   51.64, 50.78      6.95      10.28
+========================================================================  =========  ===============  ================  ========  ========
+
+- A single tail on the footer read fastest, but it raised the offset sigma at ff_hot to 15.6 mV over 30 samples, above the specification's 15 mV, and at half its width to 16.1 mV. With both tail devices kept the offset at ff_hot was 10.1 mV. The offset bench drew these samples from a netlist with other devices, so the seeds do not match the earlier runs'.
+- On SAE the footer's gate and line loaded the DONE to SAE path. On FIRE they loaded the gate that also starts WLE, and CLK to WLE took 0.08 ns longer at ss_cold. A kit buffer of its own now drives the footer from FIRE, which rises with CLK, so the footer is on long before SAE and off in standby.
+- Against 5418248 the taken circuit's read at ss_cold is 0.06 ns longer with VDDL at 1.08 V and 0.13 ns longer with 1.32 V. SAE to the decision took 0.02 and 0.2 ns longer, and each step before DONE moved by at most 0.02 ns.
+- The taken circuit gave 2.727 nA a bit with the clock stopped high and 2.726 nA with the address and data pins high. VDDL drew 151.5 nA in the nominal standby run, 5.9 nA more than before, and the footer's buffer is the only device added on VDDL.
+
+Whole run over CI's time again
+------------------------------
+
+A whole run of the decks of 71eb6f6 did not end within CI's 120 minutes. The whole run on 5418248, which has the same decks, shared the machine with hand runs and took 210 minutes, and its ngspice logs add up to 1,420 CPU minutes (`python3 scripts/run_times.py`). Its pattern parts at tt took 1,323 to 1,371 s of CPU each. In a later whole run of the same pattern decks with nothing else on the machine they took 845 to 852 s, so the load alone made that run's CPU figures about 1.6 times too large.
+
+Against the 629 CPU minutes of the whole run on 24031ce, three things grew:
+
+- read_mismatch adds 20 reads at a 0.5 ns step limit, 154 CPU minutes in the loaded run.
+- The read deck's step limit went from 1 ns to 0.5 ns, and its 12 reads took 85.6 CPU minutes in the loaded run against 37.3.
+- The 460 cell-failure samples took 528 CPU minutes in the loaded run against 262, more than the load explains. The replica column on DWL now has four cells and a wider comparator in the cell-failure deck too.
+
+Scaled by the pattern's 1.6, the decks need about 890 CPU minutes, which at the 8 cores and the runs' overhead is over 120 minutes.
+
+A whole run of the decks of 5ff6e15 on a clean clone, mostly alone on the machine and cut off after 57 cell-failure samples, gives figures without the load. Its pattern took 349 CPU minutes, 17.5 a part, since 17 of its 20 parts ran to their ends where 14 did on 24031ce. Its 12 reads took 52.7 CPU minutes. A cell-failure sample took 0.8 CPU minutes against 0.57 on 24031ce, so the 460 samples need about 370. With read_mismatch, the model, power-up, boost, workload and the five standby runs, the decks need about 950 CPU minutes, roughly 135 minutes of wall time, and the cut has to come mostly from the pattern and the cell-failure bench.
+
+One trial let the read decks' step limit follow VDD, 1 ns at 0.55 V and 0.5 ns at 0.75 V, through an `.if` on vdd around `.tran` (`signoff sim` of read and read_mismatch on 42e8880 with the change, the machine loaded). At ss_cold and 0.55 V the read came 0.25 and 0.52 ns later than at 0.5 ns (51.89 and 51.30 ns against 51.64 and 50.78 ns with VDDL at 1.08 and 1.32 V), and the reads at 0.55 V took 651 to 765 s of CPU against 724 s for the read at ss_cold and 0.75 V at 0.5 ns in the same run. The step limit does not set these decks' time, so the change went out again and the read decks keep 0.5 ns.
+
+ngspice's accounting of hand runs showed where a run's time goes besides its transient. The operating point of every macro deck and of the cell-failure deck failed Newton from its zero start and fell back on gmin stepping. It took 496 iterations and 61 s of a pattern run at tt, against 4 s for the first 90 ns of its transient, and 446 iterations and about 9 s of a cell-failure sample's 47 s. A load in that operating point cost about four times one in the transient.
+
+- The read, read_mismatch and cell-failure decks now carry `.nodeset` guesses of their operating points, written by `make nodesets` (scripts/nodesets.py) from run folders at several corners. Each node is fitted as shares of VDD and VDDL at two rail settings, so one guess serves every corner. Where the corners disagree, as the output latch does when it settles either way, the first run's level stands.
+- With the guesses, the operating point of a read took 49 to 59 iterations (hand runs at tt, ff_hot, sf_cold and ss_cold).
+- The pattern had guesses too, a block for each part, since each part starts from other pin levels. Its operating point at tt then took 39 iterations and 3 s, but in the whole run on 44775e8 part 2 at tt stopped with "timestep too small" at 1.73 us, where the same deck without guesses runs to its end (whole run of the decks of 5ff6e15). The guesses move the solution by microvolts, and that is enough to move the iterate that overflows (section Pattern bench time). The pattern keeps ngspice's own operating point, and its deck is again that of 5ff6e15.
+- The cell-failure deck's column and data pins now start low and take the chosen column's levels at 10 ns, 89 ns ahead of the write's edge, so that every sample starts from the same guesses. With the pins held from the start, the 3 of 6 samples whose column differed from the nominal one fell back on gmin stepping. Five mismatch samples at sf_cold then took 13 to 16 % fewer iterations, and their flip, pulse over flip and read split moved by at most 0.4 % (hand runs of the deck with and without guesses). With nominal devices at sf_cold the later pins moved the flip from 3.589 to 3.627 ns, the pulse over flip from 10.20 to 10.07 and the read split from 221.4 to 221.2 mV, and the guesses moved none of the three in its fourth digit (`signoff sim` of each deck).
+- The read under mismatch, whose 20 runs are the longest of the own rows, now comes first among them, since the runs start in the order of the rows and the short cell-failure samples then fill the end of the run.
+- ngspice gives every instance of the kit's MOS a model of its own, since the model card sits inside the device's subcircuit, so a pattern run holds about 270 MB (ngspice's accounting). With glibc's huge pages for the heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, which the Makefile exports), the first 400 ns of pattern part 1 at tt took 133 s against 169 s, and cell-failure sample 5 at sf_cold 48 s against 53 s, each pair side by side beside a whole run, with every printed figure the same to the last digit. Eight cell-failure samples at fs_hot, run eight at a time, took 44.9 s on average against 50.0 s, and six such pattern pieces at four corners, six at a time, 2 to 11 % less, again with the same figures. Huge pages change where the heap lies, not what ngspice computes. With the variable set, `make netlists layout`, the core's extraction, the standby run at ff_hot and the sequencer flow gave the same netlists, layout and figures as the whole run on f2d3a3d (`signoff sim` in a clean clone).
+- In the whole run on f2d3a3d the planted SAE fault gave no figure. Its changed RTL synthesises to other inner sequencer nets, and ngspice stops with a .nodeset syntax error on a guess whose node is missing, where a plain number would only be warned about. The fault's patch now also takes the read deck's guesses for the sequencer's inner nets out, so the fault's read runs again. A guess on any net that a change renames stops the deck the same way, so `make nodesets` has to run again after such a change.
+
+Bitline differential in the read under mismatch
+-----------------------------------------------
+
+The read_mismatch bench prints the bitline differential at SAE of each read, though only its access time is judged. In the whole run on f2d3a3d, mismatch sample 5 at ss_cold and 0.55 V gave 95.5 mV with VDDL at 1.08 V and 95.0 mV at 1.32 V, under the 100 mV that bitline_differential holds with nominal devices. The other nine samples gave at least 102.7 mV, and every read returned the right data. The cell-failure bench's one row under mismatch, which read_split_under_mismatch judges, gave at least 116.26 mV in the same run, so the full macro's read leaves about 20 mV less than the one-row bench under mismatch. We have not yet looked at the cause. The figure stands in signoff/pending.

@@ -18,7 +18,7 @@ set bitcell_sizes [device_sizes $root/xschem/bitcell.sch]
 set replica_sizes [device_sizes $root/xschem/replica_cell.sch]
 
 # Replica cells on the dummy wordline, as in spice/core.sp.
-set replica_count 1
+set replica_count 4
 set rows 16
 set columns 16
 

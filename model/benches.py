@@ -120,12 +120,13 @@ def fo4_deck(header, netlist, levels):
 # REPLICA PATH
 # The replica column is built from its leaf cells. DWL falls from VDD at 5 ns and steps to the code's level when
 # the model places FIRE, and the run times DWL to DONE on VDDL through the detector and its level shifter.
+REPLICA_CELLS = 4  # replica cells on DWL, as in the drawn core
 REPLICA = """\
 vdd{i} vdd{i} 0 {v}
 vdwl{i} dwl{i} 0 pwl(0 {v} 5n {v} 6n 0 {step_start:.4e} 0 {step_end:.4e} {boost:.4f})
 vpre{i} pre{i} 0 pwl(0 0 3n 0 4n {v})
-xcell{i}_0 rbl{i} rblb{i} dwl{i} vdd{i} 0 replica_cell
-""" + repeat("xcell{i}_{j} rbl{i} rblb{i} vdd{i} vdd{i} 0 replica_cell", range(1, 16)) + """\
+""" + repeat("xcell{i}_{j} rbl{i} rblb{i} dwl{i} vdd{i} 0 replica_cell", range(REPLICA_CELLS)) \
+    + repeat("xcell{i}_{j} rbl{i} rblb{i} vdd{i} vdd{i} 0 replica_cell", range(REPLICA_CELLS, 16)) + """\
 xprecharge{i} rbl{i} rblb{i} pre{i} vdd{i} precharge
 crbl{i} rbl{i} 0 {wire:.4e}
 crblb{i} rblb{i} 0 {wire:.4e}
@@ -145,14 +146,16 @@ def replica_deck(header, netlist, levels, vddl, levels_v, fire_s, wire_f):
 
 # SENSE PATH
 # One sense amplifier reads a 100 mV split through the output latch, the DOUT level shifter and the pin buffer,
-# timed from SAE_N at the sense enable to DOUT on VDDL. The other seven latch inputs stay idle at VDD.
+# timed from SAE_N at the sense enable to DOUT on VDDL. The other seven latch inputs stay idle at VDD. The sense
+# footer is held on, as FIRE holds it through the whole access.
 SENSE = """\
 vdd{i} vdd{i} 0 {v}
 vsbl{i} sbl{i} 0 {v}
 vsblb{i} sblb{i} 0 {low:.4f}
 vsae{i} sae_n{i} 0 pwl(0 {v} 5n {v} 6n 0)
 xenable{i} sae_n{i} 0 sae{i} vdd{i} 0 sense_enable
-xsense{i} sbl{i} sblb{i} sae{i} set_n{i} reset_n{i} vdd{i} 0 sense_amp
+xfoot{i} foot{i} vddl 0 sense_footer
+xsense{i} sbl{i} sblb{i} sae{i} set_n{i} reset_n{i} foot{i} vdd{i} 0 sense_amp
 xlatch{i} set_n{i} {idle} reset_n{i} {idle} dout_v{i} dout_vn{i} vdd{i} 0 output_latch
 .ic v(dout_v{i})=0 v(dout_vn{i})={v}
 xshift{i} dout_v{i} dout_vn{i} level{i} vddl 0 level_up
@@ -184,6 +187,7 @@ xwle_gate{i} wle{i} 0 strobe{i} vddl 0 sg13g2_nor2b_1
 xwe_gate{i} we{i} 0 strobe{i} vddl 0 sg13g2_and2_1
 xpre_gate{i} pre{i} strobe{i} 0 wle{i} 0 vddl 0 sg13g2_nor4_1
 xdown_fire{i} strobe{i} fire_n{i} vdd{i} 0 down_driver
+xsense_on{i} sense_on{i} strobe{i} vddl 0 sg13g2_buf_1
 xdown_wle{i} wle{i} wle_n{i} vdd{i} 0 down_driver
 xenable{i} wle_n{i} wle_v{i} vdd{i} 0 driver
 xselect{i} wle_v{i} vdd{i} vdd{i} sel_n{i} vdd{i} 0 nand3
@@ -195,7 +199,7 @@ cwl{i} wl{i} 0 {wordline_wire:.4e}
 cdwl{i} dwl{i} 0 {dummy_wire:.4e}
 """ + repeat("xrow{i}_{j} vdd{i} vdd{i} wl{i} vdd{i} 0 bitcell", range(16)) \
     + repeat("xdummy{i}_{j} vdd{i} vdd{i} dwl{i} vdd{i} 0 bitcell", range(16)) + """\
-xreplica{i} vdd{i} vdd{i} dwl{i} vdd{i} 0 replica_cell
+""" + repeat("xreplica{i}_{j} vdd{i} vdd{i} dwl{i} vdd{i} 0 replica_cell", range(REPLICA_CELLS)) + """\
 xbooster{i} dwl{i} fire_n{i} 0 vdd{i} vboost{i} vdd{i} 0 booster
 vdone{i} done{i} 0 pwl(0 0 5n 0 5.5n {vddl})
 xsense_gate{i} sense_n{i} done{i} vddl vddl vddl 0 sg13g2_nand3_1

@@ -23,8 +23,9 @@ CURVE_SUPPLIES = [round(0.45 + 0.01 * i, 2) for i in range(31)]
 # ROWS
 class Row:
     def __init__(self, name, figure, unit="", low=None, high=None, samples=False, configuration="sonboost",
-                 source=None):
+                 source=None, where_note=None):
         self.name = name
+        self.where_note = where_note
         # signoff labels a run with the extracted core and the schematic periphery as schematic.
         self.source = source
         self.configuration = configuration
@@ -58,9 +59,13 @@ ROWS = [
     Row("pattern_typical", "pattern errors, tt", high=0, source=MACRO),
     Row("pattern_corners", "pattern errors, every corner", high=0, source=MACRO),
     Row("read_access", "read access, CLK to DOUT", "ns", high=60, source=MACRO),
+    Row("read_access_under_mismatch", "read access, CLK to DOUT, 10 samples", "ns", high=60, samples=True,
+        source=MACRO),
     Row("bitline_differential", "bitline differential at SAE", "mV", low=100, source=MACRO),
     Row("sense_after_replica", "SAE after the replica trips", "ns", low=0, source=MACRO),
-    Row("sense_offset_sigma", "sense offset sigma, 30 samples", "mV", high=15),
+    Row("read_split_under_mismatch", "bitline differential at SAE, 30 samples", "mV", low=100, samples=True,
+        source=CELL_ROW),
+    Row("sense_offset_sigma", "sense offset sigma, 30 samples", "mV", high=15, where_note="the only corner run"),
     Row("boost_level", "boost level, code 10", "mV", low=-150, high=-50),
     Row("boost_hold", "selected wordline at SAE, code 10", "mV", low=-150, high=-50, source=MACRO),
     Row("boost_margin", "boost level, code 10, 15 mV inside the window", "mV", low=-135, high=-65),
@@ -75,6 +80,10 @@ ROWS = [
     Row("write_pulse_margin_fast", "DONE pulse over flip time, 30 samples", low=2, samples=True, source=CELL_ROW),
     Row("cell_failures_fast", "cells wrong, 30 samples", high=0, samples=True, source=CELL_ROW),
     Row("standby_leakage", "standby leakage a bit, VDD", "nA", high=3, source=MACRO),
+    Row("standby_under_mismatch", "standby leakage a bit, VDD, 3 samples", "nA", high=3, samples=True,
+        source=MACRO),
+    Row("standby_clock_high", "standby leakage a bit, VDD, clock stopped high", "nA", high=3, source=MACRO),
+    Row("standby_pins_high", "standby leakage a bit, VDD, address and data high", "nA", high=3, source=MACRO),
     Row("array_leakage", "drawn core leakage a bit, extracted", "nA", high=3, configuration="array"),
     Row("active_power", "active power, both rails, 5 MHz", "uW", high=5, source=MACRO),
     Row("powerup_errors", "power-up errors", high=0, source=MACRO),
@@ -203,7 +212,21 @@ def list_table(title, header, rows, widths=None):
     return "\n".join(lines)
 
 
-def summary_table(entries, run, pending):
+STANDBY_STATE = ("VDD's current alone, with CLK stopped low, the strobes, address and data low, code 10 and nominal "
+                 "devices. VDDL draws {vddl:.1f} nA beside it.")
+
+
+def standby_state(spec_folder):
+    """The standby row's idle state, with the VDDL current that the same run's nominal standby bench printed."""
+    log = Path(spec_folder) / "standby/ff_hot/run.log"
+    found = re.search(r"^vddl_standby_na\s*=\s*(\S+)", log.read_text(errors="replace"), re.M) if log.exists() else None
+    if not found:
+        raise ValueError(f"{log}: no vddl_standby_na for the standby row's state")
+    return STANDBY_STATE.format(vddl=float(found.group(1)))
+
+
+def summary_table(entries, run, pending, notes=None):
+    notes = notes or {}
     found = worst(entries, pending)
     body = []
     for row in ROWS:
@@ -220,7 +243,8 @@ def summary_table(entries, run, pending):
             failing = sum(1 for e in there if row.margin(e["value"]) < 0)
             if failing:
                 result = f"missed in {failing} of {len(there)} samples at {entry['corner']}"
-        body.append([row.figure, f"``{row.name}``", f"{value}{unit}", entry["where"], row.limit(), result,
+        where = ", ".join(note for note in [entry["where"], row.where_note, notes.get(row.name)] if note)
+        body.append([row.figure, f"``{row.name}``", f"{value}{unit}", where, row.limit(), result,
                      row.source or SOURCES.get(entry["netlist"], entry["netlist"])])
     return list_table(f"Worst figure of each row, {run}",
                       ["Figure", "Row", "Worst", "Where", "Limit", "Status", "Source"], body)
@@ -478,7 +502,8 @@ def main(argv=None):
 
     sheet = doc / "datasheet.rst"
     text = sheet.read_text()
-    text = replace_section(text, "summary", summary_table(entries, args.run, pending))
+    notes = {"standby_leakage": standby_state(values.parent)}
+    text = replace_section(text, "summary", summary_table(entries, args.run, pending, notes))
     text = replace_section(text, "corners", corner_table(entries, model, args.run))
     text = replace_section(text, "safe codes", safe_table(model, runs))
     text = replace_section(text, "access", access_table(model, runs))

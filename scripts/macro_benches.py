@@ -46,6 +46,7 @@ class Bench:
     both_limits: bool = True  # inputs valid only from the setup time, and moved right after the edge
     vddl_start_ns: float = 0  # the logic rail ramps up from here; VDD alone holds the array before it
     clock_cycles: int = None  # the clock stops low after this many cycles; None runs it to the end
+    clock_stops_high: bool = False  # with clock_cycles, the clock rises once more and stays high
     extra_cycles: float = 1  # cycles after the last access; half a cycle ends just after its DOUT check
     reset_cycles: int = RESET_CYCLES
     end_at_fall: bool = False  # end just ahead of the last access's falling CLK edge
@@ -58,6 +59,7 @@ class Bench:
     dropped: list = field(default_factory=list)  # instances left out of the stand-in's copy of the macro
     tied: dict = field(default_factory=dict)  # net -> rail in that copy, for the outputs of a dropped latch
     dout_load: bool = True
+    guesses: str = ""  # the operating point starts from benches/nodesets/GUESSES.sp
 
     @property
     def stop_ns(self):
@@ -142,6 +144,9 @@ def deck(bench):
         for cycle in range(bench.clock_cycles):
             rise = cycle * PERIOD_NS + half - EDGE_NS / 2
             edges += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1), (rise + half + EDGE_NS, 0)]
+        if bench.clock_stops_high:
+            rise = bench.clock_cycles * PERIOD_NS + half - EDGE_NS / 2
+            edges += [(rise, 0), (rise + EDGE_NS, 1)]
         lines += ["vclk clk_source 0 " + pwl([(0, "0")] + [(time, level_value(level)) for time, level in edges])]
     # Reset is released while CLK is high after the first edge, so the pins' values ahead of the first access's
     # window can't start an access at that edge.
@@ -171,6 +176,14 @@ def deck(bench):
         for (row, column), bit in sorted(bench.preset.items()):
             high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
             lines += [f".ic {cell_node(row, column, 'q')}={high} {cell_node(row, column, 'qb')}={low}"]
+
+    if bench.guesses:
+        # Without these guesses ngspice steps gmin through about a minute of each macro run's operating point, and
+        # the cell-failure bench's several seconds in each of its 460 runs. A guess only starts Newton; the
+        # solution is the deck's own.
+        guesses = ROOT / "benches" / "nodesets" / f"{bench.guesses}.sp"
+        lines += ["", "* OPERATING POINT GUESSES"]
+        lines += [line for line in guesses.read_text().splitlines() if not line.startswith("*")]
 
     if bench.options:
         lines += ["", f".option {bench.options}"]
@@ -304,6 +317,8 @@ def pattern():
     # The pattern checks DOUT only ahead of each edge, so it takes ten times the default charge tolerance to fit
     # the whole run into CI's time. That stops more parts at the other corners, and every part at tt ends
     # (Design failures, section Whole run within its time).
+    # The pattern keeps ngspice's own operating point. Started from fitted guesses, its part 2 at tt stopped with
+    # "timestep too small" at 1.73 us, where the deck without them runs to its end.
     return Bench("sonboost pattern bench", parts[0], preset, measures, step_limit_ns=1, extra_cycles=0.5,
                  parts=parts, options="chgtol=1e-13")
 
@@ -364,7 +379,7 @@ def budget_steps():
     return lines
 
 
-def read_bench():
+def read_bench(both_limits=True, title="sonboost read bench", guesses="read"):
     """Each read cell has the opposite data in the 15 other cells of its column, whose access devices leak against it."""
     zero, one = (0, 0), (15, 15)
     preset = whole_array(lambda row, column: checkerboard(row, column, 0))
@@ -406,9 +421,17 @@ def read_bench():
     measures += budget_steps()
     saves = ["v(xdut.done_v)", "v(xdut.xbooster.fire)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.xcolumns.sae0)",
              "v(xdut.xcolumns.sae7)", "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl15)", "v(xdut.blb15)"]
-    # With a 2 ns step limit the read at ss_cold, 0.55 V and VDDL 1.08 V stopped with "timestep too small" at
-    # 0.759 us, in its third read, and with 1 ns it runs to its end.
-    return Bench("sonboost read bench", accesses, preset, measures, saves, step_limit_ns=1, extra_cycles=0.5)
+    # The step limit keeps Newton from overflowing as the pins move. At 2 ns the read at ss_cold, 0.55 V stopped with
+    # "timestep too small" at 0.759 us, and at 1 ns the read at ss_cold, 0.75 V stopped at 0.683 us once the replica
+    # comparator was resized. At 0.5 ns both run to their ends.
+    return Bench(title, accesses, preset, measures, saves, both_limits=both_limits, step_limit_ns=0.5, extra_cycles=0.5,
+                 guesses=guesses)
+
+
+def read_mismatch():
+    """The read bench's reads under mismatch, with each input launched just after the rising edge of the cycle
+    before, as from a flop on CLK. The setup limit is the read bench's own case, and is kept out of this one."""
+    return read_bench(both_limits=False, title="sonboost read bench under mismatch", guesses="read_mismatch")
 
 
 def workload():
@@ -443,15 +466,18 @@ STANDBY_AGREEMENT_PCT = 1  # the two windows' currents may differ by this much o
 STANDBY_FAILED_NA = 1000  # the figure printed when DOUT is lost or the windows disagree
 
 
-def standby():
+def standby(clock_high=False, pins_high=False):
     """The macro idle with the clock stopped low after a write and a read, the array holding a checkerboard. The read
     settles the sense amplifiers and the output latch, which a transient started from the operating point can leave
     balanced. DOUT must hold the read's 1 to the end, and the idle current counts only where the last two windows
-    agree, since a rail cut by a header would read low until the blocks behind it have sagged."""
+    agree, since a rail cut by a header would read low until the blocks behind it have sagged. The other idle states
+    stop the clock high after an idle edge, or hold the address and data pins high with the strobes low."""
     preset = whole_array(lambda row, column: checkerboard(row, column, 0))
-    accesses = [Access("write", 5, 9, 1), Access("read", 5, 9, expect=1)] + [Access("idle", expect=1)] * 4
-    bench = Bench("sonboost standby bench", accesses, preset, saves=["i(vvdd)", "i(vvddl)"], both_limits=False,
-                  clock_cycles=RESET_CYCLES + 2)
+    idle = Access("idle", ROWS - 1, COLUMNS - 1, 1, expect=1) if pins_high else Access("idle", expect=1)
+    accesses = [Access("write", 5, 9, 1), Access("read", 5, 9, expect=1)] + [idle] * 4
+    state = " with the clock stopped high" if clock_high else " with the address and data pins high" if pins_high else ""
+    bench = Bench("sonboost standby bench" + state, accesses, preset, saves=["i(vvdd)", "i(vvddl)"],
+                  both_limits=False, clock_cycles=RESET_CYCLES + 2, clock_stops_high=clock_high)
     stop = bench.stop_ns
     middle, start = stop - STANDBY_WINDOW_NS, stop - 2 * STANDBY_WINDOW_NS
     measures = dout_checks(accesses, "read_errors")
@@ -505,10 +531,13 @@ def cellfail():
     stored = [column % 2 for column in range(COLUMNS)]
     bit = "(floor(v(pick) / {weight}) - 2 * floor(v(pick) / {double}))"
     written = "(1 - (v(pick) - 2 * floor(v(pick) / 2)))"
-    pins = {f"COL{i}": f"bcol{i} col{i}_source 0 v={{vddl}} * " + bit.format(weight=2 ** i, double=2 ** (i + 1))
-            for i in range(4)}
-    pins["DIN"] = f"bdin din_source 0 v={{vddl}} * {written}"
-    parameters = ["* CHOSEN COLUMN", "vpick pick 0 {floor(aunif(8, 8))}", "rpick pick 0 1meg"]
+    # The column and data pins start low and take the chosen levels at 10 ns, so every sample's operating point
+    # is the same but for its mismatch and starts from the same guesses.
+    pins = {f"COL{i}": f"bcol{i} col{i}_source 0 v={{vddl}} * v(ready) * "
+            + bit.format(weight=2 ** i, double=2 ** (i + 1)) for i in range(4)}
+    pins["DIN"] = f"bdin din_source 0 v={{vddl}} * v(ready) * {written}"
+    parameters = ["* CHOSEN COLUMN", "vpick pick 0 {floor(aunif(8, 8))}", "rpick pick 0 1meg",
+                  "vready ready 0 pwl(0 0 10n 0 11n 1)"]
     accesses = [Access("write", 0, 0, 0), Access("read", 0, 0)]
     # The row pins never change, so their latches go and the predecoders' inputs sit on the rails at the levels
     # the latches would hold. The code latches stay, since B0 and B1 gate the clamp stack on VBOOST. DOUT's level
@@ -525,7 +554,7 @@ def cellfail():
     # 2 ns on the write hold's slow delay chain and met the DONE shifter's flip. A 1 ns limit ended each of them.
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
                   parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True, dropped=dropped,
-                  tied=tied, dout_load=False, step_limit_ns=1)
+                  tied=tied, dout_load=False, step_limit_ns=1, guesses="cellfail")
 
     write_edge, read_edge = rising_ns(0, bench.reset_cycles), rising_ns(1, bench.reset_cycles)
     end = bench.stop_ns - 2
@@ -619,8 +648,10 @@ def waveforms():
     return Bench("sonboost waveform bench", accesses, preset, measures, saves, step_limit_ns=0.5, extra_cycles=0.5)
 
 
-BENCHES = {"pattern": pattern, "read": read_bench, "workload": workload, "standby": standby, "powerup": powerup,
-           "cellfail": cellfail, "waveforms": waveforms, "record": record}
+BENCHES = {"pattern": pattern, "read": read_bench, "read_mismatch": read_mismatch, "workload": workload,
+           "standby": standby, "standby_clock_high": lambda: standby(clock_high=True),
+           "standby_pins_high": lambda: standby(pins_high=True), "powerup": powerup, "cellfail": cellfail,
+           "waveforms": waveforms, "record": record}
 
 
 def main():

@@ -1,4 +1,4 @@
-.subckt column_periphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N WE WE_N SAE_N C0 C0B C1 C1B C2 C2B C3 C3B D DB DOUT_V DOUT_VN VDD VSS
+.subckt column_periphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N WE WE_N SENSE_ON SAE_N C0 C0B C1 C1B C2 C2B C3 C3B D DB DOUT_V DOUT_VN VDD VSS
 
 * PRECHARGE
 xprecharge0 BL0 BLB0 PRE_N VDD precharge
@@ -104,22 +104,25 @@ xwrite14 BL14 BLB14 WSEL14 D DB WRITE_FOOT VDD VSS write_driver
 xwrite15 BL15 BLB15 WSEL15 D DB WRITE_FOOT VDD VSS write_driver
 
 * READ MUX AND SENSE
+* SENSE_ON follows FIRE on VDDL, so the shared footer is on through the whole access and off in standby.
+xsense_foot SENSE_FOOT SENSE_ON VSS sense_footer
+xsense_foot_wires SENSE_FOOT SENSE_ON VSS sense_footer_wires
 xmux0 BL0 BLB0 BL1 BLB1 C0 C0B SBL0 SBLB0 VDD column_mux
-xsense0 SBL0 SBLB0 SAE0 SET_N0 RESET_N0 VDD VSS sense_amp
+xsense0 SBL0 SBLB0 SAE0 SET_N0 RESET_N0 SENSE_FOOT VDD VSS sense_amp
 xmux1 BL2 BLB2 BL3 BLB3 C0 C0B SBL1 SBLB1 VDD column_mux
-xsense1 SBL1 SBLB1 SAE1 SET_N1 RESET_N1 VDD VSS sense_amp
+xsense1 SBL1 SBLB1 SAE1 SET_N1 RESET_N1 SENSE_FOOT VDD VSS sense_amp
 xmux2 BL4 BLB4 BL5 BLB5 C0 C0B SBL2 SBLB2 VDD column_mux
-xsense2 SBL2 SBLB2 SAE2 SET_N2 RESET_N2 VDD VSS sense_amp
+xsense2 SBL2 SBLB2 SAE2 SET_N2 RESET_N2 SENSE_FOOT VDD VSS sense_amp
 xmux3 BL6 BLB6 BL7 BLB7 C0 C0B SBL3 SBLB3 VDD column_mux
-xsense3 SBL3 SBLB3 SAE3 SET_N3 RESET_N3 VDD VSS sense_amp
+xsense3 SBL3 SBLB3 SAE3 SET_N3 RESET_N3 SENSE_FOOT VDD VSS sense_amp
 xmux4 BL8 BLB8 BL9 BLB9 C0 C0B SBL4 SBLB4 VDD column_mux
-xsense4 SBL4 SBLB4 SAE4 SET_N4 RESET_N4 VDD VSS sense_amp
+xsense4 SBL4 SBLB4 SAE4 SET_N4 RESET_N4 SENSE_FOOT VDD VSS sense_amp
 xmux5 BL10 BLB10 BL11 BLB11 C0 C0B SBL5 SBLB5 VDD column_mux
-xsense5 SBL5 SBLB5 SAE5 SET_N5 RESET_N5 VDD VSS sense_amp
+xsense5 SBL5 SBLB5 SAE5 SET_N5 RESET_N5 SENSE_FOOT VDD VSS sense_amp
 xmux6 BL12 BLB12 BL13 BLB13 C0 C0B SBL6 SBLB6 VDD column_mux
-xsense6 SBL6 SBLB6 SAE6 SET_N6 RESET_N6 VDD VSS sense_amp
+xsense6 SBL6 SBLB6 SAE6 SET_N6 RESET_N6 SENSE_FOOT VDD VSS sense_amp
 xmux7 BL14 BLB14 BL15 BLB15 C0 C0B SBL7 SBLB7 VDD column_mux
-xsense7 SBL7 SBLB7 SAE7 SET_N7 RESET_N7 VDD VSS sense_amp
+xsense7 SBL7 SBLB7 SAE7 SET_N7 RESET_N7 SENSE_FOOT VDD VSS sense_amp
 
 * OUTPUT LATCH
 xoutput SET_N0 SET_N1 SET_N2 SET_N3 SET_N4 SET_N5 SET_N6 SET_N7 RESET_N0 RESET_N1 RESET_N2 RESET_N3 RESET_N4 RESET_N5 RESET_N6 RESET_N7 DOUT_V DOUT_VN VDD VSS output_latch
@@ -170,4 +173,11 @@ cdb DB VSS 12f
 * The footer's line runs along the 16 write drivers, about 80 um.
 .subckt write_footer_wires WRITE_FOOT VSS
 cwrite_foot WRITE_FOOT VSS 12f
+.ends
+
+* The sense footer's line runs along the eight sense amplifiers, about 80 um, and SENSE_ON runs about 40 um
+* from its buffer to the footer.
+.subckt sense_footer_wires SENSE_FOOT SENSE_ON VSS
+csense_foot SENSE_FOOT VSS 12f
+csense_on SENSE_ON VSS 6f
 .ends

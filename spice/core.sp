@@ -277,7 +277,8 @@ xdummy_column13 DUMMY_BL13 DUMMY_BLB13 DWL VDD VSS bitcell
 xdummy_column14 DUMMY_BL14 DUMMY_BLB14 DWL VDD VSS bitcell
 xdummy_column15 DUMMY_BL15 DUMMY_BLB15 DWL VDD VSS bitcell
 * REPLICA COLUMN
-* Only the dummy row's replica cell reads on DWL. The others keep their wordline at VDD.
+* Four replica cells read on DWL, the dummy row's and rows 13 to 15 on a strap of their own. The others
+* keep their wordline at VDD.
 xreplica_row0 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row1 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row2 RBL RBLB VDD VDD VSS replica_cell
@@ -291,8 +292,8 @@ xreplica_row9 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row10 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row11 RBL RBLB VDD VDD VSS replica_cell
 xreplica_row12 RBL RBLB VDD VDD VSS replica_cell
-xreplica_row13 RBL RBLB VDD VDD VSS replica_cell
-xreplica_row14 RBL RBLB VDD VDD VSS replica_cell
-xreplica_row15 RBL RBLB VDD VDD VSS replica_cell
+xreplica_row13 RBL RBLB DWL VDD VSS replica_cell
+xreplica_row14 RBL RBLB DWL VDD VSS replica_cell
+xreplica_row15 RBL RBLB DWL VDD VSS replica_cell
 xreplica_dummy RBL RBLB DWL VDD VSS replica_cell
 .ends

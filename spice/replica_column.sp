@@ -1,7 +1,7 @@
 .subckt replica_column DWL PRE_N RBL RBLB DONE_V DONE_VN VDD VSS
-* The replica cells are drawn in the core. Only the dummy row's replica cell reads on DWL, which lengthens
-* the write pulse by about 2.3 ns at fs_hot against two cells, where the written cell flips only once the
-* boost has arrived.
+* The replica cells are drawn in the core. Four of them read on DWL, so that at ss_cold RBL is past the detector's
+* trip before the detector is fully enabled, and one weak cell cannot hold RBL near the floor of a PMOS-access
+* bitline and delay DONE.
 * PRECHARGE
 xprecharge RBL RBLB PRE_N VDD precharge
 * DETECTOR

@@ -76,7 +76,7 @@ xdummy15 BL15 BLB15 DWL VDD VSS bitcell
 .ends
 
 * WIRES
-* Wordline loads as extracted from the drawn core (18.6 fF a row, 19.8 fF on DWL), for benches
+* Wordline loads as extracted from the drawn core (18.6 fF a row, 24.0 fF on DWL with the replica strap), for benches
 * that load the decoder with schematic rows. The macro takes the core's extracted netlist instead.
 .subckt row_decoder_wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VBOOST VSS
 cwl0 WL0 VSS 18.6f
@@ -95,7 +95,7 @@ cwl12 WL12 VSS 18.6f
 cwl13 WL13 VSS 18.6f
 cwl14 WL14 VSS 18.6f
 cwl15 WL15 VSS 18.6f
-cdwl DWL VSS 19.8f
+cdwl DWL VSS 24.0f
 xvboost VBOOST VSS vboost_wires
 .ends
 

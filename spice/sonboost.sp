@@ -42,7 +42,9 @@ xdone_shift DONE_V DONE_VN DONE_SHIFTED VDDL VSS level_up
 xwrite_hold DONE_VN WE DONE_SHIFTED DONE VDD VDDL VSS write_hold
 
 * COLUMNS AND OUTPUT
-xcolumns BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N WE WE_N SAE_N C0 C0B C1 C1B C2 C2B C3 C3B D DB DOUT_V DOUT_VN VDD VSS column_periphery
+* A buffer of its own keeps the sense footer's gate and line off FIRE, which also starts WLE.
+xsense_on SENSE_ON FIRE VDDL VSS sg13g2_buf_1
+xcolumns BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N WE WE_N SENSE_ON SAE_N C0 C0B C1 C1B C2 C2B C3 C3B D DB DOUT_V DOUT_VN VDD VSS column_periphery
 xcolumns_wires PRE_N WE WE_N SAE_N C0 C0B D DB VSS column_periphery_wires
 xdout_shift DOUT_V DOUT_VN DOUT_L VDDL VSS level_up
 xdout_driver DOUT DOUT_L VDDL VSS sg13g2_buf_2

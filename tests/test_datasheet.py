@@ -161,3 +161,21 @@ def test_sections_are_replaced_between_markers():
     assert result.startswith("Before") and result.endswith("After\n")
     with pytest.raises(ValueError):
         datasheet.replace_section(text, "corners", "x")
+
+
+def test_standby_state_takes_vddl_from_the_same_run(tmp_path):
+    log = tmp_path / "standby/ff_hot/run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("measured_na_per_bit = 2.7\nvddl_standby_na = 151.46\n")
+    assert datasheet.standby_state(tmp_path).endswith("VDDL draws 151.5 nA beside it.")
+    with pytest.raises(ValueError, match="vddl_standby_na"):
+        datasheet.standby_state(tmp_path / "elsewhere")
+
+
+def test_summary_gives_each_row_its_notes(tmp_path):
+    text = every_row()
+    entries = datasheet.read_values(write(tmp_path, text))
+    table = datasheet.summary_table(entries, "test run", [], {"standby_leakage": "idle state"})
+    standby = table.split("``standby_leakage``")[1].split("* -")[0]
+    offset = table.split("``sense_offset_sigma``")[1].split("* -")[0]
+    assert "idle state" in standby and "the only corner run" in offset

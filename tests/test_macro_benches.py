@@ -139,7 +139,7 @@ def test_cellfail_column_pins_rebuild_the_column():
     for column in range(16):
         bits = []
         for i in range(4):
-            expression = sources[f"COL{i}"].split("* ", 1)[1].replace("v(pick)", str(column))
+            expression = sources[f"COL{i}"].split("* ", 1)[1].replace("v(ready)", "1").replace("v(pick)", str(column))
             bits.append(eval(expression.replace("floor", "__import__('math').floor")))
         assert sum(bit << i for i, bit in enumerate(bits)) == column
 
@@ -147,7 +147,8 @@ def test_cellfail_column_pins_rebuild_the_column():
 def test_cellfail_writes_the_opposite_of_the_stored_bit():
     source = benches.cellfail().pin_sources["DIN"]
     for column in range(16):
-        expression = source.split("* ", 1)[1].replace("v(pick)", str(column)).replace("floor", "__import__('math').floor")
+        expression = source.split("* ", 1)[1].replace("v(ready)", "1").replace("v(pick)", str(column))
+        expression = expression.replace("floor", "__import__('math').floor")
         assert eval(expression) == 1 - column % 2
 
 
@@ -168,6 +169,19 @@ def clock_source():
 
 def read_measures():
     return [line for line in benches.read_bench().measures if "access_ns" in line or "rise_" in line or "fall_" in line]
+
+
+def test_mismatch_read_launches_each_input_a_cycle_ahead():
+    """Every pin of the mismatch read holds its access's value from just after the edge before to past its own."""
+    bench = benches.read_mismatch()
+    for pin in benches.PINS:
+        levels = [access.pins()[pin] for access in bench.accesses]
+        wave = benches.pin_wave(levels, bench.both_limits)
+        for cycle, level in enumerate(levels):
+            edge = benches.rising_ns(cycle)
+            launched = benches.rising_ns(cycle - 1) + benches.HOLD_NS + benches.EDGE_NS if cycle else 0
+            assert all(level_at(wave, time) == level for time in (launched, edge - 100, edge + benches.HOLD_NS))
+    assert bench.measures == benches.read_bench().measures
 
 
 @pytest.mark.parametrize("rise_delay, fall_delay", [(37, 21), (21, 37)])
@@ -243,6 +257,24 @@ def test_standby_checks_dout_in_every_idle_cycle_and_at_its_end():
     bench = benches.standby()
     assert all(access.expect == 1 for access in bench.accesses[1:])
     assert f".meas tran dout_end find v(dout) at={bench.stop_ns - 1:g}n" in bench.measures
+
+
+def deck_wave(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(f"{source} "))
+    return line.split(" 0 ", 1)[1]
+
+
+def test_standby_states_hold_their_pins_through_both_windows():
+    start = benches.standby().stop_ns - 2 * benches.STANDBY_WINDOW_NS
+    clock_high = benches.deck(benches.standby(clock_high=True))
+    assert level_at(deck_wave(clock_high, "vclk"), start) == 1
+    pins_high = benches.deck(benches.standby(pins_high=True))
+    assert level_at(deck_wave(pins_high, "vclk"), start) == 0
+    for pin in benches.PINS:
+        wave = deck_wave(pins_high, f"v{pin.lower()}")
+        high = pin.startswith(("ROW", "COL", "DIN")) or pin == "BOOST1"
+        assert level_at(wave, start) == int(high), pin
+        assert transitions(wave)[-1][0] < start
 
 
 def standby_figures(tmp_path, vdd_load, dout):

@@ -10,7 +10,7 @@ sonboost is a 256 x 1 always-on SRAM macro in IHP SG13G2 (sg13_lv MOS) for the s
                          ^              |        |
                          |              |   row decoder, dummy wordline, booster (cap_cmim) on VBOOST
                          |              |        | 16 WL + DWL
- DOUT <-- buffer <- level_up <----------+--  16 x 16 6T-PA array          replica column (1 cell on DWL) 
+ DOUT <-- buffer <- level_up <----------+--  16 x 16 6T-PA array          replica column (4 cells on DWL)
                          |              |        |                                  | detector
                          +-- DONE <- level_up <--|----------------------------------+
                                         |   precharge, write drivers, 8 x (2:1 mux, StrongARM), output latch
@@ -21,7 +21,7 @@ sonboost is a 256 x 1 always-on SRAM macro in IHP SG13G2 (sg13_lv MOS) for the s
 A strobe sampled at the rising CLK edge starts an access, which ends at the falling edge. Precharge fills the low half of the cycle.
 
 - The selected row and the dummy wordline fall together. The booster watches the dummy wordline and, once it is near ground, switches the cap_cmim segments that BOOST selects, which pulls VBOOST and the selected row below ground.
-- One replica cell on the dummy wordline discharges the replica bitline. Its detector raises DONE, which reaches VDDL through a cross-coupled level shifter.
+- Four replica cells on the dummy wordline discharge the replica bitline. Its detector raises DONE, which reaches VDDL through a cross-coupled level shifter.
 - DONE releases the wordline, for reads and writes alike, and for a read it enables the one sense amplifier that COL[3:1] selects. SAE is gated by DONE, so it never rises before the replica signal.
 - The output latch takes whichever sense amplifier fires and holds DOUT until the next read.
 - At the falling edge SAE, WE, WLE and FIRE are released first. Precharge restarts after them, and the input latches open only after precharge.
@@ -41,47 +41,49 @@ Every VDD-side control is active low at its down inverter, so the array sits idl
 | DOUT | out | VDDL | data of the last read, held until the next read completes |
 | VDD, VDDL, VSS | supply | | array rail, logic rail, ground |
 
-Address, data, code and strobes are set up 20 ns before the rising CLK edge and may change 0.3 ns after it. The pattern and read benches drive every input at exactly those limits, with the opposite values outside the window. Each input passes two delay stages before its latch, so the latch closes before a change 0.3 ns after the edge can reach it. Hand runs of the read bench at ss_cold, tt and ff_hot took every input right with these limits.
+Address, data, code and strobes are set up 20 ns before the rising CLK edge and may change 0.3 ns after it. The pattern and read benches drive every input at exactly those limits, with the opposite values outside the window. Each input passes two delay stages before its latch, so the latch closes before a change 0.3 ns after the edge can reach it. The 20 ns setup was met with nominal devices. At ss_cold and 0.55 V under mismatch it failed for a falling address input, so inputs are meant to come from flops on the rising CLK edge, a whole cycle ahead.
 
 ## Results
 
-The figures below were made by one whole `make test` on a clean clone of commit 24031ce ("the whole run"). The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF OPEN for the macro, with pattern_corners its only open row, and SIGNOFF PASS for the drawn core. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
+The figures below were made by one whole `make test` on a clean clone of commit f2d3a3d ("the whole run"). For about ten minutes of its two hours a stray `make` ran one more pattern run beside it, and two pairs of short hand runs measured huge pages. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF PASS for the drawn core. For the macro every row that failed is on signoff/pending: beside the pattern parts of pattern_corners, cell-failure samples 19, 38 and 155 at sf_cold and sample 22 at ff_hot and 0.75 V stopped with "timestep too small", so four cell rows had no figure. Its faults failed on the SAE case, whose patch is mended since (below), so the macro ended SIGNOFF FAIL. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run on 24031ce |
-| pattern errors | pattern_corners | every corner | 0 in the 14 parts that ended; ff_hot parts 1 to 4, sf_cold part 3 and ss_cold part 4 stopped (signoff/pending) | 0 | extracted core | whole run on 24031ce |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.32 V | 57.40 ns, 56.86 ns with VDDL at 1.08 V | 60 ns | extracted core | whole run on 24031ce |
-| boost level, code 10 | boost_level | ss_cold, 0.75 V | -128.33 mV (shallowest -73.82 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run on 24031ce |
-| boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -128.33 mV (shallowest -73.82 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads | whole run on 24031ce |
-| wordline at SAE | boost_hold | ss_cold, 0.75 V | -124.76 mV (shallowest -80.74 mV) | -150 to -50 mV | extracted core | whole run on 24031ce |
-| wordline at SAE | boost_margin_at_sense (own) | ss_cold, 0.75 V | -124.76 mV (shallowest -80.74 mV) | -135 to -65 mV | extracted core | whole run on 24031ce |
-| boost sigma, 30 samples | boost_sigma | tt | 0.70 mV | 15 mV | schematic | whole run on 24031ce |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 29.37 mV | at least 1 mV | schematic | whole run on 24031ce |
-| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.03 mV | within 10 mV of ground | schematic | whole run on 24031ce |
-| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 16.15 mV | under 30 mV | schematic | whole run on 24031ce |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 127.22 mV | at least 100 mV | extracted core | whole run on 24031ce |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.70 ns | at least 0 | extracted core | whole run on 24031ce |
-| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in all 400 samples, every one ended; read-disturb peak at most 59.7 mV at sf_cold | 0 | schematic row, extracted loads | whole run on 24031ce |
-| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.47 (sf_cold at least 6.17) | at least 2 | schematic row, extracted loads | whole run on 24031ce |
-| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 11.07 | at least 2 | schematic row, extracted loads | whole run on 24031ce |
-| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 | 0 | schematic row, extracted loads | whole run on 24031ce |
-| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | 119.07 mV | at least 100 mV | schematic row, extracted loads | whole run on 24031ce |
-| sense offset sigma, 30 samples | sense_offset_sigma | tt | 6.73 mV | 15 mV | schematic | whole run on 24031ce |
-| active power, 16 accesses at 0.6 V | active_power | tt | 3.32 uW | 5 uW | extracted core | whole run on 24031ce |
-| standby leakage a bit | standby_leakage | ff_hot | 2.993 nA | 3 nA | extracted core | whole run on 24031ce |
-| power-up, RD with WR | powerup_errors (own) | every corner | 0 | 0 | extracted core | whole run on 24031ce |
-| code 00 reads after power-up | powerup_code_00 (own) | every corner | 0 | 0 | extracted core | whole run on 24031ce |
-| model access against the transistor read | model_agreement | ff_hot | 13.23 % (6.66 % at ss_cold) | 15 % | model against the extracted core | whole run on 24031ce |
-| minimum VDD for read and write | vmin (stretch) | tt | 0.56 V (missed) | 0.45 V | model | whole run on 24031ce |
-| energy per read at 0.6 V | read_energy (stretch) | tt | 262 fJ | 300 fJ | model | whole run on 24031ce |
-| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run on 24031ce |
-| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run on 24031ce |
-| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1063 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run on 24031ce |
+| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run on f2d3a3d |
+| pattern errors | pattern_corners | every corner | 0 in the 17 parts that ended; sf_cold parts 1 and 2 and ss_cold part 3 stopped (signoff/pending) | 0 | extracted core | whole run on f2d3a3d |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.08 V | 51.64 ns, 50.92 ns with VDDL at 1.32 V | 60 ns | extracted core | whole run on f2d3a3d |
+| read access under mismatch, 10 samples | read_access_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.08 V | 55.22 ns (49.00 ns the fastest, with VDDL at 1.32 V) | 60 ns | extracted core | whole run on f2d3a3d |
+| boost level, code 10 | boost_level | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run on f2d3a3d |
+| boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads | whole run on f2d3a3d |
+| wordline at SAE | boost_hold | ss_cold, 0.75 V | -121.46 mV (shallowest -79.11 mV) | -150 to -50 mV | extracted core | whole run on f2d3a3d |
+| wordline at SAE | boost_margin_at_sense (own) | ss_cold, 0.75 V | -121.46 mV (shallowest -79.11 mV) | -135 to -65 mV | extracted core | whole run on f2d3a3d |
+| boost sigma, 30 samples | boost_sigma | tt | 0.63 mV | 15 mV | schematic | whole run on f2d3a3d |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 29.09 mV | at least 1 mV | schematic | whole run on f2d3a3d |
+| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.03 mV | within 10 mV of ground | schematic | whole run on f2d3a3d |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 14.44 mV | under 30 mV | schematic | whole run on f2d3a3d |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 116.80 mV | at least 100 mV | extracted core | whole run on f2d3a3d |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.77 ns | at least 0 | extracted core | whole run on f2d3a3d |
+| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in the 397 samples that ended; sf_cold samples 19, 38 and 155 stopped (signoff/pending); read-disturb peak at most 56.6 mV at sf_cold | 0 | schematic row, extracted loads | whole run on f2d3a3d |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.46 (sf_cold at least 6.88); sf_cold samples 19, 38 and 155 stopped (signoff/pending) | at least 2 | schematic row, extracted loads | whole run on f2d3a3d |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 11.57 in the 29 samples that ended; sample 22 stopped (signoff/pending) | at least 2 | schematic row, extracted loads | whole run on f2d3a3d |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 in the 29 samples that ended; sample 22 stopped (signoff/pending) | 0 | schematic row, extracted loads | whole run on f2d3a3d |
+| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | 116.26 mV | at least 100 mV | schematic row, extracted loads | whole run on f2d3a3d |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt (the only corner run) | 6.95 mV (10.28 mV at ff_hot and 0.75 V in a run outside the row, Design failures, section Standby under mismatch) | 15 mV | schematic | whole run on f2d3a3d |
+| active power, 16 accesses at 0.6 V | active_power | tt | 4.02 uW | 5 uW | extracted core | whole run on f2d3a3d |
+| standby leakage a bit | standby_leakage | ff_hot | 2.706 nA, VDD's current alone, with CLK stopped low, the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it. | 3 nA | extracted core | whole run on f2d3a3d |
+| standby leakage a bit, 3 samples | standby_under_mismatch (own) | ff_hot | 2.843 nA (2.757 nA the lowest) | 3 nA | extracted core | whole run on f2d3a3d |
+| standby leakage a bit, clock stopped high | standby_clock_high (own) | ff_hot | 2.727 nA | 3 nA | extracted core | whole run on f2d3a3d |
+| standby leakage a bit, address and data high | standby_pins_high (own) | ff_hot | 2.726 nA | 3 nA | extracted core | whole run on f2d3a3d |
+| power-up, RD with WR | powerup_errors (own) | every corner | 0 | 0 | extracted core | whole run on f2d3a3d |
+| code 00 reads after power-up | powerup_code_00 (own) | every corner | 0 | 0 | extracted core | whole run on f2d3a3d |
+| model access against the transistor read | model_agreement | ff_hot | within 12.57 % at each corner's own VDD (0.75 V at ff_hot, 0.55 V elsewhere), 8.43 % at ss_cold. At 0.75 V at ss_cold and fs_hot the access table reads short of the transistor read by more than 15 % | 15 % | model against the extracted core | whole run on f2d3a3d |
+| minimum VDD for read and write | vmin (stretch) | tt | 0.56 V (missed) | 0.45 V | model | whole run on f2d3a3d |
+| energy per read at 0.6 V | read_energy (stretch) | tt | 265 fJ | 300 fJ | model | whole run on f2d3a3d |
+| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run on f2d3a3d |
+| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run on f2d3a3d |
+| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1067 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run on f2d3a3d |
 
-The whole run caught all four planted faults it held: BOOST[1] on one segment (against boost_level_typical and boost_monotonic_typical), SAE not gated by DONE (against sense_after_replica_typical), WLE kept on after DONE (against logic_bench) and the missing bitline via in the core (against LVS).
-
-A fifth planted fault came after it. The same BOOST[1] patch is judged through a figure of the model, the boosted level of code 10 that the model's boost law takes at the run's VDD (model_boost_level_typical, tt, -150 to -50 mV). `signoff sim` of that bench at tt on commit 205bf89 gave -89.64 mV. `signoff run --only faults` on the same commit applied each of the five patches to a copy, and each copy failed its row, the model's level reading -41.78 mV with the patch. We stopped that run in its clean rerun of the pattern, so it printed no verdict of its own. A second whole run on a clean clone of 5496791, which holds that row and fault, ended SIGNOFF OPEN for the macro with pattern_corners its only open row, caught all five planted faults in 350 s, ended all 460 cell-failure samples, stopped the same six pattern parts and gave -89.64 mV for the model's level. For its first 45 minutes the record's 32 parts (next section) ran beside it, so its 102 minutes are not a time of the run alone.
+The whole run caught four of the five planted fault cases of the macro in 65 s: BOOST[1] on one segment three times (against boost_level_typical, boost_monotonic_typical and model_boost_level_typical, the boosted level of code 10 that the model's boost law takes at the run's VDD) and WLE kept on after DONE (against logic_bench). The fifth, SAE not gated by DONE (against sense_after_replica_typical), gave no figure: its RTL synthesises to other inner sequencer nets, and ngspice refused the read deck's operating point guesses for the old ones. Its patch now also takes those guesses out of the read deck, and in a `signoff run --only faults` on fe6d3d4 the patched macro raised SAE 11.36 ns ahead of the replica at tt and 0.55 V and 3.03 ns ahead at 0.75 V, so sense_after_replica_typical failed as it should. The drawn core's configuration caught the missing bitline via in the core (against LVS).
 
 ### The 256-bit record
 
@@ -101,32 +103,40 @@ A model pass needs the access within the 100 ns half cycle and both failure rate
 
 ### Notes on the whole run
 
-- The cell-failure deck takes a 1 ns step limit since commit ffa3f29, and all 460 samples of the whole run ended. With 2 ns, 12 of them had stopped in the whole run on 84a15f1 (Design failures, section Whole run within its time).
+- The cell-failure deck takes a 1 ns step limit. With it 456 of the 460 samples of the whole run ended, and four stopped with "timestep too small" (signoff/pending). With 2 ns, 12 had stopped in the whole run on 84a15f1 (Design failures, section Whole run within its time).
+- In the read under mismatch at ss_cold and 0.55 V, sample 5 gave a bitline differential at SAE of 95.5 mV, under the 100 mV of bitline_differential. No row judges that bench's differential, and it stands in signoff/pending.
 - At ss_cold and 0.55 V the DONE of a write comes near the falling CLK edge, and the wordline stays below ground for about 20 ns after precharge has restarted. In cell-failure sample 16 of read_split_under_mismatch a half-selected cell's low node rose to 289 mV and held. No row judges it. It stands in signoff/pending (Design failures, section Write release at ss_cold).
 
 ## Run times
 
-The whole run on 24031ce on a clean clone took 93 minutes from the start of `.ci/run` to its end, with nothing else on the machine. The macro's rows took 88.4 minutes (5,305 s), and its four planted faults 214 s. The installs, the builds and the drawn core's own configuration took the rest. CPU a run, from that run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with one ngspice thread a run on the 8 cores:
+The whole run on f2d3a3d took 119 minutes from the start of `.ci/run` to its end on this machine: 117 minutes (7,040 s) for the macro's rows, 65 s for its planted faults and the rest for the installs, the builds and the drawn core's own configuration. It ran before the Makefile exported huge pages for ngspice's heap. In hand runs side by side these cut the first 400 ns of a pattern part by 2 to 21 % and a cell-failure sample by about a tenth, with the same printed figures, so by that measure the same decks need about 110 minutes now. We have not timed a whole run with them. For about ten minutes a stray pattern run shared the machine with the whole run (Design failures, section Whole run over CI's time again).
+
+CPU a run, from the whole run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with one ngspice thread a run on the 8 cores:
 
 | Bench | Runs | CPU a run, min | shortest to longest, min | CPU in all, min | stopped |
 |---|---|---|---|---|---|
-| cellfail, one sample | 460 | 0.6 | 0.4 to 0.9 | 262.3 | 0 |
-| pattern, a reset cycle and 32 accesses | 20 | 10.9 | 2.3 to 14.4 | 217.5 | 6 |
-| model, cell decks and one transistor read | 6 | 7.2 | 6.8 to 7.4 | 43.0 | 0 |
-| read, three reads | 12 | 3.1 | 2.9 to 3.6 | 37.3 | 0 |
-| power-up | 5 | 6.8 | 6.6 to 7.2 | 33.9 | 0 |
-| boost, four codes | 40 | 0.5 | 0.3 to 0.7 | 18.7 | 0 |
-| workload, 16 accesses | 1 | 14.3 | 14.3 | 14.3 | 0 |
-| standby | 1 | 2.2 | 2.2 | 2.2 | 0 |
-| all ngspice runs | 545 | | | 629.3 | 6 |
+| cellfail | 460 | 0.7 | 0.3 to 1.0 | 307.7 | 4 |
+| pattern | 20 | 14.3 | 8.3 to 15.7 | 285.7 | 3 |
+| read_mismatch | 20 | 3.3 | 2.7 to 5.0 | 66.2 | 0 |
+| model | 6 | 7.8 | 7.2 to 8.2 | 46.6 | 0 |
+| read | 12 | 3.6 | 3.0 to 4.2 | 42.6 | 0 |
+| powerup | 5 | 7.3 | 6.3 to 9.0 | 36.4 | 0 |
+| boost | 40 | 0.6 | 0.3 to 0.8 | 23.0 | 0 |
+| workload | 1 | 16.0 | 16.0 to 16.0 | 16.0 | 0 |
+| standby | 4 | 2.6 | 2.5 to 2.7 | 10.5 | 0 |
+| standby_clock_high | 1 | 2.6 | 2.6 to 2.6 | 2.6 | 0 |
+| standby_pins_high | 1 | 2.4 | 2.4 to 2.4 | 2.4 | 0 |
+| model_boost | 1 | 0.4 | 0.4 to 0.4 | 0.4 | 0 |
+| flow | 1 | no ngspice time | | | 0 |
+| offset | 30 | no ngspice time | | | 0 |
+| rtl | 1 | no ngspice time | | | 0 |
+| all | 603 | | | 840.1 | |
 
-The offset bench, the RTL bench and the sequencer flow leave no ngspice analysis time, and the table leaves them out. The 629.3 CPU minutes alone need 79 minutes on 8 cores. The cell-failure bench and the pattern take three quarters of it. The six stopped pattern parts ran for 2.3 to 10.7 minutes before they stopped, where a part that ended took 12 to 14, so a run in which they ended would take about 45 CPU minutes more.
-
-The whole run on 84a15f1, with the same decks but for the cell-failure deck's 2 ns step limit, took 108 minutes and 736.8 CPU minutes on the same machine. Its benches with unchanged decks took 6 to 27 % more CPU a run than on 24031ce, so the machine was not as free in that run, and we do not compare the two runs bench by bench.
+The offset bench, the RTL bench and the sequencer flow leave no ngspice analysis time, and the table gives them no CPU. The cell-failure bench and the pattern take 593 of the 840 CPU minutes. The three stopped pattern parts ran for 8.3 to 15.1 minutes before they stopped, where a part that ended took 13.4 to 15.7.
 
 ## Drawn core
 
-The core is the 16 x 16 array with its dummy row and its 17-cell replica column in one Magic cell, drawn by layout/core.tcl from the bitcell's sizes in xschem/bitcell.sch. Cells are mirrored about both axes, so wells, rails and contacts are shared and each cell's two halves see the same surroundings. signoff/array.toml holds it to DRC, LVS, extraction and its standby leakage a bit. The core has its layout key in signoff/sonboost.toml, so every macro bench simulates its extracted netlist, wiring included, and fails where the layout is missing. Only the dummy row's replica cell reads on DWL, as in the schematic. The dummy row's access devices end on diffusions of their own, so DWL draws no current from VDD through them. The cell-failure bench alone keeps one real row and a stand-in for the rest with the extracted wire loads, because it runs 460 mismatch samples.
+The core is the 16 x 16 array with its dummy row and its 17-cell replica column in one Magic cell, drawn by layout/core.tcl from the bitcell's sizes in xschem/bitcell.sch. Cells are mirrored about both axes, so wells, rails and contacts are shared and each cell's two halves see the same surroundings. signoff/array.toml holds it to DRC, LVS, extraction and its standby leakage a bit. The core has its layout key in signoff/sonboost.toml, so every macro bench simulates its extracted netlist, wiring included, and fails where the layout is missing. Four replica cells read on DWL, the dummy row's and those of rows 13 to 15, which take DWL on a metal2 strap at the column's far side, as in the schematic. The dummy row's access devices end on diffusions of their own, so DWL draws no current from VDD through them. The cell-failure bench alone keeps one real row and a stand-in for the rest with the extracted wire loads, because it runs 460 mismatch samples.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -148,6 +158,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 | `make waveforms` | outside CI: runs the waveform bench (a write and a read of row 0, column 0) at tt and ss_cold on the extracted core into runs/waveforms/, which stays out of the repository, and draws the datasheet's read and write timing diagrams |
 | `make record` | outside CI: the 256-bit record. It runs the record bench's 32 parts at tt on the extracted core, each part 8 addresses written and read with both data like a pattern part, and takes the model's pass and access time at every address and corner from a sign-off run's model folders (`MODEL_RUNS=`). It writes runs/record/, whose signoff/ folder stays out of the repository |
 | `make shmoo` | outside CI: pass and fail over VDD and boost code, from a sign-off run's values where they exist and from the model elsewhere, into runs/shmoo/ and doc/datasheet_shmoo.png |
+| `make nodesets` | outside CI: fits the operating point guesses in benches/nodesets/ from run folders of a sign-off run or `signoff sim` (`RUNS=`), runs of one bench at several corners and, for the pattern, of each part; `make benches` then writes them into the decks |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, about 30 minutes on two cores, written to doc/crossings.rst |
 
 `.ci/run` installs what these need and calls `make test`.
@@ -160,7 +171,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 | spice/ | levels above the leaves, the drawn core's schematic `core` and the macro `sonboost` |
 | rtl/ | the sequencer in SystemVerilog and its timing constraints |
 | layout/ | the Magic script of the core |
-| benches/ | ngspice decks; the macro decks are written by scripts/macro_benches.py |
+| benches/ | ngspice decks; the macro decks are written by scripts/macro_benches.py, with the operating point guesses of benches/nodesets/ from scripts/nodesets.py |
 | scripts/ | the bench generator, the sequencer's synthesis, its testbench runner and flow, and the core's image |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, the sequencer's testbenches in tests/rtl/, and the planted faults in tests/faults/ |
