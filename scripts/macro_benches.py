@@ -49,6 +49,7 @@ class Bench:
     clock_stops_high: bool = False  # with clock_cycles, the clock rises once more and stays high
     extra_cycles: float = 1  # cycles after the last access; half a cycle ends just after its DOUT check
     reset_cycles: int = RESET_CYCLES
+    lead_ns: float = PERIOD_NS / 2  # CLK's first low phase, ahead of the first rising edge
     end_at_fall: bool = False  # end just ahead of the last access's falling CLK edge
     core: str = ""  # a stand-in for the drawn core, by file; empty takes the core that signoff supplies
     parameters: list = field(default_factory=list)  # deck lines ahead of the pins
@@ -64,14 +65,17 @@ class Bench:
     @property
     def stop_ns(self):
         if self.end_at_fall:
-            return rising_ns(len(self.accesses) - 1, self.reset_cycles) + PERIOD_NS / 2 - 2 * EDGE_NS
+            return self.rising_ns(len(self.accesses) - 1) + PERIOD_NS / 2 - 2 * EDGE_NS
         # The run ends ahead of the next CLK edge, so the clock starts nothing after the last check.
-        return rising_ns(len(self.accesses) + self.extra_cycles, self.reset_cycles) - PERIOD_NS / 2 - EDGE_NS
+        return self.rising_ns(len(self.accesses) + self.extra_cycles) - PERIOD_NS / 2 - EDGE_NS
+
+    def rising_ns(self, cycle):
+        return rising_ns(cycle, self.reset_cycles, self.lead_ns)
 
 
-def rising_ns(cycle, reset_cycles=RESET_CYCLES):
+def rising_ns(cycle, reset_cycles=RESET_CYCLES, lead_ns=PERIOD_NS / 2):
     """The rising CLK edge of access number cycle; the reset cycles come first."""
-    return (reset_cycles + cycle) * PERIOD_NS + PERIOD_NS / 2
+    return (reset_cycles + cycle) * PERIOD_NS + lead_ns
 
 
 def pwl(points):
@@ -84,7 +88,7 @@ def level_value(level):
     return "{vddl}" if level else "0"
 
 
-def pin_wave(levels, both_limits, reset_cycles=RESET_CYCLES):
+def pin_wave(levels, both_limits, reset_cycles=RESET_CYCLES, lead_ns=PERIOD_NS / 2):
     """A pin at VDDL levels. With both_limits it shows the opposite value outside the window from the setup
     time before each rising edge to just after it, so both the setup and the hold of the latches are exercised."""
     points, last = [(0, levels[0] ^ 1 if both_limits else levels[0])], None
@@ -97,7 +101,7 @@ def pin_wave(levels, both_limits, reset_cycles=RESET_CYCLES):
             last = level
 
     for cycle, level in enumerate(levels):
-        edge = rising_ns(cycle, reset_cycles)
+        edge = rising_ns(cycle, reset_cycles, lead_ns)
         move(edge - SETUP_NS, level)
         following = levels[cycle + 1] if cycle + 1 < len(levels) else level
         move(edge + HOLD_NS, following ^ 1 if both_limits else following)
@@ -138,22 +142,22 @@ def deck(bench):
     lines += ["", "* PINS THROUGH 1 KOHM"]
     half = PERIOD_NS / 2
     if bench.clock_cycles is None:
-        lines += [f"vclk clk_source 0 pulse(0 {{vddl}} {half - EDGE_NS / 2:g}n {EDGE_NS}n {EDGE_NS}n {half - EDGE_NS:g}n {PERIOD_NS}n)"]
+        lines += [f"vclk clk_source 0 pulse(0 {{vddl}} {bench.lead_ns - EDGE_NS / 2:g}n {EDGE_NS}n {EDGE_NS}n {half - EDGE_NS:g}n {PERIOD_NS}n)"]
     else:
         edges = []
         for cycle in range(bench.clock_cycles):
-            rise = cycle * PERIOD_NS + half - EDGE_NS / 2
+            rise = cycle * PERIOD_NS + bench.lead_ns - EDGE_NS / 2
             edges += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1), (rise + half + EDGE_NS, 0)]
         if bench.clock_stops_high:
-            rise = bench.clock_cycles * PERIOD_NS + half - EDGE_NS / 2
+            rise = bench.clock_cycles * PERIOD_NS + bench.lead_ns - EDGE_NS / 2
             edges += [(rise, 0), (rise + EDGE_NS, 1)]
         lines += ["vclk clk_source 0 " + pwl([(0, "0")] + [(time, level_value(level)) for time, level in edges])]
     # Reset is released while CLK is high after the first edge, so the pins' values ahead of the first access's
     # window can't start an access at that edge.
     release = bench.vddl_start_ns + 60 if bench.vddl_start_ns else PERIOD_NS * 0.75
     if not bench.reset_cycles:
-        # With no reset cycle the pins hold the first access from the start, so reset ends ahead of its edge.
-        release = PERIOD_NS / 4
+        # With no reset cycle reset ends half a cycle ahead of the first access's edge, and no edge comes before it.
+        release = bench.lead_ns / 2
     lines += [f"vrst rst_source 0 pwl(0 0 {release:g}n 0 {release + EDGE_NS:g}n {{vddl}})"]
     if bench.parts:
         lines += selected_by_part([pin_sources(bench, accesses) for accesses in bench.parts])
@@ -223,7 +227,7 @@ def pin_sources(bench, accesses):
                 lines += [bench.pin_sources[pin]]
             continue
         levels = [access.pins()[pin] for access in accesses]
-        lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits, bench.reset_cycles)}"]
+        lines += [f"v{pin.lower()} {pin.lower()}_source 0 {pin_wave(levels, bench.both_limits, bench.reset_cycles, bench.lead_ns)}"]
     return lines
 
 
@@ -237,13 +241,13 @@ def selected_by_part(blocks):
 
 # CHECKS OF DOUT
 
-def dout_checks(accesses, name="errors", counted=lambda access: True):
+def dout_checks(accesses, name="errors", counted=lambda access: True, reset_cycles=RESET_CYCLES):
     """A miss for each counted read whose DOUT, just before the next rising edge, is not the data it must give."""
     lines, misses = [], []
     for cycle, access in enumerate(accesses):
         if access.expect is None or not counted(access):
             continue
-        at = rising_ns(cycle + 1) - 5
+        at = rising_ns(cycle + 1, reset_cycles) - 5
         lines += [f".meas tran dout{cycle} find v(dout) at={at:g}n"]
         wrong = f"dout{cycle} < vddl/2" if access.expect else f"dout{cycle} > vddl/2"
         lines += [f".meas tran miss{cycle} param='{wrong} ? 1 : 0'"]
@@ -386,16 +390,19 @@ def read_bench(both_limits=True, title="sonboost read bench", guesses="read"):
     preset |= {(row, zero[1]): 1 for row in range(ROWS)} | {(row, one[1]): 0 for row in range(ROWS)}
     preset |= {zero: 0, one: 1}
     accesses = [Access("read", *zero, expect=0), Access("read", *one, expect=1), Access("read", *zero, expect=0)]
-    measures = dout_checks(accesses)
+    # Reset ends half a cycle ahead of the first read, with no cycle of its own, which saves a fifth of each run.
+    reset_cycles = 0
+    edge_of = lambda cycle: rising_ns(cycle, reset_cycles)
+    measures = dout_checks(accesses, reset_cycles=reset_cycles)
     measures += [
-        f".meas tran rise_start when v(clk)='vddl/2' rise=1 td={rising_ns(1) - 5:g}n",
-        f".meas tran rise_end when v(dout)='vddl/2' rise=1 td={rising_ns(1) - 5:g}n",
-        f".meas tran fall_start when v(clk)='vddl/2' rise=1 td={rising_ns(2) - 5:g}n",
-        f".meas tran fall_end when v(dout)='vddl/2' fall=1 td={rising_ns(2) - 5:g}n",
+        f".meas tran rise_start when v(clk)='vddl/2' rise=1 td={edge_of(1) - 5:g}n",
+        f".meas tran rise_end when v(dout)='vddl/2' rise=1 td={edge_of(1) - 5:g}n",
+        f".meas tran fall_start when v(clk)='vddl/2' rise=1 td={edge_of(2) - 5:g}n",
+        f".meas tran fall_end when v(dout)='vddl/2' fall=1 td={edge_of(2) - 5:g}n",
         ".meas tran access_ns param='max(rise_end - rise_start, fall_end - fall_start) * 1e9'",
     ]
     for label, cycle, group, (row, column) in (("one", 1, 7, one), ("zero", 2, 0, zero)):
-        after = f"td={rising_ns(cycle):g}n"
+        after = f"td={edge_of(cycle):g}n"
         sense = f"when v(xdut.xcolumns.sae{group})='vdd/2' rise=1 {after}"
         # A read of 1 sets the output latch through SET_N and a read of 0 resets it through RESET_N.
         decision, edge = ("set_n", "rise") if label == "one" else ("reset_n", "fall")
@@ -410,7 +417,7 @@ def read_bench(both_limits=True, title="sonboost read bench", guesses="read"):
             f".meas tran replica_{label} when v(xdut.done_v)='vdd/2' rise=1 {after}",
             f".meas tran split_{label} find par('abs(v(xdut.bl{column}) - v(xdut.blb{column}))') {sense}",
             f".meas tran wordline_{label} find v(xdut.wl{row}) {sense}",
-            f".meas tran deepest_{label} min v(xdut.wl{row}) from={rising_ns(cycle):g}n to={rising_ns(cycle) + 95:g}n",
+            f".meas tran deepest_{label} min v(xdut.wl{row}) from={edge_of(cycle):g}n to={edge_of(cycle) + 95:g}n",
         ]
     measures += [
         ".meas tran bitline_differential_mv param='min(split_one, split_zero) * 1000'",
@@ -425,7 +432,7 @@ def read_bench(both_limits=True, title="sonboost read bench", guesses="read"):
     # "timestep too small" at 0.759 us, and at 1 ns the read at ss_cold, 0.75 V stopped at 0.683 us once the replica
     # comparator was resized. At 0.5 ns both run to their ends.
     return Bench(title, accesses, preset, measures, saves, both_limits=both_limits, step_limit_ns=0.5, extra_cycles=0.5,
-                 guesses=guesses)
+                 reset_cycles=reset_cycles, guesses=guesses)
 
 
 def read_mismatch():
@@ -552,11 +559,15 @@ def cellfail():
     dropped = [f"xrow{i}" for i in range(4)] + ["xdout_shift", "xdout_driver"]
     # With a 2 ns step limit 12 of 460 samples stopped with "timestep too small", most after the step had grown to
     # 2 ns on the write hold's slow delay chain and met the DONE shifter's flip. A 1 ns limit ended each of them.
+    # Trapezoidal integration takes a fifth fewer time points than gear here, with the flip, the pulse and the read
+    # split within 3 %, and the 460 runs need that time. For the same reason the write's edge comes at 50 ns, since
+    # the operating point already holds the bitlines precharged.
     bench = Bench("sonboost cell failure bench", accesses, both_limits=False, core="cellfail_core.sp",
-                  parameters=parameters, pin_sources=pins, reset_cycles=0, end_at_fall=True, dropped=dropped,
-                  tied=tied, dout_load=False, step_limit_ns=1, guesses="cellfail")
+                  parameters=parameters, pin_sources=pins, reset_cycles=0, lead_ns=50, end_at_fall=True,
+                  dropped=dropped, tied=tied, dout_load=False, options="method=trap", step_limit_ns=1,
+                  guesses="cellfail")
 
-    write_edge, read_edge = rising_ns(0, bench.reset_cycles), rising_ns(1, bench.reset_cycles)
+    write_edge, read_edge = bench.rising_ns(0), bench.rising_ns(1)
     end = bench.stop_ns - 2
     wordline = "v(xdut.wl0)"
     q_of = [cell_node(0, column, "q", flat=False) for column in range(COLUMNS)]
@@ -606,6 +617,10 @@ def cellfail():
     lines += ["+ " + term + (" +" if index < len(splits) - 1 else ")") for index, term in enumerate(splits)]
     measures += [f".meas tran read_split find v(read_split) when v(sense_any)='vdd/2' rise=1 td={read_edge:g}n",
                  ".meas tran read_split_mv param='read_split * 1000'"]
+    # SAE against the replica's DONE_V, as the read bench takes it.
+    measures += [f".meas tran sense_rise when v(sense_any)='vdd/2' rise=1 td={read_edge:g}n",
+                 f".meas tran replica_rise when v(xdut.done_v)='vdd/2' rise=1 td={read_edge:g}n",
+                 ".meas tran sense_after_replica_ns param='(sense_rise - replica_rise) * 1e9'"]
     measures += [f".meas tran dout_read find v(xdut.dout_v) at={end:g}n"]
     measures += [".meas tran read_miss param='(dout_read > vdd/2) == written ? 0 : 1'"]
     measures += [f".meas tran failures param='{' + '.join(failures)} + read_miss'"]

@@ -176,19 +176,20 @@ def test_mismatch_read_launches_each_input_a_cycle_ahead():
     bench = benches.read_mismatch()
     for pin in benches.PINS:
         levels = [access.pins()[pin] for access in bench.accesses]
-        wave = benches.pin_wave(levels, bench.both_limits)
+        wave = benches.pin_wave(levels, bench.both_limits, bench.reset_cycles)
         for cycle, level in enumerate(levels):
-            edge = benches.rising_ns(cycle)
-            launched = benches.rising_ns(cycle - 1) + benches.HOLD_NS + benches.EDGE_NS if cycle else 0
+            edge = benches.rising_ns(cycle, bench.reset_cycles)
+            launched = benches.rising_ns(cycle - 1, bench.reset_cycles) + benches.HOLD_NS + benches.EDGE_NS if cycle else 0
             assert all(level_at(wave, time) == level for time in (launched, edge - 100, edge + benches.HOLD_NS))
     assert bench.measures == benches.read_bench().measures
 
 
 @pytest.mark.parametrize("rise_delay, fall_delay", [(37, 21), (21, 37)])
 def test_access_time_is_the_slower_of_both_dout_edges(tmp_path, rise_delay, fall_delay):
-    rise_at, fall_at = benches.rising_ns(1) + rise_delay, benches.rising_ns(2) + fall_delay
+    reset = benches.read_bench().reset_cycles
+    rise_at, fall_at = benches.rising_ns(1, reset) + rise_delay, benches.rising_ns(2, reset) + fall_delay
     dout = f"vdout dout 0 pwl(0 0 {rise_at - 0.5:g}n 0 {rise_at + 0.5:g}n {{vddl}} {fall_at - 0.5:g}n {{vddl}} {fall_at + 0.5:g}n 0)"
-    stop = benches.rising_ns(3)
+    stop = benches.rising_ns(3, reset)
     figures = run_ngspice(tmp_path, clock_source() + [dout, "rdout dout 0 1meg", f".tran 0.1n {stop:g}n"] + read_measures())
     assert figures["access_ns"] == pytest.approx(37, abs=0.2)
 
@@ -356,7 +357,8 @@ def test_budget_steps_follow_the_slower_read(tmp_path, slower):
     fast = [2.0, 9.0, 12.0, 30.0, 32.0, 36.0, 42.0, 44.0, 47.0]
     slow = [3.0, 13.0, 17.0, 40.0, 43.0, 48.0, 55.0, 58.0, 63.0]
     times = {"one": slow if slower == "one" else fast, "zero": slow if slower == "zero" else fast}
-    edge = {"one": benches.rising_ns(1), "zero": benches.rising_ns(2)}
+    reset = benches.read_bench().reset_cycles
+    edge = {"one": benches.rising_ns(1, reset), "zero": benches.rising_ns(2, reset)}
     at = {label: dict(zip(READ_EVENTS, (edge[label] + t for t in times[label]))) for label in edge}
     # Nodes of both reads, and the nodes of each read's own row and sense group.
     both = [("xdut.wle_n", vdd / 2, "enable", "fall"), ("xdut.xbooster.fire", vdd / 2, "fire", "rise"),
@@ -377,7 +379,7 @@ def test_budget_steps_follow_the_slower_read(tmp_path, slower):
     names = ("rise_", "fall_", "access_ns", "timed_one", "enable_", "wordline_down_", "fire_", "replica_", "done_",
              "sense_one", "sense_zero", "decision_", "output_") + tuple(figure for figure, _ in benches.READ_STEPS)
     measures = [line for line in benches.read_bench().measures if line.split()[2].startswith(names)]
-    stop = benches.rising_ns(3)
+    stop = benches.rising_ns(3, reset)
     figures = run_ngspice(tmp_path, clock_source() + lines + [f".tran 0.05n {stop:g}n 0 0.05n"] + measures)
     assert figures["access_ns"] == pytest.approx(slow[-1], abs=0.1)
     expected = [later - earlier for earlier, later in zip([0.0] + slow, slow)]
