@@ -212,3 +212,8 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - serious
      - One shared sense footer under the eight tails, driven on VDDL from FIRE.
      - standby_under_mismatch, standby_clock_high, standby_pins_high
+   * - Whole run time
+     - A whole run took 119 minutes before the SAE fault's two reads, which run after every other row, and CI stopped it at 120.
+     - serious
+     - The cell-failure deck integrates trapezoidally and writes at 50 ns, the read decks drop their reset cycle, and the SAE fault is judged on the cell-failure bench's read.
+     - the README's whole-run time

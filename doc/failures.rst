@@ -1024,7 +1024,7 @@ ngspice's accounting of hand runs showed where a run's time goes besides its tra
 - The cell-failure deck's column and data pins now start low and take the chosen column's levels at 10 ns, 89 ns ahead of the write's edge, so that every sample starts from the same guesses. With the pins held from the start, the 3 of 6 samples whose column differed from the nominal one fell back on gmin stepping. Five mismatch samples at sf_cold then took 13 to 16 % fewer iterations, and their flip, pulse over flip and read split moved by at most 0.4 % (hand runs of the deck with and without guesses). With nominal devices at sf_cold the later pins moved the flip from 3.589 to 3.627 ns, the pulse over flip from 10.20 to 10.07 and the read split from 221.4 to 221.2 mV, and the guesses moved none of the three in its fourth digit (`signoff sim` of each deck).
 - The read under mismatch, whose 20 runs are the longest of the own rows, now comes first among them, since the runs start in the order of the rows and the short cell-failure samples then fill the end of the run.
 - ngspice gives every instance of the kit's MOS a model of its own, since the model card sits inside the device's subcircuit, so a pattern run holds about 270 MB (ngspice's accounting). With glibc's huge pages for the heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, which the Makefile exports), the first 400 ns of pattern part 1 at tt took 133 s against 169 s, and cell-failure sample 5 at sf_cold 48 s against 53 s, each pair side by side beside a whole run, with every printed figure the same to the last digit. Eight cell-failure samples at fs_hot, run eight at a time, took 44.9 s on average against 50.0 s, and six such pattern pieces at four corners, six at a time, 2 to 11 % less, again with the same figures. Huge pages change where the heap lies, not what ngspice computes. With the variable set, `make netlists layout`, the core's extraction, the standby run at ff_hot and the sequencer flow gave the same netlists, layout and figures as the whole run on f2d3a3d (`signoff sim` in a clean clone).
-- In the whole run on f2d3a3d the planted SAE fault gave no figure. Its changed RTL synthesises to other inner sequencer nets, and ngspice stops with a .nodeset syntax error on a guess whose node is missing, where a plain number would only be warned about. The fault's patch now also takes the read deck's guesses for the sequencer's inner nets out, so the fault's read runs again. A guess on any net that a change renames stops the deck the same way, so `make nodesets` has to run again after such a change.
+- In the whole run on f2d3a3d the planted SAE fault gave no figure. Its changed RTL synthesises to other inner sequencer nets, and ngspice stops with a .nodeset syntax error on a guess whose node is missing, where a plain number would only be warned about. The fault's patch now also takes the guesses for the sequencer's inner nets out of the deck that judges it, the cell-failure deck since the section below. A guess on any net that a change renames stops the deck the same way, so `make nodesets` has to run again after such a change.
 
 Bitline differential in the read under mismatch
 -----------------------------------------------

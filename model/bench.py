@@ -120,8 +120,9 @@ def main(argv):
     # MACRO RUN
     # The transistor read runs after the cell decks, so a worker holds one ngspice at a time.
     if with_read:
-        read_text = simulate(folder, "read", benches.inline_deck(benches.ROOT / "benches/read.sp", header, netlist,
-                                                                 benches.READ_STEPS))
+        read_deck = benches.ROOT / "benches/read.sp"
+        read_text = simulate(folder, "read", benches.inline_deck(read_deck, header, netlist,
+                                                                 benches.read_steps(read_deck.read_text())))
         measured = benches.read_figures(read_text, ["access_ns", "errors", "rise_start", "rise_end"])
         marks = benches.read_figures(read_text, ["step_wordline", "step_fire", "step_done", "step_sense"])
         for name, t in marks.items():

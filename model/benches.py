@@ -278,13 +278,19 @@ def inline_deck(deck, header, netlist, extra=()):
 
 
 # READ STEPS
-# Times of the first read's steps, added to the read deck as measures only, to show where the model departs.
-READ_STEPS = [
-    ".meas tran step_wordline when v(xdut.wl15)='vdd/2' fall=1 td=499n",
-    ".meas tran step_fire when v(xdut.xbooster.fire)='vdd/2' rise=1 td=499n",
-    ".meas tran step_done when v(xdut.done_v)='vdd/2' rise=1 td=499n",
-    ".meas tran step_sense when v(xdut.xcolumns.sae7)='vdd/2' rise=1 td=499n",
-]
+def read_steps(deck_text):
+    """Measures of the steps of the read deck's read of 1, added as measures only, to show where the model departs.
+    They start where the deck's own rise_start measure starts, just ahead of that read's edge."""
+    start = re.search(r"^\.meas tran rise_start when .* td=([0-9.]+)n", deck_text, re.MULTILINE)
+    if not start:
+        raise ValueError("the read deck has no rise_start measure")
+    after = f"td={start.group(1)}n"
+    return [
+        f".meas tran step_wordline when v(xdut.wl15)='vdd/2' fall=1 {after}",
+        f".meas tran step_fire when v(xdut.xbooster.fire)='vdd/2' rise=1 {after}",
+        f".meas tran step_done when v(xdut.done_v)='vdd/2' rise=1 {after}",
+        f".meas tran step_sense when v(xdut.xcolumns.sae7)='vdd/2' rise=1 {after}",
+    ]
 
 
 # PARSERS

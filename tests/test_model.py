@@ -1,9 +1,14 @@
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import bench, benches, fit, sram
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import macro_benches  # noqa: E402
 
 UT = fit.thermal_voltage(27.0)
 
@@ -403,3 +408,18 @@ def test_boost_level_is_code_ten_at_the_runs_supply():
 def test_boost_level_refuses_a_log_without_every_code():
     with pytest.raises(ValueError, match="wl11"):
         bench.boost_level_mv("wl00 = 0\nwl01 = -0.04\nwl10 = -0.089\n", 0.55)
+
+
+# READ STEPS
+
+def test_read_steps_start_at_the_read_of_one():
+    read = macro_benches.read_bench()
+    edge = macro_benches.rising_ns(1, read.reset_cycles)
+    steps = benches.read_steps((benches.ROOT / "benches/read.sp").read_text())
+    assert len(steps) == 4
+    assert all(f"td={edge - 5:g}n" in step for step in steps)
+
+
+def test_read_steps_need_the_start_measure():
+    with pytest.raises(ValueError):
+        benches.read_steps(".tran 1n 699n\n.end\n")
