@@ -143,7 +143,7 @@ tt and 0.55 V the same run's read took 18.7 ns.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Worst figure of each row, whole run on f2d3a3d
+.. list-table:: Worst figure of each row, whole run on c94d740
    :header-rows: 1
 
    * - Figure
@@ -165,39 +165,39 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - no figure
      -  
      - at most 0
-     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate, so one iterate that overflows stops a run with "timestep too small" for good (Design failures, sections Pattern bench time and Shunt against the overflow); the pattern runs at ten times the default charge tolerance so that the whole run fits CI's time, and at it sf_cold parts 1 and 2 (at 4.533 and 3.315 us) and ss_cold part 3 (6.140 us) stopped while the other 17 parts, all four at tt, ff_hot and fs_hot among them, ended with 0 errors (whole run on f2d3a3d, extracted core, the same parts and times as a whole run of the decks of 5ff6e15); at the default tolerance 19 of 20 parts ended but the run did not fit, and a 0.5 ns step limit stopped tt part 3 (Design failures, section Whole run within its time)
+     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate, so one iterate that overflows stops a run with "timestep too small" for good (Design failures, sections Pattern bench time and Shunt against the overflow); the pattern runs at ten times the default charge tolerance so that the whole run fits CI's time, and at it sf_cold parts 1 and 2 (at 4.533 and 3.315 us) and ss_cold part 3 (6.140 us) stopped while the other 17 parts, all four at tt, ff_hot and fs_hot among them, ended with 0 errors (whole run on c94d740, extracted core, the same parts and times as the whole runs of the decks of 5ff6e15 and f2d3a3d); at the default tolerance 19 of 20 parts ended but the run did not fit, and a 0.5 ns step limit stopped tt part 3 (Design failures, section Whole run within its time)
      -  
    * - read access, CLK to DOUT
      - ``read_access``
-     - 51.6 ns
+     - 51.9 ns
      - ss_cold vdd=0.55 vddl=1.08
      - at most 60 ns
      - met
      - extracted core, schematic periphery
    * - read access, CLK to DOUT, 10 samples
      - ``read_access_under_mismatch``
-     - 55.2 ns
+     - 55.1 ns
      - ss_cold vdd=0.55 vddl=1.08 sample 6
      - at most 60 ns
      - met
      - extracted core, schematic periphery
    * - bitline differential at SAE
      - ``bitline_differential``
-     - 116.8 mV
+     - 117.1 mV
      - ss_cold vdd=0.55
      - at least 100 mV
      - met
      - extracted core, schematic periphery
    * - SAE after the replica trips
      - ``sense_after_replica``
-     - 0.766 ns
+     - 0.775 ns
      - ff_hot vdd=0.75
      - at least 0 ns
      - met
      - extracted core, schematic periphery
    * - bitline differential at SAE, 30 samples
      - ``read_split_under_mismatch``
-     - 116.3 mV
+     - 115.1 mV
      - ss_cold vdd=0.55 sample 19
      - at least 100 mV
      - met
@@ -218,7 +218,7 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - schematic
    * - selected wordline at SAE, code 10
      - ``boost_hold``
-     - -121.5 mV
+     - -121.4 mV
      - ss_cold vdd=0.75
      - -150 to -50 mV
      - met
@@ -232,7 +232,7 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - schematic
    * - selected wordline at SAE, 15 mV inside the window
      - ``boost_margin_at_sense``
-     - -121.5 mV
+     - -121.4 mV
      - ss_cold vdd=0.75
      - -135 to -65 mV
      - met
@@ -267,32 +267,32 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - schematic
    * - cells wrong, 200 samples
      - ``cell_failures``
-     - no figure
-     -  
+     - 0
+     - sf_cold vdd=0.55 sample 1
      - at most 0
-     - open: tool: ngspice stopped cell-failure samples 19, 38 and 155 at sf_cold and 0.55 V with "timestep too small" at 108.2, 316.1 and 132.2 ns, naming the bench's CLK pin node or a sequencer node, as OSDI MOS runs stop in the pattern (row pattern_corners); the other 397 samples at sf_cold and fs_hot ended with 0 failures and a DONE pulse of at least 3.46 times the flip time (whole run on f2d3a3d, schematic row with extracted loads); we did not run the samples again
-     -  
+     - met
+     - schematic row, extracted loads
    * - DONE pulse over flip time, 200 samples
      - ``write_pulse_margin``
-     - no figure
-     -  
+     - 3.14
+     - fs_hot vdd=0.55 sample 99
      - at least 2
-     - open: tool: ngspice stopped cell-failure samples 19, 38 and 155 at sf_cold and 0.55 V with "timestep too small" at 108.2, 316.1 and 132.2 ns, naming the bench's CLK pin node or a sequencer node, as OSDI MOS runs stop in the pattern (row pattern_corners); the other 397 samples at sf_cold and fs_hot ended with 0 failures and a DONE pulse of at least 3.46 times the flip time (whole run on f2d3a3d, schematic row with extracted loads); we did not run the samples again
-     -  
+     - met
+     - schematic row, extracted loads
    * - DONE pulse over flip time, 30 samples
      - ``write_pulse_margin_fast``
-     - no figure
-     -  
+     - 11.0
+     - ff_hot vdd=0.75 sample 3
      - at least 2
-     - open: tool: ngspice stopped cell-failure sample 22 at ff_hot and 0.75 V with "timestep too small" at 100.8 ns, naming the bench's CLK pin node, as OSDI MOS runs stop in the pattern (row pattern_corners); the other 29 samples ended with 0 failures and a DONE pulse of at least 11.57 times the flip time (whole run on f2d3a3d, schematic row with extracted loads); we did not run the sample again
-     -  
+     - met
+     - schematic row, extracted loads
    * - cells wrong, 30 samples
      - ``cell_failures_fast``
-     - no figure
-     -  
+     - 0
+     - ff_hot vdd=0.75 sample 1
      - at most 0
-     - open: tool: ngspice stopped cell-failure sample 22 at ff_hot and 0.75 V with "timestep too small" at 100.8 ns, naming the bench's CLK pin node, as OSDI MOS runs stop in the pattern (row pattern_corners); the other 29 samples ended with 0 failures and a DONE pulse of at least 11.57 times the flip time (whole run on f2d3a3d, schematic row with extracted loads); we did not run the sample again
-     -  
+     - met
+     - schematic row, extracted loads
    * - standby leakage a bit, VDD
      - ``standby_leakage``
      - 2.71 nA
@@ -387,22 +387,21 @@ tt and 0.55 V the same run's read took 18.7 ns.
 
 .. END GENERATED summary
 
-The empty rows stand in ``signoff/pending``. In plain words, for the whole run on f2d3a3d:
+The empty rows stand in ``signoff/pending``. In plain words, for the whole run on c94d740:
 
-- Read access at ss_cold and 0.55 V is 51.64 ns with VDDL at 1.08 V and 50.92 ns at 1.32 V, with
+- Read access at ss_cold and 0.55 V is 51.89 ns with VDDL at 1.08 V and 50.89 ns at 1.32 V, with
   every read right. Under mismatch, with the inputs launched a cycle ahead, the slowest of 10 samples
-  read in 55.22 ns.
+  read in 55.11 ns.
 - Standby leakage at ff_hot is 2.71 nA a bit against 3 nA, VDD's current alone, with CLK stopped low,
   the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it. The
   drawn core alone takes 1.55 nA a bit.
-- No sample that ran to its end had a wrong cell: 197 of 200 at sf_cold, 200 at fs_hot and 29 of 30
-  at ff_hot and 0.75 V. Samples 19, 38 and 155 at sf_cold and sample 22 at ff_hot stopped on a
-  collapsed time step. The DONE pulse was at least 3.46 times the flip time at fs_hot.
+- No cell-failure sample had a wrong cell: 200 at sf_cold, 200 at fs_hot and 30 at ff_hot and
+  0.75 V, all run to their ends. The DONE pulse was at least 3.14 times the flip time at fs_hot.
 - The 128-access pattern ran all four parts at tt, ff_hot and fs_hot with 0 errors, and 17 of its 20
   parts in all. Parts 1 and 2 at sf_cold and part 3 at ss_cold stopped on a collapsed time step and
   gave no figure. The power-up bench read every preset cell back at every corner, at code 10 and
   code 00.
-- The model lies within 12.6 % of the transistor read at each corner's own VDD (0.75 V at ff_hot,
+- The model lies within 12.1 % of the transistor read at each corner's own VDD (0.75 V at ff_hot,
   0.55 V elsewhere). At 0.75 V at ss_cold and fs_hot the access table below, from the whole run on
   24031ce, reads short of the transistor read by more than 15 %.
 
@@ -411,7 +410,7 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Figures at each corner, whole run on f2d3a3d
+.. list-table:: Figures at each corner, whole run on c94d740
    :header-rows: 1
 
    * - Figure
@@ -425,42 +424,42 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
    * - read access, CLK to DOUT (ns)
      - 0.55
      -  
-     - 51.6
+     - 51.9
      -  
      -  
      -  
      - at most 60 ns
    * - bitline differential at SAE (mV)
      - 0.55
-     - 167.6
-     - 116.8
-     - 226.9
-     - 197.5
+     - 167.2
+     - 117.1
+     - 227.8
+     - 196.0
      - 164.8
      - at least 100 mV
    * - bitline differential at SAE (mV)
      - 0.75
-     - 293.3
-     - 247.4
-     - 350.2
+     - 293.5
+     - 248.0
+     - 349.7
      - 317.7
-     - 293.6
+     - 293.7
      - at least 100 mV
    * - SAE after the replica trips (ns)
      - 0.55
-     - 2.07
-     - 3.98
-     - 1.08
-     - 1.98
+     - 1.99
+     - 4.10
+     - 1.01
+     - 1.79
      - 1.83
      - at least 0 ns
    * - SAE after the replica trips (ns)
      - 0.75
-     - 1.09
-     - 1.70
-     - 0.766
+     - 1.11
+     - 1.72
+     - 0.775
      - 1.00
-     - 1.23
+     - 1.22
      - at least 0 ns
    * - boost level, code 10 (mV)
      - 0.55
@@ -496,35 +495,35 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.55
-     - -88.4
+     - -88.7
      - -94.7
      - -79.1
-     - -86.5
-     - -88.7
+     - -86.6
+     - -88.6
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.55
-     - 38.4
+     - 38.7
      - 44.7
      - 29.1
-     - 36.5
-     - 38.7
+     - 36.6
+     - 38.6
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.75
-     - -112.5
-     - -121.5
-     - -99.4
+     - -112.3
+     - -121.4
+     - -99.7
      - -111.6
-     - -116.3
+     - -116.2
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.75
-     - 37.5
-     - 28.5
-     - 49.4
+     - 37.7
+     - 28.6
+     - 49.7
      - 38.4
-     - 33.7
+     - 33.8
      - at least 15 mV (plan)
    * - selected wordline at FIRE (mV)
      - 0.55
@@ -590,6 +589,30 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
      -  
      -  
      - at most 15 mV
+   * - cells wrong, 200 samples
+     - 0.55
+     -  
+     -  
+     -  
+     - 0 (worst of 200)
+     - 0 (worst of 200)
+     - at most 0
+   * - cells wrong, 30 samples
+     - 0.75
+     -  
+     -  
+     - 0 (worst of 30)
+     -  
+     -  
+     - at most 0
+   * - DONE pulse over flip time, 30 samples
+     - 0.75
+     -  
+     -  
+     - 11.0 (worst of 30)
+     -  
+     -  
+     - at least 2
    * - standby leakage a bit, VDD (nA)
      -  
      -  

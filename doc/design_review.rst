@@ -145,7 +145,7 @@ The plan of the macro was reviewed before design work by reading and hand calcul
    * - R29
      - With every transient complete, a whole run would need about 830 CPU minutes, 104 minutes on 8 cores before builds and faults, against CI's 120.
      - serious
-     - The pattern in parts removes the 80-minute runs that set the wall time, and the cell-failure bench runs a lean deck. No corner, sample or access is cut, and every deck keeps reltol 5e-4. When the read path and standby changes took the whole run past CI's 120 minutes, the pattern deck took ten times ngspice's default charge tolerance. Every part at tt still ends, and more parts stop at the other corners (Design failures, section Whole run within its time). The whole run on 24031ce took 93 minutes.
+     - The pattern in parts removes the 80-minute runs that set the wall time, and the cell-failure bench runs a lean deck. No corner, sample or access is cut, and every deck keeps reltol 5e-4. When the read path and standby changes took the whole run past CI's 120 minutes, the pattern deck took ten times ngspice's default charge tolerance. Every part at tt still ends, and more parts stop at the other corners (Design failures, section Whole run within its time). The whole run on c94d740 took 81 minutes.
      - the README's CPU table and whole-run time
    * - R30
      - The read at ss_cold took 73.9 ns against 60 ns, 56 ns of it before DONE_V, with the wordline falling in 16 ns and the sense amplifier's input pair loading each selected bitline with 6.1 fF.

@@ -1026,6 +1026,27 @@ ngspice's accounting of hand runs showed where a run's time goes besides its tra
 - ngspice gives every instance of the kit's MOS a model of its own, since the model card sits inside the device's subcircuit, so a pattern run holds about 270 MB (ngspice's accounting). With glibc's huge pages for the heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, which the Makefile exports), the first 400 ns of pattern part 1 at tt took 133 s against 169 s, and cell-failure sample 5 at sf_cold 48 s against 53 s, each pair side by side beside a whole run, with every printed figure the same to the last digit. Eight cell-failure samples at fs_hot, run eight at a time, took 44.9 s on average against 50.0 s, and six such pattern pieces at four corners, six at a time, 2 to 11 % less, again with the same figures. Huge pages change where the heap lies, not what ngspice computes. With the variable set, `make netlists layout`, the core's extraction, the standby run at ff_hot and the sequencer flow gave the same netlists, layout and figures as the whole run on f2d3a3d (`signoff sim` in a clean clone).
 - In the whole run on f2d3a3d the planted SAE fault gave no figure. Its changed RTL synthesises to other inner sequencer nets, and ngspice stops with a .nodeset syntax error on a guess whose node is missing, where a plain number would only be warned about. The fault's patch now also takes the guesses for the sequencer's inner nets out of the deck that judges it, the cell-failure deck since the section below. A guess on any net that a change renames stops the deck the same way, so `make nodesets` has to run again after such a change.
 
+Whole run over CI's time on b2ec6da
+-----------------------------------
+
+The CI run of b2ec6da did not end within its 120 minutes. Its decks were those of the whole run on f2d3a3d, which took 119 minutes here, and its SAE fault ran two reads of about four minutes each after every other row, where in that run the fault had stopped at once on a missing guess. We have only the first lines of the CI run's log, so how its time split is not known.
+
+Hand runs in this session showed that the whole run's time is its CPU over the eight cores:
+
+- Eight copies of the first 400 ns of pattern part 1 at tt, started together, took 75.9 s of analysis each, against 76.5 s for one alone, so runs side by side do not slow each other on this machine. With glibc's huge pages the eight took 73.9 s each, about 3 % less.
+- Pattern part 1 at tt alone took 713 s to its end, over 8,000 time points and 36,904 Newton iterations, 90 % of it in loading the matrix. The pattern deck stays as it is, since any change to it moves its stops (section Whole run within its time).
+
+So the cut came from the other decks:
+
+- The cell-failure deck integrates trapezoidally. For sample 1 at sf_cold it took 570 time points against 710 with gear, and moved the flip from 3.676 to 3.610 ns, the pulse from 35.72 to 34.75 ns and the read split from 237.0 to 234.7 mV (hand runs). Sample 19 at sf_cold, which gear stops at 108.2 ns, ran to its end.
+- The cell-failure deck writes at 50 ns in place of 100 ns, since its operating point already holds the bitlines precharged and its pins settle by 11 ns. With both changes, 20 samples at sf_cold at both VDDs and the two nominal runs took 15.2 CPU minutes, against 19.0 for the 40 sample runs with gear and the 100 ns lead (`signoff sim`, eight runs at a time). In that run the nominal deck at sf_cold and 0.55 V, which no row runs, stopped with "timestep too small" at 266 ns.
+- The read and read_mismatch decks release reset at 50 ns and read at 100 ns, with no reset cycle of their own, which takes 200 ns off their 899 ns.
+- The SAE fault is judged on a copy of sense_after_replica taken in the cell-failure bench's read at tt, whose runs take half a minute. With the fault's patch the macro raised SAE 11.62 ns ahead of the replica at 0.55 V and 3.05 ns ahead at 0.75 V (`signoff sim` of a patched copy).
+- A first try gave the sequencer's inner nets no operating point guess, so that no fault's patch would need to know them. A cell-failure sample's operating point then fell back on gmin stepping, with 1,024 Newton iterations and 17.7 s against 9 iterations with the guesses. The guesses keep those nets, and the SAE fault's patch takes them out of the cell-failure deck.
+- The model bench's step measures had the read of 1 at 500 ns written into them. On the read deck without its reset cycle they found no wordline or SAE step, and every model run failed in the whole run on 6ace1af. They now start where the read deck's own rise_start measure does.
+
+The whole run on c94d740 took 81 minutes, 79 of them for the macro's rows and 72 s for the planted faults, and its ngspice runs took 564 CPU minutes against 840 on f2d3a3d. All five planted faults were caught, all 462 cell-failure runs ended, and the pattern's stops were those of f2d3a3d.
+
 Bitline differential in the read under mismatch
 -----------------------------------------------
 

@@ -45,45 +45,45 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-The figures below were made by one whole `make test` on a clean clone of commit f2d3a3d ("the whole run"). For about ten minutes of its two hours a stray `make` ran one more pattern run beside it, and two pairs of short hand runs measured huge pages. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF PASS for the drawn core. For the macro every row that failed is on signoff/pending: beside the pattern parts of pattern_corners, cell-failure samples 19, 38 and 155 at sf_cold and sample 22 at ff_hot and 0.75 V stopped with "timestep too small", so four cell rows had no figure. Its faults failed on the SAE case, whose patch is mended since (below), so the macro ended SIGNOFF FAIL. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
+The figures below were made by one whole `make test` on a clean clone of commit c94d740 ("the whole run"), with nothing else on the machine. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro, whose one failed row, pattern_corners, is on signoff/pending. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run on f2d3a3d |
-| pattern errors | pattern_corners | every corner | 0 in the 17 parts that ended; sf_cold parts 1 and 2 and ss_cold part 3 stopped (signoff/pending) | 0 | extracted core | whole run on f2d3a3d |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.08 V | 51.64 ns, 50.92 ns with VDDL at 1.32 V | 60 ns | extracted core | whole run on f2d3a3d |
-| read access under mismatch, 10 samples | read_access_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.08 V | 55.22 ns (49.00 ns the fastest, with VDDL at 1.32 V) | 60 ns | extracted core | whole run on f2d3a3d |
-| boost level, code 10 | boost_level | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run on f2d3a3d |
-| boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads | whole run on f2d3a3d |
-| wordline at SAE | boost_hold | ss_cold, 0.75 V | -121.46 mV (shallowest -79.11 mV) | -150 to -50 mV | extracted core | whole run on f2d3a3d |
-| wordline at SAE | boost_margin_at_sense (own) | ss_cold, 0.75 V | -121.46 mV (shallowest -79.11 mV) | -135 to -65 mV | extracted core | whole run on f2d3a3d |
-| boost sigma, 30 samples | boost_sigma | tt | 0.63 mV | 15 mV | schematic | whole run on f2d3a3d |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 29.09 mV | at least 1 mV | schematic | whole run on f2d3a3d |
-| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.03 mV | within 10 mV of ground | schematic | whole run on f2d3a3d |
-| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 14.44 mV | under 30 mV | schematic | whole run on f2d3a3d |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 116.80 mV | at least 100 mV | extracted core | whole run on f2d3a3d |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.77 ns | at least 0 | extracted core | whole run on f2d3a3d |
-| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in the 397 samples that ended; sf_cold samples 19, 38 and 155 stopped (signoff/pending); read-disturb peak at most 56.6 mV at sf_cold | 0 | schematic row, extracted loads | whole run on f2d3a3d |
-| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.46 (sf_cold at least 6.88); sf_cold samples 19, 38 and 155 stopped (signoff/pending) | at least 2 | schematic row, extracted loads | whole run on f2d3a3d |
-| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 11.57 in the 29 samples that ended; sample 22 stopped (signoff/pending) | at least 2 | schematic row, extracted loads | whole run on f2d3a3d |
-| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 in the 29 samples that ended; sample 22 stopped (signoff/pending) | 0 | schematic row, extracted loads | whole run on f2d3a3d |
-| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | 116.26 mV | at least 100 mV | schematic row, extracted loads | whole run on f2d3a3d |
-| sense offset sigma, 30 samples | sense_offset_sigma | tt (the only corner run) | 6.95 mV (10.28 mV at ff_hot and 0.75 V in a run outside the row, Design failures, section Standby under mismatch) | 15 mV | schematic | whole run on f2d3a3d |
-| active power, 16 accesses at 0.6 V | active_power | tt | 4.02 uW | 5 uW | extracted core | whole run on f2d3a3d |
-| standby leakage a bit | standby_leakage | ff_hot | 2.706 nA, VDD's current alone, with CLK stopped low, the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it. | 3 nA | extracted core | whole run on f2d3a3d |
-| standby leakage a bit, 3 samples | standby_under_mismatch (own) | ff_hot | 2.843 nA (2.757 nA the lowest) | 3 nA | extracted core | whole run on f2d3a3d |
-| standby leakage a bit, clock stopped high | standby_clock_high (own) | ff_hot | 2.727 nA | 3 nA | extracted core | whole run on f2d3a3d |
-| standby leakage a bit, address and data high | standby_pins_high (own) | ff_hot | 2.726 nA | 3 nA | extracted core | whole run on f2d3a3d |
-| power-up, RD with WR | powerup_errors (own) | every corner | 0 | 0 | extracted core | whole run on f2d3a3d |
-| code 00 reads after power-up | powerup_code_00 (own) | every corner | 0 | 0 | extracted core | whole run on f2d3a3d |
-| model access against the transistor read | model_agreement | ff_hot | within 12.57 % at each corner's own VDD (0.75 V at ff_hot, 0.55 V elsewhere), 8.43 % at ss_cold. At 0.75 V at ss_cold and fs_hot the access table reads short of the transistor read by more than 15 % | 15 % | model against the extracted core | whole run on f2d3a3d |
-| minimum VDD for read and write | vmin (stretch) | tt | 0.56 V (missed) | 0.45 V | model | whole run on f2d3a3d |
-| energy per read at 0.6 V | read_energy (stretch) | tt | 265 fJ | 300 fJ | model | whole run on f2d3a3d |
-| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run on f2d3a3d |
-| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run on f2d3a3d |
-| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1067 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run on f2d3a3d |
+| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run on c94d740 |
+| pattern errors | pattern_corners | every corner | 0 in the 17 parts that ended; sf_cold parts 1 and 2 and ss_cold part 3 stopped (signoff/pending) | 0 | extracted core | whole run on c94d740 |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.08 V | 51.89 ns, 50.89 ns with VDDL at 1.32 V | 60 ns | extracted core | whole run on c94d740 |
+| read access under mismatch, 10 samples | read_access_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.08 V | 55.11 ns (48.99 ns the fastest, with VDDL at 1.32 V) | 60 ns | extracted core | whole run on c94d740 |
+| boost level, code 10 | boost_level | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run on c94d740 |
+| boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads | whole run on c94d740 |
+| wordline at SAE | boost_hold | ss_cold, 0.75 V | -121.41 mV (shallowest -79.12 mV) | -150 to -50 mV | extracted core | whole run on c94d740 |
+| wordline at SAE | boost_margin_at_sense (own) | ss_cold, 0.75 V | -121.41 mV (shallowest -79.12 mV) | -135 to -65 mV | extracted core | whole run on c94d740 |
+| boost sigma, 30 samples | boost_sigma | tt | 0.63 mV | 15 mV | schematic | whole run on c94d740 |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 29.09 mV | at least 1 mV | schematic | whole run on c94d740 |
+| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.03 mV | within 10 mV of ground | schematic | whole run on c94d740 |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 14.44 mV | under 30 mV | schematic | whole run on c94d740 |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 117.14 mV | at least 100 mV | extracted core | whole run on c94d740 |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.78 ns | at least 0 | extracted core | whole run on c94d740 |
+| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in each of the 400 samples; read-disturb peak at most 64.4 mV at sf_cold | 0 | schematic row, extracted loads | whole run on c94d740 |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.14 (sf_cold at least 6.99) | at least 2 | schematic row, extracted loads | whole run on c94d740 |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 11.04 | at least 2 | schematic row, extracted loads | whole run on c94d740 |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 in each of the 30 samples | 0 | schematic row, extracted loads | whole run on c94d740 |
+| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | 115.09 mV | at least 100 mV | schematic row, extracted loads | whole run on c94d740 |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt (the only corner run) | 6.95 mV (10.28 mV at ff_hot and 0.75 V in a run outside the row, Design failures, section Standby under mismatch) | 15 mV | schematic | whole run on c94d740 |
+| active power, 16 accesses at 0.6 V | active_power | tt | 4.02 uW | 5 uW | extracted core | whole run on c94d740 |
+| standby leakage a bit | standby_leakage | ff_hot | 2.706 nA, VDD's current alone, with CLK stopped low, the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it. | 3 nA | extracted core | whole run on c94d740 |
+| standby leakage a bit, 3 samples | standby_under_mismatch (own) | ff_hot | 2.843 nA (2.757 nA the lowest) | 3 nA | extracted core | whole run on c94d740 |
+| standby leakage a bit, clock stopped high | standby_clock_high (own) | ff_hot | 2.727 nA | 3 nA | extracted core | whole run on c94d740 |
+| standby leakage a bit, address and data high | standby_pins_high (own) | ff_hot | 2.726 nA | 3 nA | extracted core | whole run on c94d740 |
+| power-up, RD with WR | powerup_errors (own) | every corner | 0 | 0 | extracted core | whole run on c94d740 |
+| code 00 reads after power-up | powerup_code_00 (own) | every corner | 0 | 0 | extracted core | whole run on c94d740 |
+| model access against the transistor read | model_agreement | ff_hot | within 12.07 % at each corner's own VDD (0.75 V at ff_hot, 0.55 V elsewhere), 8.86 % at ss_cold. At 0.75 V at ss_cold and fs_hot the access table reads short of the transistor read by more than 15 % | 15 % | model against the extracted core | whole run on c94d740 |
+| minimum VDD for read and write | vmin (stretch) | tt | 0.56 V (missed) | 0.45 V | model | whole run on c94d740 |
+| energy per read at 0.6 V | read_energy (stretch) | tt | 265 fJ | 300 fJ | model | whole run on c94d740 |
+| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run on c94d740 |
+| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run on c94d740 |
+| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1067 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run on c94d740 |
 
-The whole run caught four of the five planted fault cases of the macro in 65 s: BOOST[1] on one segment three times (against boost_level_typical, boost_monotonic_typical and model_boost_level_typical, the boosted level of code 10 that the model's boost law takes at the run's VDD) and WLE kept on after DONE (against logic_bench). The fifth, SAE not gated by DONE (against sense_after_replica_typical), gave no figure: its RTL synthesises to other inner sequencer nets, and ngspice refused the read deck's operating point guesses for the old ones. Its patch now also takes those guesses out of the read deck, and in a `signoff run --only faults` on fe6d3d4 the patched macro raised SAE 11.36 ns ahead of the replica at tt and 0.55 V and 3.03 ns ahead at 0.75 V, so sense_after_replica_typical failed as it should. The drawn core's configuration caught the missing bitline via in the core (against LVS).
+The whole run caught all five planted fault cases of the macro in 68 s: BOOST[1] on one segment three times (against boost_level_typical, boost_monotonic_typical and model_boost_level_typical, the boosted level of code 10 that the model's boost law takes at the run's VDD), WLE kept on after DONE (against logic_bench) and SAE not gated by DONE (against sense_after_replica_typical, the cell-failure bench's read at tt, where the patched macro raised SAE 11.62 ns ahead of the replica at 0.55 V and 3.05 ns ahead at 0.75 V). The drawn core's configuration caught the missing bitline via in the core (against LVS).
 
 ### The 256-bit record
 
@@ -103,36 +103,36 @@ A model pass needs the access within the 100 ns half cycle and both failure rate
 
 ### Notes on the whole run
 
-- The cell-failure deck takes a 1 ns step limit. With it 456 of the 460 samples of the whole run ended, and four stopped with "timestep too small" (signoff/pending). With 2 ns, 12 had stopped in the whole run on 84a15f1 (Design failures, section Whole run within its time).
-- In the read under mismatch at ss_cold and 0.55 V, sample 5 gave a bitline differential at SAE of 95.5 mV, under the 100 mV of bitline_differential. No row judges that bench's differential, and it stands in signoff/pending.
-- At ss_cold and 0.55 V the DONE of a write comes near the falling CLK edge, and the wordline stays below ground for about 20 ns after precharge has restarted. In cell-failure sample 16 of read_split_under_mismatch a half-selected cell's low node rose to 289 mV and held. No row judges it. It stands in signoff/pending (Design failures, section Write release at ss_cold).
+- The cell-failure deck takes a 1 ns step limit and trapezoidal integration. All 462 of its runs ended in the whole run. With gear and the same limit, 4 of 460 had stopped with "timestep too small" in the whole run on f2d3a3d (Design failures, section Whole run over CI's time on b2ec6da).
+- In the read under mismatch at ss_cold and 0.55 V, sample 5 gave a bitline differential at SAE of 95.7 mV, under the 100 mV of bitline_differential. No row judges that bench's differential, and it stands in signoff/pending.
+- At ss_cold and 0.55 V the DONE of a write comes near the falling CLK edge. In the whole run the latest write released its wordline 0.5 ns ahead of that edge (cell-failure sample 3), and in the whole run on 24031ce a half-selected cell's low node rose to 289 mV after precharge had restarted. No row judges it. It stands in signoff/pending (Design failures, section Write release at ss_cold).
 
 ## Run times
 
-The whole run on f2d3a3d took 119 minutes from the start of `.ci/run` to its end on this machine: 117 minutes (7,040 s) for the macro's rows, 65 s for its planted faults and the rest for the installs, the builds and the drawn core's own configuration. It ran before the Makefile exported huge pages for ngspice's heap. In hand runs side by side these cut the first 400 ns of a pattern part by 2 to 21 % and a cell-failure sample by about a tenth, with the same printed figures, so by that measure the same decks need about 110 minutes now. We have not timed a whole run with them. For about ten minutes a stray pattern run shared the machine with the whole run (Design failures, section Whole run over CI's time again).
+The whole run on c94d740 took 81 minutes from the start of `.ci/run` to its end on this machine, with nothing else running: 79 minutes (4,761 s) for the macro's rows, 72 s for its planted faults and the rest for the installs, the builds and the drawn core's own configuration. The Makefile exports glibc's huge pages for ngspice's heap, which saved about 3 % in hand runs with the same printed figures (Design failures, section Whole run over CI's time on b2ec6da).
 
 CPU a run, from the whole run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with one ngspice thread a run on the 8 cores:
 
 | Bench | Runs | CPU a run, min | shortest to longest, min | CPU in all, min | stopped |
 |---|---|---|---|---|---|
-| cellfail | 460 | 0.7 | 0.3 to 1.0 | 307.7 | 4 |
-| pattern | 20 | 14.3 | 8.3 to 15.7 | 285.7 | 3 |
-| read_mismatch | 20 | 3.3 | 2.7 to 5.0 | 66.2 | 0 |
-| model | 6 | 7.8 | 7.2 to 8.2 | 46.6 | 0 |
-| read | 12 | 3.6 | 3.0 to 4.2 | 42.6 | 0 |
-| powerup | 5 | 7.3 | 6.3 to 9.0 | 36.4 | 0 |
-| boost | 40 | 0.6 | 0.3 to 0.8 | 23.0 | 0 |
-| workload | 1 | 16.0 | 16.0 to 16.0 | 16.0 | 0 |
-| standby | 4 | 2.6 | 2.5 to 2.7 | 10.5 | 0 |
-| standby_clock_high | 1 | 2.6 | 2.6 to 2.6 | 2.6 | 0 |
-| standby_pins_high | 1 | 2.4 | 2.4 to 2.4 | 2.4 | 0 |
-| model_boost | 1 | 0.4 | 0.4 to 0.4 | 0.4 | 0 |
+| pattern | 20 | 11.5 | 7.0 to 12.8 | 229.4 | 3 |
+| cellfail | 462 | 0.3 | 0.3 to 0.4 | 147.5 | 0 |
+| read_mismatch | 20 | 2.5 | 1.9 to 3.6 | 50.2 | 0 |
+| model | 6 | 6.0 | 5.7 to 6.5 | 36.3 | 0 |
+| powerup | 5 | 6.3 | 5.4 to 7.6 | 31.5 | 0 |
+| read | 12 | 2.3 | 2.0 to 2.6 | 27.6 | 0 |
+| boost | 40 | 0.4 | 0.3 to 0.6 | 16.4 | 0 |
+| workload | 1 | 13.1 | 13.1 to 13.1 | 13.1 | 0 |
+| standby | 4 | 2.1 | 1.7 to 2.3 | 8.3 | 0 |
+| standby_clock_high | 1 | 1.8 | 1.8 to 1.8 | 1.8 | 0 |
+| standby_pins_high | 1 | 1.8 | 1.8 to 1.8 | 1.8 | 0 |
+| model_boost | 1 | 0.3 | 0.3 to 0.3 | 0.3 | 0 |
 | flow | 1 | no ngspice time | | | 0 |
 | offset | 30 | no ngspice time | | | 0 |
 | rtl | 1 | no ngspice time | | | 0 |
-| all | 603 | | | 840.1 | |
+| all | 605 | | | 564.3 | |
 
-The offset bench, the RTL bench and the sequencer flow leave no ngspice analysis time, and the table gives them no CPU. The cell-failure bench and the pattern take 593 of the 840 CPU minutes. The three stopped pattern parts ran for 8.3 to 15.1 minutes before they stopped, where a part that ended took 13.4 to 15.7.
+The offset bench, the RTL bench and the sequencer flow leave no ngspice analysis time, and the table gives them no CPU. The pattern takes 229 of the 564 CPU minutes and the cell-failure bench 148. The three stopped pattern parts ran for 7.0 to 12.6 minutes before they stopped, where a part that ended took 11.1 to 12.8.
 
 ## Drawn core
 
@@ -158,7 +158,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 | `make waveforms` | outside CI: runs the waveform bench (a write and a read of row 0, column 0) at tt and ss_cold on the extracted core into runs/waveforms/, which stays out of the repository, and draws the datasheet's read and write timing diagrams |
 | `make record` | outside CI: the 256-bit record. It runs the record bench's 32 parts at tt on the extracted core, each part 8 addresses written and read with both data like a pattern part, and takes the model's pass and access time at every address and corner from a sign-off run's model folders (`MODEL_RUNS=`). It writes runs/record/, whose signoff/ folder stays out of the repository |
 | `make shmoo` | outside CI: pass and fail over VDD and boost code, from a sign-off run's values where they exist and from the model elsewhere, into runs/shmoo/ and doc/datasheet_shmoo.png |
-| `make nodesets` | outside CI: fits the operating point guesses in benches/nodesets/ from run folders of a sign-off run or `signoff sim` (`RUNS=`), runs of one bench at several corners and, for the pattern, of each part; `make benches` then writes them into the decks |
+| `make nodesets` | outside CI: fits the operating point guesses in benches/nodesets/ from run folders of a sign-off run or `signoff sim` (`RUNS=`), runs of one bench at several corners, for the read, read_mismatch and cell-failure decks; `make benches` then writes them into the decks |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, about 30 minutes on two cores, written to doc/crossings.rst |
 
 `.ci/run` installs what these need and calls `make test`.
