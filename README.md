@@ -45,7 +45,7 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-The figures below were made by one whole `make test` on a clean clone of commit c94d740 ("the whole run"), with nothing else on the machine. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro, whose one failed row, pattern_corners, is on signoff/pending. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
+The figures below were made by one whole `make test` on a clean clone of commit c94d740 ("the whole run"), with no other simulation on the machine. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro, whose one failed row, pattern_corners, is on signoff/pending. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The figures below were made by one whole `make test` on a clean clone of commit 
 | sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run on c94d740 |
 | drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1067 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run on c94d740 |
 
-The whole run caught all five planted fault cases of the macro in 68 s: BOOST[1] on one segment three times (against boost_level_typical, boost_monotonic_typical and model_boost_level_typical, the boosted level of code 10 that the model's boost law takes at the run's VDD), WLE kept on after DONE (against logic_bench) and SAE not gated by DONE (against sense_after_replica_typical, the cell-failure bench's read at tt, where the patched macro raised SAE 11.62 ns ahead of the replica at 0.55 V and 3.05 ns ahead at 0.75 V). The drawn core's configuration caught the missing bitline via in the core (against LVS).
+The whole run caught all five planted fault cases of the macro in 72 s: BOOST[1] on one segment three times (against boost_level_typical, boost_monotonic_typical and model_boost_level_typical, the boosted level of code 10 that the model's boost law takes at the run's VDD), WLE kept on after DONE (against logic_bench) and SAE not gated by DONE (against sense_after_replica_typical, the cell-failure bench's read at tt, where the patched macro raised SAE 11.62 ns ahead of the replica at 0.55 V and 3.05 ns ahead at 0.75 V). The drawn core's configuration caught the missing bitline via in the core (against LVS).
 
 ### The 256-bit record
 
@@ -109,7 +109,7 @@ A model pass needs the access within the 100 ns half cycle and both failure rate
 
 ## Run times
 
-The whole run on c94d740 took 81 minutes from the start of `.ci/run` to its end on this machine, with nothing else running: 79 minutes (4,761 s) for the macro's rows, 72 s for its planted faults and the rest for the installs, the builds and the drawn core's own configuration. The Makefile exports glibc's huge pages for ngspice's heap, which saved about 3 % in hand runs with the same printed figures (Design failures, section Whole run over CI's time on b2ec6da).
+The whole run on c94d740 took 81 minutes from the start of `.ci/run` to its end on this machine, with no other simulation running: 79 minutes (4,761 s) for the macro's rows, 72 s for its planted faults and the rest for the installs, the builds and the drawn core's own configuration. The Makefile exports glibc's huge pages for ngspice's heap, which saved about 3 % in hand runs with the same printed figures (Design failures, section Whole run over CI's time on b2ec6da).
 
 CPU a run, from the whole run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with one ngspice thread a run on the 8 cores:
 
