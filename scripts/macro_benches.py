@@ -241,13 +241,14 @@ def selected_by_part(blocks):
 
 # CHECKS OF DOUT
 
-def dout_checks(accesses, name="errors", counted=lambda access: True, reset_cycles=RESET_CYCLES):
-    """A miss for each counted read whose DOUT, just before the next rising edge, is not the data it must give."""
+def dout_checks(accesses, name="errors", counted=lambda access: True, edge_of=rising_ns):
+    """A miss for each counted read whose DOUT, just before the next rising edge, is not the data it must give.
+    edge_of gives a cycle's rising edge, a bench's own rising_ns where its timing differs from the default."""
     lines, misses = [], []
     for cycle, access in enumerate(accesses):
         if access.expect is None or not counted(access):
             continue
-        at = rising_ns(cycle + 1, reset_cycles) - 5
+        at = edge_of(cycle + 1) - 5
         lines += [f".meas tran dout{cycle} find v(dout) at={at:g}n"]
         wrong = f"dout{cycle} < vddl/2" if access.expect else f"dout{cycle} > vddl/2"
         lines += [f".meas tran miss{cycle} param='{wrong} ? 1 : 0'"]
@@ -390,10 +391,16 @@ def read_bench(both_limits=True, title="sonboost read bench", guesses="read"):
     preset |= {(row, zero[1]): 1 for row in range(ROWS)} | {(row, one[1]): 0 for row in range(ROWS)}
     preset |= {zero: 0, one: 1}
     accesses = [Access("read", *zero, expect=0), Access("read", *one, expect=1), Access("read", *zero, expect=0)]
-    # Reset ends half a cycle ahead of the first read, with no cycle of its own, which saves a fifth of each run.
-    reset_cycles = 0
-    edge_of = lambda cycle: rising_ns(cycle, reset_cycles)
-    measures = dout_checks(accesses, reset_cycles=reset_cycles)
+    saves = ["v(xdut.done_v)", "v(xdut.xbooster.fire)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.xcolumns.sae0)",
+             "v(xdut.xcolumns.sae7)", "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl15)", "v(xdut.blb15)"]
+    # The step limit keeps Newton from overflowing as the pins move. At 2 ns the read at ss_cold, 0.55 V stopped with
+    # "timestep too small" at 0.759 us, and at 1 ns the read at ss_cold, 0.75 V stopped at 0.683 us once the replica
+    # comparator was resized. At 0.5 ns both run to their ends. Reset ends half a cycle ahead of the first read, with
+    # no cycle of its own, which saves a fifth of each run.
+    bench = Bench(title, accesses, preset, saves=saves, both_limits=both_limits, step_limit_ns=0.5, extra_cycles=0.5,
+                  reset_cycles=0, guesses=guesses)
+    edge_of = bench.rising_ns
+    measures = dout_checks(accesses, edge_of=edge_of)
     measures += [
         f".meas tran rise_start when v(clk)='vddl/2' rise=1 td={edge_of(1) - 5:g}n",
         f".meas tran rise_end when v(dout)='vddl/2' rise=1 td={edge_of(1) - 5:g}n",
@@ -425,14 +432,8 @@ def read_bench(both_limits=True, title="sonboost read bench", guesses="read"):
         ".meas tran sense_after_replica_ns param='min(sense_one - replica_one, sense_zero - replica_zero) * 1e9'",
         ".meas tran droop_mv param='max(wordline_one - deepest_one, wordline_zero - deepest_zero) * 1000'",
     ]
-    measures += budget_steps()
-    saves = ["v(xdut.done_v)", "v(xdut.xbooster.fire)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.xcolumns.sae0)",
-             "v(xdut.xcolumns.sae7)", "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl15)", "v(xdut.blb15)"]
-    # The step limit keeps Newton from overflowing as the pins move. At 2 ns the read at ss_cold, 0.55 V stopped with
-    # "timestep too small" at 0.759 us, and at 1 ns the read at ss_cold, 0.75 V stopped at 0.683 us once the replica
-    # comparator was resized. At 0.5 ns both run to their ends.
-    return Bench(title, accesses, preset, measures, saves, both_limits=both_limits, step_limit_ns=0.5, extra_cycles=0.5,
-                 reset_cycles=reset_cycles, guesses=guesses)
+    bench.measures = measures + budget_steps()
+    return bench
 
 
 def read_mismatch():
