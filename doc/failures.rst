@@ -1050,4 +1050,6 @@ The whole run on c94d740 took 81 minutes, 79 of them for the macro's rows and 72
 Bitline differential in the read under mismatch
 -----------------------------------------------
 
-The read_mismatch bench prints the bitline differential at SAE of each read, though only its access time is judged. In the whole run on f2d3a3d, mismatch sample 5 at ss_cold and 0.55 V gave 95.5 mV with VDDL at 1.08 V and 95.0 mV at 1.32 V, under the 100 mV that bitline_differential holds with nominal devices. The other nine samples gave at least 102.7 mV, and every read returned the right data. The cell-failure bench's one row under mismatch, which read_split_under_mismatch judges, gave at least 116.26 mV in the same run, so the full macro's read leaves about 20 mV less than the one-row bench under mismatch. We have not yet looked at the cause. The figure stands in signoff/pending.
+The read_mismatch bench prints the bitline differential at SAE of each read. In the whole run on c94d740, mismatch sample 5 at ss_cold and 0.55 V gave 95.7 mV with VDDL at 1.08 V and 95.0 mV at 1.32 V, under the 100 mV that bitline_differential holds with nominal devices, and the other nine samples gave at least 102.9 mV. Every read returned the right data. No row judged the figure, so we added macro_split_under_mismatch, which holds it at 100 mV in each of the ten samples at both ends of VDDL. `signoff sim` of read_mismatch at ss_cold on 89dbcb4 gave 95.71 mV in sample 5 with VDDL at 1.08 V.
+
+**Cause.** DONE comes from the four replica cells on the dummy wordline, whose mean current sets it, and not from the read cell. The four cells and the wider detector (section Read access under mismatch) brought DONE earlier, which took the nominal split at ss_cold from 127.6 to 120.3 mV in the block deck and left 117.14 mV in the read bench of the whole run. That leaves about 17 mV for the read cell's own mismatch. A hand run of the deck of sample 5 with the bitlines saved showed the split growing by only about 2.3 mV/ns in the last ns before SAE, so a read cell a sixth weaker than nominal ends below 100 mV. read_split_under_mismatch did not see it, because the cell-failure bench's one schematic row reads about 20 mV more than the extracted macro.
