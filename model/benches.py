@@ -119,7 +119,8 @@ def fo4_deck(header, netlist, levels):
 
 # REPLICA PATH
 # The replica column is built from its leaf cells. DWL falls from VDD at 5 ns and steps to the code's level when
-# the model places FIRE, and the run times DWL to DONE on VDDL through the detector and its level shifter.
+# the model places FIRE, and the run times DWL to DONE on VDDL through the detector, the DONE delay and the level
+# shifter.
 REPLICA_CELLS = 4  # replica cells on DWL, as in the drawn core
 REPLICA = """\
 vdd{i} vdd{i} 0 {v}
@@ -131,7 +132,8 @@ xprecharge{i} rbl{i} rblb{i} pre{i} vdd{i} precharge
 crbl{i} rbl{i} 0 {wire:.4e}
 crblb{i} rblb{i} 0 {wire:.4e}
 xdetector{i} rbl{i} rblb{i} dwl{i} pre{i} done_v{i} done_vn{i} vdd{i} 0 replica_detector
-xshift{i} done_v{i} done_vn{i} done{i} vddl 0 level_up
+xdelay{i} done_v{i} done_vn{i} late{i} late_n{i} vdd{i} 0 done_delay
+xshift{i} late{i} late_n{i} done{i} vddl 0 level_up
 xload{i} load{i} done{i} vddl 0 sg13g2_buf_1
 .meas tran replica{i} trig v(dwl{i}) val={half} fall=1 targ v(done{i}) val={half_vddl} rise=1
 """

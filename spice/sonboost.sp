@@ -37,7 +37,10 @@ xcore BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL
 
 * REPLICA TIMING
 xreplica DWL PRE_N RBL RBLB DONE_V DONE_VN VDD VSS replica_column
-xdone_shift DONE_V DONE_VN DONE_SHIFTED VDDL VSS level_up
+* A read's DONE waits a delay on VDD after the replica, so that a read cell weaker than the four replica cells
+* still gives 100 mV at SAE at ss_cold under mismatch. A write's DONE waits on the write hold, which is longer.
+xdone_delay DONE_V DONE_VN DONE_LATE DONE_LATE_N VDD VSS done_delay
+xdone_shift DONE_LATE DONE_LATE_N DONE_SHIFTED VDDL VSS level_up
 * A write's DONE waits for a delay from the replica's own DONE, so the cell flips under the boost's floor at fs_hot.
 xwrite_hold DONE_VN WE DONE_SHIFTED DONE VDD VDDL VSS write_hold
 
