@@ -23,9 +23,9 @@ Block diagram
                                            |        |
                                            |   row decoder, dummy wordline, booster (cap_cmim) on VBOOST
                                            |        | 16 WL + DWL
-    DOUT <-- buffer <- level_up <----------+--  16 x 16 6T-PA array          replica column (1 cell on DWL)
+    DOUT <-- buffer <- level_up <----------+--  16 x 16 6T-PA array          replica column (4 cells on DWL)
                             |              |        |                                  | detector
-                            +-- DONE <- level_up <--|----------------------------------+
+                            +-- DONE <- level_up <--|-- delay <------------------------+
                                            |   precharge, write drivers, 8 x (2:1 mux, StrongARM), output latch
 
 Only DONE and DOUT cross from VDD to VDDL, each through a cross-coupled level shifter. Every
@@ -102,7 +102,9 @@ fills the low half of the cycle.
 - Once the dummy wordline is near ground, FIRE switches the cap_cmim segments that BOOST selects.
   VBOOST, the selected row and the dummy wordline go below ground.
 - Four replica cells on the dummy wordline discharge the replica bitline, and its detector raises
-  DONE_V on VDD, which the level shifter carries to VDDL as DONE.
+  DONE_V on VDD, which the level shifter carries to VDDL as DONE. A delay on VDD ahead of the
+  shifter, longest where the array is slowest, lets a read cell weaker than the four replica cells
+  still leave 100 mV at SAE under mismatch. DONE's clear passes the delay in one gate.
 - DONE releases the wordline for reads and writes alike. For a read it enables the one sense
   amplifier that COL[3:1] selects, and the output latch takes its result onto DOUT.
 - For a write, WE enables the selected column's write driver, which pulls one bitline to ground

@@ -217,3 +217,8 @@ The plan of the macro was reviewed before design work by reading and hand calcul
      - serious
      - The cell-failure deck integrates trapezoidally and writes at 50 ns, the read decks drop their reset cycle, and the SAE fault is judged on the cell-failure bench's read.
      - the README's whole-run time
+   * - Split under mismatch
+     - At ss_cold the four replica cells left 17 mV of split for the read cell's mismatch, and one sample gave 95.7 mV.
+     - minor
+     - A read's DONE waits a delay on VDD before its level shifter.
+     - macro_split_under_mismatch

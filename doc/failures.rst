@@ -1053,3 +1053,16 @@ Bitline differential in the read under mismatch
 The read_mismatch bench prints the bitline differential at SAE of each read. In the whole run on c94d740, mismatch sample 5 at ss_cold and 0.55 V gave 95.7 mV with VDDL at 1.08 V and 95.0 mV at 1.32 V, under the 100 mV that bitline_differential holds with nominal devices, and the other nine samples gave at least 102.9 mV. Every read returned the right data. No row judged the figure, so we added macro_split_under_mismatch, which holds it at 100 mV in each of the ten samples at both ends of VDDL. `signoff sim` of read_mismatch at ss_cold on 89dbcb4 gave 95.71 mV in sample 5 with VDDL at 1.08 V.
 
 **Cause.** DONE comes from the four replica cells on the dummy wordline, whose mean current sets it, and not from the read cell. The four cells and the wider detector (section Read access under mismatch) brought DONE earlier, which took the nominal split at ss_cold from 127.6 to 120.3 mV in the block deck and left 117.14 mV in the read bench of the whole run. That leaves about 17 mV for the read cell's own mismatch. A hand run of the deck of sample 5 with the bitlines saved showed the split growing by only about 2.3 mV/ns in the last ns before SAE, so a read cell a sixth weaker than nominal ends below 100 mV. read_split_under_mismatch did not see it, because the cell-failure bench's one schematic row reads about 20 mV more than the extracted macro.
+
+**Fix.** A read's DONE now waits a delay on VDD between the detector and DONE's level shifter. The done_delay block puts two inverters on each side of the detector's latch. The first is slow on the edge that sets DONE (L = 1 um) and fast on the edge that clears it, and the second drives the shifter as sharply as the latch did. The delay runs on VDD, so it is longest where the split grows slowest. In hand runs of the block between two inverters and the shifter with nominal devices it added 2.8 ns at ss_cold and 0.55 V, 1.6 ns at tt and 0.55 V and 0.7 ns at ff_hot and 0.75 V, and 1.8 ns to DONE's clear at ss_cold. A write's DONE also waits for the write hold, which starts from the detector's own DONE_VN and is longer, so writes keep their timing.
+
+`signoff sim` on bafdc64 (extracted core):
+
+- read_mismatch at ss_cold and 0.55 V over samples 1 to 10: the lowest split at SAE was 102.17 mV (sample 5 with VDDL at 1.32 V, 102.7 mV at 1.08 V) and the longest access 58.73 ns (sample 6 with VDDL at 1.08 V). Every read was right.
+- The read bench at ss_cold and 0.55 V read in 54.95 ns with 124.3 mV at SAE, and SAE came 7.76 ns after DONE_V. The wordline at SAE was at least 78.67 mV below ground at every corner (ff_hot, 0.55 V).
+
+The delay trades access for split at ss_cold, and both rows now sit within 3 % of their limits in the same samples. We tried three other places first (`signoff sim` and hand runs, not kept):
+
+- A delay between SAE and the sense enables gave at least 108.8 mV and at most 57.33 ns in read_mismatch. DONE still released the wordline, though, and at fs_hot and 0.75 V the row had risen to -49.2 mV by SAE, outside boost_hold's window. Its first cut, a NAND whose 1.2 um NMOS had its gate on VDD, added 17 ns at ss_cold, and a shifter to VDDL inside the block would have made a third crossing from VDD to VDDL.
+- DONE delayed by an inverter and a NAND and NOR pair took 5.2 ns at ss_cold in the macro, and read_mismatch sample 6 read in 60.67 ns.
+- A later trip of the detector would give the same split, but it would also move a write's DONE, which at ss_cold already comes near the falling edge (section Write release at ss_cold).

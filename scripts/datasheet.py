@@ -62,6 +62,8 @@ ROWS = [
     Row("read_access_under_mismatch", "read access, CLK to DOUT, 10 samples", "ns", high=60, samples=True,
         source=MACRO),
     Row("bitline_differential", "bitline differential at SAE", "mV", low=100, source=MACRO),
+    Row("macro_split_under_mismatch", "bitline differential at SAE, 10 samples", "mV", low=100, samples=True,
+        source=MACRO),
     Row("sense_after_replica", "SAE after the replica trips", "ns", low=0, source=MACRO),
     Row("read_split_under_mismatch", "bitline differential at SAE, 30 samples", "mV", low=100, samples=True,
         source=CELL_ROW),

@@ -12,7 +12,7 @@ sonboost is a 256 x 1 always-on SRAM macro in IHP SG13G2 (sg13_lv MOS) for the s
                          |              |        | 16 WL + DWL
  DOUT <-- buffer <- level_up <----------+--  16 x 16 6T-PA array          replica column (4 cells on DWL)
                          |              |        |                                  | detector
-                         +-- DONE <- level_up <--|----------------------------------+
+                         +-- DONE <- level_up <--|-- delay <------------------------+
                                         |   precharge, write drivers, 8 x (2:1 mux, StrongARM), output latch
 ```
 
@@ -21,7 +21,7 @@ sonboost is a 256 x 1 always-on SRAM macro in IHP SG13G2 (sg13_lv MOS) for the s
 A strobe sampled at the rising CLK edge starts an access, which ends at the falling edge. Precharge fills the low half of the cycle.
 
 - The selected row and the dummy wordline fall together. The booster watches the dummy wordline and, once it is near ground, switches the cap_cmim segments that BOOST selects, which pulls VBOOST and the selected row below ground.
-- Four replica cells on the dummy wordline discharge the replica bitline. Its detector raises DONE, which reaches VDDL through a cross-coupled level shifter.
+- Four replica cells on the dummy wordline discharge the replica bitline. Its detector raises DONE, which reaches VDDL through a cross-coupled level shifter. A delay on VDD ahead of the shifter, longest where the array is slowest, lets a read cell weaker than the four replica cells still leave 100 mV at SAE under mismatch. DONE's clear passes the delay in one gate.
 - DONE releases the wordline, for reads and writes alike, and for a read it enables the one sense amplifier that COL[3:1] selects. SAE is gated by DONE, so it never rises before the replica signal.
 - The output latch takes whichever sense amplifier fires and holds DOUT until the next read.
 - At the falling edge SAE, WE, WLE and FIRE are released first. Precharge restarts after them, and the input latches open only after precharge.
@@ -53,6 +53,7 @@ The figures below were made by one whole `make test` on a clean clone of commit 
 | pattern errors | pattern_corners | every corner | 0 in the 17 parts that ended; sf_cold parts 1 and 2 and ss_cold part 3 stopped (signoff/pending) | 0 | extracted core | whole run on c94d740 |
 | read access | read_access | ss_cold, 0.55 V, VDDL 1.08 V | 51.89 ns, 50.89 ns with VDDL at 1.32 V | 60 ns | extracted core | whole run on c94d740 |
 | read access under mismatch, 10 samples | read_access_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.08 V | 55.11 ns (48.99 ns the fastest, with VDDL at 1.32 V) | 60 ns | extracted core | whole run on c94d740 |
+| bitline differential at SAE, 10 samples | macro_split_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.32 V | 102.17 mV (sample 5) | at least 100 mV | extracted core | signoff sim on bafdc64 |
 | boost level, code 10 | boost_level | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run on c94d740 |
 | boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads | whole run on c94d740 |
 | wordline at SAE | boost_hold | ss_cold, 0.75 V | -121.41 mV (shallowest -79.12 mV) | -150 to -50 mV | extracted core | whole run on c94d740 |
@@ -104,7 +105,7 @@ A model pass needs the access within the 100 ns half cycle and both failure rate
 ### Notes on the whole run
 
 - The cell-failure deck takes a 1 ns step limit and trapezoidal integration. All 462 of its runs ended in the whole run. With gear and the same limit, 4 of 460 had stopped with "timestep too small" in the whole run on f2d3a3d (Design failures, section Whole run over CI's time on b2ec6da).
-- In the read under mismatch at ss_cold and 0.55 V, sample 5 gave a bitline differential at SAE of 95.7 mV, under the 100 mV of bitline_differential. No row judges that bench's differential, and it stands in signoff/pending.
+- In the read under mismatch at ss_cold and 0.55 V, a read's DONE waits a delay on VDD so that a weak read cell still leaves 100 mV at SAE, and the delay costs access. The two rows of that bench sit within 3 % of their limits in the same samples: `signoff sim` on bafdc64 gave at least 102.17 mV at SAE (sample 5) and at most 58.73 ns (sample 6), extracted core (Design failures, section Bitline differential in the read under mismatch).
 - At ss_cold and 0.55 V the DONE of a write comes near the falling CLK edge. In the whole run the latest write released its wordline 0.5 ns ahead of that edge (cell-failure sample 3), and in the whole run on 24031ce a half-selected cell's low node rose to 289 mV after precharge had restarted. No row judges it. It stands in signoff/pending (Design failures, section Write release at ss_cold).
 
 ## Run times
