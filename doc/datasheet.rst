@@ -401,8 +401,8 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
   0.75 V, all run to their ends. The DONE pulse was at least 3.14 times the flip time at fs_hot.
 - The 128-access pattern ran all four parts at tt, ff_hot and fs_hot with 0 errors, and 17 of its 20
   parts in all. Parts 1 and 2 at sf_cold and part 3 at ss_cold stopped on a collapsed time step and
-  gave no figure. The power-up bench read every preset cell back at every corner, at code 10 and
-  code 00.
+  gave no figure. With nominal devices the power-up bench read every preset cell back at every
+  corner, at code 10 and code 00.
 - The model lies within 12.1 % of the transistor read at each corner's own VDD (0.75 V at ff_hot,
   0.55 V elsewhere). At 0.75 V at ss_cold and fs_hot the access table below, from the whole run on
   24031ce, reads short of the transistor read by more than 15 %.
@@ -687,8 +687,12 @@ disagree. At 0.55 V the model finds no safe code at tt, ss_cold or sf_cold, beca
 10's read-disturb rate above 1e-6 a bit, while 200 mismatch samples of the cell-failure bench at
 sf_cold showed no read flip. The model is pessimistic there until its sensitivities are checked.
 Code 01 stays above -50 mV at ff_hot over the whole supply range, as the design review found with
-bcs MIM. The model marks code 00 unsafe wherever its static write margin fails, but the power-up
-bench read every preset cell back at code 00 at every corner, ss_cold and 0.55 V included.
+bcs MIM. The model marks code 00 unsafe wherever its static write margin fails. With nominal devices
+the power-up bench read every preset cell back at code 00 at every corner, ss_cold and 0.55 V
+included. Under mismatch no row holds code 00. At ss_cold and 0.55 V its two code 00 reads were
+right in each of samples 1 to 8 and 10 of the power-up bench, with SAE at most 62.7 ns after CLK
+(``signoff sim`` on 1254bfb, extracted core). Those samples bound no yield, so the unboosted mode
+at ss_cold and 0.55 V is not recommended.
 
 .. BEGIN GENERATED safe codes
 

@@ -1066,3 +1066,5 @@ The delay trades access for split at ss_cold, and both rows now sit within 3 % o
 - A delay between SAE and the sense enables gave at least 108.8 mV and at most 57.33 ns in read_mismatch. DONE still released the wordline, though, and at fs_hot and 0.75 V the row had risen to -49.2 mV by SAE, outside boost_hold's window. Its first cut, a NAND whose 1.2 um NMOS had its gate on VDD, added 17 ns at ss_cold, and a shifter to VDDL inside the block would have made a third crossing from VDD to VDDL.
 - DONE delayed by an inverter and a NAND and NOR pair took 5.2 ns at ss_cold in the macro, and read_mismatch sample 6 read in 60.67 ns.
 - A later trip of the detector would give the same split, but it would also move a write's DONE, which at ss_cold already comes near the falling edge (section Write release at ss_cold).
+
+The whole run on 1254bfb, the first with the DONE delay, stopped 7 of the 20 pattern parts with "timestep too small" (fs_hot parts 3 and 4, sf_cold parts 1 to 4 and ss_cold part 4), where the whole run on c94d740 had stopped 3. The other 13 parts ended with 0 errors. Any change to a deck moves these stops (sections Shunt against the overflow and Whole run within its time), so we ran the 7 stopped decks of that run again by hand with a 0.5 ns step limit in place of 1 ns. All 7 ran to their ends with 0 errors, so the macro read and wrote the whole pattern right at every corner. pattern_corners keeps its tool row in signoff/pending with the new stops.
