@@ -690,9 +690,10 @@ Code 01 stays above -50 mV at ff_hot over the whole supply range, as the design 
 bcs MIM. The model marks code 00 unsafe wherever its static write margin fails. With nominal devices
 the power-up bench read every preset cell back at code 00 at every corner, ss_cold and 0.55 V
 included. Under mismatch no row holds code 00. At ss_cold and 0.55 V its two code 00 reads were
-right in each of samples 1 to 8 and 10 of the power-up bench, with SAE at most 62.7 ns after CLK
-(``signoff sim`` on 1254bfb, extracted core). Those samples bound no yield, so the unboosted mode
-at ss_cold and 0.55 V is not recommended.
+right in each of samples 1 to 8 and 10 of the power-up bench, with SAE at most 62.7 ns after CLK,
+and sample 9 stopped on a collapsed time step before them (``signoff sim`` on 1254bfb, extracted
+core). Those samples bound no yield, so the unboosted mode at ss_cold and 0.55 V is not
+recommended.
 
 .. BEGIN GENERATED safe codes
 
