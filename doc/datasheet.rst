@@ -138,14 +138,14 @@ core's extracted netlist with the schematic periphery, whose nets carry 0.2 fF e
 sequencer, the wire loads of its routed layout. The cell-failure bench keeps one real row with the
 extracted wire loads. The boost and offset benches simulate schematics, and the drawn core's
 leakage comes from its extracted layout. The specification binds read access at ss_cold alone. At
-tt and 0.55 V the same run's read took 18.7 ns.
+tt and 0.55 V the same run's read took 22.1 ns.
 
 .. BEGIN GENERATED summary
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Worst figure of each row, whole run on c94d740
+.. list-table:: Worst figure of each row, whole run on 1254bfb
    :header-rows: 1
 
    * - Figure
@@ -167,39 +167,46 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - no figure
      -  
      - at most 0
-     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate, so one iterate that overflows stops a run with "timestep too small" for good (Design failures, sections Pattern bench time and Shunt against the overflow); the pattern runs at ten times the default charge tolerance so that the whole run fits CI's time, and at it sf_cold parts 1 and 2 (at 4.533 and 3.315 us) and ss_cold part 3 (6.140 us) stopped while the other 17 parts, all four at tt, ff_hot and fs_hot among them, ended with 0 errors (whole run on c94d740, extracted core, the same parts and times as the whole runs of the decks of 5ff6e15 and f2d3a3d); at the default tolerance 19 of 20 parts ended but the run did not fit, and a 0.5 ns step limit stopped tt part 3 (Design failures, section Whole run within its time)
+     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate, so one iterate that overflows stops a run with "timestep too small" for good (Design failures, sections Pattern bench time and Shunt against the overflow); the pattern runs at ten times the default charge tolerance so that the whole run fits CI's time, and at it fs_hot parts 3 and 4 (at 2.686 and 2.804 us), sf_cold parts 1 to 4 (0.332, 3.318, 3.732 and 4.932 us) and ss_cold part 4 (3.571 us) stopped while the other 13 parts, all four at tt and ff_hot among them, ended with 0 errors (whole run on 1254bfb, extracted core); the same 7 decks with a 0.5 ns step limit all ran to their ends with 0 errors (hand runs); the whole run on c94d740, before the DONE delay, had stopped sf_cold parts 1 and 2 and ss_cold part 3 (Design failures, section Bitline differential in the read under mismatch); at the default tolerance 19 of 20 parts ended but the run did not fit, and a 0.5 ns step limit stopped tt part 3 (Design failures, section Whole run within its time)
      -  
    * - read access, CLK to DOUT
      - ``read_access``
-     - 51.9 ns
+     - 54.9 ns
      - ss_cold vdd=0.55 vddl=1.08
      - at most 60 ns
      - met
      - extracted core, schematic periphery
    * - read access, CLK to DOUT, 10 samples
      - ``read_access_under_mismatch``
-     - 55.1 ns
+     - 58.7 ns
      - ss_cold vdd=0.55 vddl=1.08 sample 6
      - at most 60 ns
      - met
      - extracted core, schematic periphery
    * - bitline differential at SAE
      - ``bitline_differential``
-     - 117.1 mV
+     - 124.3 mV
      - ss_cold vdd=0.55
+     - at least 100 mV
+     - met
+     - extracted core, schematic periphery
+   * - bitline differential at SAE, 10 samples
+     - ``macro_split_under_mismatch``
+     - 102.2 mV
+     - ss_cold vdd=0.55 vddl=1.32 sample 5
      - at least 100 mV
      - met
      - extracted core, schematic periphery
    * - SAE after the replica trips
      - ``sense_after_replica``
-     - 0.775 ns
+     - 1.66 ns
      - ff_hot vdd=0.75
      - at least 0 ns
      - met
      - extracted core, schematic periphery
    * - bitline differential at SAE, 30 samples
      - ``read_split_under_mismatch``
-     - 115.1 mV
+     - 122.3 mV
      - ss_cold vdd=0.55 sample 19
      - at least 100 mV
      - met
@@ -220,8 +227,8 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - schematic
    * - selected wordline at SAE, code 10
      - ``boost_hold``
-     - -121.4 mV
-     - ss_cold vdd=0.75
+     - -78.7 mV
+     - ff_hot vdd=0.55
      - -150 to -50 mV
      - met
      - extracted core, schematic periphery
@@ -234,8 +241,8 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - schematic
    * - selected wordline at SAE, 15 mV inside the window
      - ``boost_margin_at_sense``
-     - -121.4 mV
-     - ss_cold vdd=0.75
+     - -78.7 mV
+     - ff_hot vdd=0.55
      - -135 to -65 mV
      - met
      - extracted core, schematic periphery
@@ -269,18 +276,18 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - schematic
    * - cells wrong, 200 samples
      - ``cell_failures``
-     - 0
-     - sf_cold vdd=0.55 sample 1
+     - no figure
+     -  
      - at most 0
-     - met
-     - schematic row, extracted loads
+     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate (Design failures, section Shunt against the overflow), and in the whole run on 1254bfb cell-failure sample 38 at sf_cold and 0.55 V stopped with "timestep too small" at 81.6 ns, so 1 of the 400 runs of the row gave no value; the other 399 gave 0 failures, and the same deck with a 0.5 ns step limit ran to its end with 0 failures and a DONE pulse 8.33 times the flip time (hand run)
+     -  
    * - DONE pulse over flip time, 200 samples
      - ``write_pulse_margin``
-     - 3.14
-     - fs_hot vdd=0.55 sample 99
+     - no figure
+     -  
      - at least 2
-     - met
-     - schematic row, extracted loads
+     - open: tool: ngspice restarts a rejected step of the kit's OSDI MOS from its last Newton iterate (Design failures, section Shunt against the overflow), and in the whole run on 1254bfb cell-failure sample 38 at sf_cold and 0.55 V stopped with "timestep too small" at 81.6 ns, so 1 of the 400 runs of the row gave no value; the other 399 gave 0 failures, and the same deck with a 0.5 ns step limit ran to its end with 0 failures and a DONE pulse 8.33 times the flip time (hand run)
+     -  
    * - DONE pulse over flip time, 30 samples
      - ``write_pulse_margin_fast``
      - 11.0
@@ -297,28 +304,28 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - schematic row, extracted loads
    * - standby leakage a bit, VDD
      - ``standby_leakage``
-     - 2.71 nA
+     - 2.75 nA
      - ff_hot, VDD's current alone, with CLK stopped low, the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it.
      - at most 3 nA
      - met
      - extracted core, schematic periphery
    * - standby leakage a bit, VDD, 3 samples
      - ``standby_under_mismatch``
-     - 2.84 nA
-     - ff_hot sample 3
+     - 2.88 nA
+     - ff_hot sample 1
      - at most 3 nA
      - met
      - extracted core, schematic periphery
    * - standby leakage a bit, VDD, clock stopped high
      - ``standby_clock_high``
-     - 2.73 nA
+     - 2.77 nA
      - ff_hot
      - at most 3 nA
      - met
      - extracted core, schematic periphery
    * - standby leakage a bit, VDD, address and data high
      - ``standby_pins_high``
-     - 2.73 nA
+     - 2.77 nA
      - ff_hot
      - at most 3 nA
      - met
@@ -332,7 +339,7 @@ tt and 0.55 V the same run's read took 18.7 ns.
      - extracted layout
    * - active power, both rails, 5 MHz
      - ``active_power``
-     - 4.02 uW
+     - 4.14 uW
      - tt vdd=0.6
      - at most 5 uW
      - met
@@ -389,30 +396,33 @@ tt and 0.55 V the same run's read took 18.7 ns.
 
 .. END GENERATED summary
 
-The empty rows stand in ``signoff/pending``. In plain words, for the whole run on c94d740:
+The empty rows stand in ``signoff/pending``. In plain words, for the whole run on 1254bfb:
 
-- Read access at ss_cold and 0.55 V is 51.89 ns with VDDL at 1.08 V and 50.89 ns at 1.32 V, with
+- Read access at ss_cold and 0.55 V is 54.95 ns with VDDL at 1.08 V and 54.23 ns at 1.32 V, with
   every read right. Under mismatch, with the inputs launched a cycle ahead, the slowest of 10 samples
-  read in 55.11 ns.
-- Standby leakage at ff_hot is 2.71 nA a bit against 3 nA, VDD's current alone, with CLK stopped low,
+  read in 58.73 ns, and the bitline differential at SAE was at least 102.17 mV.
+- Standby leakage at ff_hot is 2.75 nA a bit against 3 nA, VDD's current alone, with CLK stopped low,
   the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it. The
   drawn core alone takes 1.55 nA a bit.
-- No cell-failure sample had a wrong cell: 200 at sf_cold, 200 at fs_hot and 30 at ff_hot and
-  0.75 V, all run to their ends. The DONE pulse was at least 3.14 times the flip time at fs_hot.
-- The 128-access pattern ran all four parts at tt, ff_hot and fs_hot with 0 errors, and 17 of its 20
-  parts in all. Parts 1 and 2 at sf_cold and part 3 at ss_cold stopped on a collapsed time step and
-  gave no figure. With nominal devices the power-up bench read every preset cell back at every
-  corner, at code 10 and code 00.
-- The model lies within 12.1 % of the transistor read at each corner's own VDD (0.75 V at ff_hot,
-  0.55 V elsewhere). At 0.75 V at ss_cold and fs_hot the access table below, from the whole run on
-  24031ce, reads short of the transistor read by more than 15 %.
+- No cell-failure sample that ended had a wrong cell: 199 at sf_cold, 200 at fs_hot and 30 at ff_hot
+  and 0.75 V. Sample 38 at sf_cold stopped on a collapsed time step, and with a 0.5 ns step limit its
+  deck ran to its end with 0 failures (hand run). The DONE pulse was at least 3.44 times the flip
+  time at fs_hot.
+- The 128-access pattern ran all four parts at tt and ff_hot with 0 errors, and 13 of its 20 parts
+  in all. Parts 3 and 4 at fs_hot, parts 1 to 4 at sf_cold and part 4 at ss_cold stopped on a
+  collapsed time step and gave no figure. With a 0.5 ns step limit those 7 decks ran to their ends
+  with 0 errors (hand runs). With nominal devices the power-up bench read every preset cell back at
+  every corner, at code 10 and code 00.
+- The model lies within 11.0 % of the transistor read at each corner's own VDD (0.75 V at ff_hot,
+  0.55 V elsewhere). At 0.75 V at ss_cold and fs_hot the access table below reads short of the
+  transistor read by more than 15 %.
 
 .. BEGIN GENERATED corners
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Figures at each corner, whole run on c94d740
+.. list-table:: Figures at each corner, whole run on 1254bfb
    :header-rows: 1
 
    * - Figure
@@ -426,42 +436,42 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
    * - read access, CLK to DOUT (ns)
      - 0.55
      -  
-     - 51.9
+     - 54.9
      -  
      -  
      -  
      - at most 60 ns
    * - bitline differential at SAE (mV)
      - 0.55
-     - 167.2
-     - 117.1
-     - 227.8
-     - 196.0
-     - 164.8
+     - 179.6
+     - 124.3
+     - 250.3
+     - 211.6
+     - 176.5
      - at least 100 mV
    * - bitline differential at SAE (mV)
      - 0.75
-     - 293.5
-     - 248.0
-     - 349.7
-     - 317.7
-     - 293.7
+     - 317.8
+     - 265.0
+     - 383.2
+     - 344.2
+     - 314.0
      - at least 100 mV
    * - SAE after the replica trips (ns)
      - 0.55
-     - 1.99
-     - 4.10
-     - 1.01
-     - 1.79
-     - 1.83
+     - 4.06
+     - 7.76
+     - 2.44
+     - 4.35
+     - 4.03
      - at least 0 ns
    * - SAE after the replica trips (ns)
      - 0.75
-     - 1.11
-     - 1.72
-     - 0.775
-     - 1.00
-     - 1.22
+     - 2.11
+     - 3.05
+     - 1.66
+     - 1.97
+     - 2.32
      - at least 0 ns
    * - boost level, code 10 (mV)
      - 0.55
@@ -499,33 +509,33 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
      - 0.55
      - -88.7
      - -94.7
-     - -79.1
+     - -78.7
      - -86.6
-     - -88.6
+     - -88.4
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.55
      - 38.7
      - 44.7
-     - 29.1
+     - 28.7
      - 36.6
-     - 38.6
+     - 38.4
      - at least 15 mV (plan)
    * - selected wordline at SAE, code 10 (mV)
      - 0.75
-     - -112.3
-     - -121.4
-     - -99.7
-     - -111.6
-     - -116.2
+     - -112.2
+     - -121.2
+     - -99.2
+     - -112.0
+     - -114.7
      - -150 to -50 mV
    * - selected wordline at SAE, code 10, margin to the window (mV)
      - 0.75
-     - 37.7
-     - 28.6
-     - 49.7
-     - 38.4
-     - 33.8
+     - 37.8
+     - 28.8
+     - 49.2
+     - 38.0
+     - 35.3
      - at least 15 mV (plan)
    * - selected wordline at FIRE (mV)
      - 0.55
@@ -591,14 +601,6 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
      -  
      -  
      - at most 15 mV
-   * - cells wrong, 200 samples
-     - 0.55
-     -  
-     -  
-     -  
-     - 0 (worst of 200)
-     - 0 (worst of 200)
-     - at most 0
    * - cells wrong, 30 samples
      - 0.75
      -  
@@ -619,7 +621,7 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
      -  
      -  
      -  
-     - 2.71
+     - 2.75
      -  
      -  
      - at most 3 nA
@@ -633,7 +635,7 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
      - at most 3 nA
    * - active power, both rails, 5 MHz (uW)
      - 0.60
-     - 4.02
+     - 4.14
      -  
      -  
      -  
@@ -641,19 +643,19 @@ The empty rows stand in ``signoff/pending``. In plain words, for the whole run o
      - at most 5 uW
    * - read access, model (ns)
      - 0.55
-     - 17.0
-     - 53.1
-     - 7.94
-     - 18.1
-     - 17.0
+     - 20.2
+     - 50.9
+     - 10.7
+     - 22.3
+     - 19.2
      - none (model)
    * - VDD energy a read, model (fJ)
      - 0.60
-     - 262.0
-     - 272.4
-     - 270.0
-     - 250.7
-     - 281.1
+     - 265.4
+     - 275.5
+     - 273.3
+     - 253.8
+     - 284.3
      - at most 300 fJ (stretch)
 
 .. END GENERATED corners
@@ -700,7 +702,7 @@ recommended.
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Safe boost codes against VDD, model, whole run on 24031ce
+.. list-table:: Safe boost codes against VDD, model, whole run on 1254bfb
    :header-rows: 1
 
    * - VDD (V)
@@ -721,84 +723,84 @@ recommended.
      - code 10 failure rate a bit at fs_hot
    * - 0.55
      - none
-     - -40.7, -89.1, -136.0
-     - 3.2e-06
+     - -40.9, -88.9, -135.3
+     - 3.0e-06
      - none
-     - -45.1, -96.0, -145.3
-     - 1.1e-03
+     - -44.6, -95.0, -143.8
+     - 9.0e-04
      - 00, 10, 11
-     - -27.7, -71.8, -112.4
-     - 2.1e-18
+     - -27.3, -70.8, -111.3
+     - 1.4e-18
      - none
-     - -37.7, -86.1, -133.0
-     - 9.0e-01
+     - -36.8, -84.6, -130.9
+     - 8.8e-01
      - 11
-     - -39.9, -87.7, -133.8
-     - 8.0e-06
+     - -39.3, -86.7, -132.4
+     - 1.0e-05
    * - 0.60
      - 10
-     - -44.4, -97.2, -148.3
-     - 8.3e-12
+     - -44.7, -97.0, -147.6
+     - 7.8e-12
      - none
-     - -49.2, -104.8, -158.5
-     - 5.5e-06
+     - -48.7, -103.7, -156.9
+     - 4.3e-06
      - 00, 10, 11
-     - -30.3, -78.3, -122.7
-     - 1.2e-27
+     - -29.7, -77.3, -121.4
+     - 2.3e-27
      - none
-     - -41.1, -93.9, -145.1
-     - 4.0e-01
+     - -40.1, -92.3, -142.8
+     - 3.7e-01
      - 10, 11
-     - -43.5, -95.7, -145.9
-     - 5.5e-08
+     - -42.9, -94.6, -144.4
+     - 7.8e-08
    * - 0.65
      - 10
-     - -48.1, -105.3, -160.7
-     - 4.8e-21
+     - -48.4, -105.1, -159.9
+     - 5.3e-21
      - 10
-     - -53.3, -113.5, -171.7
-     - 5.5e-11
+     - -52.8, -112.3, -169.9
+     - 3.8e-11
      - 00, 10, 11
-     - -32.8, -84.8, -132.9
-     - 1.5e-32
+     - -32.2, -83.7, -131.5
+     - 3.1e-32
      - 00
-     - -44.5, -101.7, -157.2
-     - 7.1e-03
+     - -43.5, -100.0, -154.7
+     - 5.7e-03
      - 10
-     - -47.1, -103.7, -158.1
-     - 6.9e-11
+     - -46.5, -102.5, -156.4
+     - 1.1e-10
    * - 0.70
      - 01, 10
-     - -51.8, -113.4, -173.1
-     - 8.0e-26
+     - -52.1, -113.2, -172.2
+     - 9.0e-26
      - 10
-     - -57.4, -122.2, -185.0
-     - 3.0e-16
+     - -56.8, -120.9, -183.0
+     - 5.4e-16
      - 00, 10, 11
-     - -35.3, -91.4, -143.1
-     - 8.7e-38
+     - -34.7, -90.2, -141.6
+     - 2.1e-37
      - 00, 10
-     - -47.9, -109.5, -169.2
-     - 1.8e-08
+     - -46.8, -107.7, -166.6
+     - 1.1e-08
      - 10
-     - -50.7, -111.6, -170.2
-     - 4.8e-14
+     - -50.1, -110.3, -168.4
+     - 8.4e-14
    * - 0.75
      - 01, 10
-     - -55.5, -121.5, -185.4
-     - 4.5e-31
+     - -55.8, -121.3, -184.5
+     - 5.2e-31
      - 01, 10
-     - -61.5, -131.0, -198.2
-     - 7.3e-21
+     - -60.9, -129.6, -196.1
+     - 1.5e-20
      - 00, 10
-     - -37.8, -97.9, -153.3
-     - 2.3e-43
+     - -37.2, -96.6, -151.7
+     - 6.3e-43
      - 00, 01, 10
-     - -51.4, -117.4, -181.3
-     - 5.2e-22
-     - 01, 10
-     - -54.3, -119.6, -182.4
-     - 1.4e-17
+     - -50.2, -115.4, -178.5
+     - 2.1e-22
+     - 10
+     - -53.6, -118.2, -180.5
+     - 2.8e-17
 
 .. END GENERATED safe codes
 
@@ -806,17 +808,17 @@ Access time against VDD
 -----------------------
 
 The model's access is the sum of the plan's steps. Against the transistor read of the same run it
-is fast at every corner, by 6.7 % at ss_cold, 9.2 % at tt, 10.0 % at fs_hot, 11.2 % at sf_cold and
-13.2 % at ff_hot, so its figures read short. These agree within 13.3 % at each corner's own VDD (0.75 V
-at ff_hot, 0.55 V elsewhere). At 0.75 V at ss_cold and fs_hot the table reads short of the transistor
-read by more than 15 %.
+is fast at every corner, by 7.4 % at ss_cold, 8.4 % at tt, 9.7 % at sf_cold and fs_hot and 11.0 %
+at ff_hot, so its figures read short. These agree within 11.0 % at each corner's own VDD (0.75 V at
+ff_hot, 0.55 V elsewhere). At 0.75 V the read bench of the same run read in 12.82 ns at ss_cold and
+10.00 ns at fs_hot, so there the table reads short by more than 15 %.
 
 .. BEGIN GENERATED access
 
 ..
    Written by scripts/datasheet.py; edit the script, not this table.
 
-.. list-table:: Read access at code 10 against VDD in ns, model, whole run on 24031ce
+.. list-table:: Read access at code 10 against VDD in ns, model, whole run on 1254bfb
    :header-rows: 1
 
    * - VDD (V)
@@ -826,71 +828,65 @@ read by more than 15 %.
      - sf_cold
      - fs_hot
    * - 0.55
-     - 17.0
-     - 53.1
-     - 7.94
-     - 18.1
-     - 17.0
+     - 20.2
+     - 50.9
+     - 10.7
+     - 22.3
+     - 19.2
    * - 0.60
-     - 11.7
-     - 26.7
-     - 6.48
-     - 11.7
-     - 12.3
+     - 14.5
+     - 28.3
+     - 8.88
+     - 14.9
+     - 14.6
    * - 0.65
-     - 8.82
-     - 16.5
-     - 5.47
-     - 8.47
-     - 9.55
-   * - 0.70
-     - 7.06
-     - 11.6
-     - 4.75
-     - 6.58
-     - 7.81
-   * - 0.75
-     - 5.90
-     - 8.90
-     - 4.20
-     - 5.40
-     - 6.62
-   * - 0.55, transistors at tt
+     - 11.2
      - 18.7
-     -  
-     -  
-     -  
-     -  
-   * - 0.60, transistors at tt
-     - 13.0
+     - 7.56
+     - 11.0
+     - 11.7
+   * - 0.70
+     - 9.06
+     - 13.7
+     - 6.59
+     - 8.67
+     - 9.73
+   * - 0.75
+     - 7.66
+     - 10.8
+     - 5.87
+     - 7.18
+     - 8.39
+   * - 0.55, transistors at tt
+     - 22.1
      -  
      -  
      -  
      -  
    * - 0.55, transistors at ss_cold
      -  
-     - 56.9
+     - 54.9
      -  
      -  
      -  
    * - 0.75, transistors at ff_hot
      -  
      -  
-     - 4.84
+     - 6.59
      -  
      -  
    * - 0.55, transistors at sf_cold
      -  
      -  
      -  
-     - 20.4
+     - 24.7
      -  
    * - 0.55, transistors at fs_hot
      -  
      -  
      -  
      -  
-     - 18.9
+     - 21.3
 
 .. END GENERATED access
 
@@ -899,7 +895,7 @@ read by more than 15 %.
 
    Read access at code 10 against VDD from the model at each corner (lines), with the transistor
    read on the extracted core at each run's own VDD (squares), from the model bench runs of the
-   whole run on 24031ce named in ``doc/datasheet_model.csv``.
+   whole run on 1254bfb named in ``doc/datasheet_model.csv``.
 
 Shmoo
 -----

@@ -45,46 +45,46 @@ Address, data, code and strobes are set up 20 ns before the rising CLK edge and 
 
 ## Results
 
-The figures below were made by one whole `make test` on a clean clone of commit c94d740 ("the whole run"), with no other simulation on the machine. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro, whose one failed row, pattern_corners, is on signoff/pending. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
+The figures below were made by one whole `make test` on a clean clone of commit 1254bfb ("the whole run"), with no other simulation on the machine. The macro's benches simulated the drawn core's extracted netlist with the periphery's schematic, every node carrying 0.2 fF and the sequencer's nets their routed wire loads. The cell-failure bench simulates one real row with the extracted wire loads. The block benches (boost, offset) and the model's cell decks simulate schematics. The drawn core's own rows come from its extracted layout. The whole run ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the macro: pattern_corners, which is on signoff/pending, and cell_failures and write_pulse_margin, where one cell-failure run stopped on a collapsed time step and which signoff/pending now lists. signoff labels every macro row "on the schematic", since the periphery is schematic, and the Source column names what each bench simulated.
 
 | Figure | Row | Worst corner | Value | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run on c94d740 |
-| pattern errors | pattern_corners | every corner | 0 in the 17 parts that ended; sf_cold parts 1 and 2 and ss_cold part 3 stopped (signoff/pending) | 0 | extracted core | whole run on c94d740 |
-| read access | read_access | ss_cold, 0.55 V, VDDL 1.08 V | 51.89 ns, 50.89 ns with VDDL at 1.32 V | 60 ns | extracted core | whole run on c94d740 |
-| read access under mismatch, 10 samples | read_access_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.08 V | 55.11 ns (48.99 ns the fastest, with VDDL at 1.32 V) | 60 ns | extracted core | whole run on c94d740 |
-| bitline differential at SAE, 10 samples | macro_split_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.32 V | 102.17 mV (sample 5) | at least 100 mV | extracted core | signoff sim on bafdc64 |
-| boost level, code 10 | boost_level | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run on c94d740 |
-| boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads | whole run on c94d740 |
-| wordline at SAE | boost_hold | ss_cold, 0.75 V | -121.41 mV (shallowest -79.12 mV) | -150 to -50 mV | extracted core | whole run on c94d740 |
-| wordline at SAE | boost_margin_at_sense (own) | ss_cold, 0.75 V | -121.41 mV (shallowest -79.12 mV) | -135 to -65 mV | extracted core | whole run on c94d740 |
-| boost sigma, 30 samples | boost_sigma | tt | 0.63 mV | 15 mV | schematic | whole run on c94d740 |
-| smallest code step | boost_monotonic | ff_hot, 0.55 V | 29.09 mV | at least 1 mV | schematic | whole run on c94d740 |
-| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.03 mV | within 10 mV of ground | schematic | whole run on c94d740 |
-| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 14.44 mV | under 30 mV | schematic | whole run on c94d740 |
-| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 117.14 mV | at least 100 mV | extracted core | whole run on c94d740 |
-| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 0.78 ns | at least 0 | extracted core | whole run on c94d740 |
-| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in each of the 400 samples; read-disturb peak at most 64.4 mV at sf_cold | 0 | schematic row, extracted loads | whole run on c94d740 |
-| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.14 (sf_cold at least 6.99) | at least 2 | schematic row, extracted loads | whole run on c94d740 |
-| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 11.04 | at least 2 | schematic row, extracted loads | whole run on c94d740 |
-| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 in each of the 30 samples | 0 | schematic row, extracted loads | whole run on c94d740 |
-| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | 115.09 mV | at least 100 mV | schematic row, extracted loads | whole run on c94d740 |
-| sense offset sigma, 30 samples | sense_offset_sigma | tt (the only corner run) | 6.95 mV (10.28 mV at ff_hot and 0.75 V in a run outside the row, Design failures, section Standby under mismatch) | 15 mV | schematic | whole run on c94d740 |
-| active power, 16 accesses at 0.6 V | active_power | tt | 4.02 uW | 5 uW | extracted core | whole run on c94d740 |
-| standby leakage a bit | standby_leakage | ff_hot | 2.706 nA, VDD's current alone, with CLK stopped low, the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it. | 3 nA | extracted core | whole run on c94d740 |
-| standby leakage a bit, 3 samples | standby_under_mismatch (own) | ff_hot | 2.843 nA (2.757 nA the lowest) | 3 nA | extracted core | whole run on c94d740 |
-| standby leakage a bit, clock stopped high | standby_clock_high (own) | ff_hot | 2.727 nA | 3 nA | extracted core | whole run on c94d740 |
-| standby leakage a bit, address and data high | standby_pins_high (own) | ff_hot | 2.726 nA | 3 nA | extracted core | whole run on c94d740 |
-| power-up, RD with WR | powerup_errors (own) | every corner | 0 | 0 | extracted core | whole run on c94d740 |
-| code 00 reads after power-up | powerup_code_00 (own) | every corner | 0 | 0 | extracted core | whole run on c94d740 |
-| model access against the transistor read | model_agreement | ff_hot | within 12.07 % at each corner's own VDD (0.75 V at ff_hot, 0.55 V elsewhere), 8.86 % at ss_cold. At 0.75 V at ss_cold and fs_hot the access table reads short of the transistor read by more than 15 % | 15 % | model against the extracted core | whole run on c94d740 |
-| minimum VDD for read and write | vmin (stretch) | tt | 0.56 V (missed) | 0.45 V | model | whole run on c94d740 |
-| energy per read at 0.6 V | read_energy (stretch) | tt | 265 fJ | 300 fJ | model | whole run on c94d740 |
-| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run on c94d740 |
-| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run on c94d740 |
-| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1067 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run on c94d740 |
+| pattern errors | pattern_typical | tt | 0 in each of the four parts | 0 | extracted core | whole run on 1254bfb |
+| pattern errors | pattern_corners | every corner | 0 in the 13 parts that ended; fs_hot parts 3 and 4, sf_cold parts 1 to 4 and ss_cold part 4 stopped, and ended with 0 errors in hand runs at a 0.5 ns step limit (signoff/pending) | 0 | extracted core | whole run on 1254bfb |
+| read access | read_access | ss_cold, 0.55 V, VDDL 1.08 V | 54.95 ns, 54.23 ns with VDDL at 1.32 V | 60 ns | extracted core | whole run on 1254bfb |
+| read access under mismatch, 10 samples | read_access_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.08 V | 58.73 ns, sample 6 (52.34 ns the fastest, with VDDL at 1.32 V) | 60 ns | extracted core | whole run on 1254bfb |
+| bitline differential at SAE, 10 samples | macro_split_under_mismatch (own) | ss_cold, 0.55 V, VDDL 1.32 V | 102.17 mV, sample 5 | at least 100 mV | extracted core | whole run on 1254bfb |
+| boost level, code 10 | boost_level | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -150 to -50 mV | schematic, extracted wordline loads | whole run on 1254bfb |
+| boost level, code 10 | boost_margin (own) | ss_cold, 0.75 V | -126.85 mV (shallowest -73.05 mV at ff_hot, 0.55 V) | -135 to -65 mV | schematic, extracted wordline loads | whole run on 1254bfb |
+| wordline at SAE | boost_hold | ss_cold, 0.75 V | -121.16 mV (shallowest -78.67 mV at ff_hot, 0.55 V) | -150 to -50 mV | extracted core | whole run on 1254bfb |
+| wordline at SAE | boost_margin_at_sense (own) | ss_cold, 0.75 V | -121.16 mV (shallowest -78.67 mV at ff_hot, 0.55 V) | -135 to -65 mV | extracted core | whole run on 1254bfb |
+| boost sigma, 30 samples | boost_sigma | tt | 0.63 mV | 15 mV | schematic | whole run on 1254bfb |
+| smallest code step | boost_monotonic | ff_hot, 0.55 V | 29.09 mV | at least 1 mV | schematic | whole run on 1254bfb |
+| code 00 level | boost_code_00 (own) | ff_hot, 0.55 V | 0.03 mV | within 10 mV of ground | schematic | whole run on 1254bfb |
+| selected row at FIRE | boost_row_at_fire (own) | ff_hot, 0.75 V | 14.44 mV | under 30 mV | schematic | whole run on 1254bfb |
+| bitline differential at SAE | bitline_differential | ss_cold, 0.55 V | 124.33 mV | at least 100 mV | extracted core | whole run on 1254bfb |
+| SAE after the replica trips | sense_after_replica | ff_hot, 0.75 V | 1.66 ns | at least 0 | extracted core | whole run on 1254bfb |
+| cell failures, 200 samples | cell_failures | sf_cold, fs_hot | 0 in each of the 399 samples that ended; sf_cold sample 38 stopped, and ended with 0 failures in a hand run at a 0.5 ns step limit (signoff/pending); read-disturb peak at most 65.2 mV at sf_cold | 0 | schematic row, extracted loads | whole run on 1254bfb |
+| DONE pulse over flip time, 200 samples | write_pulse_margin (own) | fs_hot | 3.44 (sf_cold at least 6.82 in the 199 samples that ended) | at least 2 | schematic row, extracted loads | whole run on 1254bfb |
+| DONE pulse over flip time, 30 samples | write_pulse_margin_fast (own) | ff_hot, 0.75 V | 11.03 | at least 2 | schematic row, extracted loads | whole run on 1254bfb |
+| cell failures, 30 samples | cell_failures_fast (own) | ff_hot, 0.75 V | 0 in each of the 30 samples | 0 | schematic row, extracted loads | whole run on 1254bfb |
+| bitline differential at SAE, 30 samples | read_split_under_mismatch (own) | ss_cold, 0.55 V | 122.33 mV | at least 100 mV | schematic row, extracted loads | whole run on 1254bfb |
+| sense offset sigma, 30 samples | sense_offset_sigma | tt (the only corner run) | 6.95 mV (10.28 mV at ff_hot and 0.75 V in a run outside the row, Design failures, section Standby under mismatch) | 15 mV | schematic | whole run on 1254bfb |
+| active power, 16 accesses at 0.6 V | active_power | tt | 4.14 uW | 5 uW | extracted core | whole run on 1254bfb |
+| standby leakage a bit | standby_leakage | ff_hot | 2.747 nA, VDD's current alone, with CLK stopped low, the strobes, address and data low, code 10 and nominal devices. VDDL draws 151.5 nA beside it. | 3 nA | extracted core | whole run on 1254bfb |
+| standby leakage a bit, 3 samples | standby_under_mismatch (own) | ff_hot | 2.881 nA (2.811 nA the lowest) | 3 nA | extracted core | whole run on 1254bfb |
+| standby leakage a bit, clock stopped high | standby_clock_high (own) | ff_hot | 2.769 nA | 3 nA | extracted core | whole run on 1254bfb |
+| standby leakage a bit, address and data high | standby_pins_high (own) | ff_hot | 2.768 nA | 3 nA | extracted core | whole run on 1254bfb |
+| power-up, RD with WR | powerup_errors (own) | every corner | 0 | 0 | extracted core | whole run on 1254bfb |
+| code 00 reads after power-up | powerup_code_00 (own) | every corner | 0 | 0 | extracted core | whole run on 1254bfb |
+| model access against the transistor read | model_agreement | ff_hot | within 10.97 % at each corner's own VDD (0.75 V at ff_hot, 0.55 V elsewhere), 7.43 % at ss_cold. At 0.75 V at ss_cold and fs_hot the access table reads short of the transistor read by more than 15 % | 15 % | model against the extracted core | whole run on 1254bfb |
+| minimum VDD for read and write | vmin (stretch) | tt | 0.56 V (missed) | 0.45 V | model | whole run on 1254bfb |
+| energy per read at 0.6 V | read_energy (stretch) | tt | 265 fJ | 300 fJ | model | whole run on 1254bfb |
+| sequencer testbench and reset test | logic_bench, logic_reset | | 0 failures, 0 unknowns | 0 | RTL and mapped netlist in Icarus | whole run on 1254bfb |
+| sequencer flow, slow and fast, 5 % derate | flow_setup_slack, flow_hold_slack, flow_violations | | setup 0.135 ns, hold 0.194 ns, 0 violations | at least 0, 0 | routed layout in OpenSTA | whole run on 1254bfb |
+| drawn core | drc, lvs, pex, array_leakage | ff_hot | clean, 1067 fF of wiring, 1.55 nA a bit | 3 nA | extracted layout | whole run on 1254bfb |
 
-The whole run caught all five planted fault cases of the macro in 72 s: BOOST[1] on one segment three times (against boost_level_typical, boost_monotonic_typical and model_boost_level_typical, the boosted level of code 10 that the model's boost law takes at the run's VDD), WLE kept on after DONE (against logic_bench) and SAE not gated by DONE (against sense_after_replica_typical, the cell-failure bench's read at tt, where the patched macro raised SAE 11.62 ns ahead of the replica at 0.55 V and 3.05 ns ahead at 0.75 V). The drawn core's configuration caught the missing bitline via in the core (against LVS).
+The whole run caught all five planted fault cases of the macro in 82 s: BOOST[1] on one segment three times (against boost_level_typical, boost_monotonic_typical and model_boost_level_typical, the boosted level of code 10 that the model's boost law takes at the run's VDD), WLE kept on after DONE (against logic_bench) and SAE not gated by DONE (against sense_after_replica_typical, the cell-failure bench's read at tt, where the patched macro raised SAE 11.46 ns ahead of the replica at 0.55 V and 3.02 ns ahead at 0.75 V). The drawn core's configuration caught the missing bitline via in the core (against LVS).
 
 ### The 256-bit record
 
@@ -104,13 +104,13 @@ A model pass needs the access within the 100 ns half cycle and both failure rate
 
 ### Notes on the whole run
 
-- The cell-failure deck takes a 1 ns step limit and trapezoidal integration. All 462 of its runs ended in the whole run. With gear and the same limit, 4 of 460 had stopped with "timestep too small" in the whole run on f2d3a3d (Design failures, section Whole run over CI's time on b2ec6da).
-- In the read under mismatch at ss_cold and 0.55 V, a read's DONE waits a delay on VDD so that a weak read cell still leaves 100 mV at SAE, and the delay costs access. The two rows of that bench sit within 3 % of their limits in the same samples: `signoff sim` on bafdc64 gave at least 102.17 mV at SAE (sample 5) and at most 58.73 ns (sample 6), extracted core (Design failures, section Bitline differential in the read under mismatch).
-- At ss_cold and 0.55 V the DONE of a write comes near the falling CLK edge. In the whole run the latest write released its wordline 0.5 ns ahead of that edge (cell-failure sample 3), and in the whole run on 24031ce a half-selected cell's low node rose to 289 mV after precharge had restarted. No row judges it. It stands in signoff/pending (Design failures, section Write release at ss_cold).
+- The cell-failure deck takes a 1 ns step limit and trapezoidal integration. 461 of its 462 runs ended in the whole run, and sf_cold sample 38 stopped at 81.6 ns; with a 0.5 ns step limit that deck ran to its end with 0 failures (hand run). With gear and the same limit, 4 of 460 had stopped with "timestep too small" in the whole run on f2d3a3d (Design failures, section Whole run over CI's time on b2ec6da).
+- In the read under mismatch at ss_cold and 0.55 V, a read's DONE waits a delay on VDD so that a weak read cell still leaves 100 mV at SAE, and the delay costs access. The two rows of that bench sit within 3 % of their limits in the same samples: the whole run gave at least 102.17 mV at SAE (sample 5) and at most 58.73 ns (sample 6), extracted core (Design failures, section Bitline differential in the read under mismatch).
+- At ss_cold and 0.55 V the DONE of a write comes near the falling CLK edge. In the whole run the latest write released its wordline 0.03 ns ahead of that edge (cell-failure sample 28), and in the whole run on 24031ce a half-selected cell's low node rose to 289 mV after precharge had restarted. No row judges it. It stands in signoff/pending (Design failures, section Write release at ss_cold).
 
 ## Run times
 
-The whole run on c94d740 took 81 minutes from the start of `.ci/run` to its end on this machine, with no other simulation running: 79 minutes (4,761 s) for the macro's rows, 72 s for its planted faults and the rest for the installs, the builds and the drawn core's own configuration. The Makefile exports glibc's huge pages for ngspice's heap, which saved about 3 % in hand runs with the same printed figures (Design failures, section Whole run over CI's time on b2ec6da).
+The whole run on 1254bfb ran beside hand runs of the pattern and power-up decks, so its times say nothing of CI's and are not given here. The whole run on c94d740 took 81 minutes from the start of `.ci/run` to its end on this machine, with no other simulation running: 79 minutes (4,761 s) for the macro's rows, 72 s for its planted faults and the rest for the installs, the builds and the drawn core's own configuration. The Makefile exports glibc's huge pages for ngspice's heap, which saved about 3 % in hand runs with the same printed figures (Design failures, section Whole run over CI's time on b2ec6da).
 
 CPU a run, from the whole run's ngspice logs (`python3 scripts/run_times.py build/signoff/sonboost`), with one ngspice thread a run on the 8 cores:
 
