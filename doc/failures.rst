@@ -1068,3 +1068,5 @@ The delay trades access for split at ss_cold, and both rows now sit within 3 % o
 - A later trip of the detector would give the same split, but it would also move a write's DONE, which at ss_cold already comes near the falling edge (section Write release at ss_cold).
 
 The whole run on 1254bfb, the first with the DONE delay, stopped 7 of the 20 pattern parts with "timestep too small" (fs_hot parts 3 and 4, sf_cold parts 1 to 4 and ss_cold part 4), where the whole run on c94d740 had stopped 3. The other 13 parts ended with 0 errors. Any change to a deck moves these stops (sections Shunt against the overflow and Whole run within its time), so we ran the 7 stopped decks of that run again by hand with a 0.5 ns step limit in place of 1 ns. All 7 ran to their ends with 0 errors, so the macro read and wrote the whole pattern right at every corner. pattern_corners keeps its tool row in signoff/pending with the new stops.
+
+In the same whole run, cell-failure sample 38 at sf_cold and 0.55 V stopped with "timestep too small" at 81.6 ns, the first cell-failure stop since the deck took trapezoidal integration. With a 0.5 ns step limit in place of 1 ns the same deck ran to its end with 0 failures and a DONE pulse 8.33 times the flip time (hand run), and cell_failures and write_pulse_margin stand in signoff/pending as tool rows.
